@@ -1,0 +1,1 @@
+"""State-dependent leakage of sky130 standard cells."""

@@ -1,0 +1,98 @@
+"""Where the sky130 kit keeps what erleak reads, and the corner table."""
+
+import dataclasses
+import gzip
+import os
+from pathlib import Path
+
+from .errors import KitError
+
+LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
+SHORT = {"sky130_fd_sc_hd": "hd", "sky130_fd_sc_hdll": "hdll"}
+
+POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+# CELLS OF THE BENCH
+OUTPUTS = {"nand3_1": "Y", "nor3_2": "Y", "a21oi_1": "Y", "mux2i_1": "Y", "einvp_1": "Z", "inv_8": "Y"}
+ENABLES = {"einvp_1": "TE"}     # three-state outputs, driven while the enable is high
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {corner.name: corner for corner in (
+    Corner("tt_025C_1v80", "tt", 1.80, 25),
+    Corner("ss_n40C_1v44", "ss", 1.44, -40),
+    Corner("ff_100C_1v95", "ff", 1.95, 100),
+    Corner("tt_125C_1v80", "tt", 1.80, 125),
+)}
+
+
+def corner(name):
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
+
+
+def library(name):
+    if name not in LIBRARIES:
+        raise KitError(f"unknown library {name!r}; known: {', '.join(LIBRARIES)}")
+    return name
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds sky130A and sky130_fd_sc_hdll")
+    path = Path(root)
+    if not (path / "sky130A").is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no sky130A folder")
+    return path
+
+
+def _existing(path, what):
+    if not path.is_file():
+        raise KitError(f"the kit has no {what} at {path}")
+    return path
+
+
+def netlist_path(lib):
+    library(lib)
+    if lib == "sky130_fd_sc_hd":
+        return _existing(pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", "hd SPICE netlist")
+    return _existing(pdk_root() / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl", "hdll CDL netlist")
+
+
+def lef_path(lib):
+    library(lib)
+    if lib == "sky130_fd_sc_hd":
+        return _existing(pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef", "hd LEF")
+    return _existing(pdk_root() / "sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef", "hdll LEF")
+
+
+def model_library():
+    return _existing(pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice", "combined model library")
+
+
+def shipped_liberty_path(lib, corner_name):
+    """The kit's Liberty of a library and corner, or None where the kit ships none."""
+    library(lib)
+    if lib == "sky130_fd_sc_hd":
+        path = pdk_root() / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner_name}.lib"
+    else:
+        path = pdk_root() / f"sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner_name}.lib.gz"
+    return path if path.is_file() else None
+
+
+def read_text(path):
+    path = Path(path)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt", errors="replace") as file:
+            return file.read()
+    return path.read_text(errors="replace")

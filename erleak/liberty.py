@@ -1,0 +1,220 @@
+"""Liberty fragments from the results table, their header, and the header check after merging."""
+
+import re
+from pathlib import Path
+
+import sympy
+from liberty.parser import parse_liberty
+
+from . import kit, netlist
+from .errors import LibertyError
+
+UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
+COPIED = ("input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall", "output_threshold_pct_rise",
+          "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+          "slew_upper_threshold_pct_rise", "slew_derate_from_library")
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+RAIL_SHARE = 0.1
+PG_PINS = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power"))
+
+
+# READING HEADERS
+
+def header_text(text, where):
+    """The library group up to its first cell, closed, so that liberty-parser reads the header alone."""
+    cut = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not re.match(r"\s*(/\*.*?\*/\s*)*library\s*\(", text, re.S):
+        raise LibertyError(f"{where} does not begin with a library group")
+    return (text[:cut.start()] if cut else text.rstrip().rstrip("}")) + "\n}\n"
+
+
+def read_header(text, where):
+    try:
+        group = parse_liberty(header_text(text, where))
+    except Exception as error:
+        raise LibertyError(f"{where}: the header cannot be parsed ({str(error).splitlines()[0][:200]})") from None
+    facts = {}
+    for attribute in group.attributes:
+        if attribute.name in UNITS:
+            facts[attribute.name] = str(attribute.value).strip('"')
+        elif attribute.name == "capacitive_load_unit":
+            number, unit = attribute.value
+            facts["capacitive_load_unit"] = f"{float(number):g}{str(unit).strip(chr(34))}"
+        elif attribute.name in ("nom_process", "nom_temperature", "nom_voltage") + COPIED:
+            facts[attribute.name] = float(attribute.value)
+        elif attribute.name == "voltage_map":
+            facts.setdefault("voltage_map", {})[str(attribute.value[0]).strip('"')] = float(attribute.value[1])
+        elif attribute.name == "default_operating_conditions":
+            facts["default_operating_conditions"] = str(attribute.value).strip('"')
+    conditions = group.get_groups("operating_conditions")
+    if conditions:
+        first = conditions[0]
+        facts["operating_conditions"] = {"name": str(first.args[0]).strip('"'),
+                                         **{key: float(first[key]) for key in ("process", "voltage", "temperature")}}
+    missing = [name for name in UNITS + ("capacitive_load_unit", "nom_voltage", "nom_temperature") if name not in facts]
+    if missing:
+        raise LibertyError(f"{where}: the header has no {', '.join(missing)}")
+    return facts
+
+
+def shipped_header(library, corner_name):
+    """Units, conditions and voltage map of the kit's Liberty, or None where the kit ships no such corner."""
+    path = kit.shipped_liberty_path(library, corner_name)
+    if path is None:
+        return None
+    text = kit.read_text(path)
+    cut = re.search(r"^\s*cell\s*\(", text, re.M)
+    return read_header(text[:cut.start()] if cut else text, str(path))
+
+
+def header_facts(library, corner_name):
+    """What our header says: units from the kit's tt_025C_1v80 header, conditions from the corner table."""
+    corner = kit.corner(corner_name)
+    units = shipped_header(library, "tt_025C_1v80")
+    if units is None:
+        raise LibertyError(f"the kit ships no tt_025C_1v80 Liberty for {library}, so the units are unknown")
+    shipped = shipped_header(library, corner_name)
+    facts = {key: units[key] for key in UNITS + ("capacitive_load_unit",)}
+    facts.update({key: (shipped or units)[key] for key in COPIED if key in (shipped or units)})
+    facts["nom_process"] = (shipped or units).get("nom_process", 1.0)
+    facts["nom_voltage"], facts["nom_temperature"] = corner.vdd, float(corner.temp)
+    facts["operating_conditions"] = {"name": corner.name, "process": facts["nom_process"],
+                                     "voltage": corner.vdd, "temperature": float(corner.temp)}
+    facts["voltage_map"] = {"VPWR": corner.vdd, "VGND": 0.0, "VNB": 0.0, "VPB": corner.vdd}
+    return facts
+
+
+def unit_value(text):
+    match = re.fullmatch(r"\s*([\d.eE+-]+)?\s*([fpnumk]?)(W|F|V|A|s|ohm|f)\s*", text.replace("pf", "pF").replace("ff", "fF"))
+    if not match:
+        raise LibertyError(f"unreadable unit {text!r}")
+    return float(match[1] or 1) * PREFIXES[match[2]]
+
+
+# WRITING
+
+def library_name(library, corner_name):
+    return f"erleak_{library}__{corner_name}"
+
+
+def write_header(library, corner_name, facts):
+    conditions = facts["operating_conditions"]
+    number, unit = re.fullmatch(r"([\d.]+)(\w+)", facts["capacitive_load_unit"]).groups()
+    lines = [f'library ("{library_name(library, corner_name)}") {{',
+             '  technology ("cmos");',
+             '  delay_model : "table_lookup";']
+    lines += [f'  {key} : "{facts[key]}";' for key in UNITS]
+    lines += [f'  capacitive_load_unit ({number}, "{unit}");']
+    lines += [f"  {key} : {facts[key]:g};" for key in COPIED if key in facts]
+    lines += [f"  nom_process : {facts['nom_process']:g};",
+              f"  nom_temperature : {facts['nom_temperature']:g};",
+              f"  nom_voltage : {facts['nom_voltage']:g};",
+              f'  operating_conditions ("{conditions["name"]}") {{',
+              f"    process : {conditions['process']:g};",
+              f"    temperature : {conditions['temperature']:g};",
+              f"    voltage : {conditions['voltage']:g};",
+              "  }",
+              f'  default_operating_conditions : "{conditions["name"]}";']
+    lines += [f'  voltage_map ("{name}", {value:g});' for name, value in facts["voltage_map"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def logic_level(voltage, vdd):
+    if voltage <= RAIL_SHARE * vdd:
+        return 0
+    if voltage >= (1 - RAIL_SHARE) * vdd:
+        return 1
+    return None
+
+
+def liberty_expression(expression):
+    text = str(expression)
+    if text in ("True", "False"):
+        raise LibertyError(f"the measured output is constant ({text})")
+    return text.replace("~", "!").replace(" ", "")
+
+
+def function(sub, table, vdd):
+    """Sum of products of the measured truth table; float states are don't-cares."""
+    symbols = sympy.symbols(" ".join(sub.inputs), seq=True)
+    ones, cares = [], []
+    for row in table.itertuples():
+        bits = [int(bit) for bit in row.state]
+        if row.klass == "float":
+            cares.append(bits)
+            continue
+        level = logic_level(row.v_out, vdd)
+        if level is None:
+            raise LibertyError(f"{sub.name} state {row.state}: output at {row.v_out:.3g} V is not within "
+                               f"{RAIL_SHARE:.0%} of a rail")
+        if level:
+            ones.append(bits)
+    expression = liberty_expression(sympy.SOPform(symbols, ones, cares))
+    three_state = None
+    if cares:
+        three_state = liberty_expression(sympy.SOPform(symbols, cares))
+    return expression, three_state
+
+
+def write_cell(sub, table, corner_name, leakage_unit, capacitance=None, capacitance_unit=None):
+    """One cell group; table holds the cell's logic and float rows of one corner."""
+    corner = kit.corner(corner_name)
+    written = table[table.klass.isin(["logic", "float"])]
+    if len(written) != 2 ** len(sub.inputs):
+        raise LibertyError(f"{sub.name} at {corner_name}: {len(written)} states, {2 ** len(sub.inputs)} expected")
+    expression, three_state = function(sub, written, corner.vdd)
+    mean = written.p_total.mean() / leakage_unit
+    lines = [f'  cell ("{sub.name}") {{',
+             f"    area : {netlist.area(sub.library, sub.cell):g};",
+             f"    cell_leakage_power : {mean:.6g};"]
+    for name, kind in PG_PINS:
+        lines += [f'    pg_pin ("{name}") {{', f'      pg_type : "{kind}";', f'      voltage_name : "{name}";']
+        if kind in ("pwell", "nwell"):
+            lines += ['      physical_connection : "device_layer";']
+        lines += ["    }"]
+    for row in written.itertuples():
+        lines += ["    leakage_power () {", f'      when : "{row.when}";', f"      value : {row.p_total / leakage_unit:.6g};", "    }"]
+    for pin in sub.inputs:
+        lines += [f'    pin ("{pin}") {{', '      direction : "input";']
+        if capacitance and pin in capacitance:
+            lines += [f"      capacitance : {capacitance[pin] / capacitance_unit:.6g};"]
+        lines += ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
+    lines += [f'    pin ("{sub.output}") {{', '      direction : "output";', f'      function : "{expression}";']
+    if three_state:
+        lines += [f'      three_state : "{three_state}";']
+        if capacitance and sub.output in capacitance:
+            lines += [f"      capacitance : {capacitance[sub.output] / capacitance_unit:.6g};"]
+    lines += ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }", "  }"]
+    return "\n".join(lines) + "\n"
+
+
+# CHECKING A MERGED LIBRARY
+
+def check_header(path, library, corner_name):
+    """Differences between a merged library's header and the kit and corner table; empty when it agrees."""
+    written = read_header(Path(path).read_text(), str(path))
+    corner = kit.corner(corner_name)
+    reference = shipped_header(library, "tt_025C_1v80")
+    shipped = shipped_header(library, corner_name)
+    problems = []
+    for key in UNITS + ("capacitive_load_unit",):
+        if unit_value(written[key]) != unit_value(reference[key]):
+            problems.append(f"{key} is {written[key]}, the kit's {library} tt_025C_1v80 header has {reference[key]}")
+    expected = {"nom_voltage": corner.vdd, "nom_temperature": float(corner.temp)}
+    conditions = written.get("operating_conditions")
+    if conditions is None:
+        problems.append("no operating_conditions group")
+    else:
+        expected |= {"operating_conditions.voltage": corner.vdd, "operating_conditions.temperature": float(corner.temp)}
+        written |= {f"operating_conditions.{key}": value for key, value in conditions.items()}
+        if conditions["name"] != corner_name:
+            problems.append(f"operating_conditions is named {conditions['name']}, not {corner_name}")
+    for key, value in expected.items():
+        if abs(written[key] - value) > 1e-9:
+            problems.append(f"{key} is {written[key]:g}, the corner table has {value:g}")
+        if shipped and key in shipped and abs(shipped[key] - written[key]) > 1e-9:
+            problems.append(f"{key} is {written[key]:g}, the kit's {corner_name} header has {shipped[key]:g}")
+    for pin, value in {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}.items():
+        if abs(written.get("voltage_map", {}).get(pin, float("nan")) - value) > 1e-9 or pin not in written.get("voltage_map", {}):
+            problems.append(f"voltage_map of {pin} is not {value:g}")
+    return problems

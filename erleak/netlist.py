@@ -1,0 +1,127 @@
+"""Cell netlists from the kit, in the form that ngspice runs with the combined models."""
+
+import dataclasses
+import functools
+import re
+
+from . import kit
+from .errors import KitError
+
+KEPT = ("m", "w", "l", "mult", "sa", "sb", "sd")
+
+
+@dataclasses.dataclass(frozen=True)
+class Subcircuit:
+    library: str
+    cell: str           # short name, such as nand3_1
+    ports: tuple
+    text: str           # .subckt ... .ends, ready for ngspice
+
+    @property
+    def name(self):
+        return f"{self.library}__{self.cell}"
+
+    @property
+    def output(self):
+        return kit.OUTPUTS[self.cell]
+
+    @property
+    def inputs(self):
+        return tuple(port for port in self.ports if port not in kit.POWER_PINS and port != self.output)
+
+
+@functools.cache
+def _blocks(path):
+    """Every .subckt block of a netlist file, by lower-case name, continuation lines joined."""
+    lines = kit.read_text(path).splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.rstrip())
+    blocks, current = {}, None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = [line]
+            blocks[words[1].lower()] = current
+        elif current is not None:
+            current.append(line)
+            if head == ".ends":
+                current = None
+    return blocks
+
+
+def _hd(block):
+    return [line for line in block if line.strip() and not line.startswith("*")]
+
+
+def convert_cdl_device(line):
+    """One CDL transistor line as an X instance of the kit's sky130_fd_pr__ subcircuit model."""
+    words = line.split()
+    if len(words) < 6 or any("=" in word for word in words[1:6]):
+        raise KitError(f"unreadable CDL device line: {line}")
+    name, nodes, model = words[0], words[1:5], words[5]
+    values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    kept = " ".join(f"{key}={values[key]}" for key in KEPT if key in values)
+    return f"X{name} {' '.join(nodes)} sky130_fd_pr__{model} {kept}"
+
+
+def _hdll(block):
+    out = []
+    for line in block:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        head = stripped.split()[0]
+        if head[0] in "Mm":
+            out.append(convert_cdl_device(stripped))
+        elif head.lower() in (".subckt", ".ends"):
+            out.append(stripped)
+        else:
+            raise KitError(f"unexpected line in an hdll cell: {stripped}")
+    return out
+
+
+def subcircuit(library, cell):
+    kit.library(library)
+    blocks = _blocks(kit.netlist_path(library))
+    name = f"{library}__{cell}"
+    block = blocks.get(name.lower())
+    if block is None:
+        raise KitError(f"{name} is not a cell of the kit's {library} netlist")
+    lines = _hd(block) if library == "sky130_fd_sc_hd" else _hdll(block)
+    ports = tuple(lines[0].split()[2:])
+    if cell not in kit.OUTPUTS:
+        raise KitError(f"{name} is in the kit but not one of erleak's cells ({', '.join(kit.OUTPUTS)})")
+    missing = set(kit.POWER_PINS + (kit.OUTPUTS[cell],)) - set(ports)
+    if missing:
+        raise KitError(f"{name} has no port {', '.join(sorted(missing))}")
+    return Subcircuit(library, cell, ports, "\n".join(lines) + "\n")
+
+
+def devices(sub):
+    """(name, drain, gate, source, bulk, model, values) for every transistor of a subcircuit."""
+    found = []
+    for line in sub.text.splitlines()[1:-1]:
+        words = line.split()
+        values = {key.lower(): value for key, value in (word.split("=", 1) for word in words[6:] if "=" in word)}
+        found.append((words[0], *words[1:5], words[5], values))
+    return found
+
+
+def area(library, cell):
+    """Width times height from the kit's LEF SIZE, in square micrometres."""
+    name = f"{library}__{cell}"
+    text = kit.read_text(kit.lef_path(library))
+    match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
+    if not match:
+        raise KitError(f"{name} has no MACRO in {kit.lef_path(library)}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match[1], re.M)
+    if not size:
+        raise KitError(f"the LEF MACRO of {name} has no SIZE")
+    return round(float(size[1]) * float(size[2]), 6)

@@ -1,0 +1,132 @@
+"""libngspice in shared mode, one instance per process."""
+
+import ctypes
+import ctypes.util
+import math
+import os
+import re
+
+from .errors import SessionError
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+# OP OUTCOMES
+FALLBACK = re.compile(r"transient op", re.I)
+STEPPING = re.compile(r"(gmin|source) stepping completed", re.I)
+
+_instance = None
+
+
+def library_path():
+    return os.environ.get("ERLEAK_LIBNGSPICE") or ctypes.util.find_library("ngspice") or "libngspice.so.0"
+
+
+class Session:
+    """One libngspice per process; libngspice keeps global state, so parallel work is parallel processes."""
+
+    def __init__(self, folder):
+        global _instance
+        if _instance is not None:
+            raise SessionError("this process already holds a libngspice session")
+        self.folder = folder
+        folder.mkdir(parents=True, exist_ok=True)
+        os.chdir(folder)
+        try:
+            self._lib = ctypes.CDLL(library_path())
+        except OSError as error:
+            raise SessionError(f"cannot load libngspice ({library_path()}): {error}") from None
+        self.output = []
+        self.exited = None
+        self._callbacks = (_SEND_CHAR(self._text), _SEND_STAT(self._status), _EXIT(self._exit))
+        self._lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        _instance = self
+        for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+            self.command(line)
+        self.version = self._version()
+
+    def _text(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.output.append(line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line)
+        return 0
+
+    def _status(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit_, ident, user):
+        self.exited = status
+        return 0
+
+    def _version(self):
+        start = len(self.output)
+        self.command("version -s")
+        found = re.search(r"ngspice-(\S+)", "\n".join(self.output[start:]))
+        return found[1] if found else "unknown"
+
+    def command(self, text):
+        start = len(self.output)
+        failed = self._lib.ngSpice_Command(text.encode())
+        if self.exited is not None:
+            raise SessionError(f"ngspice exited ({self.exited}) on '{text}': {self.tail(start)}")
+        if failed:
+            raise SessionError(f"ngspice refused '{text}': {self.tail(start)}")
+        return self.output[start:]
+
+    def tail(self, start, lines=6):
+        return " | ".join(line.strip() for line in self.output[start:][-lines:] if line.strip())
+
+    def load(self, text):
+        lines = [line for line in text.splitlines()]
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        start = len(self.output)
+        failed = self._lib.ngSpice_Circ(array)
+        errors = [line for line in self.output[start:] if re.search(r"error|could not find|unknown", line, re.I)]
+        if failed or self.exited is not None or errors:
+            raise SessionError("ngspice could not load the deck: " + " | ".join(errors[:5] or self.output[start:][-5:]))
+
+    def op(self):
+        """Run one operating point; return (its output lines, how it converged)."""
+        start = len(self.output)
+        self.command("op")
+        lines = self.output[start:]
+        text = "\n".join(lines)
+        if FALLBACK.search(text):
+            return lines, "fallback"
+        if re.search(r"simulation\(s\) aborted|no convergence|singular matrix", text, re.I):
+            return lines, "failed"
+        if STEPPING.search(text):
+            return lines, "stepping"
+        return lines, "newton"
+
+    def vectors(self):
+        """Every real vector of the current plot, by lower-case name, as its first value."""
+        names = self._lib.ngSpice_AllVecs(self._lib.ngSpice_CurPlot())
+        values, index = {}, 0
+        while names and names[index]:
+            name = names[index].decode()
+            index += 1
+            info = self._lib.ngGet_Vec_Info(name.encode())
+            if not info or info.contents.length < 1 or not info.contents.real:
+                values[name.lower()] = math.nan
+            else:
+                values[name.lower()] = info.contents.real[0]
+        return values
+
+    def vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real:
+            return None
+        return [info.contents.real[index] for index in range(info.contents.length)]
+
+    def clear(self):
+        self.command("destroy all")

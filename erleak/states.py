@@ -1,0 +1,119 @@
+"""Leakage states: applying them in a session, and reading power from the raw currents."""
+
+import itertools
+import math
+
+from . import kit
+from .errors import RejectedState
+from .options import INPUT_CURRENT_LIMIT, KCL_FLOOR, KCL_RELATIVE, NEGATIVE_POWER_LIMIT
+
+SUPPLIES = ("VPWR", "VPB")
+GROUNDS = ("VGND", "VNB")
+
+COLUMNS = ["library", "cell", "bench", "state", "when", "klass", "p_total", "p_vpwr", "p_vpb", "p_inputs",
+           "p_output", "i_vgnd", "i_vnb", "v_out", "convergence"]
+
+
+def state_pins(bench):
+    """The pins a state string sets, in order: the inputs, and Z for the held bench."""
+    return bench.sub.inputs + ((bench.sub.output,) if bench.held else ())
+
+
+def states(bench):
+    pins = state_pins(bench)
+    found = ["".join(bits) for bits in itertools.product("01", repeat=len(pins))]
+    if bench.sub.cell in kit.ENABLES:
+        enable = pins.index(kit.ENABLES[bench.sub.cell])
+        if bench.held:
+            found = [state for state in found if state[enable] == "0"]
+    return found
+
+
+def klass(bench, state):
+    if bench.held:
+        return "held"
+    enable = kit.ENABLES.get(bench.sub.cell)
+    if enable and state[bench.sub.inputs.index(enable)] == "0":
+        return "float"
+    return "logic"
+
+
+def when(inputs, state):
+    """Liberty's when string, every input named."""
+    return "&".join(pin if bit == "1" else "!" + pin for pin, bit in zip(inputs, state))
+
+
+def levels(bench, state, vdd):
+    """Voltage of every source of the bench in a state."""
+    values = {port: 0.0 for port in bench.driven}
+    values.update({port: vdd for port in SUPPLIES})
+    values.update({pin: vdd if bit == "1" else 0.0 for pin, bit in zip(state_pins(bench), state)})
+    return values
+
+
+def apply(session, bench, state, vdd):
+    for port, value in levels(bench, state, vdd).items():
+        session.command(f"alter {bench.source(port)} = {value:g}")
+
+
+def release(session, bench):
+    for port in bench.driven:
+        session.command(f"alter {bench.source(port)} = 0")
+
+
+def measure(session, bench, state, vdd, corner_name):
+    """One operating point of the live bench; the raw currents and voltages that it owns."""
+    apply(session, bench, state, vdd)
+    try:
+        lines, convergence = session.op()
+        if convergence == "fallback":
+            raise RejectedState(bench.label, state, corner_name,
+                                "ngspice fell back to a transient operating point after Newton, gmin and source stepping failed")
+        if convergence == "failed":
+            raise RejectedState(bench.label, state, corner_name, "no operating point: " + " | ".join(lines[-3:]))
+        raw = {name: value for name, value in session.vectors().items() if bench.owns(name)}
+    finally:
+        session.clear()
+        release(session, bench)
+    return raw, convergence
+
+
+def evaluate(bench, state, corner_name, raw, convergence="newton"):
+    """The results row of one state, or RejectedState under the plan's rules."""
+    def reject(reason):
+        raise RejectedState(bench.label, state, corner_name, reason)
+
+    def read(name):
+        value = raw.get(name.lower())
+        if value is None:
+            reject(f"vector {name.lower()} is missing")
+        if not math.isfinite(value):
+            reject(f"vector {name.lower()} is {value}")
+        return value
+
+    current = {port: read(f"{bench.source(port)}#branch") for port in bench.driven}
+    voltage = {port: read(bench.node(port)) for port in bench.driven}
+    power = {port: -voltage[port] * current[port] for port in bench.driven}
+    vdd = voltage["VPWR"]
+    inputs = bench.sub.inputs
+    output = bench.sub.output
+
+    for pin in inputs:
+        if abs(current[pin]) > INPUT_CURRENT_LIMIT:
+            reject(f"input {pin} carries {current[pin]:.3g} A, above {INPUT_CURRENT_LIMIT:g} A, so the solution has not settled")
+    total = sum(power.values())
+    if total < -NEGATIVE_POWER_LIMIT * vdd:
+        reject(f"leakage power is negative ({total:.3g} W)")
+    largest = max(abs(value) for value in current.values())
+    residual = sum(current.values())
+    if abs(residual) > KCL_RELATIVE * largest + KCL_FLOOR:
+        reject(f"source currents sum to {residual:.3g} A, above {KCL_RELATIVE:g} of {largest:.3g} A plus {KCL_FLOOR:g} A")
+
+    return {
+        "library": bench.sub.library, "cell": bench.sub.cell, "bench": bench.uid, "state": state,
+        "when": when(inputs, state[:len(inputs)]), "klass": klass(bench, state),
+        "p_total": total, "p_vpwr": power["VPWR"], "p_vpb": power["VPB"],
+        "p_inputs": sum(power[pin] for pin in inputs), "p_output": power.get(output, 0.0) if bench.held else 0.0,
+        "i_vgnd": current["VGND"], "i_vnb": current["VNB"], "v_out": read(bench.node(output)),
+        "convergence": convergence,
+    }

@@ -1,0 +1,88 @@
+import concurrent.futures
+import multiprocessing
+import re
+import string
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from erleak import kit, runner
+from sessions import measure
+
+pytestmark = pytest.mark.slow
+
+CASES = Path(__file__).parent / "cases"
+HD = "sky130_fd_sc_hd"
+
+RUNS = {
+    "abstol": ([(HD, ["nand3_1", "einvp_1"])], "tt", 25, 1.8, [("hd_nand3_1", "000")], {"abstol": 1e-18}),
+    "forced": ([(HD, ["einvp_1"])], "tt", 25, 1.8, [("hd_einvp_1", "00")], {"abstol": 1e-18},
+               ["optran 1 0 0 100n 10u 0"]),
+    "shared": ([(HD, ["nand3_1", "einvp_1"])], "tt", 25, 1.8,
+               [("hd_einvp_1", "00"), ("hd_einvp_1", "10"), ("hd_nand3_1", "000")]),
+    "alone": ([(HD, ["nand3_1"])], "tt", 25, 1.8, [("hd_nand3_1", "000")]),
+    "warmed": ([(HD, ["nand3_1"])], "tt", 25, 1.8, [("hd_nand3_1", "011")], None, (), 125),
+    "fresh": ([(HD, ["nand3_1"])], "tt", 125, 1.8, [("hd_nand3_1", "011")]),
+}
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """Every session of this module at once, each in a process of its own."""
+    context = multiprocessing.get_context("spawn")
+    pools = {name: concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) for name in RUNS}
+    futures = {name: pools[name].submit(measure, *arguments) for name, arguments in RUNS.items()}
+    answers = {name: future.result() for name, future in futures.items()}
+    for pool in pools.values():
+        pool.shutdown()
+    return answers
+
+
+def batch_power(case, tmp_path):
+    """Leakage power printed by a plain ngspice -b run of a deck in tests/cases."""
+    text = string.Template((CASES / case).read_text()).substitute(
+        models=kit.model_library(), netlist=kit.netlist_path(HD))
+    deck = tmp_path / case
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found = re.search(r"^p\s*=\s*(\S+)", done.stdout, re.M)
+    assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
+    return float(found[1])
+
+
+def test_every_state_converges_without_fallback(characterized):
+    for library in kit.LIBRARIES:
+        table = runner.results(library, ["nand3_1", "inv_8"], "tt_025C_1v80", characterized)
+        assert list(table.groupby("cell").size().sort_index()) == [2, 8]
+        assert set(table.convergence) <= {"newton", "stepping"}
+
+
+@pytest.mark.xfail(strict=True, reason="ngspice 45 here converges hd nand3_1 state 000 at abstol 1e-18 by Newton "
+                                       "(55.9 fW), so the fallback of design-review finding R1 does not occur")
+def test_abstol_1e18_rejects_nand3_state_000(runs):
+    assert isinstance(runs["abstol"][0], str)
+    assert re.search(r"sky130_fd_sc_hd__nand3_1 state 000 at tt@25", runs["abstol"][0])
+
+
+def test_transient_op_fallback_names_cell_state_and_corner(runs):
+    answer = runs["forced"][0]
+    assert isinstance(answer, str), answer
+    assert re.search(r"sky130_fd_sc_hd__einvp_1 state 00 at tt@25: .*transient operating point", answer)
+
+
+def test_float_cell_leaves_nand3_state_000_alone(runs):
+    shared, alone = runs["shared"][-1], runs["alone"][0]
+    assert runs["shared"][0]["klass"] == "float"
+    assert shared["p_total"] == pytest.approx(alone["p_total"], rel=0.01)
+
+
+def test_temperature_changed_in_session_equals_a_fresh_deck(runs):
+    assert runs["warmed"][0]["p_total"] == pytest.approx(runs["fresh"][0]["p_total"], rel=1e-3)
+
+
+@pytest.mark.parametrize("state", ["000", "111"])
+def test_leakage_against_a_batch_run(state, characterized, tmp_path):
+    table = runner.results(HD, ["nand3_1", "inv_8"], "tt_025C_1v80", characterized)
+    measured = table[(table.cell == "nand3_1") & (table.state == state)].p_total.item()
+    assert measured == pytest.approx(batch_power(f"hd_nand3_1_state_{state}.sp", tmp_path), rel=0.02)

@@ -1,0 +1,131 @@
+import math
+
+import pytest
+
+from erleak import deck, netlist, states
+from erleak.errors import RejectedState
+
+VDD = 1.8
+
+
+@pytest.fixture
+def bench():
+    return deck.Bench(netlist.subcircuit("sky130_fd_sc_hd", "nand3_1"))
+
+
+def raw_of(bench, state, currents):
+    """Raw vectors of a state with the given source currents (A); unnamed sources carry none."""
+    raw = {}
+    for port, level in states.levels(bench, state, VDD).items():
+        raw[f"{bench.source(port)}#branch".lower()] = currents.get(port, 0.0)
+        raw[bench.node(port).lower()] = level
+    raw[bench.node("Y").lower()] = VDD
+    return raw
+
+
+def balanced(vpwr, vpb=0.0, inputs=None):
+    """VPWR and VPB deliver, VGND returns the sum."""
+    currents = {"VPWR": -vpwr, "VPB": -vpb, **(inputs or {})}
+    currents["VGND"] = -sum(currents.values())
+    return currents
+
+
+def test_power_of_every_source(bench):
+    row = states.evaluate(bench, "000", "tt", raw_of(bench, "000", balanced(3.1e-14, 2e-17)))
+    assert row["p_vpwr"] == pytest.approx(VDD * 3.1e-14)
+    assert row["p_vpb"] == pytest.approx(VDD * 2e-17)
+    assert row["p_total"] == pytest.approx(VDD * (3.1e-14 + 2e-17))
+    assert row["when"] == "!A&!B&!C"
+
+
+def test_input_power_counts_for_a_high_input(bench):
+    row = states.evaluate(bench, "100", "tt", raw_of(bench, "100", balanced(1e-13, inputs={"A": -5e-16})))
+    assert row["p_inputs"] == pytest.approx(VDD * 5e-16)
+    assert row["p_total"] == pytest.approx(VDD * (1e-13 + 5e-16))
+
+
+def test_kcl_just_inside_and_just_past(bench):
+    largest = 1e-12
+    limit = 1e-3 * largest + 1e-15
+    inside = balanced(largest)
+    inside["VNB"] = -0.99 * limit
+    states.evaluate(bench, "000", "tt", raw_of(bench, "000", inside))
+    past = balanced(largest)
+    past["VNB"] = -1.01 * limit
+    with pytest.raises(RejectedState, match="nand3_1 state 000 at tt: source currents sum"):
+        states.evaluate(bench, "000", "tt", raw_of(bench, "000", past))
+
+
+def test_kcl_limit_follows_the_largest_current_in_both_orders(bench):
+    # 2e-15 of imbalance is inside 1e-3 of 2 nA but past 1e-3 of 1 pA plus 1e-15
+    for vpwr, vpb, passes in ((2e-9, 1e-12, True), (1e-12, 2e-9, True), (1e-12, 1e-13, False), (1e-13, 1e-12, False)):
+        currents = balanced(vpwr, vpb)
+        currents["VNB"] = -2.5e-15
+        if passes:
+            states.evaluate(bench, "000", "tt", raw_of(bench, "000", currents))
+        else:
+            with pytest.raises(RejectedState, match="sum"):
+                states.evaluate(bench, "000", "tt", raw_of(bench, "000", currents))
+
+
+def test_input_current_just_inside_and_just_past(bench):
+    states.evaluate(bench, "010", "tt", raw_of(bench, "010", balanced(1e-12, inputs={"B": -0.99e-15})))
+    with pytest.raises(RejectedState, match="input B carries"):
+        states.evaluate(bench, "010", "tt", raw_of(bench, "010", balanced(1e-12, inputs={"B": -1.01e-15})))
+
+
+def test_negative_power_just_inside_and_just_past(bench):
+    states.evaluate(bench, "000", "tt", raw_of(bench, "000", balanced(-0.99e-17)))
+    with pytest.raises(RejectedState, match="negative"):
+        states.evaluate(bench, "000", "tt", raw_of(bench, "000", balanced(-1.01e-17)))
+
+
+def test_missing_vector_and_nan_are_rejected(bench):
+    raw = raw_of(bench, "000", balanced(1e-13))
+    del raw[f"{bench.source('VPB')}#branch".lower()]
+    with pytest.raises(RejectedState, match="missing"):
+        states.evaluate(bench, "000", "tt", raw)
+    raw = raw_of(bench, "000", balanced(1e-13))
+    raw[bench.node("Y").lower()] = math.nan
+    with pytest.raises(RejectedState, match="nan"):
+        states.evaluate(bench, "000", "tt", raw)
+
+
+class FallbackSession:
+    commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def op(self):
+        return ["Note: Transient op started", "Note: Transient op finished successfully"], "fallback"
+
+    def vectors(self):
+        raise AssertionError("a rejected state must not be read")
+
+    def clear(self):
+        pass
+
+
+def test_fallback_is_rejected_and_the_cell_released(bench):
+    session = FallbackSession()
+    with pytest.raises(RejectedState, match=r"sky130_fd_sc_hd__nand3_1 state 000 at tt_025C_1v80: .*transient"):
+        states.measure(session, bench, "000", VDD, "tt_025C_1v80")
+    assert session.commands[-len(bench.driven):] == [f"alter {bench.source(port)} = 0" for port in bench.driven]
+
+
+def test_states_and_classes():
+    einvp = deck.Bench(netlist.subcircuit("sky130_fd_sc_hd", "einvp_1"))
+    held = deck.Bench(einvp.sub, held=True)
+    assert states.states(einvp) == ["00", "01", "10", "11"]
+    assert [states.klass(einvp, state) for state in states.states(einvp)] == ["float", "logic", "float", "logic"]
+    assert states.states(held) == ["000", "001", "100", "101"]
+    assert states.klass(held, "001") == "held"
+
+
+def test_bench_owns_only_its_own_vectors():
+    einvp = deck.Bench(netlist.subcircuit("sky130_fd_sc_hd", "einvp_1"))
+    held = deck.Bench(einvp.sub, held=True)
+    assert einvp.owns("hd_einvp_1_z") and einvp.owns("vhd_einvp_1_te#branch") and einvp.owns("xhd_einvp_1.a_27_47#")
+    assert not einvp.owns("hd_einvp_1_held_z") and not einvp.owns("vhd_einvp_1_held_z#branch")
+    assert held.owns("hd_einvp_1_held_z") and not held.owns("hd_einvp_1_z")
