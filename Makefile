@@ -1,16 +1,27 @@
 LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
-CELLS     := nand3_1 inv_8
-CORNERS   := tt_025C_1v80
+CELLS     := nand3_1 nor3_2 a21oi_1 mux2i_1 einvp_1 inv_8
+CORNERS   := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 tt_125C_1v80
 VENV      := .venv
-ERLEAK    := $(VENV)/bin/erleak
+ERLEAK    := $(VENV)/bin/python -m erleak.cli
 PYTHON    := $(VENV)/bin/python
 BUILD     := build
+ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
 
-LIBS := $(foreach l,$(LIBRARIES),$(foreach c,$(CORNERS),$(BUILD)/lib/erleak_$(l)__$(c).lib))
+.PHONY: lib test setup characterize liberty reports clean
 
-.PHONY: lib test setup characterize liberty clean
-
-lib: $(LIBS)
+# Only the corners that erleak liberty wrote (those that pass the kit gate, and those the kit ships
+# no Liberty for) are merged: one header, the cell fragments, the closing brace, then the header check.
+lib: liberty
+	rm -rf $(BUILD)/lib
+	mkdir -p $(BUILD)/lib
+	for header in $(BUILD)/liberty/*/*/header.lib; do \
+	    [ -f "$$header" ] || { echo "no corner was written" >&2; exit 1; }; \
+	    folder=$${header%/header.lib}; corner=$${folder##*/}; library=$$(basename $$(dirname $$folder)); \
+	    out=$(BUILD)/lib/erleak_$${library}__$${corner}.lib; \
+	    { cat $$header; cat $$folder/cells/*.lib; echo "}"; } > $$out.tmp || exit 1; \
+	    $(ERLEAK) check-header $$out.tmp --library $$library --corner $$corner || exit 1; \
+	    mv $$out.tmp $$out; \
+	done
 
 setup: $(VENV)/.installed
 
@@ -21,21 +32,14 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 characterize: setup
-	$(ERLEAK) characterize --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
+	$(ERLEAK) characterize $(ARGS)
 
 liberty: characterize
-	$(ERLEAK) liberty --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
+	$(ERLEAK) liberty $(ARGS)
 
-# One header, the cell fragments, the closing brace; then the header against the kit and the corner.
-$(BUILD)/lib/erleak_%.lib: liberty
-	@mkdir -p $(dir $@)
-	$(eval library := $(firstword $(subst __, ,$*)))
-	$(eval corner := $(lastword $(subst __, ,$*)))
-	{ cat $(BUILD)/liberty/$(library)/$(corner)/header.lib; \
-	  cat $(foreach c,$(CELLS),$(BUILD)/liberty/$(library)/$(corner)/cells/$(c).lib); \
-	  echo "}"; } > $@.tmp
-	$(ERLEAK) check-header $@.tmp --library $(library) --corner $(corner)
-	mv $@.tmp $@
+# The run named in every report: the command, the date and the simulator.
+reports: characterize
+	$(ERLEAK) report $(ARGS) --run "make reports, $$(date -u +%Y-%m-%d), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)"
 
 test: setup
 	$(PYTHON) -m pytest -q

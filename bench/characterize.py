@@ -8,14 +8,18 @@ import tempfile
 import time
 from pathlib import Path
 
-from erleak import deck, kit, states
+from erleak import capacitance, deck, kit, states
 from erleak.options import option_string
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
-CELLS = ("nand3_1", "inv_8")
-CORNER = kit.corner("tt_025C_1v80")
+CELLS = ("nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8")
+CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_125C_1v80")
+CORNER = kit.corner(CORNERS[0])
+JOBS = 8
 SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
+ERLEAK = ["erleak", "characterize", "--libraries", *LIBRARIES, "--cells", *CELLS, "--corners", *CORNERS,
+          "--jobs", str(JOBS), "--no-cache"]
 
 
 def ngspice_version():
@@ -28,90 +32,141 @@ def ngspice_version():
     return found[0]
 
 
-def erleak_time(build):
-    command = [str(ROOT / ".venv" / "bin" / "erleak"), "characterize", "--libraries", *LIBRARIES, "--cells", *CELLS,
-               "--corners", CORNER.name, "--build", str(build), "--no-cache"]
+def erleak_time(build, expected):
+    command = [str(ROOT / ".venv" / "bin" / ERLEAK[0]), *ERLEAK[1:], "--build", str(build)]
     start = time.perf_counter()
     finished = subprocess.run(command, capture_output=True, text=True)
+    elapsed = time.perf_counter() - start
     if finished.returncode:
-        raise RuntimeError(f"erleak characterize failed ({finished.returncode}):\n{finished.stderr}")
-    return time.perf_counter() - start
+        raise RuntimeError(f"erleak characterize failed ({finished.returncode}):\n{finished.stderr[-2000:]}")
+
+    # Every job simulated, none from a cache
+    simulated = sum(int(count) for count in re.findall(r": done, (\d+) simulated, 0 cached", finished.stderr))
+    if simulated != expected:
+        raise RuntimeError(f"erleak simulated {simulated} jobs, not the {expected} planned:\n{finished.stderr[-2000:]}")
+    return elapsed
 
 
-def batch_deck(bench, state):
+def batch_deck(bench, title, sources, commands):
     sub = bench.sub
-    lines = [f"* {sub.name} state {state}", f'.lib "{kit.model_library()}" {CORNER.process}', sub.text.strip(),
+    lines = [f"* {sub.name} {title}", f'.lib "{kit.model_library()}" {CORNER.process}', sub.text.strip(),
              f".option {option_string()}", f".temp {CORNER.temp:g}", f"Xcell {' '.join(sub.ports)} {sub.name}"]
-    lines += [f"V{port} {port} 0 {value:g}" for port, value in states.levels(bench, state, CORNER.vdd).items()]
-    lines += [".control", "set num_threads=1", "op", "print " + " ".join(f"i(V{port})" for port in SUPPLIES),
-              ".endc", ".end"]
+    lines += [f"V{port} {port} 0 {source}" for port, source in sources.items()]
+    lines += [".control", "set num_threads=1", *commands, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def batch_run(folder, bench, state):
-    deck_path = folder / f"{bench.uid}_{state}.sp"
-    deck_path.write_text(batch_deck(bench, state))
+def state_deck(bench, state):
+    sources = {port: f"{value:g}" for port, value in states.levels(bench, state, CORNER.vdd).items()}
+    return batch_deck(bench, f"state {state}", sources, ["op", "print " + " ".join(f"i(V{port})" for port in SUPPLIES)])
+
+
+def transient_deck(bench, pin, side):
+    """The same ramps as erleak's transient, with the rising charge measured by ngspice."""
+    sources = {port: f"{value:g}" for port, value in states.levels(bench, side.replace("x", "0"), CORNER.vdd).items()}
+    ramp = (0, 0, capacitance.START, 0, capacitance.START + capacitance.RAMP, CORNER.vdd, capacitance.RISE_END,
+            CORNER.vdd, capacitance.RISE_END + capacitance.RAMP, 0, capacitance.STOP, 0)
+    sources[pin] = f"pwl({' '.join(f'{value:g}' for value in ramp)})"
+    commands = [f"tran {capacitance.STEP:g} {capacitance.STOP:g} 0 {capacitance.STEP:g}",
+                f"meas tran q_rise integ i(V{pin}) from=0 to={capacitance.RISE_END:g}"]
+    return batch_deck(bench, f"pin {pin} side {side}", sources, commands)
+
+
+def batch_run(folder, name, text, wanted):
+    (folder / name).write_text(text)
     start = time.perf_counter()
-    finished = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    finished = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     elapsed = time.perf_counter() - start
-    currents = {name: float(value) for name, value in re.findall(r"^i\(v(\w+)\) = (\S+)$", finished.stdout, re.M)}
-    if finished.returncode or sorted(currents) != sorted(port.lower() for port in SUPPLIES):
-        raise RuntimeError(f"ngspice -b {deck_path.name} failed ({finished.returncode}):\n"
+    values = {key.lower(): float(value) for key, value in re.findall(r"^(\S+)\s+=\s+(\S+)", finished.stdout, re.M)
+              if key.lower() in wanted}
+    if finished.returncode or sorted(values) != sorted(wanted):
+        raise RuntimeError(f"ngspice -b {name} failed ({finished.returncode}):\n"
                            f"{finished.stdout[-800:]}{finished.stderr[-800:]}")
-    return elapsed, currents
+    return elapsed, values
 
 
-def erleak_ground_current(build, bench, state):
-    with open(build / "results" / bench.sub.library / f"{CORNER.name}.csv", newline="") as file:
-        for row in csv.DictReader(file):
-            if row["cell"] == bench.sub.cell and row["state"] == state:
-                return float(row["i_vgnd"]) + float(row["i_vnb"])
-    raise RuntimeError(f"erleak wrote no result for {bench.label} state {state}")
+def erleak_row(build, bench, suffix, match):
+    path = build / "results" / bench.sub.library / f"{CORNER.name}{suffix}"
+    with open(path, newline="") as file:
+        found = [row for row in csv.DictReader(file) if all(row.get(key) == value for key, value in match.items())]
+    if len(found) != 1:
+        raise RuntimeError(f"{path.name} has {len(found)} rows for {bench.label} {match}, not one")
+    return found[0]
 
 
 def main():
     version = ngspice_version()
+    cores = os.cpu_count()
+    if not cores:
+        raise RuntimeError("os.cpu_count() cannot tell the number of cores")
     benches = [bench for library in LIBRARIES for bench in deck.benches(library, CELLS)]
-    total_states = sum(len(states.states(bench)) for bench in benches)
+    total_states = len(CORNERS) * sum(len(states.states(bench)) for bench in benches)
+    total_transients = len(CORNERS) * sum(len(capacitance.side_states(bench, pin))
+                                          for bench in benches for pin in capacitance.measured_pins(bench))
 
-    # One state per cell, all inputs low
-    sample = [(bench, states.states(bench)[0]) for bench in benches]
+    # First state, first pin and first side state of every bench
+    sample = [(bench, states.states(bench)[0], capacitance.measured_pins(bench)[0]) for bench in benches]
+    sample = [(bench, state, pin, capacitance.side_states(bench, pin)[0]) for bench, state, pin in sample]
 
     with tempfile.TemporaryDirectory() as temporary:
         build, folder = Path(temporary) / "build", Path(temporary) / "batch"
-        erleak_seconds = erleak_time(build)
+        erleak_seconds = erleak_time(build, total_states + total_transients)
         folder.mkdir()
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-        runs = [(bench, state, *batch_run(folder, bench, state)) for bench, state in sample]
-        differences = [abs(erleak_ground_current(build, bench, state) / (currents["vgnd"] + currents["vnb"]) - 1)
-                       for bench, state, _, currents in runs]
-    if not all(difference < 1e-3 for difference in differences):
-        raise RuntimeError(f"the batch runs and erleak disagree on the ground current: {differences}")
+        runs, current_differences, capacitance_differences = [], [], []
+        for bench, state, pin, side in sample:
+            op_seconds, currents = batch_run(folder, f"{bench.uid}_{state}.sp", state_deck(bench, state),
+                                             [f"i(v{port.lower()})" for port in SUPPLIES])
+            tran_seconds, charge = batch_run(folder, f"{bench.uid}_{pin}_{side}.sp", transient_deck(bench, pin, side),
+                                             ["q_rise"])
+            runs.append((bench, state, op_seconds, pin, side, tran_seconds))
 
-    mean = sum(seconds for _, _, seconds, _ in runs) / len(runs)
-    scaled = mean * total_states
-    rows = [("erleak characterize --no-cache, fresh build folder", total_states, erleak_seconds)]
-    rows += [(f"ngspice -b, {bench.sub.name} state {state}", 1, seconds) for bench, state, seconds, _ in runs]
-    rows += [(f"ngspice -b, mean of the {len(runs)} runs above", 1, mean),
-             (f"ngspice -b, mean times {total_states} (scaled, not run)", total_states, scaled)]
-    table = ["| Item | States | Wall time |", "|---|---:|---:|"]
-    table += [f"| {item} | {count} | {seconds:.1f} s |" for item, count, seconds in rows]
+            row = erleak_row(build, bench, ".csv", {"bench": bench.uid, "state": state})
+            ground = currents["i(vvgnd)"] + currents["i(vvnb)"]
+            current_differences.append(abs((float(row["i_vgnd"]) + float(row["i_vnb"])) / ground - 1))
+            row = erleak_row(build, bench, ".capacitance.csv", {"cell": bench.sub.cell, "pin": pin, "side": side})
+            capacitance_differences.append(abs(float(row["rise_capacitance"]) / (-charge["q_rise"] / CORNER.vdd) - 1))
+    if max(current_differences) > 1e-3 or max(capacitance_differences) > 1e-2:
+        raise RuntimeError(f"the batch runs and erleak disagree: ground current {current_differences}, "
+                           f"rise capacitance {capacitance_differences}")
 
-    report = f"""# Characterisation time: erleak against one ngspice batch run per state
+    op_mean = sum(run[2] for run in runs) / len(runs)
+    tran_mean = sum(run[5] for run in runs) / len(runs)
+    batch_seconds = op_mean * total_states + tran_mean * total_transients
+    sampled = ["| Bench | State | `op` run | Pin, side state | `tran` run |", "|---|---|---:|---|---:|"]
+    sampled += [f"| {bench.label} | {state} | {op_seconds:.1f} s | {pin}, {side} | {tran_seconds:.1f} s |"
+                for bench, state, op_seconds, pin, side, tran_seconds in runs]
+    rows = [(f"erleak, {len(CORNERS) * len(LIBRARIES)} sessions, --jobs {JOBS}, all cores",
+             total_states + total_transients, erleak_seconds),
+            (f"ngspice -b `op`, mean of the {len(runs)} sampled runs", 1, op_mean),
+            (f"ngspice -b `tran`, mean of the {len(runs)} sampled runs", 1, tran_mean),
+            (f"ngspice -b `op`, mean times {total_states} (scaled, not run)", total_states, op_mean * total_states),
+            (f"ngspice -b `tran`, mean times {total_transients} (scaled, not run)", total_transients,
+             tran_mean * total_transients),
+            ("ngspice -b, both, one core", total_states + total_transients, batch_seconds),
+            (f"ngspice -b, both, divided by {cores} cores", total_states + total_transients, batch_seconds / cores)]
+    summary = ["| Item | Simulations | Wall time |", "|---|---:|---:|"]
+    summary += [f"| {item} | {count} | {seconds:.1f} s |" for item, count, seconds in rows]
 
-The run covers nand3_1 and inv_8 of sky130_fd_sc_hd and sky130_fd_sc_hdll at {CORNER.name} (process {CORNER.process}, {CORNER.temp:g} C, {CORNER.vdd:g} V), {total_states} input states in all.
+    report = f"""# Characterisation time: erleak against one ngspice batch run per simulation
 
-{chr(10).join(table)}
+The run covers {', '.join(CELLS)} of {' and '.join(LIBRARIES)} at {', '.join(CORNERS)}: {len(benches)} benches (einvp_1 has a second bench with Z held, whose states are diagnostics but are simulated too), {total_states} leakage states (one `op` each) and {total_transients} pin-capacitance transients (one `tran` per pin and side state).
 
-erleak loads the model library once in a libngspice session and runs one `op` per state. Its figure is the wall time of the whole command into an empty temporary build folder with `--no-cache`, Python start-up and the results tables included. With one process corner it runs a single ngspice worker.
+{chr(10).join(summary)}
 
-Each batch deck loads `$PDK_ROOT/{kit.model_library().relative_to(kit.pdk_root())}` (section {CORNER.process}), the cell's subcircuit, `.option {option_string()}`, `.temp {CORNER.temp:g}`, VPWR = VPB = {CORNER.vdd:g} V, VGND = VNB = 0 V and the inputs of its state, and its `.control` block sets num_threads=1, runs `op` and prints the four supply currents. The run folder's `.spiceinit` sets ngbehavior=hsa and ng_nomodcheck, as erleak's session does. The decks ran one after another, so both approaches use one core for the simulation.
+erleak runs one libngspice session per corner and library, {len(CORNERS) * len(LIBRARIES)} sessions in parallel processes with one ngspice thread each, up to `--jobs {JOBS}` at a time on a machine of {cores} cores (os.cpu_count()). Each session loads the model library once and runs every `op` and `tran` of its corner and library. Its figure is the wall time of `{' '.join(ERLEAK)}` into an empty temporary build folder, Python start-up and the results tables included, and it uses all the cores at once.
 
-Only {len(runs)} of the {total_states} states ran as batch decks: the first state (all inputs low) of each cell. The {total_states}-state figure is their mean time per run multiplied by {total_states}; it assumes every state costs about as much as the sampled ones. On this basis the batch approach takes {scaled / erleak_seconds:.1f} times as long as erleak.
+Each batch deck loads `$PDK_ROOT/{kit.model_library().relative_to(kit.pdk_root())}` (section {CORNER.process}), the cell's subcircuit, `.option {option_string()}`, `.temp {CORNER.temp:g}`, VPWR = VPB = {CORNER.vdd:g} V and VGND = VNB = 0 V. A state deck sets the inputs of its state and runs `op`; a transient deck ramps its pin as erleak does and runs `tran {capacitance.STEP:g} {capacitance.STOP:g}`. Each `.control` block sets num_threads=1, and the run folder's `.spiceinit` sets ngbehavior=hsa and ng_nomodcheck, as erleak's session does. The decks ran one after another, so the batch figures are for one core.
 
-The sampled batch runs read the same ground current (VGND plus VNB) as erleak, within {max(differences):.1e} relative.
+Only {2 * len(runs)} batch decks ran, all at {CORNER.name} (process {CORNER.process}, {CORNER.temp:g} C, {CORNER.vdd:g} V): for every bench, its first state (all inputs low) and the first side state of its first measured pin.
 
-The machine has {os.cpu_count()} cores (os.cpu_count()). The batch runs used {version}. The run was on {datetime.date.today().isoformat()}, made by `.venv/bin/python bench/characterize.py`.
+{chr(10).join(sampled)}
+
+The batch estimate is the mean `op` run times the {total_states} states plus the mean `tran` run times the {total_transients} transients, over all four corners. It assumes that every state and transient at every corner costs about as much as the sampled ones at {CORNER.name}. On one core the batch approach takes {batch_seconds / erleak_seconds:.1f} times as long as erleak on all cores; spread evenly over the {cores} cores it would take {batch_seconds / cores / erleak_seconds:.1f} times as long.
+
+The sampled batch runs read the same ground current (VGND plus VNB) as erleak's results table within {max(current_differences):.1e} relative, and the same rising capacitance as erleak's capacitance table within {max(capacitance_differences):.1e} relative.
+
+The batch runs used {version}. The run was on {datetime.date.today().isoformat()}, made by `.venv/bin/python bench/characterize.py`.
 """
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / "benchmark.md").write_text(report)

@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed for ordinary operation, for limits, errors and mode changes, and for budgets. Each
-finding below gives the failing case, how erleak answers it, and the test or run that covers the answer.
+The design review of the plan looked at ordinary operation, at limits, errors and mode changes, and at
+budgets. Each finding below gives the failing case, how erleak answers it, and the test or run that covers
+the answer.
 A finding whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
@@ -37,18 +38,25 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
      - high
      - KCL is a sanity check at 1e-3 of the largest source current plus 1e-15 A.
      - ``test_kcl_just_inside_and_just_past`` and ``test_kcl_limit_follows_the_largest_current_in_both_orders``.
-       The rule runs on every stored state; the ss_n40C_1v44 corner is not characterised yet.
+       The rule runs on every stored state, and ``make lib`` stores all states of the six cells at
+       ss_n40C_1v44 and tt_025C_1v80 with none rejected.
    * - R4
      - hdll ss_n40C_1v44 ships no leakage states; hdll nand3_1 !A&!B&!C ships 65.1 pW.
      - high
-     - Not built yet: the kit gate (``reference.py``) comes with the second slice.
-     - Listed in ``signoff/pending`` as ``erleak:check:kit_gate``.
+     - ``erleak/reference.py`` reports such a corner as "not compared, the kit ships no leakage states", which
+       is never a pass, so hdll ss_n40C_1v44 is not written. Shipped states more than 10x off both their twin
+       and erleak are listed as findings on the shipped library (four at hdll tt_025C_1v80 in
+       ``reports/kit_gate.md``).
+     - ``test_reference.py`` on the real hdll ss_n40C_1v44 and tt_025C_1v80 files.
    * - R5
      - The kit gate misses at ff and tt, so CI could never pass.
      - high
-     - Not built yet: a missed library corner is to be left out of the written library and listed with its
-       median.
-     - Listed in ``signoff/pending`` as ``erleak:check:kit_gate``.
+     - The gate runs on the full measured table before anything is written. A library corner that misses is
+       left out, and ``erleak liberty`` fails unless the sign-off configuration lists no lib for it and
+       ``signoff/pending`` holds its row with the measured median. No bound was widened: hd tt_025C_1v80
+       (52.4%), hd ff_100C_1v95 (92.8%), hdll tt_025C_1v80 (69.4%) and hdll ff_100C_1v95 (95.8%) are left out.
+     - The gate just inside and just past 50% in ``test_reference.py``; ``test_missed_corner_is_left_out_and_listed``
+       and the list checks in ``test_configs.py``.
    * - R6
      - The integer programme is unbounded for the worst state, and watts lie below HiGHS's zero.
      - medium
@@ -78,11 +86,50 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
      - tt_125C_1v80 has no shipped header, yet the plan compared with one.
      - medium
      - Units from the library's tt_025C_1v80 header, conditions from the corner table, compared with the
-       shipped header only where one exists (``erleak/liberty.py``).
-     - ``test_unshipped_corner_takes_tt_units_and_its_own_conditions``. No tt_125C_1v80 library is written
-       yet.
+       shipped header only where one exists (``erleak/liberty.py``). Both libraries are written at
+       tt_125C_1v80, and its kit gate reads "no kit table to compare".
+     - ``test_unshipped_corner_takes_tt_units_and_its_own_conditions``, and ``erleak check-header`` on every
+       merged library in ``make lib``.
    * - R12
      - With the baseline corner changed from tt to ss, only three hd states move by more than 1 pA at 25 C.
      - medium
      - Not built yet: baselines at tt_125C_1v80.
      - Listed as ``erleak:fault:baseline_tt_to_ss``.
+
+Cases from the second review
+----------------------------
+
+The second review read the plan without simulating. Its cases and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Case
+     - Outcome
+     - Covered by
+   * - 1
+     - The peer's 2 pW floor cannot see a state of 56 fW written 20 times too high, and a cold library such as
+       hd ss_n40C_1v44 is then checked only by a median and three sign-off states.
+     - Not built yet. The rule is part of the peer's description in ``signoff/pending``: every state below
+       40 pW also gets a fresh operating point in the peer's own process, held to 5% or 1e-16 A times VDD.
+     - ``erleak:check:peer`` and ``erleak:case:small_states_unchecked`` in ``signoff/pending``.
+   * - 2
+     - Integrating the pin current over both ramps gives zero, and integrating its magnitude gives twice the
+       capacitance.
+     - Fixed in the design. Each ramp is integrated on its own and the larger charge over VDD is written;
+       rise and fall capacitance are written too. The error against the kit is in
+       ``reports/pin_capacitance.md``.
+     - ``test_each_ramp_on_its_own`` (3.6 fC at 1.8 V is 2 fF), and the small-signal admittance comparison
+       in ``test_second_simulation.py`` (nand3_1 A at B = C = 1: 2.056 fF against 2.053 fF; einvp_1 Z with
+       A = 0: 1.622 fF against 1.629 fF). A probe at the other side of einvp_1 Z (A = 1) read 1.264 fF
+       against 1.374 fF at 100 Hz, 8% low: the node between the two pfets follows Z only through
+       subthreshold current and does not settle within the 0.5 ns hold, so the transient gives the fast
+       figure. The case is in the same test and passes inside its 10% bound.
+   * - 3
+     - A worker that crashes breaks the shared process pool, which ends every other worker's session, and
+       pin capacitance was not cached.
+     - Fixed. Every session runs in a one-worker pool of its own; a dead worker is reported for its corner and
+       library while the others finish, and every capacitance transient is stored in the cache as it ends.
+     - ``test_a_worker_that_dies_stops_only_its_own_session``.

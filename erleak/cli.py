@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import kit, liberty, netlist, runner
+from . import capacitance, configs, kit, liberty, netlist, reference, report, runner
 from .errors import ErleakError
 
 
@@ -31,20 +31,38 @@ def characterize(args):
             runner.progress(f"wrote {path}")
 
 
+def written(gate):
+    """A corner is written where the kit gate holds, and where the kit ships no Liberty to compare."""
+    return gate.passed or gate.reason == reference.NO_LIBERTY
+
+
 def write_liberty(args):
+    decisions = []
     for library in args.libraries:
         for corner in args.corners:
-            facts = liberty.header_facts(library, corner)
-            unit = liberty.unit_value(facts["leakage_power_unit"])
             table = runner.results(library, args.cells, corner, args.build)
+            gate = reference.gate(table, corner, library)
             folder = args.build / "liberty" / library / corner
-            (folder / "cells").mkdir(parents=True, exist_ok=True)
+            shutil.rmtree(folder, ignore_errors=True)
+            decisions.append((library, corner, written(gate), gate))
+            if not written(gate):
+                runner.progress(f"left out {library} {corner}: {gate.reason}")
+                continue
+            facts = liberty.header_facts(library, corner)
+            leakage_unit = liberty.unit_value(facts["leakage_power_unit"])
+            capacitance_unit = liberty.unit_value(facts["capacitive_load_unit"])
+            pins = runner.capacitances(library, args.cells, corner, args.build)
+            (folder / "cells").mkdir(parents=True)
             (folder / "header.lib").write_text(liberty.write_header(library, corner, facts))
             for cell in args.cells:
                 sub = netlist.subcircuit(library, cell)
-                text = liberty.write_cell(sub, table[table.cell == cell], corner, unit)
+                largest = capacitance.largest(pins[pins.cell == cell].to_dict("records"))
+                text = liberty.write_cell(sub, table[table.cell == cell], corner, leakage_unit, largest, capacitance_unit)
                 (folder / "cells" / f"{cell}.lib").write_text(text)
-            runner.progress(f"wrote {folder}")
+            runner.progress(f"wrote {folder} ({gate.reason})")
+    problems = configs.problems(decisions)
+    if problems:
+        raise ErleakError("the written corners disagree with the sign-off lists:\n  " + "\n  ".join(problems))
 
 
 def check_header(args):
@@ -52,6 +70,11 @@ def check_header(args):
     if problems:
         raise ErleakError(f"{args.lib}: the header disagrees with the kit or the corner table:\n  " + "\n  ".join(problems))
     print(f"{args.lib}: units agree with the kit's {args.library} tt_025C_1v80 header, conditions with {args.corner}")
+
+
+def write_reports(args):
+    for path in report.write(args.build, args.cells, args.corners, args.run, args.folder):
+        runner.progress(f"wrote {path}")
 
 
 def clean(args):
@@ -67,25 +90,31 @@ def main(argv=None):
     _common(command)
     command.add_argument("--no-cache", action="store_true", help="simulate every state again")
     command.add_argument("--jobs", type=int, default=8)
-    command.set_defaults(run=characterize)
+    command.set_defaults(handler=characterize)
 
     command = commands.add_parser("liberty", help="write the Liberty header and cell fragments from the results")
     _common(command)
-    command.set_defaults(run=write_liberty)
+    command.set_defaults(handler=write_liberty)
 
     command = commands.add_parser("check-header", help="compare a merged library's header with the kit and the corner")
     command.add_argument("lib", type=Path)
     command.add_argument("--library", required=True)
     command.add_argument("--corner", required=True)
-    command.set_defaults(run=check_header)
+    command.set_defaults(handler=check_header)
+
+    command = commands.add_parser("report", help="write the kit gate, ratio, float and capacitance reports")
+    _common(command)
+    command.add_argument("--run", required=True, help="how the figures were made, named in every report")
+    command.add_argument("--folder", type=Path, default=Path("reports"))
+    command.set_defaults(handler=write_reports)
 
     command = commands.add_parser("clean", help="remove the results cache")
     command.add_argument("--build", type=Path, default=runner.BUILD)
-    command.set_defaults(run=clean)
+    command.set_defaults(handler=clean)
 
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        args.handler(args)
     except ErleakError as error:
         print(f"erleak: {error}", file=sys.stderr)
         return 1

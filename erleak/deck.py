@@ -38,7 +38,7 @@ class Bench:
 
     def text(self):
         lines = [f"X{self.uid} {' '.join(self.node(port) for port in self.sub.ports)} {self.sub.name}"]
-        lines += [f"{self.source(port)} {self.node(port)} 0 0" for port in self.driven]
+        lines += [f"{self.source(port)} {self.node(port)} 0 dc 0 pwl(0 0 1 0)" for port in self.driven]
         return "\n".join(lines) + "\n"
 
     def owns(self, vector):

@@ -1,6 +1,7 @@
 """Where the sky130 kit keeps what erleak reads, and the corner table."""
 
 import dataclasses
+import functools
 import gzip
 import os
 from pathlib import Path
@@ -90,7 +91,9 @@ def shipped_liberty_path(lib, corner_name):
     return path if path.is_file() else None
 
 
+@functools.lru_cache(maxsize=8)
 def read_text(path):
+    """A kit file's text; the shipped Liberty files are read by several steps, so the last few are kept."""
     path = Path(path)
     if path.suffix == ".gz":
         with gzip.open(path, "rt", errors="replace") as file:

@@ -156,13 +156,21 @@ def function(sub, table, vdd):
     return expression, three_state
 
 
-def write_cell(sub, table, corner_name, leakage_unit, capacitance=None, capacitance_unit=None):
-    """One cell group; table holds the cell's logic and float rows of one corner."""
+def _capacitance_lines(values, unit):
+    return [f"      {name} : {values[name] / unit:.6g};" for name in ("capacitance", "rise_capacitance", "fall_capacitance")]
+
+
+def write_cell(sub, table, corner_name, leakage_unit, capacitance, capacitance_unit):
+    """One cell group; table holds the cell's rows of one corner, capacitance the largest per pin (F)."""
     corner = kit.corner(corner_name)
     written = table[table.klass.isin(["logic", "float"])]
     if len(written) != 2 ** len(sub.inputs):
         raise LibertyError(f"{sub.name} at {corner_name}: {len(written)} states, {2 ** len(sub.inputs)} expected")
     expression, three_state = function(sub, written, corner.vdd)
+    pins = sub.inputs + ((sub.output,) if three_state else ())
+    missing = [pin for pin in pins if pin not in capacitance]
+    if missing:
+        raise LibertyError(f"{sub.name} at {corner_name}: no measured capacitance of {', '.join(missing)}")
     mean = written.p_total.mean() / leakage_unit
     lines = [f'  cell ("{sub.name}") {{',
              f"    area : {netlist.area(sub.library, sub.cell):g};",
@@ -176,14 +184,12 @@ def write_cell(sub, table, corner_name, leakage_unit, capacitance=None, capacita
         lines += ["    leakage_power () {", f'      when : "{row.when}";', f"      value : {row.p_total / leakage_unit:.6g};", "    }"]
     for pin in sub.inputs:
         lines += [f'    pin ("{pin}") {{', '      direction : "input";']
-        if capacitance and pin in capacitance:
-            lines += [f"      capacitance : {capacitance[pin] / capacitance_unit:.6g};"]
+        lines += _capacitance_lines(capacitance[pin], capacitance_unit)
         lines += ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
     lines += [f'    pin ("{sub.output}") {{', '      direction : "output";', f'      function : "{expression}";']
     if three_state:
         lines += [f'      three_state : "{three_state}";']
-        if capacitance and sub.output in capacitance:
-            lines += [f"      capacitance : {capacitance[sub.output] / capacitance_unit:.6g};"]
+        lines += _capacitance_lines(capacitance[sub.output], capacitance_unit)
     lines += ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }", "  }"]
     return "\n".join(lines) + "\n"
 

@@ -1,4 +1,4 @@
-"""Sessions by process corner, each in a process of its own, and the results tables they fill."""
+"""Sessions by corner and library, each in a process of its own, and the results tables they fill."""
 
 import concurrent.futures
 import multiprocessing
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import cache, deck, kit, states
+from . import cache, capacitance, deck, kit, states
 from .errors import ErleakError, RejectedState
 from .options import option_string
 
@@ -19,91 +19,113 @@ def cache_path(build=BUILD):
     return build / "cache" / "erleak.sqlite"
 
 
-def plan(libraries, cells, corners):
-    """Sessions by process: {process: [corner, ...]}, and the benches of every session."""
-    sessions = {}
-    for name in corners:
-        corner = kit.corner(name)
-        sessions.setdefault(corner.process, []).append(corner)
-    benches = [bench for library in libraries for bench in deck.benches(library, cells)]
-    return sessions, benches
+def plan(libraries, corners):
+    """One session for each corner and library: (corner name, library), in a fixed order."""
+    for library in libraries:
+        kit.library(library)
+    return [(kit.corner(name).name, library) for name in corners for library in libraries]
 
 
-def _keys(benches, corners, options, models):
+RAMPS = f"ramps {capacitance.START:g} {capacitance.RAMP:g} {capacitance.HOLD:g} {capacitance.STEP:g}"
+
+
+def _keys(benches, corners, options, models, kinds=("state", "capacitance")):
+    """(corner, bench, kind, item, cache key) of every job; a capacitance item is (pin, side state)."""
     for corner in corners:
         for bench in benches:
             text = deck.cell_deck_text(bench)
-            for state in states.states(bench):
-                yield corner, bench, state, cache.key(text, (corner.process, corner.temp, corner.vdd), state, options, models)
+            where = (corner.process, corner.temp, corner.vdd)
+            if "state" in kinds:
+                for state in states.states(bench):
+                    yield corner, bench, "state", state, cache.key(text, where, state, options, models)
+            if "capacitance" in kinds:
+                for pin in capacitance.measured_pins(bench):
+                    for side in capacitance.side_states(bench, pin):
+                        item = (pin, side)
+                        yield corner, bench, "capacitance", item, cache.key(text, where, f"{pin} {side} {RAMPS}", options, models)
+
+
+def _label(kind, item):
+    return item if kind == "state" else f"capacitance {item[0]} side {item[1]}"
 
 
 def progress(message):
     print(f"erleak {time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
 
 
-def run_session(process, corners, libraries, cells, build, options, use_cache, worker):
-    """One process corner in one libngspice: every missing state of every bench at every corner."""
+def run_session(corner_name, library, cells, build, options, use_cache, number):
+    """One corner of one library in one libngspice: every missing state and capacitance of its benches."""
     from .session import Session
 
+    corner = kit.corner(corner_name)
     build = Path(build).resolve()
-    benches = [bench for library in libraries for bench in deck.benches(library, cells)]
-    models = cache.model_digest(str(kit.model_library()), process)
-    option_text = option_string(options)
+    benches = deck.benches(library, cells)
+    models = cache.model_digest(str(kit.model_library()), corner.process)
     store = cache.Cache(cache_path(build))
-    jobs = list(_keys(benches, corners, option_text, models))
-    missing = [job for job in jobs if not use_cache or store.get(job[3]) is None]
-    progress(f"{process}: {len(jobs)} states, {len(jobs) - len(missing)} cached, {len(missing)} to simulate")
+    jobs = list(_keys(benches, [corner], option_string(options), models))
+    missing = [job for job in jobs if not use_cache or store.get(job[4]) is None]
+    name = f"{kit.SHORT[library]} {corner_name}"
+    progress(f"{name}: {len(jobs)} jobs, {len(jobs) - len(missing)} cached, {len(missing)} to simulate")
     if not missing:
-        return {"process": process, "simulated": 0, "cached": len(jobs), "rejected": []}
+        return {"session": name, "simulated": 0, "cached": len(jobs), "rejected": []}
 
-    session = Session(build / "run" / f"w{worker}")
-    session.load(deck.session_deck(benches, process, corners[0].temp, options))
-    rejected, done, current = [], 0, None
-    for corner, bench, state, row_key in missing:
-        if corner != current:
-            session.command(f"option temp={corner.temp:g}")
-            current = corner
+    session = Session(build / "run" / f"w{number}")
+    session.load(deck.session_deck(benches, corner.process, corner.temp, options))
+    rejected, done = [], 0
+    for corner, bench, kind, item, row_key in missing:
         try:
-            raw, convergence = states.measure(session, bench, state, corner.vdd, corner.name)
-            states.evaluate(bench, state, corner.name, raw, convergence)
+            if kind == "state":
+                raw, convergence = states.measure(session, bench, item, corner.vdd, corner.name)
+                states.evaluate(bench, item, corner.name, raw, convergence)
+            else:
+                raw, convergence = capacitance.measure(session, bench, *item, corner.vdd, corner.name), "transient"
+                capacitance.evaluate(bench, *item, corner.name, raw)
         except RejectedState as error:
             rejected.append(str(error))
-            progress(f"{process}: rejected {error}")
+            progress(f"{name}: rejected {error}")
             continue
         if convergence == "stepping":
-            progress(f"{process}: {bench.label} state {state} at {corner.name} converged by gmin or source stepping")
-        store.put(row_key, bench.sub.library, bench.sub.cell, bench.uid, state, corner.name, session.version, convergence, raw)
+            progress(f"{name}: {bench.label} state {item} converged by gmin or source stepping")
+        store.put(row_key, bench.sub.library, bench.sub.cell, bench.uid, _label(kind, item), corner.name,
+                  session.version, convergence, raw)
         done += 1
         if done % 40 == 0 or done == len(missing) - len(rejected):
-            progress(f"{process}: {done}/{len(missing)} states simulated")
+            progress(f"{name}: {done}/{len(missing)} simulated")
     store.close()
-    return {"process": process, "simulated": done, "cached": len(jobs) - len(missing), "rejected": rejected}
+    return {"session": name, "simulated": done, "cached": len(jobs) - len(missing), "rejected": rejected}
 
 
-def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache=True, jobs=8):
-    """Run every session, each in a one-worker pool of its own so that a crash stops only its corner."""
-    sessions, _ = plan(libraries, cells, corners)
+def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache=True, jobs=8, worker=None):
+    """Run every session, each in a one-worker pool of its own, so that a worker that dies stops only its corner.
+
+    worker stands in for run_session in tests of that isolation.
+    """
     context = multiprocessing.get_context("spawn")
-    failures, pools, futures = [], [], {}
+    waiting = list(enumerate(plan(libraries, corners)))
+    failures, pools, running = [], [], {}
     try:
-        for worker, (process, session_corners) in enumerate(sessions.items()):
-            pool = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context)
-            pools.append(pool)
-            future = pool.submit(run_session, process, session_corners, libraries, cells, str(build), options, use_cache, worker)
-            futures[future] = process
-        for future in concurrent.futures.as_completed(futures):
-            process = futures[future]
-            try:
-                summary = future.result()
-            except concurrent.futures.process.BrokenProcessPool:
-                failures.append(f"{process}: the ngspice worker died; its finished states are kept in the cache")
-                continue
-            except ErleakError as error:
-                failures.append(f"{process}: {error}")
-                continue
-            failures += summary["rejected"]
-            progress(f"{process}: done, {summary['simulated']} simulated, {summary['cached']} cached, "
-                     f"{len(summary['rejected'])} rejected")
+        while waiting or running:
+            while waiting and len(running) < max(1, jobs):
+                number, (corner_name, library) = waiting.pop(0)
+                pool = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context)
+                pools.append(pool)
+                future = pool.submit(worker or run_session, corner_name, library, cells, str(build),
+                                     options, use_cache, number)
+                running[future] = f"{kit.SHORT[library]} {corner_name}"
+            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                try:
+                    summary = future.result()
+                except concurrent.futures.process.BrokenProcessPool:
+                    failures.append(f"{name}: the ngspice worker died; the states it finished are kept in the cache")
+                    continue
+                except Exception as error:
+                    failures.append(f"{name}: {type(error).__name__}: {error}")
+                    continue
+                failures += summary["rejected"]
+                progress(f"{name}: done, {summary['simulated']} simulated, {summary['cached']} cached, "
+                         f"{len(summary['rejected'])} rejected")
     finally:
         for pool in pools:
             pool.shutdown(cancel_futures=True)
@@ -117,7 +139,7 @@ def results(library, cells, corner_name, build=BUILD, options=None):
     models = cache.model_digest(str(kit.model_library()), corner.process)
     store = cache.Cache(cache_path(build))
     rows = []
-    for _, bench, state, row_key in _keys(benches, [corner], option_string(options), models):
+    for _, bench, _, state, row_key in _keys(benches, [corner], option_string(options), models, ("state",)):
         found = store.get(row_key)
         if found is None:
             raise ErleakError(f"{bench.label} state {state} at {corner_name} has no measured result; run 'erleak characterize'")
@@ -126,9 +148,28 @@ def results(library, cells, corner_name, build=BUILD, options=None):
     return pd.DataFrame(rows, columns=states.COLUMNS)
 
 
+def capacitances(library, cells, corner_name, build=BUILD, options=None):
+    """Rise and fall capacitance of every pin at every side state, from the cache."""
+    corner = kit.corner(corner_name)
+    benches = deck.benches(library, cells)
+    models = cache.model_digest(str(kit.model_library()), corner.process)
+    store = cache.Cache(cache_path(build))
+    rows = []
+    for _, bench, _, item, row_key in _keys(benches, [corner], option_string(options), models, ("capacitance",)):
+        found = store.get(row_key)
+        if found is None:
+            raise ErleakError(f"{bench.label} capacitance of {item[0]} at side state {item[1]} at {corner_name} "
+                              "has no measured result; run 'erleak characterize'")
+        rows.append(capacitance.evaluate(bench, *item, corner_name, found["raw"]))
+    store.close()
+    return pd.DataFrame(rows, columns=["library", "cell", "pin", "side", "rise_capacitance", "fall_capacitance"])
+
+
 def write_results(library, cells, corner_name, build=BUILD, options=None):
     table = results(library, cells, corner_name, build, options)
-    path = Path(build) / "results" / library / f"{corner_name}.csv"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    table.to_csv(path, index=False, float_format="%.6e")
-    return path, table
+    folder = Path(build) / "results" / library
+    folder.mkdir(parents=True, exist_ok=True)
+    table.to_csv(folder / f"{corner_name}.csv", index=False, float_format="%.6e")
+    capacitances(library, cells, corner_name, build, options).to_csv(
+        folder / f"{corner_name}.capacitance.csv", index=False, float_format="%.6e")
+    return folder / f"{corner_name}.csv", table

@@ -1,24 +1,14 @@
-import concurrent.futures
-import multiprocessing
-
 import pytest
 
 from erleak import runner
 
 LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
-CELLS = ["nand3_1", "inv_8"]
-
-
-def in_process(function, *args):
-    """Run a function in a fresh process: libngspice holds one circuit per process."""
-    context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
-        return pool.submit(function, *args).result()
+CELLS = ["nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8"]
 
 
 @pytest.fixture(scope="session")
 def characterized(tmp_path_factory):
-    """The first slice measured once at tt_025C_1v80 into a build folder of the tests' own."""
+    """The six cells of both libraries measured once at tt_025C_1v80, into a build folder of the tests."""
     build = tmp_path_factory.mktemp("build")
     failures = runner.characterize(LIBRARIES, CELLS, ["tt_025C_1v80"], build)
     assert failures == []

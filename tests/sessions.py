@@ -1,12 +1,18 @@
-"""Session work that tests run in processes of their own."""
+"""Simulations that tests run apart from the one under test: sessions in processes of their own, and batch decks."""
 
 import os
+import re
+import string
+import subprocess
 import tempfile
 from pathlib import Path
 
-from erleak import deck, states
+from erleak import deck, kit, states
 from erleak.errors import RejectedState
 from erleak.session import Session
+
+CASES = Path(__file__).parent / "cases"
+FAILED = re.compile(r"\berror\b|aborted|no convergence|singular matrix|timestep too small", re.I)
 
 
 def measure(libraries_cells, process, temp, vdd, wanted, options=None, commands=(), temp_after_load=None):
@@ -29,3 +35,16 @@ def measure(libraries_cells, process, temp, vdd, wanted, options=None, commands=
             answers.append(str(error))
     os.chdir("/")
     return answers
+
+
+def batch(case, tmp_path, *names):
+    """Values printed by a plain ngspice -b run of a deck in tests/cases, by name."""
+    text = string.Template((CASES / case).read_text()).substitute(
+        models=kit.model_library(), netlist=kit.netlist_path("sky130_fd_sc_hd"))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / case).write_text(text)
+    done = subprocess.run(["ngspice", "-b", case], cwd=tmp_path, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    found = {name: re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", done.stdout, re.M) for name in names}
+    assert done.returncode == 0 and all(found.values()) and not FAILED.search(output), output[-3000:]
+    return {name: float(match[1]) for name, match in found.items()}

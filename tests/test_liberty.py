@@ -4,18 +4,22 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from erleak import kit, liberty, netlist, runner
+from erleak import capacitance, kit, liberty, netlist, runner
 from erleak.errors import LibertyError
 
 CELLS = ["nand3_1", "inv_8"]
 
 
-def merged(build, library, corner="tt_025C_1v80"):
+def merged(build, library, corner="tt_025C_1v80", cells=CELLS):
     facts = liberty.header_facts(library, corner)
-    unit = liberty.unit_value(facts["leakage_power_unit"])
-    table = runner.results(library, CELLS, corner, build)
-    cells = [liberty.write_cell(netlist.subcircuit(library, cell), table[table.cell == cell], corner, unit) for cell in CELLS]
-    return liberty.write_header(library, corner, facts) + "".join(cells) + "}\n"
+    leakage_unit = liberty.unit_value(facts["leakage_power_unit"])
+    capacitance_unit = liberty.unit_value(facts["capacitive_load_unit"])
+    table = runner.results(library, cells, corner, build)
+    pins = runner.capacitances(library, cells, corner, build)
+    groups = [liberty.write_cell(netlist.subcircuit(library, cell), table[table.cell == cell], corner, leakage_unit,
+                                 capacitance.largest(pins[pins.cell == cell].to_dict("records")), capacitance_unit)
+              for cell in cells]
+    return liberty.write_header(library, corner, facts) + "".join(groups) + "}\n"
 
 
 @pytest.mark.slow
@@ -37,6 +41,26 @@ def test_merged_library_reads_back(library, characterized, tmp_path):
     assert float(cells[f"{library}__nand3_1"]["cell_leakage_power"]) == pytest.approx(nand.p_total.mean() / 1e-9, rel=1e-5)
     pins = {str(pin.args[0]).strip('"'): pin for pin in cells[f"{library}__nand3_1"].get_groups("pin")}
     assert str(pins["Y"]["function"]).strip('"') == "!A|!B|!C"
+    assert 0.5e-3 < float(pins["A"]["capacitance"]) < 5e-3
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("library", kit.LIBRARIES)
+def test_einvp_is_a_three_state_inverter_with_a_z_capacitance(library, characterized):
+    group = parse_liberty(merged(characterized, library, cells=["einvp_1"])).get_groups("cell")[0]
+    pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+    assert str(pins["Z"]["function"]).strip('"') == "!A"
+    assert str(pins["Z"]["three_state"]).strip('"') == "!TE"
+    assert 0.5e-3 < float(pins["Z"]["capacitance"]) < 5e-3
+    assert len(group.get_groups("leakage_power")) == 4
+
+
+def test_missing_pin_capacitance_is_an_error():
+    sub = netlist.subcircuit("sky130_fd_sc_hd", "inv_8")
+    table = pd.DataFrame({"state": ["0", "1"], "when": ["!A", "A"], "v_out": [1.8, 0.0], "klass": ["logic"] * 2,
+                          "p_total": [1e-12, 2e-12]})
+    with pytest.raises(LibertyError, match="no measured capacitance of A"):
+        liberty.write_cell(sub, table, "tt_025C_1v80", 1e-9, {}, 1e-12)
 
 
 @pytest.mark.slow
@@ -58,10 +82,16 @@ def test_wrong_conditions_fail_the_header_check(tmp_path):
         ["nom_temperature is 26, the corner table has 25", "nom_temperature is 26, the kit's tt_025C_1v80 header has 25"]
 
 
-def test_unshipped_corner_takes_tt_units_and_its_own_conditions():
-    facts = liberty.header_facts("sky130_fd_sc_hdll", "tt_125C_1v80")
+@pytest.mark.parametrize("library", kit.LIBRARIES)
+def test_unshipped_corner_takes_tt_units_and_its_own_conditions(library, tmp_path):
+    facts = liberty.header_facts(library, "tt_125C_1v80")
     assert facts["leakage_power_unit"] == "1nW" and facts["capacitive_load_unit"] == "1pf"
     assert facts["nom_temperature"] == 125 and facts["operating_conditions"]["temperature"] == 125
+    path = tmp_path / "merged.lib"
+    path.write_text(liberty.write_header(library, "tt_125C_1v80", facts) + "}\n")
+    assert liberty.check_header(path, library, "tt_125C_1v80") == []
+    path.write_text(liberty.write_header(library, "tt_125C_1v80", facts | {"nom_temperature": 25.0}) + "}\n")
+    assert liberty.check_header(path, library, "tt_125C_1v80") == ["nom_temperature is 25, the corner table has 125"]
 
 
 def test_garbled_header_is_an_error():

@@ -1,18 +1,15 @@
 import concurrent.futures
 import multiprocessing
 import re
-import string
-import subprocess
-from pathlib import Path
 
 import pytest
 
+from conftest import CELLS
 from erleak import kit, runner
-from sessions import measure
+from sessions import batch, measure
 
 pytestmark = pytest.mark.slow
 
-CASES = Path(__file__).parent / "cases"
 HD = "sky130_fd_sc_hd"
 
 RUNS = {
@@ -39,23 +36,23 @@ def runs():
     return answers
 
 
-def batch_power(case, tmp_path):
-    """Leakage power printed by a plain ngspice -b run of a deck in tests/cases."""
-    text = string.Template((CASES / case).read_text()).substitute(
-        models=kit.model_library(), netlist=kit.netlist_path(HD))
-    deck = tmp_path / case
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    found = re.search(r"^p\s*=\s*(\S+)", done.stdout, re.M)
-    assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
-    return float(found[1])
-
-
 def test_every_state_converges_without_fallback(characterized):
     for library in kit.LIBRARIES:
-        table = runner.results(library, ["nand3_1", "inv_8"], "tt_025C_1v80", characterized)
-        assert list(table.groupby("cell").size().sort_index()) == [2, 8]
+        table = runner.results(library, CELLS, "tt_025C_1v80", characterized)
+        assert table.groupby("bench").size().to_dict() == {
+            f"{kit.SHORT[library]}_{cell}": count for cell, count in
+            [("nand3_1", 8), ("nor3_2", 8), ("a21oi_1", 8), ("mux2i_1", 8), ("einvp_1", 4), ("einvp_1_held", 4), ("inv_8", 2)]}
         assert set(table.convergence) <= {"newton", "stepping"}
+
+
+@pytest.mark.parametrize("library", kit.LIBRARIES)
+def test_float_state_settles_between_the_rails_and_differs_from_held_z(library, characterized):
+    table = runner.results(library, ["einvp_1"], "tt_025C_1v80", characterized)
+    for row in table[table.klass == "float"].itertuples():
+        assert 0.01 < row.v_out < 1.79
+        for level in "01":
+            held = table[(table.klass == "held") & (table.state == row.state + level)].p_total.item()
+            assert abs(held / row.p_total - 1) > 0.001, (row.state, level, held, row.p_total)
 
 
 @pytest.mark.xfail(strict=True, reason="ngspice 45 here converges hd nand3_1 state 000 at abstol 1e-18 by Newton "
@@ -83,6 +80,6 @@ def test_temperature_changed_in_session_equals_a_fresh_deck(runs):
 
 @pytest.mark.parametrize("state", ["000", "111"])
 def test_leakage_against_a_batch_run(state, characterized, tmp_path):
-    table = runner.results(HD, ["nand3_1", "inv_8"], "tt_025C_1v80", characterized)
+    table = runner.results(HD, ["nand3_1"], "tt_025C_1v80", characterized)
     measured = table[(table.cell == "nand3_1") & (table.state == state)].p_total.item()
-    assert measured == pytest.approx(batch_power(f"hd_nand3_1_state_{state}.sp", tmp_path), rel=0.02)
+    assert measured == pytest.approx(batch(f"hd_nand3_1_state_{state}.sp", tmp_path, "p")["p"], rel=0.02)

@@ -1,0 +1,375 @@
+"""The kit gate: erleak's leakage states against the kit's shipped leakage_power tables."""
+
+import dataclasses
+import itertools
+import re
+from pathlib import Path
+
+import pandas as pd
+import sympy
+from liberty.parser import parse_boolean_function, parse_liberty
+
+from . import kit, liberty
+from .errors import ErleakError, KitError, LibertyError
+
+LIMIT = 0.5
+FINDING_RATIO = 10.0
+COMPARED = ("logic", "float")
+SHIPPED_CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
+TWINS = {"sky130_fd_sc_hd": "sky130_fd_sc_hdll", "sky130_fd_sc_hdll": "sky130_fd_sc_hd"}
+
+NO_STATES = "not compared, the kit ships no leakage states"
+NO_LIBERTY = "no kit table to compare: the kit ships no Liberty for this corner"
+
+STATE_COLUMNS = ["cell", "state", "when", "kit_when", "p_erleak", "p_kit", "error"]
+
+CELL_HEADER = re.compile(r'^[ \t]*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', re.M)
+BRACE_TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|[{}]', re.S)
+
+
+@dataclasses.dataclass(frozen=True)
+class ShippedState:
+    when: str
+    expression: sympy.Basic
+    value: float
+
+
+@dataclasses.dataclass(frozen=True)
+class ShippedCell:
+    name: str
+    path: str
+    inputs: tuple
+    states: tuple
+
+    def where(self, when=None):
+        place = f"{self.path}: cell {self.name}"
+        return place if when is None else f'{place}: when "{when}"'
+
+
+@dataclasses.dataclass
+class Gate:
+    library: str
+    corner: str
+    status: str
+    median: float | None
+    states: pd.DataFrame
+    cells: dict
+    reason: str
+
+    @property
+    def passed(self):
+        return self.status == "pass"
+
+
+@dataclasses.dataclass(frozen=True)
+class Finding:
+    library: str
+    corner: str
+    cell: str
+    when: str
+    p_shipped: float
+    p_twin: float
+    p_erleak: float
+
+
+# READING THE SHIPPED LIBERTY
+
+def cell_groups(text, names, where):
+    """The text of each named cell group, cut out by brace matching so that the rest of the file is never parsed."""
+    headers = {}
+    for match in CELL_HEADER.finditer(text):
+        headers.setdefault(match[1], []).append(match)
+
+    groups = {}
+    for name in names:
+        found = headers.get(name, [])
+        if not found:
+            raise LibertyError(f"{where} has no cell {name}")
+        if len(found) > 1:
+            raise LibertyError(f"{where} has {len(found)} cell groups named {name}")
+        depth = 0
+        for token in BRACE_TOKEN.finditer(text, found[0].end() - 1):
+            if token[0] == "{":
+                depth += 1
+            elif token[0] == "}":
+                depth -= 1
+                if depth == 0:
+                    groups[name] = text[found[0].start():token.end()]
+                    break
+        else:
+            raise LibertyError(f"{where}: the group of cell {name} is not closed")
+    return groups
+
+
+def parse_when(when, inputs, where):
+    try:
+        expression = parse_boolean_function(when)
+    except Exception as error:
+        raise LibertyError(f"{where} cannot be parsed ({str(error).splitlines()[0][:120]})") from None
+    unknown = sorted(symbol.name for symbol in expression.free_symbols if symbol.name not in inputs)
+    if unknown:
+        raise LibertyError(f"{where} names {', '.join(unknown)}, not an input pin of the cell "
+                           f"(inputs {', '.join(inputs)})")
+    return expression
+
+
+def read_cell(cut, name, path, unit):
+    where = f"{path}: cell {name}"
+    try:
+        group = parse_liberty("library (cut) {\n" + cut + "\n}\n").get_groups("cell")[0]
+    except Exception as error:
+        raise LibertyError(f"{where} cannot be parsed ({str(error).splitlines()[0][:200]})") from None
+    inputs = tuple(str(pin.args[0]).strip('"') for pin in group.get_groups("pin")
+                   if str(pin.get("direction", "")).strip('"') == "input")
+
+    states = []
+    for power in group.get_groups("leakage_power"):
+        whens, values = power.get_attributes("when"), power.get_attributes("value")
+        if len(whens) != 1 or len(values) != 1:
+            raise LibertyError(f"{where}: a leakage_power group has {len(whens)} when and {len(values)} value attributes")
+        when = str(whens[0]).strip('"')
+        try:
+            value = float(values[0]) * unit
+        except (TypeError, ValueError):
+            raise LibertyError(f'{where}: when "{when}" has value {values[0]}, not a number') from None
+        states.append(ShippedState(when, parse_when(when, inputs, f'{where}: when "{when}"'), value))
+    return ShippedCell(name, str(path), inputs, tuple(states))
+
+
+def shipped_cells(library, corner_name, cells):
+    """The shipped cells by short name, or None where the kit ships no Liberty for an unshipped corner."""
+    kit.library(library)
+    kit.corner(corner_name)
+    path = kit.shipped_liberty_path(library, corner_name)
+    if path is None:
+        if corner_name in SHIPPED_CORNERS:
+            raise KitError(f"the kit has no {library} Liberty for {corner_name}, a corner that it ships; "
+                           f"check PDK_ROOT")
+        return None
+    text = kit.read_text(path)
+    first = CELL_HEADER.search(text)
+    header = liberty.read_header(text[:first.start()] if first else text, str(path))
+    unit = liberty.unit_value(header["leakage_power_unit"])
+    names = {cell: f"{library}__{cell}" for cell in cells}
+    groups = cell_groups(text, names.values(), path)
+    return {cell: read_cell(groups[name], name, path, unit) for cell, name in names.items()}
+
+
+# MATCHING STATES
+
+def holds(expression, assignment):
+    return expression.xreplace(assignment) == sympy.true
+
+
+def measured_assignment(row):
+    """Input levels of a measured row, read from its when string and checked against its state bits."""
+    terms = row.when.split("&")
+    found = [re.fullmatch(r"(!?)(\w+)", term) for term in terms]
+    if not all(found):
+        raise ErleakError(f"{row.cell} state {row.state}: measured when {row.when!r} is not a product of inputs such as !A&B")
+    bits = "".join("0" if match[1] else "1" for match in found)
+    if not str(row.state).startswith(bits):
+        raise ErleakError(f"{row.cell} state {row.state}: measured when {row.when!r} gives bits {bits}")
+    return {match[2]: bool(int(bit)) for match, bit in zip(found, bits)}
+
+
+def match_states(shipped, rows):
+    """The shipped state of every measured row, after checking that each when covers a state and no state has two."""
+    covered = {}
+    for levels in itertools.product((False, True), repeat=len(shipped.inputs)):
+        assignment = {sympy.Symbol(pin): sympy.true if level else sympy.false for pin, level in zip(shipped.inputs, levels)}
+        covered[levels] = [state for state in shipped.states if holds(state.expression, assignment)]
+    for state in shipped.states:
+        if not any(state in found for found in covered.values()):
+            raise LibertyError(f"{shipped.where(state.when)} matches no state of inputs {', '.join(shipped.inputs)}")
+
+    matched = []
+    for row in rows.itertuples():
+        assignment = measured_assignment(row)
+        if sorted(assignment) != sorted(shipped.inputs):
+            raise LibertyError(f"{shipped.where()}: erleak's state {row.state} names {', '.join(assignment)}, "
+                               f"the shipped inputs are {', '.join(shipped.inputs)}")
+        found = covered[tuple(assignment[pin] for pin in shipped.inputs)]
+        if len(found) != 1:
+            whens = ", ".join(f'"{state.when}"' for state in found) or "none"
+            raise LibertyError(f"{shipped.where()}: state {row.state} ({row.when}) matches "
+                               f"{len(found)} shipped leakage_power groups: {whens}")
+        matched.append(found[0])
+    return matched
+
+
+# THE GATE
+
+def compared_rows(table, library=None):
+    rows = table[table.klass.isin(COMPARED)]
+    if rows.empty:
+        raise ErleakError("the results table holds no logic or float states to compare")
+    libraries = sorted(set(rows.library))
+    if len(libraries) != 1:
+        raise ErleakError(f"the results table holds {', '.join(libraries)}; the gate takes one library at a time")
+    if library and libraries != [library]:
+        raise ErleakError(f"the results table holds {libraries[0]}, not {library}")
+    return libraries[0], rows
+
+
+def error(measured, shipped):
+    if shipped == 0:
+        return 0.0 if measured == 0 else float("inf")
+    return abs(measured - shipped) / shipped
+
+
+def compare(rows, shipped):
+    """The per-state table of one library and corner."""
+    records = []
+    for cell, cell_rows in rows.groupby("cell", sort=False):
+        for row, state in zip(cell_rows.itertuples(), match_states(shipped[cell], cell_rows)):
+            records.append({"cell": cell, "state": row.state, "when": row.when, "kit_when": state.when,
+                            "p_erleak": row.p_total, "p_kit": state.value, "error": error(row.p_total, state.value)})
+    return pd.DataFrame(records, columns=STATE_COLUMNS)
+
+
+def gate(table, corner_name, library=None):
+    """The kit gate of one library and corner: the median error over every compared state against LIMIT."""
+    library, rows = compared_rows(table, library)
+    cells = list(dict.fromkeys(rows.cell))
+    empty = pd.DataFrame(columns=STATE_COLUMNS)
+    shipped = shipped_cells(library, corner_name, cells)
+    if shipped is None:
+        return Gate(library, corner_name, "not compared", None, empty, {}, NO_LIBERTY)
+    if not any(cell.states for cell in shipped.values()):
+        return Gate(library, corner_name, "not compared", None, empty, {}, NO_STATES)
+
+    states = compare(rows, shipped)
+    median = float(states.error.median())
+    medians = {cell: float(errors.median()) for cell, errors in states.groupby("cell", sort=False).error}
+    if median <= LIMIT:
+        return Gate(library, corner_name, "pass", median, states, medians, f"median error {median:.1%} is within {LIMIT:.0%}")
+    return Gate(library, corner_name, "miss", median, states, medians, f"median error {median:.1%} is above {LIMIT:.0%}")
+
+
+# FINDINGS ON THE SHIPPED LIBRARY
+
+def spread(first, second):
+    """How many times the larger magnitude is the smaller; infinite where only one is zero."""
+    low, high = sorted((abs(first), abs(second)))
+    if high == 0:
+        return 1.0
+    return float("inf") if low == 0 else high / low
+
+
+def findings(table, corner_name, library=None):
+    """Shipped states more than FINDING_RATIO off both the twin library's shipped state and erleak's measured one."""
+    library, rows = compared_rows(table, library)
+    cells = list(dict.fromkeys(rows.cell))
+    shipped = shipped_cells(library, corner_name, cells)
+    twin = shipped_cells(TWINS[library], corner_name, cells)
+    if shipped is None or twin is None:
+        return []
+
+    found = []
+    for cell, cell_rows in rows.groupby("cell", sort=False):
+        if not shipped[cell].states or not twin[cell].states:
+            continue
+        pairs = zip(cell_rows.itertuples(), match_states(shipped[cell], cell_rows), match_states(twin[cell], cell_rows))
+        for row, state, twin_state in pairs:
+            if spread(state.value, twin_state.value) > FINDING_RATIO and spread(state.value, row.p_total) > FINDING_RATIO:
+                found.append(Finding(library, corner_name, cell, state.when, state.value, twin_state.value, row.p_total))
+    return found
+
+
+# REPORTS
+
+def family(cell):
+    return re.sub(r"_\d+$", "", cell)
+
+
+def median_table(gates):
+    cells = list(dict.fromkeys(cell for result in gates for cell in result.cells))
+    records = [{"library": result.library, "corner": result.corner, "status": result.status,
+                "states": len(result.states), "median": result.median, **{cell: result.cells.get(cell) for cell in cells}}
+               for result in gates]
+    return pd.DataFrame(records, columns=["library", "corner", "status", "states", "median"] + cells)
+
+
+def percent(value):
+    return "" if value is None or pd.isna(value) else f"{value:.1%}"
+
+
+def picowatts(value):
+    return f"{value / 1e-12:.4g}"
+
+
+def markdown(gates, run, found):
+    table = median_table(gates)
+    cells = list(table.columns[5:])
+    lines = ["# Kit gate", "",
+             f"Each logic and float state that erleak measured is compared with the kit's leakage_power group whose "
+             f"when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the "
+             f"median error over its states is at most {LIMIT:.0%}. The figures come from run {run}.", "",
+             "| Library | Corner | Status | States | Median | " + " | ".join(cells) + " |",
+             "|---|---|---|---:|---:|" + "---:|" * len(cells)]
+    for row in table.itertuples(index=False):
+        values = [percent(row.median)] + [percent(value) for value in row[5:]]
+        lines.append(f"| {row.library} | {row.corner} | {row.status} | {row.states} | " + " | ".join(values) + " |")
+    skipped = [result for result in gates if result.status == "not compared"]
+    if skipped:
+        lines += [""] + [f"{result.library} at {result.corner}: {result.reason}." for result in skipped]
+    if found:
+        lines += ["", f"Shipped states more than {FINDING_RATIO:g} times off both the twin library's shipped state "
+                      f"and erleak's measured state:", "",
+                  "| Library | Corner | Cell | when | Shipped (pW) | Twin (pW) | erleak (pW) |",
+                  "|---|---|---|---|---:|---:|---:|"]
+        lines += [f"| {item.library} | {item.corner} | {item.cell} | {item.when} | {picowatts(item.p_shipped)} | "
+                  f"{picowatts(item.p_twin)} | {picowatts(item.p_erleak)} |" for item in found]
+    return "\n".join(lines) + "\n"
+
+
+def histogram(errors, name, run, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot, ticker
+
+    # Errors are clipped to 0.1% so that a state in exact agreement still shows on the log axis.
+    floor = 1e-3
+    finite = {label: values[values < float("inf")].clip(lower=floor) for label, values in errors.items()}
+    finite = {label: values for label, values in finite.items() if len(values)}
+    if not finite:
+        return False
+    everything = pd.concat(list(finite.values()))
+    low = min(everything.min(), floor * 10)
+    high = max(everything.max(), LIMIT * 10)
+    bins = [low * (high / low) ** (step / 30) for step in range(31)]
+    figure, axes = pyplot.subplots(figsize=(7, 4))
+    axes.hist(list(finite.values()), bins=bins, label=list(finite), histtype="barstacked")
+    axes.axvline(LIMIT, color="black", linestyle="--", label=f"limit {LIMIT:.0%}")
+    axes.set_xscale("log")
+    axes.set_xlabel("|erleak - kit| / kit")
+    axes.set_ylabel("states")
+    axes.yaxis.set_major_locator(ticker.MaxNLocator(integer=True))
+    axes.set_title(f"{name}: error of each leakage state against the kit")
+    axes.legend(fontsize=7)
+    figure.text(0.01, 0.01, f"run {run}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=120)
+    pyplot.close(figure)
+    return True
+
+
+def write_reports(gates, run, folder=Path("reports"), found=()):
+    """kit_gate.csv, kit_gate.md and one kit_gate_<family>.png per cell family; the paths written."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = [folder / "kit_gate.csv", folder / "kit_gate.md"]
+    median_table(gates).to_csv(written[0], index=False, float_format="%.6g")
+    written[1].write_text(markdown(gates, run, list(found)))
+
+    by_family = {}
+    for result in gates:
+        for cell, errors in result.states.groupby("cell", sort=False).error:
+            label = f"{kit.SHORT[result.library]} {result.corner}"
+            by_family.setdefault(family(cell), {}).setdefault(label, []).append(errors.astype(float))
+    for name, errors in by_family.items():
+        path = folder / f"kit_gate_{name}.png"
+        if histogram({label: pd.concat(parts) for label, parts in errors.items()}, name, run, path):
+            written.append(path)
+    return written

@@ -1,0 +1,160 @@
+"""Short committed reports: kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit."""
+
+from pathlib import Path
+
+import pandas as pd
+from liberty.parser import parse_liberty
+
+from . import capacitance, kit, liberty, reference, runner
+from .errors import LibertyError
+
+PARTS = ("p_vpwr", "p_vpb", "p_inputs")
+HD, HDLL = kit.LIBRARIES
+
+
+def ratios(tables):
+    """hd/hdll ratio of every written state: tables is {(library, corner): results table}."""
+    rows = []
+    for corner in dict.fromkeys(corner for _, corner in tables):
+        hd, hdll = (tables[(library, corner)] for library in (HD, HDLL))
+        keys = ["cell", "state"]
+        both = hd[hd.klass.isin(reference.COMPARED)].merge(
+            hdll[hdll.klass.isin(reference.COMPARED)], on=keys, suffixes=("_hd", "_hdll"))
+        for row in both.itertuples():
+            differences = {part: getattr(row, f"{part}_hd") - getattr(row, f"{part}_hdll") for part in PARTS}
+            carrier = max(differences, key=lambda part: abs(differences[part]))
+            rows.append({"corner": corner, "cell": row.cell, "state": row.state, "when": row.when_hd,
+                         "p_hd": row.p_total_hd, "p_hdll": row.p_total_hdll, "ratio": row.p_total_hd / row.p_total_hdll,
+                         "carrier": carrier, **{f"{part}_hd": getattr(row, f"{part}_hd") for part in PARTS},
+                         **{f"{part}_hdll": getattr(row, f"{part}_hdll") for part in PARTS}})
+    return pd.DataFrame(rows)
+
+
+def ratio_note(table, run):
+    extremes = pd.concat([table.nlargest(3, "ratio"), table.nsmallest(3, "ratio")])
+    lines = ["# hd/hdll leakage ratio", "",
+             f"The ratio is the hd state's leakage over the same state of the hdll twin, per corner, from run {run}. "
+             "The carrier is the source whose power differs most between the two cells "
+             "(p_vpwr for the channel path from VPWR, p_vpb for the n-well junction and body current, p_inputs for the inputs). "
+             "The full table is hd_hdll_ratio.csv.", "",
+             "| Corner | Cell | when | hd (pW) | hdll (pW) | Ratio | Carrier | p_vpwr hd/hdll | p_vpb hd/hdll |",
+             "|---|---|---|---:|---:|---:|---|---:|---:|"]
+    for row in extremes.itertuples():
+        lines.append(f"| {row.corner} | {row.cell} | {row.when} | {row.p_hd / 1e-12:.4g} | {row.p_hdll / 1e-12:.4g} | "
+                     f"{row.ratio:.3g} | {row.carrier} | {_share(row.p_vpwr_hd, row.p_vpwr_hdll)} | "
+                     f"{_share(row.p_vpb_hd, row.p_vpb_hdll)} |")
+    lines += ["", "The first three rows are the largest ratios, the last three the smallest. Both extremes are carried by "
+              "VPWR, that is by the pull-up path. Every hdll pfet of these cells is drawn at l = 0.18 um against 0.15 um in hd, and "
+              "where one off pfet takes the whole supply (output low, no series stack) hd leaks about five times as "
+              "much at ff_100C_1v95. In nor3_2 with two of its three series pfets off, hd leaks less than hdll at "
+              "tt_125C_1v80; the two cells have the same stack and sizes but for the length, and this note does not "
+              "separate that case further."]
+    return "\n".join(lines) + "\n"
+
+
+def _share(first, second):
+    return f"{first / second:.3g}" if second else "inf"
+
+
+def float_states(tables):
+    """Every einvp_1 float state with its Z voltage and the held-Z diagnostics of the same vector."""
+    rows = []
+    for (library, corner), table in tables.items():
+        cell = table[table.cell == "einvp_1"]
+        for row in cell[cell.klass == "float"].itertuples():
+            held = cell[(cell.klass == "held") & cell.state.str.startswith(row.state)]
+            low, high = (held[held.state == row.state + level].p_total.item() for level in "01")
+            rows.append({"library": library, "corner": corner, "state": row.state, "when": row.when, "v_z": row.v_out,
+                         "p_float": row.p_total, "p_z_held_0": low, "p_z_held_1": high})
+    return pd.DataFrame(rows)
+
+
+def float_note(table, run):
+    lines = ["# einvp_1 float states", "",
+             "With TE low the driver is off and Z is left unconnected, so Z settles where the leakage currents of the "
+             "off pull-up and pull-down stacks balance. These states are written to Liberty. The two diagnostic "
+             "states hold Z at 0 V and at VDD through an outside source; their power includes that source's and they "
+             f"are not written, because a leakage_power when cannot name an output. Figures from run {run}.", "",
+             "| Library | Corner | when | V(Z) (V) | Float (pW) | Z held at 0 (pW) | Z held at VDD (pW) |",
+             "|---|---|---|---:|---:|---:|---:|"]
+    lines += [f"| {row.library} | {row.corner} | {row.when} | {row.v_z:.4g} | {row.p_float / 1e-12:.4g} | "
+              f"{row.p_z_held_0 / 1e-12:.4g} | {row.p_z_held_1 / 1e-12:.4g} |" for row in table.itertuples()]
+    return "\n".join(lines) + "\n"
+
+
+def shipped_capacitance(library, corner, cells):
+    """{(cell, pin): capacitance in F} of the kit's Liberty, or {} where the kit ships no such corner."""
+    path = kit.shipped_liberty_path(library, corner)
+    if path is None:
+        return {}
+    text = kit.read_text(path)
+    first = reference.CELL_HEADER.search(text)
+    unit = liberty.unit_value(liberty.read_header(text[:first.start()], str(path))["capacitive_load_unit"])
+    names = {f"{library}__{cell}": cell for cell in cells}
+    found = {}
+    for name, cut in reference.cell_groups(text, names, path).items():
+        try:
+            group = parse_liberty("library (cut) {\n" + cut + "\n}\n").get_groups("cell")[0]
+        except Exception as error:
+            raise LibertyError(f"{path}: cell {name} cannot be parsed ({str(error).splitlines()[0][:200]})") from None
+        for pin in group.get_groups("pin"):
+            if "capacitance" in [attribute.name for attribute in pin.attributes]:
+                found[(names[name], str(pin.args[0]).strip('"'))] = float(pin["capacitance"]) * unit
+    return found
+
+
+def capacitance_table(build, cells, corners):
+    rows = []
+    for library in kit.LIBRARIES:
+        for corner in corners:
+            pins = runner.capacitances(library, cells, corner, build)
+            shipped = shipped_capacitance(library, corner, cells)
+            for cell in cells:
+                for pin, values in capacitance.largest(pins[pins.cell == cell].to_dict("records")).items():
+                    kit_value = shipped.get((cell, pin))
+                    rows.append({"library": library, "corner": corner, "cell": cell, "pin": pin,
+                                 "erleak": values["capacitance"], "kit": kit_value,
+                                 "error": None if kit_value is None else values["capacitance"] / kit_value - 1})
+    return pd.DataFrame(rows)
+
+
+def capacitance_note(table, run):
+    compared = table.dropna(subset=["kit"])
+    lines = ["# Pin capacitance against the kit", "",
+             "erleak's pin capacitance is charge over swing: each ramp of a transient is integrated on its own, "
+             "each charge is divided by VDD, and the larger over both ramps and every side state is written. The kit's "
+             f"figure is the pin's capacitance attribute in the shipped Liberty of the same corner. Figures from run {run}; "
+             "the full table is pin_capacitance.csv.", "",
+             "| Library | Corner | Pins | Median error | Least | Greatest |", "|---|---|---:|---:|---:|---:|"]
+    for (library, corner), group in compared.groupby(["library", "corner"], sort=False):
+        lines.append(f"| {library} | {corner} | {len(group)} | {group.error.median():+.1%} | {group.error.min():+.1%} | "
+                     f"{group.error.max():+.1%} |")
+    missing = table[table.kit.isna()][["library", "corner"]].drop_duplicates()
+    if len(missing):
+        lines += ["", "Not compared, for want of a shipped figure: " +
+                  ", ".join(f"{row.library} {row.corner}" for row in missing.itertuples()) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def write(build, cells, corners, run, folder=Path("reports")):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tables = {(library, corner): runner.results(library, cells, corner, build)
+              for corner in corners for library in kit.LIBRARIES}
+    gates = [reference.gate(table, corner, library) for (library, corner), table in tables.items()]
+    found = [item for (library, corner), table in tables.items() for item in reference.findings(table, corner, library)]
+    paths = reference.write_reports(gates, run, folder, found)
+
+    ratio = ratios(tables)
+    ratio.to_csv(folder / "hd_hdll_ratio.csv", index=False, float_format="%.6g")
+    (folder / "hd_hdll_ratio.md").write_text(ratio_note(ratio, run))
+
+    floating = float_states(tables)
+    floating.to_csv(folder / "einvp_float.csv", index=False, float_format="%.6g")
+    (folder / "einvp_float.md").write_text(float_note(floating, run))
+
+    pins = capacitance_table(build, cells, corners)
+    pins.to_csv(folder / "pin_capacitance.csv", index=False, float_format="%.6g")
+    (folder / "pin_capacitance.md").write_text(capacitance_note(pins, run))
+    return paths + [folder / name for name in ("hd_hdll_ratio.csv", "hd_hdll_ratio.md", "einvp_float.csv",
+                                               "einvp_float.md", "pin_capacitance.csv", "pin_capacitance.md")]

@@ -1,0 +1,46 @@
+import pytest
+
+from erleak import capacitance, deck, netlist
+from erleak.errors import RejectedState
+
+
+def row(pin, side, rise, fall):
+    return {"pin": pin, "side": side, "rise_capacitance": rise, "fall_capacitance": fall}
+
+
+def test_largest_over_side_states_in_both_orders():
+    rows = [row("A", "x00", 1.4e-15, 1.5e-15), row("A", "x11", 2.1e-15, 2.0e-15), row("B", "0x0", 1.0e-15, 1.2e-15)]
+    for ordered in (rows, rows[::-1]):
+        found = capacitance.largest(ordered)
+        assert found["A"] == {"rise_capacitance": 2.1e-15, "fall_capacitance": 2.0e-15, "capacitance": 2.1e-15}
+        assert found["B"]["capacitance"] == 1.2e-15
+
+
+@pytest.fixture
+def nand():
+    return deck.Bench(netlist.subcircuit("sky130_fd_sc_hd", "nand3_1"))
+
+
+def test_each_ramp_on_its_own(nand):
+    # 3.6 fC in on the rise and back on the fall is 2 fF, not 4 fF or 0 fF
+    found = capacitance.evaluate(nand, "A", "x11", "tt", {"q_rise": 3.6e-15, "q_fall": -3.6e-15, "vdd": 1.8})
+    assert found["rise_capacitance"] == pytest.approx(2e-15)
+    assert found["fall_capacitance"] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("raw", [{"q_rise": -3.6e-15, "q_fall": 3.6e-15, "vdd": 1.8},
+                                 {"q_rise": 3.6e-15, "q_fall": 3.6e-15, "vdd": 1.8},
+                                 {"q_rise": 3.6e-15, "vdd": 1.8}])
+def test_swapped_or_missing_charge_is_rejected(nand, raw):
+    with pytest.raises(RejectedState, match="nand3_1 state A side x11 at tt"):
+        capacitance.evaluate(nand, "A", "x11", "tt", raw)
+
+
+def test_side_states():
+    einvp = netlist.subcircuit("sky130_fd_sc_hd", "einvp_1")
+    assert capacitance.side_states(deck.Bench(einvp), "A") == ["x0", "x1"]
+    held = deck.Bench(einvp, held=True)
+    assert capacitance.measured_pins(held) == ("Z",)
+    assert capacitance.side_states(held, "Z") == ["00x", "10x"]
+    nand = deck.Bench(netlist.subcircuit("sky130_fd_sc_hd", "nand3_1"))
+    assert capacitance.side_states(nand, "B") == ["0x0", "0x1", "1x0", "1x1"]

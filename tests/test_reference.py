@@ -1,0 +1,213 @@
+import pandas as pd
+import pytest
+
+from erleak import kit, reference, states
+from erleak.errors import KitError, LibertyError
+
+HD, HDLL = kit.LIBRARIES
+TT = "tt_025C_1v80"
+NAND3 = ("A", "B", "C")
+
+# hdll nand3_1 states near what erleak measures at tt_025C_1v80, in W
+HDLL_NAND3 = {"000": 4.41e-14, "001": 4.45e-14, "010": 5.59e-14, "011": 9.76e-14,
+              "100": 7.76e-14, "101": 1.13e-13, "110": 1.47e-13, "111": 1.89e-12}
+
+SMALL_HEADER = """library ("sky130_fd_sc_hd__tt_025C_1v80") {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1.0, "pf");
+  nom_temperature : 25.0;
+  nom_voltage : 1.8;
+"""
+
+# each when holds for one state only, written in a different Liberty form
+SMALL_WHENS = {"000": "!A&!B&!C", "001": "!A !B C", "010": "A'*B*C'", "011": "!(A+!B+!C)",
+               "100": "A&!(B|C)", "101": "C&A&!B", "110": "(A&B)&!C", "111": "A&B&C"}
+SMALL_VALUES = {state: (index + 1) * 1e-11 for index, state in enumerate(SMALL_WHENS)}
+
+
+def measured(library, cell, inputs, values, klass="logic"):
+    """A results table of one cell, its rows in the order of values."""
+    rows = [{"library": library, "cell": cell, "bench": f"{kit.SHORT[library]}_{cell}", "state": state,
+             "when": states.when(inputs, state[:len(inputs)]), "klass": klass, "p_total": value}
+            for state, value in values.items()]
+    return pd.DataFrame(rows, columns=states.COLUMNS)
+
+
+def small_kit(tmp_path, monkeypatch, groups):
+    """A kit whose hd tt_025C_1v80 Liberty holds nand3_1 alone, with the given (when, W) leakage_power groups."""
+    folder = tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    folder.mkdir(parents=True)
+    powers = "".join(f'    leakage_power () {{\n      value : {value / 1e-9:.6g};\n      when : "{when}";\n    }}\n'
+                     for when, value in groups)
+    pins = "".join(f'    pin ("{pin}") {{\n      direction : "input";\n    }}\n' for pin in NAND3)
+    output = '    pin ("Y") {\n      direction : "output";\n      function : "(!A) | (!B) | (!C)";\n    }\n'
+    text = SMALL_HEADER + '  cell ("sky130_fd_sc_hd__nand3_1") {\n' + powers + pins + output + "  }\n}\n"
+    path = folder / f"sky130_fd_sc_hd__{TT}.lib"
+    path.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return path
+
+
+def small_groups(**changed):
+    return [(changed.get(f"s{state}", when), SMALL_VALUES[state]) for state, when in SMALL_WHENS.items()]
+
+
+# REAL KIT FILES
+
+def test_hdll_ss_n40C_1v44_is_not_compared():
+    table = pd.concat([measured(HDLL, "nand3_1", NAND3, HDLL_NAND3), measured(HDLL, "inv_8", ("A",), {"0": 1e-13, "1": 4e-13})])
+    result = reference.gate(table, "ss_n40C_1v44")
+    assert result.status == "not compared" and not result.passed
+    assert result.reason == reference.NO_STATES == "not compared, the kit ships no leakage states"
+    assert result.median is None and result.states.empty
+    assert reference.findings(table, "ss_n40C_1v44") == []
+
+
+def test_unshipped_corner_is_not_compared():
+    result = reference.gate(measured(HD, "nand3_1", NAND3, HDLL_NAND3), "tt_125C_1v80")
+    assert result.status == "not compared" and not result.passed
+    assert result.reason == "no kit table to compare: the kit ships no Liberty for this corner"
+
+
+def test_hdll_nand3_all_low_is_a_finding():
+    found = reference.findings(measured(HDLL, "nand3_1", NAND3, HDLL_NAND3), TT)
+    named = {item.when: item for item in found}
+    assert "!A&!B&!C" in named
+    item = named["!A&!B&!C"]
+    assert (item.library, item.corner, item.cell) == (HDLL, TT, "nand3_1")
+    assert item.p_shipped == pytest.approx(65.066e-12)
+    assert item.p_twin == pytest.approx(0.0226291e-12)
+    assert item.p_erleak == pytest.approx(0.0441e-12)
+    assert "A&B&C" not in named
+
+
+def test_hd_nand3_all_low_is_no_finding():
+    # hd ships 0.0226 pW, within 10x of erleak's state though 2875x off its hdll twin
+    hd = dict(HDLL_NAND3, **{"000": 5.58e-14})
+    found = reference.findings(measured(HD, "nand3_1", NAND3, hd), TT)
+    assert "!A&!B&!C" not in {item.when for item in found}
+
+
+@pytest.mark.parametrize("middle, status", [(0.499, "pass"), (0.501, "miss")])
+def test_gate_limit_on_the_median(middle, status):
+    shipped = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["nand3_1"])["nand3_1"].states}
+    errors = dict(zip(SMALL_WHENS, [0.01, 0.2, 0.3, middle, middle, 0.8, 2.0, 5.0]))
+    table = measured(HD, "nand3_1", NAND3, {state: shipped[states.when(NAND3, state)] * (1 + error)
+                                            for state, error in errors.items()})
+    result = reference.gate(table, TT)
+    assert result.status == status and result.passed == (status == "pass")
+    assert result.median == pytest.approx(middle)
+    assert result.cells == {"nand3_1": pytest.approx(middle)}
+    assert len(result.states) == 8
+
+
+def test_einvp_float_states_are_compared_and_held_states_are_not():
+    shipped = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["einvp_1"])["einvp_1"].states}
+    pins = ("A", "TE")
+    values = {state: shipped[states.when(pins, state)] * 1.2 for state in ("00", "01", "10", "11")}
+    table = pd.concat([measured(HD, "einvp_1", pins, {state: values[state] for state in ("01", "11")}),
+                       measured(HD, "einvp_1", pins, {state: values[state] for state in ("00", "10")}, "float"),
+                       measured(HD, "einvp_1", pins, {"000": 1.0, "101": 1.0}, "held")])
+    result = reference.gate(table, TT)
+    assert sorted(result.states.state) == ["00", "01", "10", "11"]
+    assert result.states.error.tolist() == pytest.approx([0.2] * 4)
+    assert result.status == "pass"
+
+
+# WHEN MATCHING
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_value_goes_to_its_own_state(order, tmp_path, monkeypatch):
+    small_kit(tmp_path, monkeypatch, small_groups())
+    values = {state: SMALL_VALUES[state] for state in list(SMALL_VALUES)[::order]}
+    result = reference.gate(measured(HD, "nand3_1", NAND3, values), TT)
+    assert result.states.state.tolist() == list(values)
+    for row in result.states.itertuples():
+        assert row.kit_when == SMALL_WHENS[row.state]
+        assert row.p_kit == pytest.approx(SMALL_VALUES[row.state])
+        assert row.error == pytest.approx(0, abs=1e-9)
+
+    swapped = dict(values, **{"000": values["111"], "111": values["000"]})
+    errors = reference.gate(measured(HD, "nand3_1", NAND3, swapped), TT).states.set_index("state").error
+    assert errors["000"] == pytest.approx(7.0) and errors["111"] == pytest.approx(0.875)
+    assert errors.drop(["000", "111"]).max() == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("when, message", [
+    ("A&&!B", "cannot be parsed"),
+    ("A&B&Q", "names Q, not an input pin"),
+    ("Y&A&B&C", "names Y, not an input pin"),
+    ("A&!A", "matches no state"),
+])
+def test_bad_when_is_an_error(when, message, tmp_path, monkeypatch):
+    path = small_kit(tmp_path, monkeypatch, small_groups(s111=when))
+    with pytest.raises(LibertyError, match=message) as error:
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+    assert str(path) in str(error.value) and "sky130_fd_sc_hd__nand3_1" in str(error.value)
+    assert f'when "{when}"' in str(error.value)
+
+
+def test_state_under_two_whens_is_an_error(tmp_path, monkeypatch):
+    small_kit(tmp_path, monkeypatch, small_groups() + [("A&B", 1e-12)])
+    with pytest.raises(LibertyError, match=r'state 110 \(A&B&!C\) matches 2 .*"\(A&B\)&!C", "A&B"'):
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+
+
+def test_state_under_no_when_is_an_error(tmp_path, monkeypatch):
+    small_kit(tmp_path, monkeypatch, small_groups()[:-1])
+    with pytest.raises(LibertyError, match=r"sky130_fd_sc_hd__nand3_1: state 111 \(A&B&C\) matches 0"):
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+
+
+# MISSING KIT DATA
+
+def test_missing_file_of_a_shipped_corner_is_an_error(tmp_path, monkeypatch):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    table = measured(HD, "nand3_1", NAND3, SMALL_VALUES)
+    with pytest.raises(KitError, match="no sky130_fd_sc_hd Liberty for tt_025C_1v80"):
+        reference.gate(table, TT)
+    with pytest.raises(KitError, match="no sky130_fd_sc_hd Liberty for ss_n40C_1v44"):
+        reference.findings(table, "ss_n40C_1v44")
+    assert reference.gate(table, "tt_125C_1v80").reason == reference.NO_LIBERTY
+
+
+def test_cell_missing_from_the_shipped_file_is_an_error(tmp_path, monkeypatch):
+    path = small_kit(tmp_path, monkeypatch, small_groups())
+    table = pd.concat([measured(HD, "nand3_1", NAND3, SMALL_VALUES), measured(HD, "inv_8", ("A",), {"0": 1e-12, "1": 2e-12})])
+    with pytest.raises(LibertyError, match="has no cell sky130_fd_sc_hd__inv_8") as error:
+        reference.gate(table, TT)
+    assert str(path) in str(error.value)
+
+
+# REPORTS
+
+def test_family():
+    assert [reference.family(cell) for cell in ("nand3_1", "nor3_2", "einvp_1", "inv_8")] == ["nand3", "nor3", "einvp", "inv"]
+
+
+def test_reports_name_the_run(tmp_path):
+    compared = pd.DataFrame({"cell": ["nand3_1", "nand3_1", "einvp_1"], "state": ["000", "111", "00"],
+                             "when": ["!A&!B&!C", "A&B&C", "!A&!TE"], "kit_when": ["!A&!B&!C", "A&B&C", "!A&!TE"],
+                             "p_erleak": [1.2e-13, 8e-12, 1e-12], "p_kit": [1e-13, 7e-12, 1e-12], "error": [0.2, 1 / 7, 0.0]},
+                            columns=reference.STATE_COLUMNS)
+    gates = [reference.Gate(HD, TT, "pass", 0.2, compared, {"nand3_1": 0.171, "einvp_1": 0.0}, "median error 20.0% is within 50%"),
+             reference.Gate(HDLL, "ss_n40C_1v44", "not compared", None, compared.iloc[:0], {}, reference.NO_STATES)]
+    found = [reference.Finding(HDLL, TT, "nand3_1", "!A&!B&!C", 65.066e-12, 0.0226e-12, 0.0441e-12)]
+    written = reference.write_reports(gates, "ci-1234", tmp_path / "reports", found)
+    assert sorted(path.name for path in written) == ["kit_gate.csv", "kit_gate.md", "kit_gate_einvp.png", "kit_gate_nand3.png"]
+    assert all(path.stat().st_size > 0 for path in written)
+
+    text = (tmp_path / "reports/kit_gate.md").read_text()
+    assert "ci-1234" in text
+    assert "| sky130_fd_sc_hd | tt_025C_1v80 | pass | 3 | 20.0% | 17.1% | 0.0% |" in text
+    assert "| sky130_fd_sc_hdll | ss_n40C_1v44 | not compared | 0 |  |  |  |" in text
+    assert "| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | !A&!B&!C | 65.07 | 0.0226 | 0.0441 |" in text
+
+    table = pd.read_csv(tmp_path / "reports/kit_gate.csv")
+    assert table.columns.tolist() == ["library", "corner", "status", "states", "median", "nand3_1", "einvp_1"]
+    assert table.status.tolist() == ["pass", "not compared"]

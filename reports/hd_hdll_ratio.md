@@ -1,0 +1,14 @@
+# hd/hdll leakage ratio
+
+The ratio is the hd state's leakage over the same state of the hdll twin, per corner, from run make reports, 2026-12-19, ngspice-45. The carrier is the source whose power differs most between the two cells (p_vpwr for the channel path from VPWR, p_vpb for the n-well junction and body current, p_inputs for the inputs). The full table is hd_hdll_ratio.csv.
+
+| Corner | Cell | when | hd (pW) | hdll (pW) | Ratio | Carrier | p_vpwr hd/hdll | p_vpb hd/hdll |
+|---|---|---|---:|---:|---:|---|---:|---:|
+| ff_100C_1v95 | inv_8 | A | 2959 | 616.6 | 4.8 | p_vpwr | 4.85 | 3.44 |
+| ff_100C_1v95 | nand3_1 | A&B&C | 1110 | 231.2 | 4.8 | p_vpwr | 4.85 | 3.44 |
+| ff_100C_1v95 | a21oi_1 | !A1&!A2&B1 | 369.9 | 77.08 | 4.8 | p_vpwr | 4.85 | 3.44 |
+| tt_125C_1v80 | nor3_2 | A&B&!C | 18.64 | 30.16 | 0.618 | p_vpwr | 0.594 | 2.98 |
+| tt_125C_1v80 | nor3_2 | !A&B&C | 23.8 | 32.14 | 0.741 | p_vpwr | 0.593 | 4.33 |
+| tt_125C_1v80 | nor3_2 | A&!B&C | 23.85 | 32.17 | 0.741 | p_vpwr | 0.593 | 4.22 |
+
+The first three rows are the largest ratios, the last three the smallest. Both extremes are carried by VPWR, that is by the pull-up path. Every hdll pfet is drawn at l = 0.18 um against 0.15 um in hd, and where one off pfet takes the whole supply (output low, no series stack) hd leaks about five times as much at ff_100C_1v95. In nor3_2 with two of its three series pfets off, hd leaks less than hdll at tt_125C_1v80; the two cells have the same stack and sizes but for the length, and this note does not separate that case further.
