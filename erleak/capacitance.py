@@ -53,8 +53,13 @@ def measure(session, bench, pin, side, vdd, corner_name):
         if time[-1] < STOP * (1 - 1e-9):
             raise RejectedState(bench.label, f"{pin} side {side}", corner_name, f"the transient stopped at {time[-1]:.3g} s")
         delivered = -np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
-        middle = np.interp(RISE_END, time, delivered)
-        return {"q_rise": float(middle), "q_fall": float(delivered[-1] - middle), "vdd": float(vdd)}
+
+        # The end of the rise is a corner of the pin's waveform, so ngspice puts a time point on it.
+        middle = int(np.argmin(np.abs(time - RISE_END)))
+        if abs(time[middle] - RISE_END) > 1e-15:
+            raise RejectedState(bench.label, f"{pin} side {side}", corner_name,
+                                f"no time point at the end of the rise ({RISE_END:g} s)")
+        return {"q_rise": float(delivered[middle]), "q_fall": float(delivered[-1] - delivered[middle]), "vdd": float(vdd)}
     finally:
         session.clear()
         for port in bench.driven:

@@ -46,7 +46,7 @@ def _keys(benches, corners, options, models, kinds=("state", "capacitance")):
 
 
 def _label(kind, item):
-    return item if kind == "state" else f"capacitance {item[0]} side {item[1]}"
+    return f"state {item}" if kind == "state" else f"capacitance {item[0]} side {item[1]}"
 
 
 def progress(message):
@@ -85,7 +85,7 @@ def run_session(corner_name, library, cells, build, options, use_cache, number):
             progress(f"{name}: rejected {error}")
             continue
         if convergence == "stepping":
-            progress(f"{name}: {bench.label} state {item} converged by gmin or source stepping")
+            progress(f"{name}: {bench.label} {_label(kind, item)} converged by gmin or source stepping")
         store.put(row_key, bench.sub.library, bench.sub.cell, bench.uid, _label(kind, item), corner.name,
                   session.version, convergence, raw)
         done += 1
@@ -132,36 +132,33 @@ def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache
     return failures
 
 
-def results(library, cells, corner_name, build=BUILD, options=None):
-    """The results table of one library and corner, evaluated from the cache; a missing state is an error."""
+def _cached(kind, library, cells, corner_name, build, options):
+    """(bench, item, raw) of every job of one kind; a job with no stored result is an error."""
     corner = kit.corner(corner_name)
-    benches = deck.benches(library, cells)
     models = cache.model_digest(str(kit.model_library()), corner.process)
     store = cache.Cache(cache_path(build))
-    rows = []
-    for _, bench, _, state, row_key in _keys(benches, [corner], option_string(options), models, ("state",)):
-        found = store.get(row_key)
-        if found is None:
-            raise ErleakError(f"{bench.label} state {state} at {corner_name} has no measured result; run 'erleak characterize'")
-        rows.append(states.evaluate(bench, state, corner_name, found["raw"], found["convergence"]))
-    store.close()
+    try:
+        for _, bench, _, item, row_key in _keys(deck.benches(library, cells), [corner], option_string(options), models, (kind,)):
+            found = store.get(row_key)
+            if found is None:
+                raise ErleakError(f"{bench.label} {_label(kind, item)} at {corner_name} has no measured result; "
+                                  "run 'erleak characterize'")
+            yield bench, item, found
+    finally:
+        store.close()
+
+
+def results(library, cells, corner_name, build=BUILD, options=None):
+    """The results table of one library and corner, evaluated from the cache."""
+    rows = [states.evaluate(bench, state, corner_name, found["raw"], found["convergence"])
+            for bench, state, found in _cached("state", library, cells, corner_name, build, options)]
     return pd.DataFrame(rows, columns=states.COLUMNS)
 
 
 def capacitances(library, cells, corner_name, build=BUILD, options=None):
     """Rise and fall capacitance of every pin at every side state, from the cache."""
-    corner = kit.corner(corner_name)
-    benches = deck.benches(library, cells)
-    models = cache.model_digest(str(kit.model_library()), corner.process)
-    store = cache.Cache(cache_path(build))
-    rows = []
-    for _, bench, _, item, row_key in _keys(benches, [corner], option_string(options), models, ("capacitance",)):
-        found = store.get(row_key)
-        if found is None:
-            raise ErleakError(f"{bench.label} capacitance of {item[0]} at side state {item[1]} at {corner_name} "
-                              "has no measured result; run 'erleak characterize'")
-        rows.append(capacitance.evaluate(bench, *item, corner_name, found["raw"]))
-    store.close()
+    rows = [capacitance.evaluate(bench, *item, corner_name, found["raw"])
+            for bench, item, found in _cached("capacitance", library, cells, corner_name, build, options)]
     return pd.DataFrame(rows, columns=["library", "cell", "pin", "side", "rise_capacitance", "fall_capacitance"])
 
 
