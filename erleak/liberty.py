@@ -220,7 +220,8 @@ def check_header(path, library, corner_name):
             problems.append(f"{key} is {written[key]:g}, the corner table has {value:g}")
         if shipped and key in shipped and abs(shipped[key] - written[key]) > 1e-9:
             problems.append(f"{key} is {written[key]:g}, the kit's {corner_name} header has {shipped[key]:g}")
+    voltage_map = written.get("voltage_map", {})
     for pin, value in {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}.items():
-        if abs(written.get("voltage_map", {}).get(pin, float("nan")) - value) > 1e-9 or pin not in written.get("voltage_map", {}):
+        if pin not in voltage_map or abs(voltage_map[pin] - value) > 1e-9:
             problems.append(f"voltage_map of {pin} is not {value:g}")
     return problems

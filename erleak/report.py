@@ -43,12 +43,13 @@ def ratio_note(table, run):
         lines.append(f"| {row.corner} | {row.cell} | {row.when} | {row.p_hd / 1e-12:.4g} | {row.p_hdll / 1e-12:.4g} | "
                      f"{row.ratio:.3g} | {row.carrier} | {_share(row.p_vpwr_hd, row.p_vpwr_hdll)} | "
                      f"{_share(row.p_vpb_hd, row.p_vpb_hdll)} |")
-    lines += ["", "The first three rows are the largest ratios, the last three the smallest. Both extremes are carried by "
-              "VPWR, that is by the pull-up path. Every hdll pfet of these cells is drawn at l = 0.18 um against 0.15 um in hd, and "
-              "where one off pfet takes the whole supply (output low, no series stack) hd leaks about five times as "
-              "much at ff_100C_1v95. In nor3_2 with two of its three series pfets off, hd leaks less than hdll at "
-              "tt_125C_1v80; the two cells have the same stack and sizes but for the length, and this note does not "
-              "separate that case further."]
+    largest, smallest = table.loc[table.ratio.idxmax()], table.loc[table.ratio.idxmin()]
+    lines += ["", "The first three rows are the largest ratios, the last three the smallest. "
+              f"The largest, {largest.cell} {largest.when} at {largest.corner}, is carried by {largest.carrier}; "
+              f"the smallest, {smallest.cell} {smallest.when} at {smallest.corner}, by {smallest.carrier}. "
+              "Every hdll pfet of these cells is drawn at l = 0.18 um against 0.15 um in hd, so a state whose "
+              "leakage is one off pull-up without a series stack leaks more in hd. Where the smallest ratio lies "
+              "below 1 in a series pfet stack, this note does not separate its cause further."]
     return "\n".join(lines) + "\n"
 
 

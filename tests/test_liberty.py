@@ -144,3 +144,11 @@ def test_output_off_the_rails_is_an_error():
 @pytest.mark.parametrize("voltage, level", [(0.179, 0), (0.181, None), (1.619, None), (1.621, 1)])
 def test_rail_bands(voltage, level):
     assert liberty.logic_level(voltage, 1.8) == level
+
+
+def test_voltage_map_missing_or_wrong_fails_the_header_check(tmp_path):
+    facts = liberty.header_facts("sky130_fd_sc_hd", "ss_n40C_1v44")
+    path = tmp_path / "merged.lib"
+    path.write_text(liberty.write_header("sky130_fd_sc_hd", "ss_n40C_1v44", facts | {"voltage_map": {"VPWR": 1.8, "VGND": 0.0}}) + "}\n")
+    assert liberty.check_header(path, "sky130_fd_sc_hd", "ss_n40C_1v44") == [
+        "voltage_map of VPWR is not 1.44", "voltage_map of VPB is not 1.44", "voltage_map of VNB is not 0"]

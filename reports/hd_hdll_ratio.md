@@ -11,4 +11,4 @@ The ratio is the hd state's leakage over the same state of the hdll twin, per co
 | tt_125C_1v80 | nor3_2 | !A&B&C | 23.8 | 32.14 | 0.741 | p_vpwr | 0.593 | 4.33 |
 | tt_125C_1v80 | nor3_2 | A&!B&C | 23.85 | 32.17 | 0.741 | p_vpwr | 0.593 | 4.22 |
 
-The first three rows are the largest ratios, the last three the smallest. Both extremes are carried by VPWR, that is by the pull-up path. Every hdll pfet is drawn at l = 0.18 um against 0.15 um in hd, and where one off pfet takes the whole supply (output low, no series stack) hd leaks about five times as much at ff_100C_1v95. In nor3_2 with two of its three series pfets off, hd leaks less than hdll at tt_125C_1v80; the two cells have the same stack and sizes but for the length, and this note does not separate that case further.
+The first three rows are the largest ratios, the last three the smallest. The largest, inv_8 A at ff_100C_1v95, is carried by p_vpwr; the smallest, nor3_2 A&B&!C at tt_125C_1v80, by p_vpwr. Every hdll pfet of these cells is drawn at l = 0.18 um against 0.15 um in hd, so a state whose leakage is one off pull-up without a series stack leaks more in hd. Where the smallest ratio lies below 1 in a series pfet stack, this note does not separate its cause further.
