@@ -21,7 +21,8 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
      - high
      - abstol 1e-15 in ``erleak/options.py``. A "Transient op" line in the output of an ``op`` rejects the
        state, as do an input current above 1e-15 A, power below -1e-17 A times VDD, NaN and a missing vector.
-     - ``test_every_state_converges_without_fallback`` (all 20 states of the first slice);
+     - ``test_every_state_converges_without_fallback`` (every state of the six cells of both libraries at
+       tt_025C_1v80), and ``make lib``, which fails on any rejected state at the four corners;
        ``test_transient_op_fallback_names_cell_state_and_corner`` forces the fallback on an einvp_1 float
        state at abstol 1e-18 with gmin and source stepping switched off. The review's own case does not
        fail here: ngspice 45 converges nand3_1 state 000 at abstol 1e-18 by Newton to 55.9 fW, so

@@ -19,7 +19,7 @@ Both commands do all their own set-up on a fresh machine (a Python 3.11 virtual 
 
 `make reports` rewrites the short reports in `reports/` (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit) from the cached results.
 
-The kit is read in place from `$PDK_ROOT`, which must hold `sky130A` and `sky130_fd_sc_hdll`. `ngspice` and `libngspice` (ngspice 45) must be installed. Results are cached in `build/cache/erleak.sqlite`; `erleak clean` removes the cache and `erleak characterize --no-cache` simulates everything again.
+The kit is read in place from `$PDK_ROOT`, which must hold `sky130A` and `sky130_fd_sc_hdll`. `ngspice` and `libngspice` (ngspice 45) must be installed. Results are cached in `build/cache/erleak.sqlite`; `.venv/bin/erleak clean` removes the cache and `erleak characterize --no-cache` simulates everything again.
 
 ## Sign-off
 
@@ -27,15 +27,16 @@ The project needs the `signoff` command. Its configurations are `signoff/erleak_
 
 ## Package versions
 
-InSpice 1.5 is used for the peer simulation because it is the newest release that imports on Python 3.11 (later releases need 3.12).
+InSpice 1.5 is installed for the peer simulation, which is not built yet, because it is the newest release that imports on Python 3.11 (later releases need 3.12).
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `erleak/` | the Python package: kit paths, netlists, session, states, cache, Liberty, command line |
+| `erleak/` | the Python package: kit paths, netlists, session, states, pin capacitance, cache, Liberty, kit gate, reports, command line |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations, locked limits, pending list |
-| `tests/` | pytest; `tests/cases/` holds inputs written for the tests |
+| `tests/` | pytest; `tests/cases/` holds decks and netlists written for the tests, `tests/faults/` the planted faults |
 | `bench/` | benchmarks, whose figures go to `reports/` |
+| `reports/` | short reports, each naming the run that made it |
 | `doc/` | design notes |
