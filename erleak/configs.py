@@ -1,10 +1,10 @@
 """The written corners against the sign-off configurations and the pending list."""
 
-import re
 import tomllib
 from pathlib import Path
 
-from . import kit, liberty
+from . import liberty
+from .errors import KitError
 
 CONFIGS = {"sky130_fd_sc_hd": "signoff/erleak_hd.toml", "sky130_fd_sc_hdll": "signoff/erleak_hdll.toml"}
 PENDING = "signoff/pending"
@@ -15,7 +15,7 @@ def listed_libs(path):
     try:
         config = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise kit.KitError(f"{path} cannot be read: {error}") from None
+        raise KitError(f"{path} cannot be read: {error}") from None
     return {corner["name"]: corner.get("lib", []) for corner in config.get("corner", [])}
 
 

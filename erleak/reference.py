@@ -113,12 +113,33 @@ def parse_when(when, inputs, where):
     return expression
 
 
-def read_cell(cut, name, path, unit):
-    where = f"{path}: cell {name}"
+def parse_cell(cut, name, path):
     try:
-        group = parse_liberty("library (cut) {\n" + cut + "\n}\n").get_groups("cell")[0]
+        return parse_liberty("library (cut) {\n" + cut + "\n}\n").get_groups("cell")[0]
     except Exception as error:
-        raise LibertyError(f"{where} cannot be parsed ({str(error).splitlines()[0][:200]})") from None
+        raise LibertyError(f"{path}: cell {name} cannot be parsed ({str(error).splitlines()[0][:200]})") from None
+
+
+def shipped_groups(library, corner_name, cells):
+    """(path, header facts, {short name: parsed cell group}) of the kit's Liberty, or None for an unshipped corner."""
+    kit.library(library)
+    kit.corner(corner_name)
+    path = kit.shipped_liberty_path(library, corner_name)
+    if path is None:
+        if corner_name in SHIPPED_CORNERS:
+            raise KitError(f"the kit has no {library} Liberty for {corner_name}, a corner that it ships; "
+                           f"check PDK_ROOT")
+        return None
+    text = kit.read_text(path)
+    first = CELL_HEADER.search(text)
+    header = liberty.read_header(text[:first.start()] if first else text, str(path))
+    names = {cell: f"{library}__{cell}" for cell in cells}
+    cuts = cell_groups(text, names.values(), path)
+    return path, header, {cell: parse_cell(cuts[name], name, path) for cell, name in names.items()}
+
+
+def read_cell(group, name, path, unit):
+    where = f"{path}: cell {name}"
     inputs = tuple(str(pin.args[0]).strip('"') for pin in group.get_groups("pin")
                    if str(pin.get("direction", "")).strip('"') == "input")
 
@@ -138,21 +159,12 @@ def read_cell(cut, name, path, unit):
 
 def shipped_cells(library, corner_name, cells):
     """The shipped cells by short name, or None where the kit ships no Liberty for an unshipped corner."""
-    kit.library(library)
-    kit.corner(corner_name)
-    path = kit.shipped_liberty_path(library, corner_name)
-    if path is None:
-        if corner_name in SHIPPED_CORNERS:
-            raise KitError(f"the kit has no {library} Liberty for {corner_name}, a corner that it ships; "
-                           f"check PDK_ROOT")
+    found = shipped_groups(library, corner_name, cells)
+    if found is None:
         return None
-    text = kit.read_text(path)
-    first = CELL_HEADER.search(text)
-    header = liberty.read_header(text[:first.start()] if first else text, str(path))
+    path, header, groups = found
     unit = liberty.unit_value(header["leakage_power_unit"])
-    names = {cell: f"{library}__{cell}" for cell in cells}
-    groups = cell_groups(text, names.values(), path)
-    return {cell: read_cell(groups[name], name, path, unit) for cell, name in names.items()}
+    return {cell: read_cell(group, f"{library}__{cell}", path, unit) for cell, group in groups.items()}
 
 
 # MATCHING STATES

@@ -3,10 +3,8 @@
 from pathlib import Path
 
 import pandas as pd
-from liberty.parser import parse_liberty
 
 from . import capacitance, kit, liberty, reference, runner
-from .errors import LibertyError
 
 PARTS = ("p_vpwr", "p_vpb", "p_inputs")
 HD, HDLL = kit.LIBRARIES
@@ -85,23 +83,14 @@ def float_note(table, run):
 
 def shipped_capacitance(library, corner, cells):
     """{(cell, pin): capacitance in F} of the kit's Liberty, or {} where the kit ships no such corner."""
-    path = kit.shipped_liberty_path(library, corner)
-    if path is None:
+    found = reference.shipped_groups(library, corner, cells)
+    if found is None:
         return {}
-    text = kit.read_text(path)
-    first = reference.CELL_HEADER.search(text)
-    unit = liberty.unit_value(liberty.read_header(text[:first.start()], str(path))["capacitive_load_unit"])
-    names = {f"{library}__{cell}": cell for cell in cells}
-    found = {}
-    for name, cut in reference.cell_groups(text, names, path).items():
-        try:
-            group = parse_liberty("library (cut) {\n" + cut + "\n}\n").get_groups("cell")[0]
-        except Exception as error:
-            raise LibertyError(f"{path}: cell {name} cannot be parsed ({str(error).splitlines()[0][:200]})") from None
-        for pin in group.get_groups("pin"):
-            if "capacitance" in [attribute.name for attribute in pin.attributes]:
-                found[(names[name], str(pin.args[0]).strip('"'))] = float(pin["capacitance"]) * unit
-    return found
+    _, header, groups = found
+    unit = liberty.unit_value(header["capacitive_load_unit"])
+    return {(cell, str(pin.args[0]).strip('"')): float(pin["capacitance"]) * unit
+            for cell, group in groups.items() for pin in group.get_groups("pin")
+            if "capacitance" in [attribute.name for attribute in pin.attributes]}
 
 
 def capacitance_table(build, cells, corners):
