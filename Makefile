@@ -2,6 +2,7 @@ LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
 CELLS     := nand3_1 nor3_2 a21oi_1 mux2i_1 einvp_1 inv_8
 CORNERS   := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 tt_125C_1v80
 VENV      := .venv
+SYSTEM_PYTHON ?= python3
 ERLEAK    := $(VENV)/bin/python -m erleak.cli
 PYTHON    := $(VENV)/bin/python
 BUILD     := build
@@ -22,11 +23,14 @@ lib: liberty
 	    $(ERLEAK) check-header $$out.tmp --library $$library --corner $$corner || exit 1; \
 	    mv $$out.tmp $$out; \
 	done
+	@cat $(BUILD)/liberty/summary.txt
 
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	python3 -m venv $(VENV)
+	@$(SYSTEM_PYTHON) -c 'import sys; sys.exit(0 if sys.version_info[:2] == (3, 11) else \
+	    f"erleak needs Python 3.11, and $(SYSTEM_PYTHON) is {sys.version.split()[0]}; name another with SYSTEM_PYTHON=")'
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test,peer]'
 	touch $@

@@ -134,3 +134,77 @@ The second review read the plan without simulating. Its cases and what became of
      - Fixed. Every session runs in a one-worker pool of its own; a dead worker is reported for its corner and
        library while the others finish, and every capacitance transient is stored in the cache as it ends.
      - ``test_a_worker_that_dies_stops_only_its_own_session``.
+
+Faults from the review of the first build
+-----------------------------------------
+
+A review of the first build (commit 8178cf0) ran ``.ci/run`` twice on clean clones, used erleak as a new user
+would, fed it bad input and interrupts, and drew twelve random one-line faults. Each fault below has its fix at
+the cause and a test that fails without the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - Sessions that open a fresh cache at the same moment fail with "database is locked", because the switch
+       to WAL takes its lock in one attempt without the busy handler.
+     - ``Cache`` takes an exclusive ``flock`` on the cache folder around the WAL switch and the schema, so
+       every opener makes them in turn.
+     - ``test_fresh_cache_opened_by_eight_processes_at_once``: 20 tries of 8 spawned processes behind a
+       barrier, none may fail. Without the lock 14 of the 20 tries failed here.
+   * - 2
+     - A locked or read-only cache was called unusable and the user was told to remove it.
+     - The message follows sqlite's primary result code. Only a corrupt file or one that is no database is
+       called unusable with the advice to run ``erleak clean``; a locked cache and a read-only folder or file
+       get their own messages.
+     - ``test_read_only_folder_is_not_called_unusable`` (a fresh and an existing cache, run without the
+       power to override file modes when the tests run as root) and ``test_locked_cache_is_not_called_unusable``.
+   * - 3
+     - ``erleak clean`` reported success when it removed nothing.
+     - It collects every path that it could not remove and exits 1 naming them; a missing cache is reported
+       as nothing to remove.
+     - ``test_clean_that_removes_nothing_fails_and_says_what`` and the two other tests in ``test_cli.py``.
+   * - 4
+     - Ctrl-C did not stop the sessions, and a second Ctrl-C hung the run.
+     - Session processes ignore SIGINT. On the first Ctrl-C the main process ignores SIGINT from then on,
+       kills every session process, closes the pools and exits with status 130. A row is stored in one
+       transaction, so only whole rows remain.
+     - ``test_ctrl_c_stops_every_session_and_keeps_whole_rows``: SIGINT twice to the process group after 20
+       stored rows of 194, exit 130 within 200 polls, fewer than 20 rows stored after the signal, no row
+       added after the exit, and a re-run takes every stored row from the cache.
+   * - 5
+     - The leakage table of a corner was written before its capacitances were evaluated.
+     - Both tables are evaluated first and each is written to a file beside its path and moved in place. A
+       corner whose session failed gets no tables, and an earlier run's tables of it are removed; the other
+       corners are still written.
+     - ``test_rejected_capacitance_writes_nothing_of_the_corner``, ``test_each_table_is_written_whole_or_not_at_all``
+       and ``test_failed_corner_loses_its_tables_and_the_others_are_written``.
+   * - 6
+     - A garbled length (``l=15O000u``) made ngspice refuse the deck with a message that named neither the
+       cell nor the line, and the whole corner was lost.
+     - ``netlist.check_values`` rejects an instance parameter that is neither a number nor an expression,
+       naming the cell and the line; that cell is left out of the session and the others go on. Where ngspice
+       still refuses a deck, the message names the subcircuit and line of the assignment that it quotes.
+     - ``test_garbled_value_names_the_cell_and_line``, ``test_garbled_cell_is_left_out_and_named`` and
+       ``test_deck_that_ngspice_refuses_names_the_cell_and_line`` (a real session).
+   * - 7
+     - A corrupt cache row was named by a key prefix.
+     - The message names the library, cell, state and corner of the row.
+     - ``test_corrupt_row_names_cell_state_and_corner``.
+   * - 8
+     - The ngspice version was not part of the cache key, and a stored row's version was not compared.
+     - The version of the libngspice that sessions load is asked once per process and enters every key; a
+       row stored by another version is a miss, and a session whose library reports another version than
+       the keys were made for stops with an error.
+     - ``test_row_of_another_ngspice_is_a_miss`` (a row stored under the made-up version 44-nokit) and the
+       version case of ``test_any_change_misses``.
+   * - 9
+     - The results table written with three significant digits passed all of CI, and a kit-gate median of
+       exactly 50% was not tested.
+     - Tests only.
+     - ``test_results_table_reads_back_within_a_millionth`` and ``test_gate_passes_a_median_of_exactly_half``.

@@ -1,9 +1,10 @@
 """Raw operating-point results in sqlite, keyed by everything that can change them."""
 
+import fcntl
 import functools
 import hashlib
 import json
-import re
+import os
 import sqlite3
 import time
 from pathlib import Path
@@ -62,44 +63,88 @@ def model_digest(path, section):
     return digest.hexdigest()
 
 
-def key(deck_text, corner, state, options, models):
-    """corner is (process, temp, vdd); state is the bench's bit string."""
-    fields = {"deck": deck_text, "corner": list(corner), "state": state, "options": options, "models": models}
+def key(deck_text, corner, state, options, models, ngspice):
+    """corner is (process, temp, vdd); state is the bench's bit string; ngspice is the simulator's version."""
+    fields = {"deck": deck_text, "corner": list(corner), "state": state, "options": options, "models": models,
+              "ngspice": ngspice}
     return hashlib.sha256(json.dumps(fields, sort_keys=True).encode()).hexdigest()
+
+
+BUSY_TIMEOUT = 60     # s that a connection waits for another's write lock
+
+# PRIMARY SQLITE RESULT CODES
+DAMAGED = {sqlite3.SQLITE_CORRUPT, sqlite3.SQLITE_NOTADB}
+LOCKED = {sqlite3.SQLITE_BUSY, sqlite3.SQLITE_LOCKED}
+
+
+def _problem(path, error):
+    """The message for an sqlite error on a cache: only a damaged file is worth removing."""
+    code = (getattr(error, "sqlite_errorcode", None) or 0) & 0xFF
+    if code in DAMAGED:
+        return f"{path} is not a usable cache ({error}); remove it with 'erleak clean'"
+    if code in LOCKED:
+        return f"{path} is locked by another process ({error}); let that run finish or stop it, then run again"
+    if not os.access(path.parent, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
+        return (f"{path} cannot be written ({error}): the cache folder or file is read-only or not writable "
+                f"by this user, and erleak needs to write there")
+    return f"{path} cannot be opened ({error})"
 
 
 class Cache:
     def __init__(self, path):
         self.path = Path(path)
-        self.path.parent.mkdir(parents=True, exist_ok=True)
         try:
-            self.db = sqlite3.connect(self.path, timeout=60)
+            self.path.parent.mkdir(parents=True, exist_ok=True)
+            folder = os.open(self.path.parent, os.O_RDONLY)
+        except OSError as error:
+            raise CacheError(f"the cache folder {self.path.parent} cannot be made or opened: {error}") from None
+
+        # Switching a fresh file to WAL takes its lock in one attempt, without the busy handler, so
+        # sessions that open a new cache at the same moment fail with "database is locked". An
+        # exclusive lock on the folder puts the switch and the schema of every opener in turn.
+        try:
+            fcntl.flock(folder, fcntl.LOCK_EX)
+            self.db = sqlite3.connect(self.path, timeout=BUSY_TIMEOUT)
             self.db.execute("PRAGMA journal_mode=WAL")
             self.db.execute(SCHEMA)
             self.db.commit()
         except sqlite3.DatabaseError as error:
-            raise CacheError(f"{self.path} is not a usable cache ({error}); remove it with 'erleak clean'") from None
+            raise CacheError(_problem(self.path, error)) from None
+        finally:
+            os.close(folder)
 
-    def get(self, row_key):
+    def get(self, row_key, ngspice):
+        """The stored row, or None where there is none or another ngspice version made it."""
         try:
-            found = self.db.execute("SELECT raw, convergence, ngspice FROM states WHERE key = ?", (row_key,)).fetchone()
+            found = self.db.execute("SELECT raw, convergence, ngspice, library, cell, state, corner FROM states "
+                                    "WHERE key = ?", (row_key,)).fetchone()
         except sqlite3.DatabaseError as error:
-            raise CacheError(f"{self.path}: {error}; remove it with 'erleak clean'") from None
+            raise CacheError(_problem(self.path, error)) from None
         if found is None:
             return None
+        text, convergence, version, library, cell, state, corner = found
+        if version != ngspice:
+            return None
         try:
-            raw = json.loads(found[0])
+            raw = json.loads(text)
             if not isinstance(raw, dict) or not raw or not all(isinstance(value, float) for value in raw.values()):
                 raise ValueError("not a table of numbers")
         except ValueError as error:
-            raise CacheError(f"{self.path}: row {row_key[:12]} is corrupt ({error}); remove it with 'erleak clean'") from None
-        return {"raw": raw, "convergence": found[1], "ngspice": found[2]}
+            raise CacheError(f"{self.path}: the row of {library}__{cell} {state} at {corner} is corrupt ({error}); "
+                             "remove the cache with 'erleak clean'") from None
+        return {"raw": raw, "convergence": convergence, "ngspice": version}
 
     def put(self, row_key, library, cell, bench, state, corner, ngspice, convergence, raw):
-        with self.db:
-            self.db.execute("INSERT OR REPLACE INTO states VALUES (?, ?, ?, ?, ?, ?, ?, ?, ?, ?)",
-                            (row_key, library, cell, bench, state, corner, ngspice, convergence,
-                             json.dumps(raw, sort_keys=True), time.time()))
+        try:
+            with self.db:
+                self.db.execute("INSERT OR REPLACE INTO states VALUES (?, ?, ?, ?, ?, ?, ?, ?, ?, ?)",
+                                (row_key, library, cell, bench, state, corner, ngspice, convergence,
+                                 json.dumps(raw, sort_keys=True), time.time()))
+        except sqlite3.DatabaseError as error:
+            raise CacheError(_problem(self.path, error)) from None
+
+    def count(self):
+        return self.db.execute("SELECT count(*) FROM states").fetchone()[0]
 
     def close(self):
         self.db.close()

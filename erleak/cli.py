@@ -17,18 +17,25 @@ def _common(parser):
 
 
 def characterize(args):
+    """Every corner that finished clean gets its results tables; a failed corner gets none, old or new."""
     for library in args.libraries:
         kit.library(library)
     for corner in args.corners:
         kit.corner(corner)
     failures = runner.characterize(args.libraries, args.cells, args.corners, args.build,
                                    use_cache=not args.no_cache, jobs=args.jobs)
-    if failures:
-        raise ErleakError(f"{len(failures)} states or sessions failed:\n  " + "\n  ".join(failures))
     for library in args.libraries:
         for corner in args.corners:
+            if (corner, library) in failures:
+                for path in runner.remove_results(library, corner, args.build):
+                    runner.progress(f"removed {path}, an earlier run's table of a corner that failed now")
+                continue
             path, _ = runner.write_results(library, args.cells, corner, args.build)
             runner.progress(f"wrote {path}")
+    if failures:
+        lines = [line for found in failures.values() for line in found]
+        raise ErleakError(f"{len(lines)} states, cells or sessions failed; the other corners' tables are written:\n  "
+                          + "\n  ".join(lines))
 
 
 def written(gate):
@@ -37,6 +44,8 @@ def written(gate):
 
 
 def write_liberty(args):
+    """Fragments of every corner that is written; build/liberty holds this run's corners only."""
+    shutil.rmtree(args.build / "liberty", ignore_errors=True)
     decisions = []
     for library in args.libraries:
         for corner in args.corners:
@@ -60,9 +69,22 @@ def write_liberty(args):
                 text = liberty.write_cell(sub, table[table.cell == cell], corner, leakage_unit, largest, capacitance_unit)
                 (folder / "cells" / f"{cell}.lib").write_text(text)
             runner.progress(f"wrote {folder} ({gate.reason})")
+    (args.build / "liberty").mkdir(parents=True, exist_ok=True)
+    (args.build / "liberty" / "summary.txt").write_text(summary(decisions, args.build))
     problems = configs.problems(decisions)
     if problems:
         raise ErleakError("the written corners disagree with the sign-off lists:\n  " + "\n  ".join(problems))
+
+
+def summary(decisions, build):
+    """What make lib wrote and what it left out, a line per library and corner."""
+    lines = [f"erleak liberty: {sum(written for _, _, written, _ in decisions)} of {len(decisions)} library corners written"]
+    for library, corner, written, gate in decisions:
+        if written:
+            lines.append(f"  written   {library} {corner}: {build / 'lib' / liberty.library_name(library, corner)}.lib ({gate.reason})")
+        else:
+            lines.append(f"  left out  {library} {corner}: {gate.reason}; listed in signoff/pending")
+    return "\n".join(lines) + "\n"
 
 
 def check_header(args):
@@ -78,8 +100,15 @@ def write_reports(args):
 
 
 def clean(args):
-    shutil.rmtree(args.build / "cache", ignore_errors=True)
-    print(f"removed {args.build / 'cache'}")
+    folder = args.build / "cache"
+    if not folder.exists():
+        print(f"{folder} does not exist; nothing to remove")
+        return
+    refused = []
+    shutil.rmtree(folder, onerror=lambda function, path, error: refused.append(f"{path}: {error[1]}"))
+    if refused or folder.exists():
+        raise ErleakError(f"{folder} could not be removed, the cache is still there:\n  " + "\n  ".join(refused))
+    print(f"removed {folder}")
 
 
 def main(argv=None):
@@ -108,7 +137,7 @@ def main(argv=None):
     command.add_argument("--folder", type=Path, default=Path("reports"))
     command.set_defaults(handler=write_reports)
 
-    command = commands.add_parser("clean", help="remove the results cache")
+    command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     command.add_argument("--build", type=Path, default=runner.BUILD)
     command.set_defaults(handler=clean)
 
@@ -118,6 +147,10 @@ def main(argv=None):
     except ErleakError as error:
         print(f"erleak: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("erleak: interrupted; every state stored so far stays in the cache, and a re-run takes it from there",
+              file=sys.stderr)
+        return 130
     return 0
 
 

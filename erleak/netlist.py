@@ -9,6 +9,10 @@ from .errors import KitError
 
 KEPT = ("m", "w", "l", "mult", "sa", "sb", "sd")
 
+# A SPICE number: mantissa, exponent, then letters only (a scale factor and a unit, such as 150000u)
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]*")
+EXPRESSION = re.compile(r"\{.*\}|'.*'")
+
 
 @dataclasses.dataclass(frozen=True)
 class Subcircuit:
@@ -95,6 +99,7 @@ def subcircuit(library, cell):
     if block is None:
         raise KitError(f"{name} is not a cell of the kit's {library} netlist")
     lines = _hd(block) if library == "sky130_fd_sc_hd" else _hdll(block)
+    check_values(name, lines)
     ports = tuple(lines[0].split()[2:])
     if cell not in kit.OUTPUTS:
         raise KitError(f"{name} is in the kit but not one of erleak's cells ({', '.join(kit.OUTPUTS)})")
@@ -102,6 +107,16 @@ def subcircuit(library, cell):
     if missing:
         raise KitError(f"{name} has no port {', '.join(sorted(missing))}")
     return Subcircuit(library, cell, ports, "\n".join(lines) + "\n")
+
+
+def check_values(name, lines):
+    """Every instance parameter must be a number or a braced expression; ngspice would otherwise refuse
+    the whole session deck with a message that names neither the cell nor the line."""
+    for line in lines[1:-1]:
+        for word in line.split()[1:]:
+            key, equals, value = word.partition("=")
+            if equals and not (NUMBER.fullmatch(value) or EXPRESSION.fullmatch(value)):
+                raise KitError(f"{name}: {key}={value} is not a number, in the netlist line: {line}")
 
 
 def devices(sub):

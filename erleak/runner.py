@@ -2,6 +2,8 @@
 
 import concurrent.futures
 import multiprocessing
+import os
+import signal
 import sys
 import time
 from pathlib import Path
@@ -9,8 +11,9 @@ from pathlib import Path
 import pandas as pd
 
 from . import cache, capacitance, deck, kit, states
-from .errors import ErleakError, RejectedState
+from .errors import ErleakError, KitError, RejectedState, SessionError
 from .options import option_string
+from .session import ngspice_version
 
 BUILD = Path("build")
 
@@ -29,7 +32,7 @@ def plan(libraries, corners):
 RAMPS = f"ramps {capacitance.START:g} {capacitance.RAMP:g} {capacitance.HOLD:g} {capacitance.STEP:g}"
 
 
-def _keys(benches, corners, options, models, kinds=("state", "capacitance")):
+def _keys(benches, corners, options, models, ngspice, kinds=("state", "capacitance")):
     """(corner, bench, kind, item, cache key) of every job; a capacitance item is (pin, side state)."""
     for corner in corners:
         for bench in benches:
@@ -37,12 +40,13 @@ def _keys(benches, corners, options, models, kinds=("state", "capacitance")):
             where = (corner.process, corner.temp, corner.vdd)
             if "state" in kinds:
                 for state in states.states(bench):
-                    yield corner, bench, "state", state, cache.key(text, where, state, options, models)
+                    yield corner, bench, "state", state, cache.key(text, where, state, options, models, ngspice)
             if "capacitance" in kinds:
                 for pin in capacitance.measured_pins(bench):
                     for side in capacitance.side_states(bench, pin):
                         item = (pin, side)
-                        yield corner, bench, "capacitance", item, cache.key(text, where, f"{pin} {side} {RAMPS}", options, models)
+                        yield (corner, bench, "capacitance", item,
+                               cache.key(text, where, f"{pin} {side} {RAMPS}", options, models, ngspice))
 
 
 def _label(kind, item):
@@ -53,25 +57,43 @@ def progress(message):
     print(f"erleak {time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
 
 
-def run_session(corner_name, library, cells, build, options, use_cache, number):
+def session_benches(library, cells):
+    """The benches of a session and the failures of cells whose netlist cannot be run.
+
+    A cell with a garbled netlist line would stop ngspice from loading the whole deck, so it is
+    left out here and named, and the other cells of the corner go on.
+    """
+    benches, failures = [], []
+    for cell in cells:
+        try:
+            benches += deck.benches(library, [cell])
+        except KitError as error:
+            failures.append(str(error))
+    return benches, failures
+
+
+def run_session(corner_name, library, cells, build, options, use_cache, number, ngspice):
     """One corner of one library in one libngspice: every missing state and capacitance of its benches."""
     from .session import Session
 
     corner = kit.corner(corner_name)
     build = Path(build).resolve()
-    benches = deck.benches(library, cells)
+    benches, rejected = session_benches(library, cells)
     models = cache.model_digest(str(kit.model_library()), corner.process)
     store = cache.Cache(cache_path(build))
-    jobs = list(_keys(benches, [corner], option_string(options), models))
-    missing = [job for job in jobs if not use_cache or store.get(job[4]) is None]
+    jobs = list(_keys(benches, [corner], option_string(options), models, ngspice))
+    missing = [job for job in jobs if not use_cache or store.get(job[4], ngspice) is None]
     name = f"{kit.SHORT[library]} {corner_name}"
     progress(f"{name}: {len(jobs)} jobs, {len(jobs) - len(missing)} cached, {len(missing)} to simulate")
     if not missing:
-        return {"session": name, "simulated": 0, "cached": len(jobs), "rejected": []}
+        return {"session": name, "simulated": 0, "cached": len(jobs), "rejected": rejected}
 
     session = Session(build / "run" / f"w{number}")
+    if session.version != ngspice:
+        raise SessionError(f"{name}: this session's libngspice is ngspice-{session.version}, "
+                           f"the run's cache keys were made for ngspice-{ngspice}")
     session.load(deck.session_deck(benches, corner.process, corner.temp, options))
-    rejected, done = [], 0
+    done = 0
     for corner, bench, kind, item, row_key in missing:
         try:
             if kind == "state":
@@ -95,40 +117,72 @@ def run_session(corner_name, library, cells, build, options, use_cache, number):
     return {"session": name, "simulated": done, "cached": len(jobs) - len(missing), "rejected": rejected}
 
 
+def _ignore_interrupt():
+    # Ctrl-C reaches every process of the terminal's group. The main process stops the sessions;
+    # in a session the KeyboardInterrupt would be raised inside ngspice's output callbacks, where
+    # ctypes swallows it.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def _stop(pools):
+    """Kill every session process at once, then close the pools.
+
+    SIGINT stays ignored from here on: the run is over, and a second Ctrl-C must not cut the
+    clean-up or the exit short.
+    """
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    children = multiprocessing.active_children()
+    for child in children:
+        child.kill()
+    for child in children:
+        child.join()
+    for pool in pools:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache=True, jobs=8, worker=None):
     """Run every session, each in a one-worker pool of its own, so that a worker that dies stops only its corner.
 
-    worker stands in for run_session in tests of that isolation.
+    Returns {(corner name, library): [failures]} of the sessions that did not finish clean. On Ctrl-C
+    every session is killed at once; a row is stored in one transaction, so only whole rows remain
+    and a re-run takes them from the cache. worker stands in for run_session in tests.
     """
+    ngspice = ngspice_version()
     context = multiprocessing.get_context("spawn")
-    waiting = list(enumerate(plan(libraries, corners)))
-    failures, pools, running = [], [], {}
+    waiting = list(plan(libraries, corners))
+    failures, pools, running = {}, [], {}
     try:
         while waiting or running:
             while waiting and len(running) < max(1, jobs):
-                number, (corner_name, library) = waiting.pop(0)
-                pool = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context)
+                number = len(pools)
+                corner_name, library = waiting.pop(0)
+                pool = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context,
+                                                              initializer=_ignore_interrupt)
                 pools.append(pool)
                 future = pool.submit(worker or run_session, corner_name, library, cells, str(build),
-                                     options, use_cache, number)
-                running[future] = f"{kit.SHORT[library]} {corner_name}"
+                                     options, use_cache, number, ngspice)
+                running[future] = (corner_name, library, pool)
             done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
             for future in done:
-                name = running.pop(future)
+                corner_name, library, pool = running.pop(future)
+                pool.shutdown()
+                name = f"{kit.SHORT[library]} {corner_name}"
                 try:
                     summary = future.result()
                 except concurrent.futures.process.BrokenProcessPool:
-                    failures.append(f"{name}: the ngspice worker died; the states it finished are kept in the cache")
+                    failures[(corner_name, library)] = [
+                        f"{name}: the ngspice worker died; the states it finished are kept in the cache"]
                     continue
                 except Exception as error:
-                    failures.append(f"{name}: {type(error).__name__}: {error}")
+                    failures[(corner_name, library)] = [f"{name}: {type(error).__name__}: {error}"]
                     continue
-                failures += summary["rejected"]
+                if summary["rejected"]:
+                    failures[(corner_name, library)] = summary["rejected"]
                 progress(f"{name}: done, {summary['simulated']} simulated, {summary['cached']} cached, "
                          f"{len(summary['rejected'])} rejected")
-    finally:
-        for pool in pools:
-            pool.shutdown(cancel_futures=True)
+    except KeyboardInterrupt:
+        _stop(pools)
+        raise
     return failures
 
 
@@ -136,10 +190,12 @@ def _cached(kind, library, cells, corner_name, build, options):
     """(bench, item, raw) of every job of one kind; a job with no stored result is an error."""
     corner = kit.corner(corner_name)
     models = cache.model_digest(str(kit.model_library()), corner.process)
+    ngspice = ngspice_version()
     store = cache.Cache(cache_path(build))
     try:
-        for _, bench, _, item, row_key in _keys(deck.benches(library, cells), [corner], option_string(options), models, (kind,)):
-            found = store.get(row_key)
+        jobs = _keys(deck.benches(library, cells), [corner], option_string(options), models, ngspice, (kind,))
+        for _, bench, _, item, row_key in jobs:
+            found = store.get(row_key, ngspice)
             if found is None:
                 raise ErleakError(f"{bench.label} {_label(kind, item)} at {corner_name} has no measured result; "
                                   "run 'erleak characterize'")
@@ -162,11 +218,35 @@ def capacitances(library, cells, corner_name, build=BUILD, options=None):
     return pd.DataFrame(rows, columns=["library", "cell", "pin", "side", "rise_capacitance", "fall_capacitance"])
 
 
-def write_results(library, cells, corner_name, build=BUILD, options=None):
-    table = results(library, cells, corner_name, build, options)
+def result_paths(library, corner_name, build=BUILD):
     folder = Path(build) / "results" / library
-    folder.mkdir(parents=True, exist_ok=True)
-    table.to_csv(folder / f"{corner_name}.csv", index=False, float_format="%.6e")
-    capacitances(library, cells, corner_name, build, options).to_csv(
-        folder / f"{corner_name}.capacitance.csv", index=False, float_format="%.6e")
-    return folder / f"{corner_name}.csv", table
+    return folder / f"{corner_name}.csv", folder / f"{corner_name}.capacitance.csv"
+
+
+def _write_whole(table, path):
+    """Write a table to a file beside its path and move it in place, so the file is whole or absent."""
+    partial = path.with_name(f".{path.name}.{os.getpid()}")
+    try:
+        table.to_csv(partial, index=False, float_format="%.6e")
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def write_results(library, cells, corner_name, build=BUILD, options=None):
+    """The leakage and capacitance tables of one corner; both are evaluated before either is written."""
+    table = results(library, cells, corner_name, build, options)
+    pins = capacitances(library, cells, corner_name, build, options)
+    paths = result_paths(library, corner_name, build)
+    paths[0].parent.mkdir(parents=True, exist_ok=True)
+    for frame, path in zip((table, pins), paths):
+        _write_whole(frame, path)
+    return paths[0], table
+
+
+def remove_results(library, corner_name, build=BUILD):
+    """Remove the tables of a corner that failed, so that no earlier run's table stands for it; the paths removed."""
+    removed = [path for path in result_paths(library, corner_name, build) if path.exists()]
+    for path in removed:
+        path.unlink()
+    return removed

@@ -2,9 +2,13 @@
 
 import ctypes
 import ctypes.util
+import functools
 import math
 import os
 import re
+import subprocess
+import sys
+import tempfile
 
 from .errors import SessionError
 
@@ -22,11 +26,46 @@ class _VectorInfo(ctypes.Structure):
 FALLBACK = re.compile(r"transient op", re.I)
 STEPPING = re.compile(r"(gmin|source) stepping completed", re.I)
 
+# ngspice's parameter error quotes the failed assignment as |name|=|value|
+ASSIGNMENT = re.compile(r"\|(\w+)\|=\|([^|]*)\|")
+
 _instance = None
 
 
 def library_path():
     return os.environ.get("ERLEAK_LIBNGSPICE") or ctypes.util.find_library("ngspice") or "libngspice.so.0"
+
+
+@functools.cache
+def ngspice_version():
+    """The version of the libngspice that sessions load, asked in a process of its own."""
+    with tempfile.TemporaryDirectory(prefix="erleak-version-") as folder:
+        done = subprocess.run([sys.executable, "-c", "from erleak.session import Session; import pathlib, sys; "
+                               "print('erleak-ngspice-version', Session(pathlib.Path(sys.argv[1])).version)", folder],
+                              capture_output=True, text=True)
+    found = re.search(r"^erleak-ngspice-version (\S+)$", done.stdout, re.M)
+    if done.returncode or not found:
+        raise SessionError(f"cannot ask libngspice ({library_path()}) for its version: "
+                           f"{(done.stderr.strip().splitlines() or ['no answer'])[-1]}")
+    return found[1]
+
+
+def culprits(messages, lines):
+    """The deck lines, each with its subcircuit, that hold an assignment quoted in ngspice's messages."""
+    found = []
+    for name, value in dict.fromkeys(ASSIGNMENT.findall(" ".join(messages))):
+        pattern = re.compile(rf"(^|\s){re.escape(name)}={re.escape(value)}(\s|$)", re.I)
+        subcircuit = None
+        for line in lines:
+            words = line.split()
+            head = words[0].lower() if words else ""
+            if head == ".subckt":
+                subcircuit = words[1]
+            elif head == ".ends":
+                subcircuit = None
+            elif pattern.search(line):
+                found.append(f"{subcircuit or 'the top level'}, line '{line.strip()}'")
+    return found
 
 
 class Session:
@@ -71,7 +110,9 @@ class Session:
         start = len(self.output)
         self.command("version -s")
         found = re.search(r"ngspice-(\S+)", "\n".join(self.output[start:]))
-        return found[1] if found else "unknown"
+        if not found:
+            raise SessionError(f"libngspice ({library_path()}) names no version: {self.tail(start)}")
+        return found[1]
 
     def command(self, text):
         start = len(self.output)
@@ -86,13 +127,17 @@ class Session:
         return " | ".join(line.strip() for line in self.output[start:][-lines:] if line.strip())
 
     def load(self, text):
-        lines = [line for line in text.splitlines()]
+        lines = text.splitlines()
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         start = len(self.output)
         failed = self._lib.ngSpice_Circ(array)
-        errors = [line for line in self.output[start:] if re.search(r"error|could not find|unknown", line, re.I)]
+        said = self.output[start:]
+        errors = [line for line in said if re.search(r"error|could not find|unknown", line, re.I)]
         if failed or self.exited is not None or errors:
-            raise SessionError("ngspice could not load the deck: " + " | ".join(errors[:5] or self.output[start:][-5:]))
+            where = culprits(said, lines)
+            raise SessionError("ngspice could not load the deck"
+                               + (" at " + "; ".join(where) if where else "") + ": "
+                               + " | ".join(line.strip() for line in errors[:5] or said[-5:]))
 
     def op(self):
         """Run one operating point; return (its output lines, how it converged)."""

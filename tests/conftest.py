@@ -1,3 +1,6 @@
+import os
+import subprocess
+
 import pytest
 
 from erleak import runner
@@ -11,5 +14,13 @@ def characterized(tmp_path_factory):
     """The six cells of both libraries measured once at tt_025C_1v80, into a build folder of the tests."""
     build = tmp_path_factory.mktemp("build")
     failures = runner.characterize(LIBRARIES, CELLS, ["tt_025C_1v80"], build)
-    assert failures == []
+    assert failures == {}
     return build
+
+
+def unprivileged(*command):
+    """A command run without root's power to write anywhere, so that a read-only folder stays read-only."""
+    command = list(map(str, command))
+    if os.geteuid() == 0:
+        command = ["setpriv", "--bounding-set=-dac_override,-dac_read_search", *command]
+    return subprocess.run(command, capture_output=True, text=True)

@@ -1,5 +1,6 @@
 """Simulations that tests run apart from the one under test: sessions in processes of their own, and batch decks."""
 
+import dataclasses
 import os
 import re
 import string
@@ -8,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from erleak import deck, kit, states
-from erleak.errors import RejectedState
+from erleak.errors import RejectedState, SessionError
 from erleak.session import Session
 
 CASES = Path(__file__).parent / "cases"
@@ -35,6 +36,21 @@ def measure(libraries_cells, process, temp, vdd, wanted, options=None, commands=
             answers.append(str(error))
     os.chdir("/")
     return answers
+
+
+def load_error(library, cells, garbled, old, new):
+    """The error of loading a session deck in which one cell's netlist has old replaced by new."""
+    session = Session(Path(tempfile.mkdtemp(prefix="erleak-test-")))
+    benches = deck.benches(library, cells)
+    benches = [dataclasses.replace(bench, sub=dataclasses.replace(bench.sub, text=bench.sub.text.replace(old, new, 1)))
+               if bench.sub.cell == garbled else bench for bench in benches]
+    try:
+        session.load(deck.session_deck(benches, "tt", 25))
+    except SessionError as error:
+        return str(error)
+    finally:
+        os.chdir("/")
+    return None
 
 
 def batch(case, tmp_path, *names):

@@ -25,6 +25,20 @@ def test_converted_device_keeps_sizes_and_drops_layout_values():
         "XMMN0 Y A sndA VNB sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28"
 
 
+@pytest.mark.parametrize("value", ["15O000u", "0.15.2", "l", "1e-6e3", ""])
+def test_garbled_value_names_the_cell_and_line(value):
+    line = f"X3 a_193_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l={value}"
+    with pytest.raises(KitError) as raised:
+        netlist.check_values("sky130_fd_sc_hd__nand3_1", [".subckt sky130_fd_sc_hd__nand3_1 A Y", line, ".ends"])
+    assert str(raised.value).startswith(f"sky130_fd_sc_hd__nand3_1: l={value} is not a number")
+    assert str(raised.value).endswith(line)
+
+
+@pytest.mark.parametrize("value", ["150000u", "0.15", ".5", "1e+06u", "1.5E-7", "2meg", "{2*w}", "'l*2'"])
+def test_numbers_and_expressions_pass(value):
+    netlist.check_values("cell", [".subckt cell A Y", f"X0 Y A 0 0 nfet w=1 l={value}", ".ends"])
+
+
 def test_garbled_cdl_device_is_an_error():
     with pytest.raises(KitError, match="unreadable"):
         netlist.convert_cdl_device("MMN0 Y A w=1")

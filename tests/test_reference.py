@@ -105,6 +105,17 @@ def test_gate_limit_on_the_median(middle, status):
     assert len(result.states) == 8
 
 
+def test_gate_passes_a_median_of_exactly_half():
+    # Halving a value is exact in binary, so each of the two middle states is off by exactly 0.5
+    shipped = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["nand3_1"])["nand3_1"].states}
+    factors = dict(zip(SMALL_WHENS, [1.01, 1.2, 1.3, 0.5, 0.5, 1.8, 3.0, 6.0]))
+    table = measured(HD, "nand3_1", NAND3, {state: shipped[states.when(NAND3, state)] * factor
+                                            for state, factor in factors.items()})
+    result = reference.gate(table, TT)
+    assert result.median == 0.5
+    assert result.status == "pass"
+
+
 def test_einvp_float_states_are_compared_and_held_states_are_not():
     shipped = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["einvp_1"])["einvp_1"].states}
     pins = ("A", "TE")

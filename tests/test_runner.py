@@ -1,9 +1,22 @@
 import os
+import re
+import signal
+import sqlite3
+import subprocess
+import sys
+import time
 
-from erleak import runner
+import pandas as pd
+import pytest
+
+from conftest import CELLS
+from erleak import cli, deck, netlist, runner, states
+from erleak.errors import RejectedState
+
+HD = "sky130_fd_sc_hd"
 
 
-def dies_at_ss(corner_name, library, cells, build, options, use_cache, number):
+def dies_at_ss(corner_name, library, cells, build, options, use_cache, number, ngspice):
     if corner_name == "ss_n40C_1v44":
         os._exit(3)
     return {"session": f"{library} {corner_name}", "simulated": 1, "cached": 0, "rejected": []}
@@ -11,11 +24,157 @@ def dies_at_ss(corner_name, library, cells, build, options, use_cache, number):
 
 def test_a_worker_that_dies_stops_only_its_own_session(tmp_path):
     corners = ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"]
-    failures = runner.characterize(["sky130_fd_sc_hd"], ["inv_8"], corners, tmp_path, worker=dies_at_ss, jobs=3)
-    assert failures == ["hd ss_n40C_1v44: the ngspice worker died; the states it finished are kept in the cache"]
+    failures = runner.characterize([HD], ["inv_8"], corners, tmp_path, worker=dies_at_ss, jobs=3)
+    assert failures == {("ss_n40C_1v44", HD): [
+        "hd ss_n40C_1v44: the ngspice worker died; the states it finished are kept in the cache"]}
 
 
 def test_sessions_by_corner_and_library():
     assert runner.plan(["sky130_fd_sc_hd", "sky130_fd_sc_hdll"], ["tt_025C_1v80", "tt_125C_1v80"]) == [
         ("tt_025C_1v80", "sky130_fd_sc_hd"), ("tt_025C_1v80", "sky130_fd_sc_hdll"),
         ("tt_125C_1v80", "sky130_fd_sc_hd"), ("tt_125C_1v80", "sky130_fd_sc_hdll")]
+
+
+# A GARBLED NETLIST LINE
+
+def test_garbled_cell_is_left_out_and_named(monkeypatch):
+    original = netlist.subcircuit
+
+    def garbled(library, cell):
+        sub = original(library, cell)
+        if cell == "nand3_1":
+            lines = sub.text.splitlines()
+            lines[1] = lines[1].replace("l=150000u", "l=15O000u")
+            netlist.check_values(sub.name, lines)
+        return sub
+
+    monkeypatch.setattr(netlist, "subcircuit", garbled)
+    benches, failures = runner.session_benches(HD, ["nand3_1", "inv_8"])
+    assert [bench.uid for bench in benches] == ["hd_inv_8"]
+    assert len(failures) == 1
+    assert "sky130_fd_sc_hd__nand3_1: l=15O000u is not a number" in failures[0]
+    assert "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt" in failures[0]
+
+
+# RESULTS TABLES
+
+def table_of(values):
+    bench = deck.Bench(netlist.subcircuit(HD, "inv_8"))
+    rows = [{"library": HD, "cell": "inv_8", "bench": bench.uid, "state": state, "when": states.when(("A",), state),
+             "klass": "logic", "p_total": value} for state, value in values.items()]
+    return pd.DataFrame(rows, columns=states.COLUMNS)
+
+
+def test_rejected_capacitance_writes_nothing_of_the_corner(tmp_path, monkeypatch):
+    def rejected(*arguments):
+        raise RejectedState("sky130_fd_sc_hd__inv_8", "A side x", "tt_025C_1v80", "the ramps moved charge the wrong way")
+
+    monkeypatch.setattr(runner, "results", lambda *arguments: table_of({"0": 1e-12, "1": 2e-12}))
+    monkeypatch.setattr(runner, "capacitances", rejected)
+    with pytest.raises(RejectedState):
+        runner.write_results(HD, ["inv_8"], "tt_025C_1v80", tmp_path)
+    assert not list(tmp_path.rglob("*.csv"))
+
+
+def test_each_table_is_written_whole_or_not_at_all(tmp_path, monkeypatch):
+    leakage, pins = runner.result_paths(HD, "tt_025C_1v80", tmp_path)
+    leakage.parent.mkdir(parents=True)
+    leakage.write_text("an earlier run's table\n")
+    original = pd.DataFrame.to_csv
+
+    def cut_short(frame, path, **options):
+        original(frame.head(1), path, **options)
+        raise OSError("No space left on device")
+
+    monkeypatch.setattr(runner, "results", lambda *arguments: table_of({"0": 1e-12, "1": 2e-12}))
+    monkeypatch.setattr(runner, "capacitances", lambda *arguments: pd.DataFrame({"pin": ["A"]}))
+    monkeypatch.setattr(pd.DataFrame, "to_csv", cut_short)
+    with pytest.raises(OSError):
+        runner.write_results(HD, ["inv_8"], "tt_025C_1v80", tmp_path)
+    assert leakage.read_text() == "an earlier run's table\n"
+    assert not pins.exists()
+    assert sorted(path.name for path in leakage.parent.iterdir()) == ["tt_025C_1v80.csv"]
+
+
+def test_failed_corner_loses_its_tables_and_the_others_are_written(tmp_path, monkeypatch):
+    written = []
+    for corner in ("tt_025C_1v80", "ss_n40C_1v44"):
+        for path in runner.result_paths(HD, corner, tmp_path):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("an earlier run's table\n")
+    monkeypatch.setattr(runner, "characterize", lambda *arguments, **options: {
+        ("ss_n40C_1v44", HD): ["sky130_fd_sc_hd__inv_8 state 0 at ss_n40C_1v44: no operating point"]})
+    monkeypatch.setattr(runner, "write_results", lambda library, cells, corner, build: written.append(corner) or (None, None))
+    status = cli.main(["characterize", "--libraries", HD, "--cells", "inv_8", "--corners", "tt_025C_1v80",
+                       "ss_n40C_1v44", "--build", str(tmp_path)])
+    assert status == 1
+    assert written == ["tt_025C_1v80"]
+    assert not any(path.exists() for path in runner.result_paths(HD, "ss_n40C_1v44", tmp_path))
+
+
+@pytest.mark.slow
+def test_results_table_reads_back_within_a_millionth(characterized):
+    path, table = runner.write_results(HD, CELLS, "tt_025C_1v80", characterized)
+    back = pd.read_csv(path, dtype={"state": str})
+    assert list(back.columns) == list(table.columns)
+    assert (back.state == table.state).all()
+    for column in ("p_total", "p_vpwr", "p_vpb", "p_inputs", "p_output", "i_vgnd", "i_vnb", "v_out"):
+        assert back[column].to_numpy() == pytest.approx(table[column].to_numpy(), rel=1e-6, abs=0), column
+
+
+# CTRL-C
+
+def stored(cache_file):
+    if not cache_file.exists():
+        return 0
+    try:
+        with sqlite3.connect(cache_file, timeout=5) as db:
+            return db.execute("SELECT count(*) FROM states").fetchone()[0]
+    except sqlite3.OperationalError:
+        return 0
+
+
+def erleak(build, *arguments, **options):
+    command = [sys.executable, "-m", "erleak.cli", "characterize", "--libraries", HD, "--cells", *CELLS,
+               "--corners", "tt_025C_1v80", "ss_n40C_1v44", "--build", str(build), *arguments]
+    return subprocess.Popen(command, stderr=subprocess.PIPE, text=True, **options)
+
+
+@pytest.mark.slow
+def test_ctrl_c_stops_every_session_and_keeps_whole_rows(tmp_path):
+    cache_file = runner.cache_path(tmp_path)
+    run = erleak(tmp_path, start_new_session=True)
+
+    # Ctrl-C reaches the whole process group, as it does from a terminal
+    for _ in range(3000):
+        if stored(cache_file) >= 20 or run.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert run.poll() is None, "the run ended before it could be interrupted"
+    at_interrupt = stored(cache_file)
+    os.killpg(run.pid, signal.SIGINT)
+    time.sleep(0.1)
+    if run.poll() is None:
+        os.killpg(run.pid, signal.SIGINT)
+    for _ in range(200):
+        if run.poll() is not None:
+            break
+        time.sleep(0.05)
+    else:
+        os.killpg(run.pid, signal.SIGKILL)
+        pytest.fail("the run did not stop within 200 polls of 50 ms after Ctrl-C")
+    stderr = run.stderr.read()
+    assert run.returncode == 130, stderr[-2000:]
+    assert "interrupted" in stderr
+
+    # The sessions stopped at once (194 jobs in all), none goes on writing, and a re-run takes
+    # every stored row from the cache
+    kept = stored(cache_file)
+    assert kept < at_interrupt + 20
+    time.sleep(1)
+    assert stored(cache_file) == kept
+    again = erleak(tmp_path)
+    _, stderr = again.communicate()
+    assert again.returncode == 0, stderr[-2000:]
+    cached = sum(int(count) for count in re.findall(r"jobs, (\d+) cached", stderr))
+    assert cached == kept

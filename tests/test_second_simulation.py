@@ -15,7 +15,7 @@ def figures(tmp_path_factory):
     """erleak's leakage and capacitance tables of the three cells, measured once."""
     build = tmp_path_factory.mktemp("second_simulation")
     failures = runner.characterize([HD], CELLS, [CORNER], build)
-    assert failures == []
+    assert failures == {}
     return runner.results(HD, CELLS, CORNER, build), runner.capacitances(HD, CELLS, CORNER, build)
 
 

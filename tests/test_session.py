@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CELLS
 from erleak import kit, runner
-from sessions import batch, measure
+from sessions import batch, load_error, measure
 
 pytestmark = pytest.mark.slow
 
@@ -30,6 +30,8 @@ def runs():
     context = multiprocessing.get_context("spawn")
     pools = {name: concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) for name in RUNS}
     futures = {name: pools[name].submit(measure, *arguments) for name, arguments in RUNS.items()}
+    pools["garbled"] = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context)
+    futures["garbled"] = pools["garbled"].submit(load_error, HD, ["nand3_1", "inv_8"], "nand3_1", "l=150000u", "l=15O000u")
     answers = {name: future.result() for name, future in futures.items()}
     for pool in pools.values():
         pool.shutdown()
@@ -66,6 +68,13 @@ def test_transient_op_fallback_names_cell_state_and_corner(runs):
     answer = runs["forced"][0]
     assert isinstance(answer, str), answer
     assert re.search(r"sky130_fd_sc_hd__einvp_1 state 00 at tt@25: .*transient operating point", answer)
+
+
+def test_deck_that_ngspice_refuses_names_the_cell_and_line(runs):
+    # check_values stops such a line before any session; this is the message where one gets through
+    assert runs["garbled"] is not None
+    assert "sky130_fd_sc_hd__nand3_1, line 'X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=15O000u'" \
+        in runs["garbled"]
 
 
 def test_float_cell_leaves_nand3_state_000_alone(runs):

@@ -8,18 +8,57 @@ einvp_1 with TE low is the `float` class: Z is left unconnected and settles wher
 
 Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. In the run of 2026-12-19 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.0%); tt_125C_1v80 has no shipped table and is written for both libraries. `reports/kit_gate.md` gives the medians per cell and the shipped states that look wrong.
 
+## Requirements
+
+| Item | Requirement |
+|---|---|
+| Python | 3.11 as `python3`, or named with `make ... SYSTEM_PYTHON=/path/to/python3.11`; the pinned packages (InSpice 1.5 among them) do not install on 3.12 |
+| ngspice | the `ngspice` executable and the shared library libngspice, both ngspice 45; set `ERLEAK_LIBNGSPICE` to the library's path where the loader cannot find `libngspice` |
+| Kit | `$PDK_ROOT` holds `sky130A` and `sky130_fd_sc_hdll`; the kit is read in place |
+| Sign-off | the `signoff` command |
+
 ## Commands
 
-Both commands do all their own set-up on a fresh machine (a Python 3.11 virtual environment in `.venv` with the packages of `pyproject.toml`):
+Both commands do all their own set-up on a fresh machine (a virtual environment in `.venv` with the packages of `pyproject.toml`):
 
 | Command | What it does |
 |---|---|
 | `make lib` | characterises the cells and writes the merged libraries to `build/lib/erleak_<library>__<corner>.lib` |
-| `make test` | runs the tests (about two minutes; the session tests load the model library several times) |
+| `make test` | runs the tests: 2 min 16 s on two cores and 1 min 27 s on eight in the run of 2026-12-19, after about half a minute of set-up on a fresh machine (the session tests load the model library several times) |
+
+`make lib` ends with a summary that names every library corner, the file written for it or the reason it was left out. Cells, corners and libraries are chosen with make variables, for example `make lib CELLS="nand3_1 inv_8" CORNERS=tt_125C_1v80` or `LIBRARIES=sky130_fd_sc_hd`. Each `make lib` clears `build/liberty` and `build/lib`, so they hold the corners of the last run only.
 
 `make reports` rewrites the short reports in `reports/` (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit) from the cached results.
 
-The kit is read in place from `$PDK_ROOT`, which must hold `sky130A` and `sky130_fd_sc_hdll`. `ngspice` and `libngspice` (ngspice 45) must be installed. Results are cached in `build/cache/erleak.sqlite`; `.venv/bin/erleak clean` removes the cache and `erleak characterize --no-cache` simulates everything again.
+The command line is `.venv/bin/erleak` once `make` has set up the environment (`.venv/bin/erleak --help` lists its subcommands). Every subcommand takes `--build`, which defaults to `./build` relative to the current folder.
+
+## Results
+
+`make lib` writes two tables per library and corner to `build/results/<library>/`. A corner whose session failed gets neither, and an earlier run's tables of that corner are removed. Figures are in SI units with seven significant digits.
+
+`<corner>.csv`, one row per state:
+
+| Column | Unit | Meaning |
+|---|---|---|
+| library, cell | | the kit library and the cell's short name |
+| bench | | `hd_nand3_1`, or `hd_einvp_1_held` for einvp_1 with Z held by an outside source |
+| state | | input bits in pin order (then Z for the held bench), `101` is A = 1, B = 0, C = 1 |
+| when | | Liberty's when string of the state |
+| klass | | `logic`, `float` (einvp_1 with TE low, Z open) or `held` (diagnostic, not written to Liberty) |
+| p_total | W | power delivered by every source of the cell |
+| p_vpwr, p_vpb, p_inputs | W | the parts delivered by VPWR, by VPB and by the input pins together |
+| p_output | W | power of the source that holds Z, held bench only |
+| i_vgnd, i_vnb | A | branch currents of the VGND and VNB sources, positive where current returns from the cell |
+| v_out | V | output voltage |
+| convergence | | `newton`, or `stepping` where gmin or source stepping completed |
+
+`<corner>.capacitance.csv`, one row per measured pin and side state: library, cell, pin, side (the other pins' levels, `x` at the pin itself), and rise_capacitance and fall_capacitance in F.
+
+## Cache and interrupts
+
+Every operating point and transient is stored in `build/cache/erleak.sqlite` as raw currents and voltages, under a key made of the cell's deck text, the corner, the options, a digest of the model files and the ngspice version. A change of any of them is a cache miss. `.venv/bin/erleak clean` removes the cache of `./build` (`--build` names another folder) and exits 1, naming what is left, if it cannot. `.venv/bin/erleak characterize --no-cache` simulates everything again.
+
+Ctrl-C stops every session at once and exits with status 130. A state is stored in one transaction, so the cache holds only whole rows, and a re-run takes them from there.
 
 ## Sign-off
 
