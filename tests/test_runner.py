@@ -134,10 +134,16 @@ def stored(cache_file):
         return 0
 
 
+def default_interrupt():
+    # A shell that starts a job in the background without job control ignores SIGINT for it, and
+    # Python then keeps it ignored; the run under test must take Ctrl-C as a terminal's job does.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def erleak(build, *arguments, **options):
     command = [sys.executable, "-m", "erleak.cli", "characterize", "--libraries", HD, "--cells", *CELLS,
                "--corners", "tt_025C_1v80", "ss_n40C_1v44", "--build", str(build), *arguments]
-    return subprocess.Popen(command, stderr=subprocess.PIPE, text=True, **options)
+    return subprocess.Popen(command, stderr=subprocess.PIPE, text=True, preexec_fn=default_interrupt, **options)
 
 
 @pytest.mark.slow
