@@ -1,6 +1,6 @@
 LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
 CELLS     := nand3_1 nor3_2 a21oi_1 mux2i_1 einvp_1 inv_8
-CORNERS   := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 tt_125C_1v80
+CORNERS   := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 tt_100C_1v80 tt_125C_1v80
 VENV      := .venv
 SYSTEM_PYTHON ?= python3
 ERLEAK    := $(VENV)/bin/python -m erleak.cli

@@ -57,7 +57,9 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
        ``signoff/pending`` holds its row with the measured median. No bound was widened: hd tt_025C_1v80
        (52.4%), hd ff_100C_1v95 (92.8%), hdll tt_025C_1v80 (69.4%) and hdll ff_100C_1v95 (95.8%) are left out.
      - The gate just inside and just past 50% in ``test_reference.py``; ``test_missed_corner_is_left_out_and_listed``
-       and the list checks in ``test_configs.py``.
+       and the list checks in ``test_configs.py``. ``reports/kit_gate.md`` gives the causes of the misses from
+       erleak's own runs (output level and rank, carrier, the hd CDL view, the junction floor), and hd
+       tt_100C_1v80 is gated too (96.2%, left out); ``test_causes.py`` and ``test_floor.py`` test them.
    * - R6
      - The integer programme is unbounded for the worst state, and watts lie below HiGHS's zero.
      - medium

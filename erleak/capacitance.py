@@ -28,7 +28,9 @@ def side_states(bench, pin):
 
 
 def measured_pins(bench):
-    """The held bench measures only the three-state output; the plain bench its inputs."""
+    """The held bench measures only the three-state output, the plain bench its inputs, another view none."""
+    if bench.sub.view != "kit":
+        return ()
     return (bench.sub.output,) if bench.held else bench.sub.inputs
 
 

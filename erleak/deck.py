@@ -6,6 +6,7 @@ import string
 from pathlib import Path
 
 from . import kit, netlist
+from .errors import KitError
 from .options import option_string
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -19,11 +20,17 @@ class Bench:
 
     @property
     def uid(self):
-        return f"{kit.SHORT[self.sub.library]}_{self.sub.cell}" + ("_held" if self.held else "")
+        view = "" if self.sub.view == "kit" else f"_{self.sub.view}"
+        return f"{kit.SHORT[self.sub.library]}_{self.sub.cell}{view}" + ("_held" if self.held else "")
 
     @property
     def label(self):
         return self.sub.name + (" (Z held)" if self.held else "")
+
+    @property
+    def diagnostic(self):
+        """Held Z and the other netlist view are measured and reported, never written."""
+        return self.held or self.sub.view != "kit"
 
     @property
     def driven(self):
@@ -47,18 +54,99 @@ class Bench:
         return bool(re.fullmatch(rf"v?{re.escape(uid)}_[a-z0-9]+(#branch)?|x{re.escape(uid)}\..+", vector))
 
 
-def benches(library, cells, held=True):
+def benches(library, cells, held=True, views=True):
+    """Every bench of the cells: the cell, einvp_1 with Z held, and for hd the kit's CDL view."""
     found = []
     for cell in cells:
         sub = netlist.subcircuit(library, cell)
         found.append(Bench(sub))
         if held and cell in kit.ENABLES:
             found.append(Bench(sub, held=True))
+        if views and library == "sky130_fd_sc_hd":
+            found.append(Bench(netlist.subcircuit(library, cell, "cdl")))
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """One transistor of a cell's size with a source on each terminal, for the junction floor.
+
+    With drawn false the instance has no junction area, as in the kit's netlists; with drawn
+    true each junction has the area and perimeter of the diffusion that the CDL's sa and sb
+    describe (w by sa, and w plus twice sa around it).
+    """
+    library: str
+    model: str          # sky130_fd_pr__nfet_01v8
+    width: float        # um
+    length: float       # um
+    extent: float       # sa of the CDL, um
+    drawn: bool
+
+    PORTS = ("D", "G", "S", "B")
+
+    @property
+    def kind(self):
+        return self.model.removeprefix("sky130_fd_pr__")
+
+    @property
+    def uid(self):
+        return f"{kit.SHORT[self.library]}_floor_{self.kind}_{'drawn' if self.drawn else 'zero'}"
+
+    @property
+    def label(self):
+        return f"{self.library} {self.kind} w={self.width:g} l={self.length:g} ({'drawn' if self.drawn else 'zero'} junction area)"
+
+    @property
+    def driven(self):
+        return self.PORTS
+
+    def source(self, port):
+        return f"V{self.uid}_{port}"
+
+    def node(self, port):
+        return f"{self.uid}_{port}"
+
+    def text(self):
+        values = f"w={self.width:g} l={self.length:g}"
+        if self.drawn:
+            area, perimeter = self.width * self.extent, self.width + 2 * self.extent
+            values += f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+        lines = [f"X{self.uid} {' '.join(self.node(port) for port in self.PORTS)} {self.model} {values}"]
+        lines += [f"{self.source(port)} {self.node(port)} 0 dc 0 pwl(0 0 1 0)" for port in self.PORTS]
+        return "\n".join(lines) + "\n"
+
+    def levels(self, vdd):
+        """Both junctions reverse biased by VDD with the gate at its source, so no channel or GIDL current flows."""
+        if self.kind.startswith("nfet"):
+            return {"D": vdd, "G": vdd, "S": vdd, "B": 0.0}
+        return {"D": 0.0, "G": 0.0, "S": 0.0, "B": vdd}
+
+    def owns(self, vector):
+        uid = self.uid.lower()
+        return bool(re.fullmatch(rf"v?{re.escape(uid)}_[a-z]+(#branch)?", vector))
+
+
+def floor_devices(library, cells):
+    """The zero-area and drawn-area device of each transistor model in the cells, at its first size."""
+    first = {}
+    for cell in cells:
+        for _, _, _, _, _, model, values in netlist.devices(netlist.subcircuit(library, cell)):
+            first.setdefault(model, (cell, values))
+    found = []
+    for model, (cell, values) in sorted(first.items()):
+        cdl = netlist.subcircuit(library, cell, "cdl" if library == "sky130_fd_sc_hd" else "kit")
+        extents = {device[6].get("sa") for device in netlist.devices(cdl) if device[5] == model}
+        if len(extents) != 1 or None in extents:
+            raise KitError(f"the CDL of {cdl.name} gives sa {', '.join(map(str, extents))} for {model}, "
+                           "so the drawn junction area is not known")
+        extent = netlist.number(extents.pop())
+        for drawn in (False, True):
+            found.append(Device(library, model, netlist.number(values["w"]), netlist.number(values["l"]), extent, drawn))
     return found
 
 
 def session_deck(all_benches, process, temp, options=None):
-    subcircuits = {bench.sub.name: bench.sub.text for bench in all_benches}
+    subcircuits = {bench.sub.name: bench.sub.text for bench in all_benches if isinstance(bench, Bench)}
     template = string.Template((DECKS / "leakage_op.sp").read_text())
     return template.substitute(
         process=process, models=kit.model_library(), options=option_string(options), temp=f"{temp:g}",
@@ -67,4 +155,6 @@ def session_deck(all_benches, process, temp, options=None):
 
 def cell_deck_text(bench):
     """The cell's own part of the deck, for its cache key."""
+    if isinstance(bench, Device):
+        return bench.text()
     return bench.sub.text + bench.text()

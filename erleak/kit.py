@@ -30,6 +30,7 @@ CORNERS = {corner.name: corner for corner in (
     Corner("tt_025C_1v80", "tt", 1.80, 25),
     Corner("ss_n40C_1v44", "ss", 1.44, -40),
     Corner("ff_100C_1v95", "ff", 1.95, 100),
+    Corner("tt_100C_1v80", "tt", 1.80, 100),
     Corner("tt_125C_1v80", "tt", 1.80, 125),
 )}
 
@@ -68,6 +69,14 @@ def netlist_path(lib):
     if lib == "sky130_fd_sc_hd":
         return _existing(pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", "hd SPICE netlist")
     return _existing(pdk_root() / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl", "hdll CDL netlist")
+
+
+def cdl_path(lib):
+    """The kit's CDL netlist of a library; for hdll it is the netlist that erleak characterises."""
+    library(lib)
+    if lib == "sky130_fd_sc_hd":
+        return _existing(pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl", "hd CDL netlist")
+    return netlist_path(lib)
 
 
 def lef_path(lib):

@@ -14,16 +14,24 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]*")
 EXPRESSION = re.compile(r"\{.*\}|'.*'")
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+# Views of a library's netlist: the one erleak characterises, and the other one the kit ships
+VIEWS = ("kit", "cdl")
+
+
 @dataclasses.dataclass(frozen=True)
 class Subcircuit:
     library: str
     cell: str           # short name, such as nand3_1
     ports: tuple
     text: str           # .subckt ... .ends, ready for ngspice
+    view: str = "kit"
 
     @property
     def name(self):
-        return f"{self.library}__{self.cell}"
+        return f"{self.library}__{self.cell}" + ("" if self.view == "kit" else f"__{self.view}")
 
     @property
     def output(self):
@@ -75,7 +83,7 @@ def convert_cdl_device(line):
     return f"X{name} {' '.join(nodes)} sky130_fd_pr__{model} {kept}"
 
 
-def _hdll(block):
+def _cdl(block):
     out = []
     for line in block:
         stripped = line.strip()
@@ -87,18 +95,23 @@ def _hdll(block):
         elif head.lower() in (".subckt", ".ends"):
             out.append(stripped)
         else:
-            raise KitError(f"unexpected line in an hdll cell: {stripped}")
+            raise KitError(f"unexpected line in a CDL cell: {stripped}")
     return out
 
 
-def subcircuit(library, cell):
+def subcircuit(library, cell, view="kit"):
+    """The cell as erleak characterises it, or as the kit's CDL has it (view "cdl", hd only, renamed)."""
     kit.library(library)
-    blocks = _blocks(kit.netlist_path(library))
+    if view not in VIEWS or (view == "cdl" and library != "sky130_fd_sc_hd"):
+        raise KitError(f"no {view!r} view of {library}: the views are {', '.join(VIEWS)}, and cdl is hd's only")
+    path = kit.cdl_path(library) if view == "cdl" else kit.netlist_path(library)
     name = f"{library}__{cell}"
-    block = blocks.get(name.lower())
+    block = _blocks(path).get(name.lower())
     if block is None:
-        raise KitError(f"{name} is not a cell of the kit's {library} netlist")
-    lines = _hd(block) if library == "sky130_fd_sc_hd" else _hdll(block)
+        raise KitError(f"{name} is not a cell of the kit's {library} netlist {path.name}")
+    lines = _hd(block) if path.suffix == ".spice" else _cdl(block)
+    if view != "kit":
+        lines = [f".subckt {name}__{view} {' '.join(lines[0].split()[2:])}", *lines[1:-1], ".ends"]
     check_values(name, lines)
     ports = tuple(lines[0].split()[2:])
     if cell not in kit.OUTPUTS:
@@ -106,7 +119,7 @@ def subcircuit(library, cell):
     missing = set(kit.POWER_PINS + (kit.OUTPUTS[cell],)) - set(ports)
     if missing:
         raise KitError(f"{name} has no port {', '.join(sorted(missing))}")
-    return Subcircuit(library, cell, ports, "\n".join(lines) + "\n")
+    return Subcircuit(library, cell, ports, "\n".join(lines) + "\n", view)
 
 
 def check_values(name, lines):
@@ -117,6 +130,18 @@ def check_values(name, lines):
             key, equals, value = word.partition("=")
             if equals and not (NUMBER.fullmatch(value) or EXPRESSION.fullmatch(value)):
                 raise KitError(f"{name}: {key}={value} is not a number, in the netlist line: {line}")
+
+
+def number(text):
+    """A SPICE number such as 650000u, 1e+06u or 0.15, in plain units; 2meg is 2e6 and 1m is 1e-3."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)", text.strip())
+    if not match:
+        raise KitError(f"{text!r} is not a SPICE number")
+    letters = match[2].lower()
+    scale = next((SCALES[prefix] for prefix in ("meg", "mil") if letters.startswith(prefix)), None)
+    if scale is None:
+        scale = SCALES.get(letters[:1], 1.0)
+    return float(match[1]) * scale
 
 
 def devices(sub):

@@ -15,7 +15,8 @@ from .errors import ErleakError, KitError, LibertyError
 LIMIT = 0.5
 FINDING_RATIO = 10.0
 COMPARED = ("logic", "float")
-SHIPPED_CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
+SHIPPED_CORNERS = {"sky130_fd_sc_hd": ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_100C_1v80"),
+                   "sky130_fd_sc_hdll": ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")}
 TWINS = {"sky130_fd_sc_hd": "sky130_fd_sc_hdll", "sky130_fd_sc_hdll": "sky130_fd_sc_hd"}
 
 NO_STATES = "not compared, the kit ships no leakage states"
@@ -121,12 +122,15 @@ def parse_cell(cut, name, path):
 
 
 def shipped_groups(library, corner_name, cells):
-    """(path, header facts, {short name: parsed cell group}) of the kit's Liberty, or None for an unshipped corner."""
+    """(path, header facts, {short name: parsed cell group}) of the kit's Liberty, or None for an unshipped corner.
+
+    corner_name may also name a shipped file of a corner that erleak does not run, such as ff_n40C_1v95.
+    """
     kit.library(library)
-    kit.corner(corner_name)
     path = kit.shipped_liberty_path(library, corner_name)
     if path is None:
-        if corner_name in SHIPPED_CORNERS:
+        kit.corner(corner_name)
+        if corner_name in SHIPPED_CORNERS[library]:
             raise KitError(f"the kit has no {library} Liberty for {corner_name}, a corner that it ships; "
                            f"check PDK_ROOT")
         return None
@@ -317,7 +321,9 @@ def markdown(gates, run, found):
     lines = ["# Kit gate", "",
              f"Each logic and float state that erleak measured is compared with the kit's leakage_power group whose "
              f"when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the "
-             f"median error over its states is at most {LIMIT:.0%}. The figures come from run {run}.", "",
+             f"median error over its states is at most {LIMIT:.0%}. The figures come from run {run}. Each "
+             f"kit_gate_<family>.png plots erleak/kit of every state on a log axis, with the band of the gate's "
+             f"{LIMIT:.0%} shaded.", "",
              "| Library | Corner | Status | States | Median | " + " | ".join(cells) + " |",
              "|---|---|---|---:|---:|" + "---:|" * len(cells)]
     for row in table.itertuples(index=False):
@@ -336,29 +342,29 @@ def markdown(gates, run, found):
     return "\n".join(lines) + "\n"
 
 
-def histogram(errors, name, run, path):
+def ratio_plot(ratios, name, run, path):
+    """Histogram of erleak/kit per library and corner on a log axis, with the gate's 50% band."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot, ticker
 
-    # Errors are clipped to 0.1% so that a state in exact agreement still shows on the log axis.
-    floor = 1e-3
-    finite = {label: values[values < float("inf")].clip(lower=floor) for label, values in errors.items()}
+    finite = {label: values[(values > 0) & (values < float("inf"))] for label, values in ratios.items()}
     finite = {label: values for label, values in finite.items() if len(values)}
     if not finite:
         return False
     everything = pd.concat(list(finite.values()))
-    low = min(everything.min(), floor * 10)
-    high = max(everything.max(), LIMIT * 10)
-    bins = [low * (high / low) ** (step / 30) for step in range(31)]
+    low = min(everything.min(), 1 - LIMIT) / 1.2
+    high = max(everything.max(), 1 + LIMIT) * 1.2
+    bins = [low * (high / low) ** (step / 40) for step in range(41)]
     figure, axes = pyplot.subplots(figsize=(7, 4))
+    axes.axvspan(1 - LIMIT, 1 + LIMIT, color="0.9", label=f"within {LIMIT:.0%} of the kit")
     axes.hist(list(finite.values()), bins=bins, label=list(finite), histtype="barstacked")
-    axes.axvline(LIMIT, color="black", linestyle="--", label=f"limit {LIMIT:.0%}")
+    axes.axvline(1, color="black", linewidth=0.8)
     axes.set_xscale("log")
-    axes.set_xlabel("|erleak - kit| / kit")
+    axes.set_xlabel("erleak / kit")
     axes.set_ylabel("states")
     axes.yaxis.set_major_locator(ticker.MaxNLocator(integer=True))
-    axes.set_title(f"{name}: error of each leakage state against the kit")
+    axes.set_title(f"{name}: each leakage state against the kit")
     axes.legend(fontsize=7)
     figure.text(0.01, 0.01, f"run {run}", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -367,21 +373,22 @@ def histogram(errors, name, run, path):
     return True
 
 
-def write_reports(gates, run, folder=Path("reports"), found=()):
-    """kit_gate.csv, kit_gate.md and one kit_gate_<family>.png per cell family; the paths written."""
+def write_reports(gates, run, folder=Path("reports"), found=(), causes=""):
+    """kit_gate.csv, kit_gate.md (with the causes text after the gate) and one kit_gate_<family>.png per cell family."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = [folder / "kit_gate.csv", folder / "kit_gate.md"]
     median_table(gates).to_csv(written[0], index=False, float_format="%.6g")
-    written[1].write_text(markdown(gates, run, list(found)))
+    written[1].write_text(markdown(gates, run, list(found)) + causes)
 
     by_family = {}
     for result in gates:
-        for cell, errors in result.states.groupby("cell", sort=False).error:
+        for cell, states in result.states.groupby("cell", sort=False):
             label = f"{kit.SHORT[result.library]} {result.corner}"
-            by_family.setdefault(family(cell), {}).setdefault(label, []).append(errors.astype(float))
-    for name, errors in by_family.items():
+            ratios = (states.p_erleak / states.p_kit).astype(float)
+            by_family.setdefault(family(cell), {}).setdefault(label, []).append(ratios)
+    for name, ratios in by_family.items():
         path = folder / f"kit_gate_{name}.png"
-        if histogram({label: pd.concat(parts) for label, parts in errors.items()}, name, run, path):
+        if ratio_plot({label: pd.concat(parts) for label, parts in ratios.items()}, name, run, path):
             written.append(path)
     return written

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import capacitance, kit, liberty, reference, runner
+from . import capacitance, causes, kit, liberty, reference, runner
 
 PARTS = ("p_vpwr", "p_vpb", "p_inputs")
 HD, HDLL = kit.LIBRARIES
@@ -133,7 +133,8 @@ def write(build, cells, corners, run, folder=Path("reports")):
               for corner in corners for library in kit.LIBRARIES}
     gates = [reference.gate(table, corner, library) for (library, corner), table in tables.items()]
     found = [item for (library, corner), table in tables.items() for item in reference.findings(table, corner, library)]
-    paths = reference.write_reports(gates, run, folder, found)
+    floors = {(library, corner): runner.floors(library, cells, corner, build) for library, corner in tables}
+    paths = reference.write_reports(gates, run, folder, found, causes.markdown(gates, tables, floors, run))
 
     ratio = ratios(tables)
     ratio.to_csv(folder / "hd_hdll_ratio.csv", index=False, float_format="%.6g")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import cache, capacitance, deck, kit, states
+from . import cache, capacitance, deck, floor, kit, states
 from .errors import ErleakError, KitError, RejectedState, SessionError
 from .options import option_string
 from .session import ngspice_version
@@ -32,12 +32,19 @@ def plan(libraries, corners):
 RAMPS = f"ramps {capacitance.START:g} {capacitance.RAMP:g} {capacitance.HOLD:g} {capacitance.STEP:g}"
 
 
-def _keys(benches, corners, options, models, ngspice, kinds=("state", "capacitance")):
-    """(corner, bench, kind, item, cache key) of every job; a capacitance item is (pin, side state)."""
+def _keys(benches, corners, options, models, ngspice, kinds=("state", "capacitance", "floor")):
+    """(corner, bench, kind, item, cache key) of every job; a capacitance item is (pin, side state).
+
+    A floor job's bench is a single device, and its item is the word "floor".
+    """
     for corner in corners:
         for bench in benches:
             text = deck.cell_deck_text(bench)
             where = (corner.process, corner.temp, corner.vdd)
+            if isinstance(bench, deck.Device):
+                if "floor" in kinds:
+                    yield corner, bench, "floor", "floor", cache.key(text, where, "floor", options, models, ngspice)
+                continue
             if "state" in kinds:
                 for state in states.states(bench):
                     yield corner, bench, "state", state, cache.key(text, where, state, options, models, ngspice)
@@ -50,7 +57,9 @@ def _keys(benches, corners, options, models, ngspice, kinds=("state", "capacitan
 
 
 def _label(kind, item):
-    return f"state {item}" if kind == "state" else f"capacitance {item[0]} side {item[1]}"
+    if kind == "capacitance":
+        return f"capacitance {item[0]} side {item[1]}"
+    return f"{kind} {item}" if kind == "state" else kind
 
 
 def progress(message):
@@ -63,12 +72,15 @@ def session_benches(library, cells):
     A cell with a garbled netlist line would stop ngspice from loading the whole deck, so it is
     left out here and named, and the other cells of the corner go on.
     """
-    benches, failures = [], []
+    benches, failures, good = [], [], []
     for cell in cells:
         try:
             benches += deck.benches(library, [cell])
+            good.append(cell)
         except KitError as error:
             failures.append(str(error))
+    if good:
+        benches += deck.floor_devices(library, good)
     return benches, failures
 
 
@@ -99,6 +111,9 @@ def run_session(corner_name, library, cells, build, options, use_cache, number, 
             if kind == "state":
                 raw, convergence = states.measure(session, bench, item, corner.vdd, corner.name)
                 states.evaluate(bench, item, corner.name, raw, convergence)
+            elif kind == "floor":
+                raw, convergence = floor.measure(session, bench, corner.vdd, corner.name)
+                floor.evaluate(bench, corner.name, raw)
             else:
                 raw, convergence = capacitance.measure(session, bench, *item, corner.vdd, corner.name), "transient"
                 capacitance.evaluate(bench, *item, corner.name, raw)
@@ -108,8 +123,8 @@ def run_session(corner_name, library, cells, build, options, use_cache, number, 
             continue
         if convergence == "stepping":
             progress(f"{name}: {bench.label} {_label(kind, item)} converged by gmin or source stepping")
-        store.put(row_key, bench.sub.library, bench.sub.cell, bench.uid, _label(kind, item), corner.name,
-                  session.version, convergence, raw)
+        library_name, cell = (bench.library, bench.kind) if kind == "floor" else (bench.sub.library, bench.sub.cell)
+        store.put(row_key, library_name, cell, bench.uid, _label(kind, item), corner.name, session.version, convergence, raw)
         done += 1
         if done % 40 == 0 or done == len(missing) - len(rejected):
             progress(f"{name}: {done}/{len(missing)} simulated")
@@ -193,7 +208,8 @@ def _cached(kind, library, cells, corner_name, build, options):
     ngspice = ngspice_version()
     store = cache.Cache(cache_path(build))
     try:
-        jobs = _keys(deck.benches(library, cells), [corner], option_string(options), models, ngspice, (kind,))
+        benches = deck.benches(library, cells) + deck.floor_devices(library, cells)
+        jobs = _keys(benches, [corner], option_string(options), models, ngspice, (kind,))
         for _, bench, _, item, row_key in jobs:
             found = store.get(row_key, ngspice)
             if found is None:
@@ -204,10 +220,20 @@ def _cached(kind, library, cells, corner_name, build, options):
         store.close()
 
 
+def floors(library, cells, corner_name, build=BUILD, options=None):
+    """The junction current of every floor device of one library and corner, zero and drawn area, from the cache."""
+    rows = [floor.evaluate(device, corner_name, found["raw"])
+            for device, _, found in _cached("floor", library, cells, corner_name, build, options)]
+    return pd.DataFrame(rows, columns=["library", "model", "drawn", "width", "length", "junction_current"])
+
+
 def results(library, cells, corner_name, build=BUILD, options=None):
-    """The results table of one library and corner, evaluated from the cache."""
-    rows = [states.evaluate(bench, state, corner_name, found["raw"], found["convergence"])
-            for bench, state, found in _cached("state", library, cells, corner_name, build, options)]
+    """The results table of one library and corner, evaluated from the cache, with the floor flag."""
+    zero = floors(library, cells, corner_name, build, options)
+    zero = zero[~zero.drawn]
+    found = floor.Floors(kit.corner(corner_name).temp, dict(zip(zero.model, zero.junction_current)))
+    rows = [states.evaluate(bench, state, corner_name, stored["raw"], stored["convergence"], found)
+            for bench, state, stored in _cached("state", library, cells, corner_name, build, options)]
     return pd.DataFrame(rows, columns=states.COLUMNS)
 
 

@@ -3,7 +3,7 @@
 import itertools
 import math
 
-from . import kit
+from . import floor, kit
 from .errors import RejectedState
 from .options import INPUT_CURRENT_LIMIT, KCL_FLOOR, KCL_RELATIVE, NEGATIVE_POWER_LIMIT
 
@@ -11,7 +11,7 @@ SUPPLIES = ("VPWR", "VPB")
 GROUNDS = ("VGND", "VNB")
 
 COLUMNS = ["library", "cell", "bench", "state", "when", "klass", "p_total", "p_vpwr", "p_vpb", "p_inputs",
-           "p_output", "i_vgnd", "i_vnb", "v_out", "convergence"]
+           "p_output", "i_vgnd", "i_vnb", "v_out", "convergence", "p_floor", "floor_limited"]
 
 
 def state_pins(bench):
@@ -32,6 +32,8 @@ def states(bench):
 def klass(bench, state):
     if bench.held:
         return "held"
+    if bench.sub.view != "kit":
+        return "view"
     enable = kit.ENABLES.get(bench.sub.cell)
     if enable and state[bench.sub.inputs.index(enable)] == "0":
         return "float"
@@ -78,8 +80,8 @@ def measure(session, bench, state, vdd, corner_name):
     return raw, convergence
 
 
-def evaluate(bench, state, corner_name, raw, convergence="newton"):
-    """The results row of one state, or RejectedState under the plan's rules."""
+def evaluate(bench, state, corner_name, raw, convergence="newton", floors=None):
+    """The results row of one state, or RejectedState under the plan's rules; floors adds the floor flag."""
     def reject(reason):
         raise RejectedState(bench.label, state, corner_name, reason)
 
@@ -109,11 +111,19 @@ def evaluate(bench, state, corner_name, raw, convergence="newton"):
     if abs(residual) > KCL_RELATIVE * largest + KCL_FLOOR:
         reject(f"source currents sum to {residual:.3g} A, above {KCL_RELATIVE:g} of {largest:.3g} A plus {KCL_FLOOR:g} A")
 
+    p_floor, limited = math.nan, None
+    if floors is not None:
+        try:
+            p_floor = floor.state_floor(bench, raw, floors, vdd)
+        except KeyError as error:
+            reject(f"no {error.args[0]} for the junction floor")
+        limited = floor.limited(total, p_floor)
+
     return {
         "library": bench.sub.library, "cell": bench.sub.cell, "bench": bench.uid, "state": state,
         "when": when(inputs, state[:len(inputs)]), "klass": klass(bench, state),
         "p_total": total, "p_vpwr": power["VPWR"], "p_vpb": power["VPB"],
         "p_inputs": sum(power[pin] for pin in inputs), "p_output": power.get(output, 0.0) if bench.held else 0.0,
         "i_vgnd": current["VGND"], "i_vnb": current["VNB"], "v_out": read(bench.node(output)),
-        "convergence": convergence,
+        "convergence": convergence, "p_floor": p_floor, "floor_limited": limited,
     }

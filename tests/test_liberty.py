@@ -35,7 +35,7 @@ def test_merged_library_reads_back(library, characterized, tmp_path):
     assert liberty.check_header(path, library, "tt_025C_1v80") == []
 
     table = runner.results(library, CELLS, "tt_025C_1v80", characterized)
-    nand = table[table.cell == "nand3_1"]
+    nand = table[table.bench == f"{kit.SHORT[library]}_nand3_1"]
     values = {str(power["when"]).strip('"'): float(power["value"]) for power in cells[f"{library}__nand3_1"].get_groups("leakage_power")}
     assert values["A&B&C"] == pytest.approx(nand[nand.state == "111"].p_total.item() / 1e-9, rel=1e-5)
     assert float(cells[f"{library}__nand3_1"]["cell_leakage_power"]) == pytest.approx(nand.p_total.mean() / 1e-9, rel=1e-5)

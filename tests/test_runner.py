@@ -40,8 +40,8 @@ def test_sessions_by_corner_and_library():
 def test_garbled_cell_is_left_out_and_named(monkeypatch):
     original = netlist.subcircuit
 
-    def garbled(library, cell):
-        sub = original(library, cell)
+    def garbled(library, cell, view="kit"):
+        sub = original(library, cell, view)
         if cell == "nand3_1":
             lines = sub.text.splitlines()
             lines[1] = lines[1].replace("l=150000u", "l=15O000u")
@@ -50,7 +50,9 @@ def test_garbled_cell_is_left_out_and_named(monkeypatch):
 
     monkeypatch.setattr(netlist, "subcircuit", garbled)
     benches, failures = runner.session_benches(HD, ["nand3_1", "inv_8"])
-    assert [bench.uid for bench in benches] == ["hd_inv_8"]
+    assert [bench.uid for bench in benches] == ["hd_inv_8", "hd_inv_8_cdl", "hd_floor_nfet_01v8_zero",
+                                                "hd_floor_nfet_01v8_drawn", "hd_floor_pfet_01v8_hvt_zero",
+                                                "hd_floor_pfet_01v8_hvt_drawn"]
     assert len(failures) == 1
     assert "sky130_fd_sc_hd__nand3_1: l=15O000u is not a number" in failures[0]
     assert "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt" in failures[0]
@@ -173,7 +175,7 @@ def test_ctrl_c_stops_every_session_and_keeps_whole_rows(tmp_path):
     assert run.returncode == 130, stderr[-2000:]
     assert "interrupted" in stderr
 
-    # The sessions stopped at once (194 jobs in all), none goes on writing, and a re-run takes
+    # The sessions stopped at once (278 jobs in all), none goes on writing, and a re-run takes
     # every stored row from the cache
     kept = stored(cache_file)
     assert kept < at_interrupt + 20

@@ -41,9 +41,11 @@ def runs():
 def test_every_state_converges_without_fallback(characterized):
     for library in kit.LIBRARIES:
         table = runner.results(library, CELLS, "tt_025C_1v80", characterized)
-        assert table.groupby("bench").size().to_dict() == {
-            f"{kit.SHORT[library]}_{cell}": count for cell, count in
-            [("nand3_1", 8), ("nor3_2", 8), ("a21oi_1", 8), ("mux2i_1", 8), ("einvp_1", 4), ("einvp_1_held", 4), ("inv_8", 2)]}
+        counts = [("nand3_1", 8), ("nor3_2", 8), ("a21oi_1", 8), ("mux2i_1", 8), ("einvp_1", 4), ("inv_8", 2)]
+        expected = {f"{kit.SHORT[library]}_{cell}": count for cell, count in counts + [("einvp_1_held", 4)]}
+        if library == HD:
+            expected |= {f"hd_{cell}_cdl": count for cell, count in counts}
+        assert table.groupby("bench").size().to_dict() == expected
         assert set(table.convergence) <= {"newton", "stepping"}
 
 
@@ -90,5 +92,5 @@ def test_temperature_changed_in_session_equals_a_fresh_deck(runs):
 @pytest.mark.parametrize("state", ["000", "111"])
 def test_leakage_against_a_batch_run(state, characterized, tmp_path):
     table = runner.results(HD, ["nand3_1"], "tt_025C_1v80", characterized)
-    measured = table[(table.cell == "nand3_1") & (table.state == state)].p_total.item()
+    measured = table[(table.bench == "hd_nand3_1") & (table.state == state)].p_total.item()
     assert measured == pytest.approx(batch(f"hd_nand3_1_state_{state}.sp", tmp_path, "p")["p"], rel=0.02)

@@ -1,0 +1,100 @@
+import math
+
+import pandas as pd
+import pytest
+
+from erleak import causes, reference, states
+
+HD = "sky130_fd_sc_hd"
+VDD = 1.8
+PINS = {"inv_8": ("A",), "nand3_1": ("A", "B", "C"), "nor3_2": ("A", "B", "C")}
+
+
+def table(rows):
+    """Results rows: (cell, state, klass, p_total, p_vpwr, p_vpb, i_vgnd, i_vnb, v_out, floor_limited)."""
+    names = ["cell", "state", "klass", "p_total", "p_vpwr", "p_vpb", "i_vgnd", "i_vnb", "v_out", "floor_limited"]
+    frame = pd.DataFrame([dict(zip(names, row)) for row in rows], columns=states.COLUMNS)
+    frame["library"], frame["p_inputs"] = HD, 0.0
+    frame["when"] = [states.when(PINS[cell], state) for cell, state in zip(frame.cell, frame.state)]
+    return frame
+
+
+def gate(corner, rows):
+    """A gate of the states (cell, state, erleak W, kit W)."""
+    frame = pd.DataFrame([{"cell": cell, "state": state, "when": states.when(PINS[cell], state),
+                           "kit_when": states.when(PINS[cell], state), "p_erleak": erleak,
+                           "p_kit": shipped, "error": reference.error(erleak, shipped)}
+                          for cell, state, erleak, shipped in rows], columns=reference.STATE_COLUMNS)
+    return reference.Gate(HD, corner, "miss", float(frame.error.median()), frame, {}, "test")
+
+
+@pytest.mark.parametrize("vpwr, vgnd", [(2.0e-13, 1.0e-13), (1.0e-13, 2.0e-13)])
+def test_carrier_just_either_side_with_either_rail_smaller(vpwr, vgnd):
+    # The channel current is the smaller rail current, 1e-13 A in both orders
+    near = table([("inv_8", "0", "logic", 0, vpwr * VDD, -0.5e-13 * VDD, vgnd, 0.4999e-13, VDD, False),
+                  ("inv_8", "1", "logic", 0, vpwr * VDD, -0.5e-13 * VDD, vgnd, 0.5001e-13, 0.0, False)])
+    assert list(causes.carriers(near, VDD)) == ["channel", "bulk"]
+
+
+def test_output_level_ratio_and_rank():
+    rows = [("inv_8", "0", 1e-12, 4e-12), ("inv_8", "1", 3e-12, 2e-12)]
+    measured = table([("inv_8", "0", "logic", 1e-12, 1e-12, 0, 1e-12 / VDD, 0, VDD, False),
+                      ("inv_8", "1", "logic", 3e-12, 3e-12, 0, 3e-12 / VDD, 0, 0.0, False)])
+    found = causes.by_level([gate("tt_025C_1v80", rows)], {(HD, "tt_025C_1v80"): measured}).set_index("level")
+    assert found.loc["output high", "median_ratio"] == pytest.approx(0.25)
+    assert found.loc["output low", "median_ratio"] == pytest.approx(1.5)
+    assert found.loc["output high", "off"] == "nfet network off"
+    assert found.rank_correlation.iloc[0] == pytest.approx(-1.0)
+
+
+def test_state_without_a_measured_row_is_an_error():
+    with pytest.raises(ValueError, match="no measured row"):
+        causes.compared(gate("tt_025C_1v80", [("inv_8", "0", 1e-12, 4e-12)]), table([]))
+
+
+def test_temperature_rise_is_the_median_of_hot_over_cold():
+    cold = gate("tt_025C_1v80", [("inv_8", "0", 1e-13, 1e-13), ("inv_8", "1", 2e-13, 1e-13), ("nand3_1", "000", 1e-13, 2e-13)])
+    hot = gate("tt_100C_1v80", [("inv_8", "0", 1e-12, 2e-11), ("inv_8", "1", 4e-12, 3e-11), ("nand3_1", "000", 3e-12, 1e-10)])
+    rise = causes.temperature_rise([cold, hot], {})
+    assert rise == {"states": 3, "kit": pytest.approx(300.0), "erleak": pytest.approx(20.0)}
+    assert causes.temperature_rise([cold], {}) is None
+
+
+def test_view_ratio_by_off_network_and_a_missing_view_row():
+    rows = [("inv_8", "0", "logic", 2e-12, 0, 0, 0, 0, VDD, False), ("inv_8", "0", "view", 1e-12, 0, 0, 0, 0, VDD, False),
+            ("inv_8", "1", "logic", 2e-12, 0, 0, 0, 0, 0.0, False), ("inv_8", "1", "view", 6e-12, 0, 0, 0, 0, 0.0, False)]
+    found = causes.view_ratio({(HD, "tt_025C_1v80"): table(rows)}).set_index("off")
+    assert found.loc["nfet network off", "median_ratio"] == pytest.approx(0.5)
+    assert found.loc["pfet network off", "median_ratio"] == pytest.approx(3.0)
+    with pytest.raises(ValueError, match="1 states have no CDL-view row"):
+        causes.view_ratio({(HD, "tt_025C_1v80"): table(rows[:3])})
+
+
+def test_flagged_states_and_a_missing_flag():
+    rows = [("inv_8", "0", "logic", 1e-13, 0, 0, 0, 0, VDD, True), ("inv_8", "1", "logic", 1e-11, 0, 0, 0, 0, 0.0, False),
+            ("inv_8", "0", "view", 1e-13, 0, 0, 0, 0, VDD, True)]
+    found = causes.flagged({(HD, "ss_n40C_1v44"): table(rows)}).iloc[0]
+    assert (found.flagged, found.states, found.which) == (1, 2, "inv_8 0")
+    rows[1] = rows[1][:-1] + (None,)
+    with pytest.raises(ValueError, match="no floor flag"):
+        causes.flagged({(HD, "ss_n40C_1v44"): table(rows)})
+
+
+def test_floor_table_needs_both_devices():
+    frame = pd.DataFrame([{"library": HD, "model": "sky130_fd_pr__nfet_01v8", "drawn": False, "junction_current": 1e-14},
+                          {"library": HD, "model": "sky130_fd_pr__nfet_01v8", "drawn": True, "junction_current": 1e-18}])
+    found = causes.floor_table({(HD, "ss_n40C_1v44"): frame}).iloc[0]
+    assert (found.model, found.zero_area, found.drawn_area) == ("nfet_01v8", 1e-14, 1e-18)
+    with pytest.raises(ValueError, match="one zero-area and one drawn device"):
+        causes.floor_table({(HD, "ss_n40C_1v44"): frame.iloc[:1]})
+
+
+def test_kit_reads_nor3_a_b_c_lower_at_tt_than_at_ss():
+    # The shipped hd table's off pfet stack of nor3_2 with every input high, read in place
+    rows = table([("nor3_2", "111", "logic", 5.4e-12, 0, 5.4e-12, 0, 0, 0.0, False)])
+    found = causes.bulk_states_across_corners([gate("tt_025C_1v80", [("nor3_2", "111", 5.4e-12, 1.31e-13)])],
+                                              {(HD, "tt_025C_1v80"): rows})
+    row = found.iloc[0]
+    assert row.p_kit < row["p_kit_ss_n40C_1v44"] < row["p_kit_ff_n40C_1v95"]
+    assert row.vpb_share == pytest.approx(1.0)
+    assert not math.isnan(row["p_kit_ff_n40C_1v95"])

@@ -2,11 +2,13 @@
 
 erleak measures the state-dependent leakage of sky130_fd_sc_hd cells and their sky130_fd_sc_hdll twins in ngspice and writes it as Liberty. It is a regression bench for a sign-off engineer who does not take the kit's leakage_power tables on trust: every figure in the written libraries comes from erleak's own operating points, run through libngspice with the kit's combined device models.
 
-The cells are nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1 and inv_8 of both libraries, at tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95 and tt_125C_1v80. Each leakage state is one `op` with the cell's inputs at the rails. The leakage power is the power delivered by every source of the cell (VPWR, VPB and the inputs), and the parts are kept apart in the results table. A state whose operating point is suspect (a transient-op fallback, an input current above 1 fA, negative power, a missing vector) is rejected with an error that names the cell, state and corner, and nothing is stored for it.
+The cells are nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1 and inv_8 of both libraries, at tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95, tt_100C_1v80 and tt_125C_1v80. Each leakage state is one `op` with the cell's inputs at the rails. The leakage power is the power delivered by every source of the cell (VPWR, VPB and the inputs), and the parts are kept apart in the results table. A state whose operating point is suspect (a transient-op fallback, an input current above 1 fA, negative power, a missing vector) is rejected with an error that names the cell, state and corner, and nothing is stored for it.
 
 einvp_1 with TE low is the `float` class: Z is left unconnected and settles where the leakage currents balance. Pin capacitance is charge over swing, each ramp of a transient integrated on its own, the largest over every side state; einvp_1's Z is measured with the driver off.
 
-Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. In the run of 2026-12-19 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.0%); tt_125C_1v80 has no shipped table and is written for both libraries. `reports/kit_gate.md` gives the medians per cell and the shipped states that look wrong.
+Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. In the run of 2026-12-19 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.0%). hdll ships no tt_100C_1v80 or tt_125C_1v80 Liberty and hd none at tt_125C_1v80, so those corners have no table to compare and are written.
+
+`reports/kit_gate.md` gives the medians per cell, the shipped states that look wrong, and the causes of the misses as erleak measures them (run `make reports`, 2026-12-19, ngspice-45). At ff_100C_1v95 every state lies 7 to 43 times below the kit, in nearly the kit's order (rank correlation 0.97 in hd and 0.95 in hdll), and at hd tt_100C_1v80 1.3 to 96 times below. From 25 to 100 C the kit's hd table rises 272 times where erleak rises 14.6 times. At tt_025C_1v80 the bulk-carried states (GIDL and junction current) miss by a median of 76% in hd and the channel-carried ones by 26%. The kit's netlists carry no junction areas, so every junction has BSIM4's fixed floor of 1e-14 A. 23 of the 38 hd states at ss_n40C_1v44, the one corner that passes, read that floor and carry the flag `floor_limited`.
 
 ## Requirements
 
@@ -41,16 +43,18 @@ The command line is `.venv/bin/erleak` once `make` has set up the environment (`
 | Column | Unit | Meaning |
 |---|---|---|
 | library, cell | | the kit library and the cell's short name |
-| bench | | `hd_nand3_1`, or `hd_einvp_1_held` for einvp_1 with Z held by an outside source |
+| bench | | `hd_nand3_1`; `hd_einvp_1_held` for einvp_1 with Z held by an outside source; `hd_nand3_1_cdl` for the same hd cell from the kit's CDL, with sa, sb and sd kept |
 | state | | input bits in pin order (then Z for the held bench), `101` is A = 1, B = 0, C = 1 |
 | when | | Liberty's when string of the state |
-| klass | | `logic`, `float` (einvp_1 with TE low, Z open) or `held` (diagnostic, not written to Liberty) |
+| klass | | `logic`, `float` (einvp_1 with TE low, Z open), or the diagnostics `held` and `view`, which are never written to Liberty |
 | p_total | W | power delivered by every source of the cell |
 | p_vpwr, p_vpb, p_inputs | W | the parts delivered by VPWR, by VPB and by the input pins together |
 | p_output | W | power of the source that holds Z, held bench only |
 | i_vgnd, i_vnb | A | branch currents of the VGND and VNB sources, positive where current returns from the cell |
 | v_out | V | output voltage |
 | convergence | | `newton`, or `stepping` where gmin or source stepping completed |
+| p_floor | W | the power that the state's reverse-biased junctions carry at the zero-area floor alone |
+| floor_limited | | true where p_total is at most 3 times p_floor: the figure measures the netlist's junction floor, not its devices |
 
 `<corner>.capacitance.csv`, one row per measured pin and side state: library, cell, pin, side (the other pins' levels, `x` at the pin itself), and rise_capacitance and fall_capacitance in F.
 

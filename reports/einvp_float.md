@@ -16,6 +16,10 @@ With TE low the driver is off and Z is left unconnected, so Z settles where the 
 | sky130_fd_sc_hd | ff_100C_1v95 | A&!TE | 0.4063 | 63.43 | 73.18 | 109.1 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | !A&!TE | 1.945 | 31.02 | 93.51 | 31.02 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | A&!TE | 1.008 | 43.53 | 48.74 | 56.81 |
+| sky130_fd_sc_hd | tt_100C_1v80 | !A&!TE | 1.692 | 7.244 | 13.79 | 7.268 |
+| sky130_fd_sc_hd | tt_100C_1v80 | A&!TE | 0.1698 | 7.782 | 9.717 | 17.57 |
+| sky130_fd_sc_hdll | tt_100C_1v80 | !A&!TE | 1.792 | 3.825 | 13.32 | 3.826 |
+| sky130_fd_sc_hdll | tt_100C_1v80 | A&!TE | 0.7655 | 5.721 | 6.641 | 8.659 |
 | sky130_fd_sc_hd | tt_125C_1v80 | !A&!TE | 1.775 | 22.97 | 64.85 | 22.99 |
 | sky130_fd_sc_hd | tt_125C_1v80 | A&!TE | 0.3003 | 26.62 | 29.4 | 53 |
 | sky130_fd_sc_hdll | tt_125C_1v80 | !A&!TE | 1.795 | 12.52 | 60.32 | 12.52 |
