@@ -73,8 +73,13 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
    * - R8
      - The stack-model fit cannot determine n and crashes at Vds = 0.
      - medium
-     - Not built yet (``stack_model.py``).
-     - Listed as ``erleak:step:stack_model``.
+     - The sweeps run Vgs from -0.3 V to 0, so n is determined by the slope in Vgs and not by a start value;
+       the fit is linear least squares in log current once ln(1 - exp(-Vds/vT)) is moved across. Points under
+       3 vT of Vds, with no positive channel current, or with under ten times the bulk current are dropped,
+       and the bulk current is subtracted from the drain current (``erleak/stack_model.py``).
+     - ``test_stack_model.py``: synthetic currents with a junction part fitted back within 1% (and missed by
+       more than 1% without the subtraction), start values of n of 1.05 and 3.5 giving the same parameters,
+       the 3 vT and ten-times rules just either side, zero and negative points dropped.
    * - R9
      - The peer cannot see the a21oi_1 when swap at 25 C.
      - medium
@@ -210,3 +215,30 @@ the cause and a test that fails without the fix.
        exactly 50% was not tested.
      - Tests only.
      - ``test_results_table_reads_back_within_a_millionth`` and ``test_gate_passes_a_median_of_exactly_half``.
+
+Findings of the second review
+-----------------------------
+
+The second review of the plan (S1 to S5) came after the first build. Those whose part is built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - S3
+     - At the cold corners no single-device point has ten times more channel than bulk current, so a fit
+       that must succeed could never pass.
+     - A device and corner left with fewer than three Vgs, two Vds or two Vsb values is outside the model's
+       scope and is reported with its largest channel-to-bulk ratio; its states are not predicted, and that
+       is no error. In the run of ``make stack`` every device is out of scope at tt_025C_1v80 and
+       ss_n40C_1v44 (largest ratios 0.13 to 11 and 1.1e-05 to 0.0044), and the fit and the error by depth
+       stand at ff_100C_1v95, tt_100C_1v80 and tt_125C_1v80.
+     - ``test_scope_counts_the_gate_voltages_that_survive`` (one Vgs value short, and met), and the scope
+       table of ``reports/stack_model.md``.
+
+S1, S2, S4 and S5 belong to parts that are not built yet: the regression engine (``erleak:step:regression``)
+and the Yosys mapping (``erleak:check:yosys_mapping``).

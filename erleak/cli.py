@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import capacitance, configs, kit, liberty, netlist, reference, report, runner
+from . import capacitance, configs, kit, liberty, netlist, reference, report, runner, stacks
 from .errors import ErleakError
 
 
@@ -99,6 +99,11 @@ def write_reports(args):
         runner.progress(f"wrote {path}")
 
 
+def stack_model(args):
+    for path in stacks.write(args.build, args.libraries, args.cells, args.corners, args.run, args.folder):
+        runner.progress(f"wrote {path}")
+
+
 def clean(args):
     folder = args.build / "cache"
     if not folder.exists():
@@ -136,6 +141,12 @@ def main(argv=None):
     command.add_argument("--run", required=True, help="how the figures were made, named in every report")
     command.add_argument("--folder", type=Path, default=Path("reports"))
     command.set_defaults(handler=write_reports)
+
+    command = commands.add_parser("stack-model", help="fit the stack model and write its report against every state")
+    _common(command)
+    command.add_argument("--run", required=True, help="how the figures were made, named in the report")
+    command.add_argument("--folder", type=Path, default=Path("reports"))
+    command.set_defaults(handler=stack_model)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     command.add_argument("--build", type=Path, default=runner.BUILD)

@@ -69,18 +69,15 @@ def benches(library, cells, held=True, views=True):
 
 @dataclasses.dataclass(frozen=True)
 class Device:
-    """One transistor of a cell's size with a source on each terminal, for the junction floor.
+    """One transistor with a source on each terminal, filled into decks/device_sweep.sp.
 
-    With drawn false the instance has no junction area, as in the kit's netlists; with drawn
-    true each junction has the area and perimeter of the diffusion that the CDL's sa and sb
-    describe (w by sa, and w plus twice sa around it).
+    role is floor_zero or floor_drawn for the junction floor, or sweep<N> for the stack model's
+    sweeps; values are the instance parameters.
     """
     library: str
     model: str          # sky130_fd_pr__nfet_01v8
-    width: float        # um
-    length: float       # um
-    extent: float       # sa of the CDL, um
-    drawn: bool
+    values: str
+    role: str
 
     PORTS = ("D", "G", "S", "B")
 
@@ -89,12 +86,16 @@ class Device:
         return self.model.removeprefix("sky130_fd_pr__")
 
     @property
+    def drawn(self):
+        return self.role == "floor_drawn"
+
+    @property
     def uid(self):
-        return f"{kit.SHORT[self.library]}_floor_{self.kind}_{'drawn' if self.drawn else 'zero'}"
+        return f"{kit.SHORT[self.library]}_{self.role}_{self.kind}"
 
     @property
     def label(self):
-        return f"{self.library} {self.kind} w={self.width:g} l={self.length:g} ({'drawn' if self.drawn else 'zero'} junction area)"
+        return f"{self.library} {self.kind} {self.values}"
 
     @property
     def driven(self):
@@ -107,13 +108,8 @@ class Device:
         return f"{self.uid}_{port}"
 
     def text(self):
-        values = f"w={self.width:g} l={self.length:g}"
-        if self.drawn:
-            area, perimeter = self.width * self.extent, self.width + 2 * self.extent
-            values += f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
-        lines = [f"X{self.uid} {' '.join(self.node(port) for port in self.PORTS)} {self.model} {values}"]
-        lines += [f"{self.source(port)} {self.node(port)} 0 dc 0 pwl(0 0 1 0)" for port in self.PORTS]
-        return "\n".join(lines) + "\n"
+        template = string.Template((DECKS / "device_sweep.sp").read_text())
+        return template.substitute(label=f"{self.role} {self.label}", uid=self.uid, model=self.model, values=self.values)
 
     def levels(self, vdd):
         """Both junctions reverse biased by VDD with the gate at its source, so no channel or GIDL current flows."""
@@ -127,7 +123,11 @@ class Device:
 
 
 def floor_devices(library, cells):
-    """The zero-area and drawn-area device of each transistor model in the cells, at its first size."""
+    """The zero-area and drawn-area device of each transistor model in the cells, at its first size.
+
+    The drawn device's junctions have the diffusion that the CDL's sa describes: w by sa, and w
+    plus twice sa around it.
+    """
     first = {}
     for cell in cells:
         for _, _, _, _, _, model, values in netlist.devices(netlist.subcircuit(library, cell)):
@@ -139,10 +139,30 @@ def floor_devices(library, cells):
         if len(extents) != 1 or None in extents:
             raise KitError(f"the CDL of {cdl.name} gives sa {', '.join(map(str, extents))} for {model}, "
                            "so the drawn junction area is not known")
-        extent = netlist.number(extents.pop())
-        for drawn in (False, True):
-            found.append(Device(library, model, netlist.number(values["w"]), netlist.number(values["l"]), extent, drawn))
+        extent, width, length = netlist.number(extents.pop()), netlist.number(values["w"]), netlist.number(values["l"])
+        area, perimeter = width * extent, width + 2 * extent
+        size = f"w={width:g} l={length:g}"
+        found.append(Device(library, model, size, "floor_zero"))
+        found.append(Device(library, model, f"{size} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}", "floor_drawn"))
     return found
+
+
+def sweep_role(values):
+    """sweep_w0p65_l0p15_m1: named by size, so that a device's cache key does not follow the cell list."""
+    size = {key: netlist.number(values.get(key, "1")) for key in ("w", "l", "m")}
+    return "sweep_" + "_".join(f"{key}{value:g}" for key, value in size.items()).replace(".", "p")
+
+
+def sweep_devices(library, cells):
+    """One device for each distinct model and instance line among the cells, with that line's values as they are."""
+    found = {}
+    for cell in cells:
+        for _, _, _, _, _, model, values in netlist.devices(netlist.subcircuit(library, cell)):
+            device = Device(library, model, " ".join(f"{key}={value}" for key, value in values.items()), sweep_role(values))
+            other = found.setdefault(device.uid, device)
+            if other != device:
+                raise KitError(f"{device.label} and {other.label} would share the sweep {device.uid}")
+    return list(found.values())
 
 
 def session_deck(all_benches, process, temp, options=None):

@@ -3,14 +3,13 @@
 import dataclasses
 import math
 
-from . import netlist
+from . import netlist, stack_model
 from .errors import RejectedState
 
 # The kit's netlists carry no junction areas, and with zero area BSIM4 gives every junction a fixed
 # saturation current of about 1e-14 A (some 1e-18 A with the drawn diffusion). A state within
 # FLOOR_RATIO times the floor of its reverse-biased junctions measures that floor, not its devices.
 FLOOR_RATIO = 3.0
-BOLTZMANN_OVER_CHARGE = 8.617333262e-5     # V/K
 
 
 @dataclasses.dataclass(frozen=True)
@@ -20,7 +19,7 @@ class Floors:
     current: dict       # model name: A per junction, zero junction area
 
     def thermal_voltage(self):
-        return BOLTZMANN_OVER_CHARGE * (self.temp + 273.15)
+        return stack_model.thermal_voltage(self.temp)
 
 
 def measure(session, device, vdd, corner_name):
@@ -47,8 +46,8 @@ def evaluate(device, corner_name, raw):
         raise RejectedState(device.label, "floor", corner_name, f"vector {name} is {'missing' if value is None else value}")
     if value == 0:
         raise RejectedState(device.label, "floor", corner_name, "the reverse-biased junctions carry no current")
-    return {"library": device.library, "model": device.model, "drawn": device.drawn,
-            "width": device.width, "length": device.length, "junction_current": abs(value) / 2}
+    return {"library": device.library, "model": device.model, "drawn": device.drawn, "values": device.values,
+            "junction_current": abs(value) / 2}
 
 
 def junctions(bench, raw):

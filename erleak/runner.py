@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import cache, capacitance, deck, floor, kit, states
+from . import cache, capacitance, deck, floor, kit, states, sweep
 from .errors import ErleakError, KitError, RejectedState, SessionError
 from .options import option_string
 from .session import ngspice_version
@@ -32,18 +32,20 @@ def plan(libraries, corners):
 RAMPS = f"ramps {capacitance.START:g} {capacitance.RAMP:g} {capacitance.HOLD:g} {capacitance.STEP:g}"
 
 
-def _keys(benches, corners, options, models, ngspice, kinds=("state", "capacitance", "floor")):
+def _keys(benches, corners, options, models, ngspice, kinds=("state", "capacitance", "floor", "sweep")):
     """(corner, bench, kind, item, cache key) of every job; a capacitance item is (pin, side state).
 
-    A floor job's bench is a single device, and its item is the word "floor".
+    A floor or sweep job's bench is a single device, and its item is the kind's name.
     """
     for corner in corners:
         for bench in benches:
             text = deck.cell_deck_text(bench)
             where = (corner.process, corner.temp, corner.vdd)
             if isinstance(bench, deck.Device):
-                if "floor" in kinds:
-                    yield corner, bench, "floor", "floor", cache.key(text, where, "floor", options, models, ngspice)
+                kind = "sweep" if bench.role.startswith("sweep") else "floor"
+                if kind in kinds:
+                    item = sweep.GRID if kind == "sweep" else "floor"
+                    yield corner, bench, kind, kind, cache.key(text, where, item, options, models, ngspice)
                 continue
             if "state" in kinds:
                 for state in states.states(bench):
@@ -80,7 +82,7 @@ def session_benches(library, cells):
         except KitError as error:
             failures.append(str(error))
     if good:
-        benches += deck.floor_devices(library, good)
+        benches += deck.floor_devices(library, good) + deck.sweep_devices(library, good)
     return benches, failures
 
 
@@ -114,6 +116,9 @@ def run_session(corner_name, library, cells, build, options, use_cache, number, 
             elif kind == "floor":
                 raw, convergence = floor.measure(session, bench, corner.vdd, corner.name)
                 floor.evaluate(bench, corner.name, raw)
+            elif kind == "sweep":
+                raw, convergence = sweep.measure(session, bench, corner.vdd, corner.temp, corner.name), "sweep"
+                sweep.evaluate(bench, corner.vdd, corner.temp, corner.name, raw)
             else:
                 raw, convergence = capacitance.measure(session, bench, *item, corner.vdd, corner.name), "transient"
                 capacitance.evaluate(bench, *item, corner.name, raw)
@@ -123,7 +128,8 @@ def run_session(corner_name, library, cells, build, options, use_cache, number, 
             continue
         if convergence == "stepping":
             progress(f"{name}: {bench.label} {_label(kind, item)} converged by gmin or source stepping")
-        library_name, cell = (bench.library, bench.kind) if kind == "floor" else (bench.sub.library, bench.sub.cell)
+        single = kind in ("floor", "sweep")
+        library_name, cell = (bench.library, bench.kind) if single else (bench.sub.library, bench.sub.cell)
         store.put(row_key, library_name, cell, bench.uid, _label(kind, item), corner.name, session.version, convergence, raw)
         done += 1
         if done % 40 == 0 or done == len(missing) - len(rejected):
@@ -208,7 +214,7 @@ def _cached(kind, library, cells, corner_name, build, options):
     ngspice = ngspice_version()
     store = cache.Cache(cache_path(build))
     try:
-        benches = deck.benches(library, cells) + deck.floor_devices(library, cells)
+        benches = deck.benches(library, cells) + deck.floor_devices(library, cells) + deck.sweep_devices(library, cells)
         jobs = _keys(benches, [corner], option_string(options), models, ngspice, (kind,))
         for _, bench, _, item, row_key in jobs:
             found = store.get(row_key, ngspice)
@@ -224,7 +230,14 @@ def floors(library, cells, corner_name, build=BUILD, options=None):
     """The junction current of every floor device of one library and corner, zero and drawn area, from the cache."""
     rows = [floor.evaluate(device, corner_name, found["raw"])
             for device, _, found in _cached("floor", library, cells, corner_name, build, options)]
-    return pd.DataFrame(rows, columns=["library", "model", "drawn", "width", "length", "junction_current"])
+    return pd.DataFrame(rows, columns=["library", "model", "drawn", "values", "junction_current"])
+
+
+def sweeps(library, cells, corner_name, build=BUILD, options=None):
+    """{device: its sweep's arrays} of every distinct device of the cells at one corner, from the cache."""
+    corner = kit.corner(corner_name)
+    return {device: sweep.evaluate(device, corner.vdd, corner.temp, corner_name, found["raw"])
+            for device, _, found in _cached("sweep", library, cells, corner_name, build, options)}
 
 
 def results(library, cells, corner_name, build=BUILD, options=None):

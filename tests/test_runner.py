@@ -50,9 +50,9 @@ def test_garbled_cell_is_left_out_and_named(monkeypatch):
 
     monkeypatch.setattr(netlist, "subcircuit", garbled)
     benches, failures = runner.session_benches(HD, ["nand3_1", "inv_8"])
-    assert [bench.uid for bench in benches] == ["hd_inv_8", "hd_inv_8_cdl", "hd_floor_nfet_01v8_zero",
-                                                "hd_floor_nfet_01v8_drawn", "hd_floor_pfet_01v8_hvt_zero",
-                                                "hd_floor_pfet_01v8_hvt_drawn"]
+    assert [bench.uid for bench in benches if not isinstance(bench, deck.Device)] == ["hd_inv_8", "hd_inv_8_cdl"]
+    assert {bench.role for bench in benches if isinstance(bench, deck.Device)} == {
+        "floor_zero", "floor_drawn", "sweep_w0p65_l0p15_m1", "sweep_w1_l0p15_m1"}
     assert len(failures) == 1
     assert "sky130_fd_sc_hd__nand3_1: l=15O000u is not a number" in failures[0]
     assert "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt" in failures[0]

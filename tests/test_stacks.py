@@ -1,0 +1,184 @@
+import math
+import string
+import subprocess
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from erleak import deck, kit, netlist, runner, stack_model, stacks, sweep
+from erleak.errors import ErleakError, RejectedState
+
+HD = "sky130_fd_sc_hd"
+VDD = 1.8
+NFET = stack_model.Parameters(math.log(1e-9), 1.4, 0.06, 0.2)
+PFET = stack_model.Parameters(math.log(2e-9), 1.3, 0.04, 0.25)
+
+
+def bench_of(cell):
+    return deck.Bench(netlist.subcircuit(HD, cell))
+
+
+def fitted(cell):
+    """A fit for every sweep device of the cell, all alike per polarity."""
+    return {device.uid: stack_model.Fit(device.uid, NFET if device.kind.startswith("nfet") else PFET, 100, 50, 0.1)
+            for device in deck.sweep_devices(HD, [cell])}
+
+
+def raw_of(bench, levels, inner=(), currents=None):
+    """Port voltages and source currents of a state; unnamed inner nodes at 0 V."""
+    raw = {bench.node(port).lower(): levels.get(port, 0.0) for port in bench.sub.ports}
+    raw |= {f"x{bench.uid}.{node}".lower(): value for node, value in inner}
+    raw |= {f"{bench.source(port)}#branch".lower(): (currents or {}).get(port, 0.0) for port in bench.driven}
+    return raw
+
+
+def nand3(a, b, c, inner=(), currents=None):
+    bench = bench_of("nand3_1")
+    levels = {"A": a * VDD, "B": b * VDD, "C": c * VDD, "VPWR": VDD, "VPB": VDD, "Y": VDD}
+    return bench, raw_of(bench, levels, inner, currents)
+
+
+# BUILDING THE OFF NETWORK
+
+@pytest.mark.parametrize("bits, count, depth", [((0, 0, 0), 3, 3), ((0, 1, 1), 1, 1), ((1, 0, 0), 2, 2)])
+def test_off_nfets_of_nand3_and_their_depth(bits, count, depth):
+    bench, raw = nand3(*bits)
+    elements, known, ports = stacks.network(bench, raw, fitted("nand3_1"), VDD)
+    assert len(elements) == count
+    assert {element.polarity for element in elements} == {"n"}
+    assert stack_model.depth(elements, {ports["Y"]}, {ports["VGND"]}) == depth
+    assert known[ports["Y"]] == VDD and known[ports["VGND"]] == 0.0
+
+
+def test_gate_between_the_rails_is_out_of_scope():
+    bench, raw = nand3(0, 0, 0.5)
+    assert "neither on nor off" in stacks.network(bench, raw, fitted("nand3_1"), VDD)
+
+
+def test_device_out_of_its_fit_scope_leaves_the_state_unpredicted():
+    bench, raw = nand3(0, 1, 1)
+    found = fitted("nand3_1")
+    uid = next(uid for uid in found if "nfet" in uid)
+    found[uid] = stack_model.OutOfScope(uid, 100, 0, 0.2)
+    assert "outside the model's scope" in stacks.network(bench, raw, found, VDD)
+
+
+@pytest.mark.parametrize("bulk, scope", [(0.99e-12, "in"), (1.01e-12, "bulk current exceeds the channel current")])
+def test_bulk_just_under_and_just_over_the_channel(bulk, scope):
+    bench, raw = nand3(0, 1, 1, currents={"VPWR": -1.1e-12, "VGND": 1e-12, "VNB": bulk})
+    assert stacks.predict(bench, "011", "!A&B&C", raw, fitted("nand3_1"), VDD, 125).scope == scope
+
+
+def test_single_off_device_is_predicted_by_its_own_model():
+    # A off with B and C on: one nfet from Y at VDD to VGND, no body bias
+    bench, raw = nand3(0, 1, 1, currents={"VPWR": -2e-12, "VGND": 2e-12})
+    found = stacks.predict(bench, "011", "!A&B&C", raw, fitted("nand3_1"), VDD, 125)
+    vt = stack_model.thermal_voltage(125)
+    assert found.depth == 1
+    assert found.predicted == pytest.approx(stack_model.current(NFET, 0.0, VDD, 0.0, vt), rel=1e-6)
+
+
+# REPORT TABLES
+
+def states_of(errors):
+    return pd.DataFrame([{"library": HD, "corner": "tt_125C_1v80", "cell": cell, "state": state, "when": state,
+                          "measured": 1.0, "bulk": 0.0, "predicted": 1.0 + error, "depth": depth, "scope": "in",
+                          "error": error} for cell, state, depth, error in errors])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_state_per_depth_in_both_orders(order):
+    rows = [("nand3_1", "011", 1, 0.1), ("nor3_2", "000", 1, 0.6), ("nand3_1", "000", 3, 0.2)][::order]
+    found = stacks.by_depth(states_of(rows)).set_index("depth")
+    assert found.loc[1, "worst_state"] == "nor3_2 000" and found.loc[1, "worst_error"] == 0.6
+    assert found.loc[1, "median_error"] == pytest.approx(0.35)
+    assert found.loc[3, "states"] == 1
+
+
+def test_pending_rows_follow_the_cells_that_miss():
+    medians = {(HD, "nand3_1", "tt_125C_1v80"): 0.501, (HD, "nor3_2", "tt_125C_1v80"): 0.499}
+    key = stacks.pending_key(HD, "nand3_1", "tt_125C_1v80")
+    assert stacks.pending_problems(medians, {key: "median 50.1% over its states"}) == []
+    assert "has no row" in stacks.pending_problems(medians, {})[0]
+    assert "must give the measured median 50.1%" in stacks.pending_problems(medians, {key: "median 48%"})[0]
+    other = stacks.pending_key(HD, "nor3_2", "tt_125C_1v80")
+    assert "within 50%" in stacks.pending_problems(medians, {key: "50.1%", other: "49.9%"})[0]
+
+
+def test_state_order_against_the_document():
+    assert stacks.follows(["000", "100", "001", "010", "110", "101", "011", "111"], stacks.PAPER_ORDER["nand3_1"]) == (True, True)
+    assert stacks.follows(["000", "011", "001", "010", "100", "101", "110", "111"], stacks.PAPER_ORDER["nand3_1"]) == (True, False)
+    assert stacks.follows(["110", "111"], stacks.PAPER_ORDER["nor3_2"]) == (False, False)
+
+
+# A SECOND SIMULATION
+
+@pytest.fixture(scope="module")
+def hot(tmp_path_factory):
+    build = tmp_path_factory.mktemp("hot")
+    assert runner.characterize([HD], ["nand3_1"], ["tt_125C_1v80"], build) == {}
+    return build
+
+
+@pytest.mark.slow
+def test_nand3_state_000_against_a_fresh_three_device_stack(hot, tmp_path):
+    rows, found = stacks.predictions(HD, ["nand3_1"], "tt_125C_1v80", hot)
+    state = next(row for row in rows if row.state == "000")
+    assert state.depth == 3 and state.scope == "in"
+
+    case = Path(__file__).parent / "cases" / "hd_nfet_stack_3.sp"
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / case.name).write_text(string.Template(case.read_text()).substitute(models=kit.model_library()))
+    done = subprocess.run(["ngspice", "-b", case.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    fresh = abs(float(next(line for line in done.stdout.splitlines() if line.startswith("i_stack")).split("=")[1]))
+
+    # The cell's own stack and the fresh one carry the same channel current; the model is within 10%
+    print(f"nand3_1 000 at tt_125C_1v80: cell {state.measured:.4g} A, fresh stack {fresh:.4g} A, model {state.predicted:.4g} A")
+    assert state.measured == pytest.approx(fresh, rel=0.05)
+    assert state.predicted == pytest.approx(fresh, rel=0.10)
+    device = next(uid for uid in found if "nfet" in uid and "w0p65" in uid)
+    elements = [stack_model.Element(name, "n", found[device].parameters, 0.0, 0.0, ends)
+                for name, ends in (("top", ("D", "M1")), ("middle", ("M1", "M2")), ("bottom", ("M2", "S")))]
+    _, currents = stack_model.solve(elements, {"D": VDD, "S": 0.0}, stack_model.thermal_voltage(125))
+    assert currents["bottom"] == pytest.approx(state.predicted, rel=1e-6)
+    with pytest.raises(ErleakError):
+        stacks.network(deck.Bench(netlist.subcircuit(HD, "nand3_1")), {}, found, VDD)
+
+
+# SWEEPS
+
+def sweep_raw(count, value=1e-12):
+    return {f"{prefix}{index}": value for index in range(count) for prefix in "db"}
+
+
+def test_grid_is_fixed_by_count_and_stays_under_the_rail():
+    points = sweep.grid(VDD, 125)
+    assert len(points) == 140
+    assert all(vds + vsb <= VDD * (1 + 1e-9) for _, vds, vsb in points)
+    assert min(vds for _, vds, _ in points) > stack_model.VDS_FLOOR_VT * stack_model.thermal_voltage(125)
+    assert sorted({round(vgs, 9) for vgs, _, _ in points}) == [round(-0.3 + 0.05 * step, 9) for step in range(7)]
+
+
+@pytest.mark.parametrize("change, message", [("missing", "i_drain is missing"), ("nan", "i_bulk is nan"),
+                                             ("text", "i_drain is 1e-12 A"), ("extra", "stored values")])
+def test_bad_sweep_names_the_device_and_corner(change, message):
+    device = deck.sweep_devices(HD, ["nand3_1"])[0]
+    raw = sweep_raw(len(sweep.grid(VDD, 125)))
+    if change == "missing":
+        del raw["d5"]
+    elif change == "nan":
+        raw["b7"] = math.nan
+    elif change == "text":
+        raw["d3"] = "1e-12 A"
+    else:
+        raw["d999"] = 1e-12
+    with pytest.raises(RejectedState) as raised:
+        sweep.evaluate(device, VDD, 125, "tt_125C_1v80", raw)
+    assert device.label in str(raised.value) and "tt_125C_1v80" in str(raised.value) and message in str(raised.value)
+
+
+def test_pfet_points_mirror_about_the_bulk():
+    pfet = next(device for device in deck.sweep_devices(HD, ["nand3_1"]) if device.kind.startswith("pfet"))
+    assert sweep.levels(pfet, (-0.1, 0.5, 0.3), VDD) == pytest.approx({"B": VDD, "S": 1.5, "G": 1.6, "D": 1.0})

@@ -30,6 +30,8 @@ Both commands do all their own set-up on a fresh machine (a virtual environment 
 
 `make lib` ends with a summary that names every library corner, the file written for it or the reason it was left out. Cells, corners and libraries are chosen with make variables, for example `make lib CELLS="nand3_1 inv_8" CORNERS=tt_125C_1v80` or `LIBRARIES=sky130_fd_sc_hd`. Each `make lib` clears `build/liberty` and `build/lib`, so they hold the corners of the last run only.
 
+`make stack` fits the closed-form stack model of "Leakage Power Estimation and Minimization in VLSI Circuits" (section 2) to single-device sweeps at each cell's own device sizes, predicts every state from the netlist, and writes `reports/stack_model.md` and `reports/stack_model.csv`. In the run of 2026-12-19 (`make stack`, ngspice-45) the median error at tt_125C_1v80 is 23.5%, 4.5% and 3.5% at stack depths 1, 2 and 3 in hd (28, 8 and 2 states) and 14.7%, 4.4% and 6.6% in hdll. At tt_025C_1v80 and ss_n40C_1v44 no device keeps enough points where its channel carries ten times its bulk current, so the model is out of scope there. The model gates nothing; a cell whose median error exceeds 50% at a corner must stand in `signoff/pending`, and `make stack` fails when the list disagrees.
+
 `make reports` rewrites the short reports in `reports/` (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit) from the cached results.
 
 The command line is `.venv/bin/erleak` once `make` has set up the environment (`.venv/bin/erleak --help` lists its subcommands). Every subcommand takes `--build`, which defaults to `./build` relative to the current folder.
@@ -76,7 +78,7 @@ InSpice 1.5 is installed for the peer simulation, which is not built yet, becaus
 
 | Path | Contents |
 |---|---|
-| `erleak/` | the Python package: kit paths, netlists, session, states, pin capacitance, cache, Liberty, kit gate, reports, command line |
+| `erleak/` | the Python package: kit paths, netlists, session, states, pin capacitance, junction floor, sweeps, stack model, cache, Liberty, kit gate, reports, command line |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` holds decks and netlists written for the tests, `tests/faults/` the planted faults |
