@@ -8,7 +8,7 @@ PYTHON    := $(VENV)/bin/python
 BUILD     := build
 ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
 
-.PHONY: lib test setup characterize liberty reports stack clean
+.PHONY: lib test setup characterize liberty reports stack search clean
 
 # Only the corners that erleak liberty wrote (those that pass the kit gate, and those the kit ships
 # no Liberty for) are merged: one header, the cell fragments, the closing brace, then the header check.
@@ -47,6 +47,9 @@ reports: characterize
 
 stack: characterize
 	$(ERLEAK) stack-model $(ARGS) --run "make stack, $$(date -u +%Y-%m-%d), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)"
+
+search: characterize
+	$(ERLEAK) search $(ARGS) --run "make search, $$(date -u +%Y-%m-%d), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)"
 
 test: setup
 	$(PYTHON) -m pytest -q

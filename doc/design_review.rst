@@ -63,13 +63,21 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
    * - R6
      - The integer programme is unbounded for the worst state, and watts lie below HiGHS's zero.
      - medium
-     - Not built yet (``search.py``).
-     - Listed as ``erleak:step:state_search``.
+     - The worst state bounds E by the chosen value from above (E <= sum e_i x_i, maximise E), and the values
+       are divided by the cell's largest state before ``scipy.optimize.milp`` (``erleak/search.py``). A status
+       other than optimal, or an E more than 1e-9 from the chosen state's scaled value, is an error.
+     - ``test_least_and_greatest_in_both_orders`` (the nand3_1 table in watts, ascending and descending, for
+       least and greatest), ``test_values_under_the_solver_zero_still_pick_the_right_state`` and
+       ``test_solver_answer_is_checked_against_the_chosen_state``.
    * - R7
      - Near-equal states ranked by solver noise.
      - medium
-     - Not built yet (``search.py``): tie band max(0.5%, 1e-17 A times VDD).
-     - Listed as ``erleak:step:state_search``.
+     - States within max(0.5%, 1e-17 A times VDD) of the extreme are tied and the lowest state among them is
+       taken; the heuristic disagrees only outside that band.
+     - ``test_tie_just_inside_and_just_past_the_band`` in both orders, and
+       ``test_nand3_cold_picks_do_not_follow_gmin``: hd nand3_1 at ss_n40C_1v44 with gmin 1e-18 and 1e-21 gives
+       the same best, worst and heuristic state, although the values differ. In ``reports/state_search.md``
+       hd a21oi_1 at tt_025C_1v80 shows no disagreement from the four states near 2.72 pW.
    * - R8
      - The stack-model fit cannot determine n and crashes at Vds = 0.
      - medium

@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import capacitance, configs, kit, liberty, netlist, reference, report, runner, stacks
+from . import capacitance, configs, kit, liberty, netlist, reference, report, runner, search, stacks
 from .errors import ErleakError
 
 
@@ -104,6 +104,12 @@ def stack_model(args):
         runner.progress(f"wrote {path}")
 
 
+def search_states(args):
+    paths, found = search.write(args.build, args.libraries, args.cells, args.corners, args.run, args.folder)
+    for path in paths:
+        runner.progress(f"wrote {path}")
+
+
 def clean(args):
     folder = args.build / "cache"
     if not folder.exists():
@@ -147,6 +153,12 @@ def main(argv=None):
     command.add_argument("--run", required=True, help="how the figures were made, named in the report")
     command.add_argument("--folder", type=Path, default=Path("reports"))
     command.set_defaults(handler=stack_model)
+
+    command = commands.add_parser("search", help="best and worst state of each cell: exhaustive, integer programme, heuristic")
+    _common(command)
+    command.add_argument("--run", required=True, help="how the figures were made, named in the report")
+    command.add_argument("--folder", type=Path, default=Path("reports"))
+    command.set_defaults(handler=search_states)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     command.add_argument("--build", type=Path, default=runner.BUILD)
