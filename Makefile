@@ -8,7 +8,7 @@ PYTHON    := $(VENV)/bin/python
 BUILD     := build
 ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
 
-.PHONY: lib test setup characterize liberty reports stack search clean
+.PHONY: lib check test setup characterize liberty reports stack search clean
 
 # Only the corners that erleak liberty wrote (those that pass the kit gate, and those the kit ships
 # no Liberty for) are merged: one header, the cell fragments, the closing brace, then the header check.
@@ -24,6 +24,10 @@ lib: liberty
 	    mv $$out.tmp $$out; \
 	done
 	@cat $(BUILD)/liberty/summary.txt
+
+# OpenSTA's leakage of every written library against the ngspice states, vector by vector
+check: lib
+	$(ERLEAK) opensta $(ARGS)
 
 setup: $(VENV)/.installed
 

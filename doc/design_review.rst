@@ -91,8 +91,13 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
    * - R9
      - The peer cannot see the a21oi_1 when swap at 25 C.
      - medium
-     - Not built yet: the fault is to be credited to the OpenSTA per-instance check.
-     - Listed as ``erleak:check:opensta`` and ``erleak:fault:a21oi_when_swap``.
+     - The fault is credited to the OpenSTA per-instance check (``make check``), which compares every instance
+       of every written library and corner with the results table within 5%; the peer is not built yet.
+     - The [[fault]] entry ``a21oi_when_swap`` in both sign-off configurations runs ``make check`` on a copy
+       with ``tests/faults/a21oi_when_swap.patch`` (a21oi_1's highest and lowest states under each other's
+       when) and expects "instance a21oi_1"; the check reads every corner that ``make lib`` writes.
+       ``test_opensta.py`` gives the check a report just inside and just past 5%, a missing row and garbled
+       numbers.
    * - R10
      - Peer windows too short for the float states, and 48 model loads.
      - medium

@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import capacitance, configs, kit, liberty, netlist, reference, report, runner, search, stacks
+from . import configs, kit, liberty, opensta, reference, report, runner, search, stacks
 from .errors import ErleakError
 
 
@@ -58,16 +58,11 @@ def write_liberty(args):
                 runner.progress(f"left out {library} {corner}: {gate.reason}")
                 continue
             facts = liberty.header_facts(library, corner)
-            leakage_unit = liberty.unit_value(facts["leakage_power_unit"])
-            capacitance_unit = liberty.unit_value(facts["capacitive_load_unit"])
             pins = runner.capacitances(library, args.cells, corner, args.build)
             (folder / "cells").mkdir(parents=True)
             (folder / "header.lib").write_text(liberty.write_header(library, corner, facts))
             for cell in args.cells:
-                sub = netlist.subcircuit(library, cell)
-                largest = capacitance.largest(pins[pins.cell == cell].to_dict("records"))
-                text = liberty.write_cell(sub, table[table.cell == cell], corner, leakage_unit, largest, capacitance_unit)
-                (folder / "cells" / f"{cell}.lib").write_text(text)
+                (folder / "cells" / f"{cell}.lib").write_text(liberty.cell_text(library, cell, corner, table, pins, facts))
             runner.progress(f"wrote {folder} ({gate.reason})")
     (args.build / "liberty").mkdir(parents=True, exist_ok=True)
     (args.build / "liberty" / "summary.txt").write_text(summary(decisions, args.build))
@@ -108,6 +103,20 @@ def search_states(args):
     paths, found = search.write(args.build, args.libraries, args.cells, args.corners, args.run, args.folder)
     for path in paths:
         runner.progress(f"wrote {path}")
+
+
+def opensta_check(args):
+    agreements, problems = opensta.check(args.build, args.libraries, args.cells, args.corners)
+    if not agreements:
+        raise ErleakError("no written library to check among the requested corners")
+    for library, corner in dict.fromkeys((item.library, item.corner) for item in agreements):
+        items = [item for item in agreements if (item.library, item.corner) == (library, corner)]
+        instance, design = opensta.worst(items), opensta.worst(items, instance=False)
+        print(f"opensta {library} {corner}: {len(items)} comparisons over {opensta.VECTORS} vectors; worst instance "
+              f"{instance.instance} state {instance.state} {instance.error:.2g}, worst design total {design.error:.2g}")
+    if problems:
+        raise ErleakError(f"OpenSTA disagrees with the ngspice states by more than {opensta.LIMIT:.0%}:\n  "
+                          + "\n  ".join(problems))
 
 
 def clean(args):
@@ -159,6 +168,10 @@ def main(argv=None):
     command.add_argument("--run", required=True, help="how the figures were made, named in the report")
     command.add_argument("--folder", type=Path, default=Path("reports"))
     command.set_defaults(handler=search_states)
+
+    command = commands.add_parser("opensta", help="OpenSTA's leakage of every written library against the states")
+    _common(command)
+    command.set_defaults(handler=opensta_check)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     command.add_argument("--build", type=Path, default=runner.BUILD)

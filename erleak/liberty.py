@@ -6,7 +6,7 @@ from pathlib import Path
 import sympy
 from liberty.parser import parse_liberty
 
-from . import kit, netlist
+from . import capacitance, kit, netlist
 from .errors import LibertyError
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
@@ -192,6 +192,20 @@ def write_cell(sub, table, corner_name, leakage_unit, capacitance, capacitance_u
         lines += _capacitance_lines(capacitance[sub.output], capacitance_unit)
     lines += ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }", "  }"]
     return "\n".join(lines) + "\n"
+
+
+def cell_text(library, cell, corner_name, table, pins, facts):
+    """One cell's group from the results and capacitance tables of its corner, in the units of facts."""
+    largest = capacitance.largest(pins[pins.cell == cell].to_dict("records"))
+    return write_cell(netlist.subcircuit(library, cell), table[table.cell == cell], corner_name,
+                      unit_value(facts["leakage_power_unit"]), largest, unit_value(facts["capacitive_load_unit"]))
+
+
+def library_text(library, corner_name, cells, table, pins):
+    """A whole merged library, header and cells, as make lib writes it."""
+    facts = header_facts(library, corner_name)
+    return (write_header(library, corner_name, facts)
+            + "".join(cell_text(library, cell, corner_name, table, pins, facts) for cell in cells) + "}\n")
 
 
 # CHECKING A MERGED LIBRARY

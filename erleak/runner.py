@@ -19,7 +19,7 @@ BUILD = Path("build")
 
 
 def cache_path(build=BUILD):
-    return build / "cache" / "erleak.sqlite"
+    return Path(build) / "cache" / "erleak.sqlite"
 
 
 def plan(libraries, corners):

@@ -2,10 +2,9 @@
 
 import dataclasses
 
-import numpy as np
 import pandas as pd
 
-from . import configs, deck, kit, netlist, reference, runner, stack_model
+from . import configs, deck, kit, netlist, runner, stack_model
 from .errors import ErleakError
 
 LIMIT = 0.5                 # cell median error above which the cell is listed in signoff/pending

@@ -10,6 +10,14 @@ CELLS = ["nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8"]
 
 
 @pytest.fixture(scope="session")
+def hot(tmp_path_factory):
+    """hd nand3_1 measured once at tt_125C_1v80, where the stack states lie at 1 to 100 pA."""
+    build = tmp_path_factory.mktemp("hot")
+    assert runner.characterize(["sky130_fd_sc_hd"], ["nand3_1"], ["tt_125C_1v80"], build) == {}
+    return build
+
+
+@pytest.fixture(scope="session")
 def characterized(tmp_path_factory):
     """The six cells of both libraries measured once at tt_025C_1v80, into a build folder of the tests."""
     build = tmp_path_factory.mktemp("build")

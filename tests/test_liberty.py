@@ -4,22 +4,15 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from erleak import capacitance, kit, liberty, netlist, runner
+from erleak import kit, liberty, netlist, runner
 from erleak.errors import LibertyError
 
 CELLS = ["nand3_1", "inv_8"]
 
 
 def merged(build, library, corner="tt_025C_1v80", cells=CELLS):
-    facts = liberty.header_facts(library, corner)
-    leakage_unit = liberty.unit_value(facts["leakage_power_unit"])
-    capacitance_unit = liberty.unit_value(facts["capacitive_load_unit"])
-    table = runner.results(library, cells, corner, build)
-    pins = runner.capacitances(library, cells, corner, build)
-    groups = [liberty.write_cell(netlist.subcircuit(library, cell), table[table.cell == cell], corner, leakage_unit,
-                                 capacitance.largest(pins[pins.cell == cell].to_dict("records")), capacitance_unit)
-              for cell in cells]
-    return liberty.write_header(library, corner, facts) + "".join(groups) + "}\n"
+    return liberty.library_text(library, corner, cells, runner.results(library, cells, corner, build),
+                                runner.capacitances(library, cells, corner, build))
 
 
 @pytest.mark.slow

@@ -6,7 +6,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from erleak import deck, kit, netlist, runner, stack_model, stacks, sweep
+from erleak import deck, kit, netlist, stack_model, stacks, sweep
 from erleak.errors import ErleakError, RejectedState
 
 HD = "sky130_fd_sc_hd"
@@ -113,13 +113,6 @@ def test_state_order_against_the_document():
 
 
 # A SECOND SIMULATION
-
-@pytest.fixture(scope="module")
-def hot(tmp_path_factory):
-    build = tmp_path_factory.mktemp("hot")
-    assert runner.characterize([HD], ["nand3_1"], ["tt_125C_1v80"], build) == {}
-    return build
-
 
 @pytest.mark.slow
 def test_nand3_state_000_against_a_fresh_three_device_stack(hot, tmp_path):

@@ -30,6 +30,15 @@ Both commands do all their own set-up on a fresh machine (a virtual environment 
 
 `make lib` ends with a summary that names every library corner, the file written for it or the reason it was left out. Cells, corners and libraries are chosen with make variables, for example `make lib CELLS="nand3_1 inv_8" CORNERS=tt_125C_1v80` or `LIBRARIES=sky130_fd_sc_hd`. Each `make lib` clears `build/liberty` and `build/lib`, so they hold the corners of the last run only.
 
+`make check` runs OpenSTA (sta 3.1.0) on every written library. `tests/cases/six_cells_<library>.v` holds one instance of each cell with every input a primary input, and eight vectors of `set_case_analysis` put state k (k modulo the cell's state count) on every cell, so all 38 states are visited. The Leakage column of `report_power`, for the design and for each instance, must lie within 5% of the results table (for einvp_1 with TE low, the float state); a miss fails CI. In the run of 2026-12-19 (`make check`) the worst per-instance error is 3.6e-6 at hd ss_n40C_1v44, 3.4e-6 at hd tt_125C_1v80, 3.6e-6 at hdll tt_100C_1v80 and 3.8e-6 at hdll tt_125C_1v80, the rounding of the six written digits.
+
+OpenSTA reads leakage in ways a user of these libraries must know. Each was measured with sta 3.1.0 on erleak's hd tt_125C_1v80 library (`tests/test_opensta.py` for the first three):
+
+- An input left without case analysis makes it ignore the case analysis of the others and weight every when by its duty, so nand3_1 under vector 1xx reports the plain mean of its eight states.
+- Where no when group matches the vector (nand3_1 with its A&B&C group removed, vector 111), it also ignores the case analysis: each remaining when counts at a duty of 1/8 and the uncovered eighth at cell_leakage_power.
+- With `related_pg_pin : "VGND"` in the leakage groups it drops every when, and vectors 111 and 000 both report the mean.
+- An output with no timing arc keeps its default activity under case analysis: with every input of the six-cell netlist at 0, einvp_1 shows 0.286 uW of switching power on Z. The check therefore reads the Leakage column, not Total, and sets the inputs' activity to zero as well.
+
 `make stack` fits the closed-form stack model of "Leakage Power Estimation and Minimization in VLSI Circuits" (section 2) to single-device sweeps at each cell's own device sizes, predicts every state from the netlist, and writes `reports/stack_model.md` and `reports/stack_model.csv`. In the run of 2026-12-19 (`make stack`, ngspice-45) the median error at tt_125C_1v80 is 23.5%, 4.5% and 3.5% at stack depths 1, 2 and 3 in hd (28, 8 and 2 states) and 14.7%, 4.4% and 6.6% in hdll. At tt_025C_1v80 and ss_n40C_1v44 no device keeps enough points where its channel carries ten times its bulk current, so the model is out of scope there. The model gates nothing; a cell whose median error exceeds 50% at a corner must stand in `signoff/pending`, and `make stack` fails when the list disagrees.
 
 `make search` finds the best and worst state of every cell and corner three ways on the measured tables (exhaustive search, the integer programme of section 4 of the same document, and its two-state heuristic of section 5) and writes `reports/state_search.md`. States within max(0.5%, 1e-17 A times VDD) of the extreme are tied. In the run of 2026-12-19 (`make search`, ngspice-45) the integer programme agrees with the exhaustive search everywhere, and the heuristic's pick lies outside the tie band in 22 of the 60 cell corners, for 7 of the 12 cells at one corner or more.
