@@ -1,5 +1,5 @@
 LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
-CELLS     := nand3_1 nor3_2 a21oi_1 mux2i_1 einvp_1 inv_8
+CELLS     := nand3_1 nor3_2 a21oi_1 mux2i_1 einvp_1 inv_8 buf_1 nand2_1
 CORNERS   := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 tt_100C_1v80 tt_125C_1v80
 VENV      := .venv
 SYSTEM_PYTHON ?= python3
@@ -8,7 +8,7 @@ PYTHON    := $(VENV)/bin/python
 BUILD     := build
 ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
 
-.PHONY: lib check test setup characterize liberty reports stack search clean
+.PHONY: lib check map test setup characterize liberty reports stack search clean
 
 # Only the corners that erleak liberty wrote (those that pass the kit gate, and those the kit ships
 # no Liberty for) are merged: one header, the cell fragments, the closing brace, then the header check.
@@ -28,6 +28,10 @@ lib: liberty
 # OpenSTA's leakage of every written library against the ngspice states, vector by vector
 check: lib
 	$(ERLEAK) opensta $(ARGS)
+
+# adder_mux mapped by Yosys onto every written library, proved equal to its RTL with the kit's cell models
+map: lib
+	$(ERLEAK) map $(ARGS)
 
 setup: $(VENV)/.installed
 

@@ -252,6 +252,22 @@ The second review of the plan (S1 to S5) came after the first build. Those whose
        stand at ff_100C_1v95, tt_100C_1v80 and tt_125C_1v80.
      - ``test_scope_counts_the_gate_voltages_that_survive`` (one Vgs value short, and met), and the scope
        table of ``reports/stack_model.md``.
+   * - S2
+     - Adding buf_1 and nand2_1 to the gate's population moves hd ss_n40C_1v44 out of it (median 57.2%
+       over 44 states).
+     - The gate's median is taken over the 38 states of the specification's six cells only. An added cell
+       is held to the same 50% on its own median at every shipped corner and left out of that corner's
+       library where it misses, with its row in ``signoff/pending``; no cell is chosen by its error. In the
+       run of ``make lib`` hd ss_n40C_1v44 stays at 44.0% and leaves out buf_1 (278.6%) and nand2_1
+       (140.8%), and that library, left without the mapping cells, stands as ``erleak:yosys:...``.
+     - ``configs.cell_problems`` fails ``erleak liberty`` when a left-out cell has no row or a written cell
+       is not listed; ``test_library_without_the_needed_cells_needs_its_row`` for the mapping.
+   * - S5
+     - With cells modelled from the written Liberty, a nand2_1 written as (A|B) maps consistently and the
+       proof still passes.
+     - The equivalence proof models every cell with the kit's own Verilog functional models, read in place,
+       and the kit's combinational table primitives turned into Verilog with the same truth tables.
+     - ``test_nand2_written_as_or_is_not_equivalent``, and the [[fault]] entry ``nand2_or_function`` in both
+       sign-off configurations, which runs ``make map`` on a copy with ``tests/faults/nand2_or_function.patch``.
 
-S1, S2, S4 and S5 belong to parts that are not built yet: the regression engine (``erleak:step:regression``)
-and the Yosys mapping (``erleak:check:yosys_mapping``).
+S1 and S4 belong to the regression engine, which is not built yet (``erleak:step:regression``).

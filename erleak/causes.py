@@ -26,11 +26,16 @@ def carriers(table, vdd):
     return np.where(channel >= bulk, "channel", "bulk")
 
 
+def population(gate):
+    """The gate's states of the specification's six cells, over which its median is taken."""
+    return gate.states[gate.states.cell.isin(reference.SPECIFICATION_CELLS)]
+
+
 def compared(gate, table):
-    """The gate's states with erleak's measured row: output level, carrier and the ratio erleak/kit."""
+    """The gate's population with erleak's measured row: output level, carrier and the ratio erleak/kit."""
     vdd = kit.corner(gate.corner).vdd
     rows = table[table.klass.isin(reference.COMPARED)].drop(columns=["when"])
-    merged = gate.states.merge(rows, on=["cell", "state"], how="left", validate="one_to_one")
+    merged = population(gate).merge(rows, on=["cell", "state"], how="left", validate="one_to_one")
     if merged.p_total.isna().any():
         raise ValueError(f"{gate.library} {gate.corner}: a compared state has no measured row")
     merged["ratio"] = merged.p_erleak / merged.p_kit
@@ -61,7 +66,7 @@ def temperature_rise(gates, tables, library=HD, cold="tt_025C_1v80", hot="tt_100
     found = {gate.corner: gate for gate in gates if gate.library == library and not gate.states.empty}
     if cold not in found or hot not in found:
         return None
-    both = found[cold].states.merge(found[hot].states, on=["cell", "state"], suffixes=("_cold", "_hot"))
+    both = population(found[cold]).merge(population(found[hot]), on=["cell", "state"], suffixes=("_cold", "_hot"))
     return {"states": len(both), "kit": float((both.p_kit_hot / both.p_kit_cold).median()),
             "erleak": float((both.p_erleak_hot / both.p_erleak_cold).median())}
 
@@ -144,7 +149,9 @@ def flagged(tables):
         if rows.floor_limited.isna().any():
             raise ValueError(f"{library} {corner}: a state has no floor flag")
         limited = rows[rows.floor_limited.astype(bool)]
+        six = rows.cell.isin(reference.SPECIFICATION_CELLS)
         records.append({"library": library, "corner": corner, "states": len(rows), "flagged": len(limited),
+                        "six_cells": f"{int((six & rows.floor_limited.astype(bool)).sum())} of {int(six.sum())}",
                         "which": "; ".join(f"{cell} {' '.join(group.state)}" for cell, group in limited.groupby("cell", sort=False))})
     return pd.DataFrame(records)
 
@@ -158,8 +165,9 @@ def _ratio(value):
 def markdown(gates, tables, floors, run):
     levels = by_level(gates, tables)
     lines = ["", "## Why the gate misses", "",
-             f"Every figure in this part comes from run {run}, with the kit's shipped Liberty read in place. "
-             "A ratio is erleak over the kit for the same state.", "",
+             f"Every figure in this part comes from run {run}, with the kit's shipped Liberty read in place, over "
+             "the states of the specification's six cells that the gate's median covers. A ratio is erleak over "
+             "the kit for the same state.", "",
              "### Output level and rank", "",
              "The states are split by the measured output: output high means the nfet network is off, output low "
              "the pfet network, and float is einvp_1 with TE low. The rank correlation is Spearman's, over every "
@@ -174,8 +182,9 @@ def markdown(gates, tables, floors, run):
                   f"{rise['states']} states) and erleak {rise['erleak']:.1f} times."]
     for gate in gates:
         if kit.corner(gate.corner).temp >= 100 and not gate.states.empty:
-            ratios = gate.states.p_erleak / gate.states.p_kit
-            rank = stats.spearmanr(gate.states.p_erleak, gate.states.p_kit).statistic
+            states = population(gate)
+            ratios = states.p_erleak / states.p_kit
+            rank = stats.spearmanr(states.p_erleak, states.p_kit).statistic
             lines += ["", f"{gate.library} {gate.corner}: every compared state lies between {_ratio(ratios.min())} and "
                       f"{_ratio(ratios.max())} times the kit's value (1/{_ratio(1 / ratios.min())} to "
                       f"1/{_ratio(1 / ratios.max())}), with a rank correlation of {rank:.2f}."]
@@ -224,9 +233,10 @@ def markdown(gates, tables, floors, run):
     junctions = floor_table(floors)
     limited = flagged(tables)
     lines += ["", "### Junction floor", "",
-              "The kit's netlists carry no junction areas. A single device of each model, with drain, gate and source "
-              "at one rail and the bulk at the other, gives the current of one reverse-biased junction with zero area "
-              "and with the area and perimeter of its own diffusion (w by sa of the CDL, and w plus twice sa).", "",
+              "The kit's netlists carry no junction areas. A single 1 um wide device of each model, with drain, gate "
+              "and source at one rail and the bulk at the other, gives the current of one reverse-biased junction "
+              "with zero area and with the area and perimeter of a diffusion of the CDL's most common sa (w by sa, "
+              "and w plus twice sa).", "",
               "| Library | Corner | Model | Zero area (A) | Drawn area (A) |", "|---|---|---|---:|---:|"]
     lines += [f"| {row.library} | {row.corner} | {row.model} | {row.zero_area:.3g} | {row.drawn_area:.3g} |"
               for row in junctions.itertuples()]
@@ -234,7 +244,8 @@ def markdown(gates, tables, floors, run):
               "reverse-biased zero-area junctions (each junction's floor current, times its multiplier, times "
               "1 - exp(-V/vT) for its reverse bias V, times VDD). A flagged state is still written; it measures the "
               "netlist's floor, not its devices. The column floor_limited of the results tables carries the flag.", "",
-              "| Library | Corner | Flagged | Of | States (cell and input bits) |", "|---|---|---:|---:|---|"]
-    lines += [f"| {row.library} | {row.corner} | {row.flagged} | {row.states} | {row.which or 'none'} |"
+              "| Library | Corner | Flagged | Of | Of the six cells | States (cell and input bits) |",
+              "|---|---|---:|---:|---:|---|"]
+    lines += [f"| {row.library} | {row.corner} | {row.flagged} | {row.states} | {row.six_cells} | {row.which or 'none'} |"
               for row in limited.itertuples()]
     return "\n".join(lines) + "\n"

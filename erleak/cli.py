@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import configs, kit, liberty, opensta, reference, report, runner, search, stacks
+from . import configs, kit, liberty, mapping, opensta, reference, report, runner, search, stacks
 from .errors import ErleakError
 
 
@@ -62,11 +62,14 @@ def write_liberty(args):
             (folder / "cells").mkdir(parents=True)
             (folder / "header.lib").write_text(liberty.write_header(library, corner, facts))
             for cell in args.cells:
+                if cell in gate.left_out:
+                    runner.progress(f"left out {library}__{cell} at {corner}: median error {gate.left_out[cell]:.1%}")
+                    continue
                 (folder / "cells" / f"{cell}.lib").write_text(liberty.cell_text(library, cell, corner, table, pins, facts))
             runner.progress(f"wrote {folder} ({gate.reason})")
     (args.build / "liberty").mkdir(parents=True, exist_ok=True)
     (args.build / "liberty" / "summary.txt").write_text(summary(decisions, args.build))
-    problems = configs.problems(decisions)
+    problems = configs.problems(decisions) + configs.cell_problems(decisions, args.cells)
     if problems:
         raise ErleakError("the written corners disagree with the sign-off lists:\n  " + "\n  ".join(problems))
 
@@ -77,6 +80,8 @@ def summary(decisions, build):
     for library, corner, written, gate in decisions:
         if written:
             lines.append(f"  written   {library} {corner}: {build / 'lib' / liberty.library_name(library, corner)}.lib ({gate.reason})")
+            lines += [f"    without {cell} (its own median {value:.1%}); listed in signoff/pending"
+                      for cell, value in gate.left_out.items()]
         else:
             lines.append(f"  left out  {library} {corner}: {gate.reason}; listed in signoff/pending")
     return "\n".join(lines) + "\n"
@@ -117,6 +122,18 @@ def opensta_check(args):
     if problems:
         raise ErleakError(f"OpenSTA disagrees with the ngspice states by more than {opensta.LIMIT:.0%}:\n  "
                           + "\n  ".join(problems))
+
+
+def map_design(args):
+    mappings, problems = mapping.check(args.build, args.libraries, args.corners)
+    for item in mappings:
+        counts = ", ".join(f"{count} {cell.split('__')[-1]}" for cell, count in sorted(item.cells.items()))
+        print(f"yosys {item.library} {item.corner}: {mapping.TOP} maps onto {sum(item.cells.values())} cells "
+              f"({counts}) and is proved equal to its RTL")
+    if problems:
+        raise ErleakError("the Yosys mapping failed:\n  " + "\n  ".join(problems))
+    if not mappings:
+        raise ErleakError("no written library among the requested corners could be mapped")
 
 
 def clean(args):
@@ -172,6 +189,10 @@ def main(argv=None):
     command = commands.add_parser("opensta", help="OpenSTA's leakage of every written library against the states")
     _common(command)
     command.set_defaults(handler=opensta_check)
+
+    command = commands.add_parser("map", help="map a small design onto every written library with Yosys and prove it")
+    _common(command)
+    command.set_defaults(handler=map_design)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     command.add_argument("--build", type=Path, default=runner.BUILD)

@@ -10,13 +10,53 @@ CONFIGS = {"sky130_fd_sc_hd": "signoff/erleak_hd.toml", "sky130_fd_sc_hdll": "si
 PENDING = "signoff/pending"
 
 
-def listed_libs(path):
-    """{corner name: [lib paths]} of a configuration."""
+def _read(path):
     try:
-        config = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"{path} cannot be read: {error}") from None
-    return {corner["name"]: corner.get("lib", []) for corner in config.get("corner", [])}
+
+
+def listed_libs(path):
+    """{corner name: [lib paths]} of a configuration."""
+    return {corner["name"]: corner.get("lib", []) for corner in _read(path).get("corner", [])}
+
+
+def listed_cells(path):
+    return list(_read(path).get("library", {}).get("cells", []))
+
+
+def cell_key(library, cell, corner):
+    return f"{Path(CONFIGS[library]).stem}:liberty:{library}__{cell}/{corner}/present"
+
+
+def cell_problems(decisions, cells, root=Path(".")):
+    """Added cells left out of a written corner against their pending rows, and the configuration's cell
+    list against the cells written; decisions as for problems, each gate with its left_out cells."""
+    found = []
+    rows = pending_rows(root / PENDING)
+    written = {}
+    for library, corner, is_written, gate in decisions:
+        left_out = gate.left_out if is_written else {}
+        for cell in cells:
+            key = cell_key(library, cell, corner)
+            if cell in left_out and key not in rows:
+                found.append(f"{cell} is left out of {library} at {corner} (median {left_out[cell]:.1%}), but "
+                             f"{PENDING} has no row {key}")
+            elif cell in left_out and f"{left_out[cell]:.1%}" not in rows[key]:
+                found.append(f"the row {key} must give the measured median {left_out[cell]:.1%}")
+            elif cell not in left_out and key in rows:
+                found.append(f"{PENDING} holds {key}, but {cell} is " + ("written there" if is_written else
+                                                                       "not left out of that corner by itself"))
+        if is_written:
+            written.setdefault(library, set()).update(f"{library}__{cell}" for cell in cells if cell not in left_out)
+    for library, names in written.items():
+        listed = set(listed_cells(root / CONFIGS[library]))
+        if names - listed:
+            found.append(f"{CONFIGS[library]} does not list the written cells {', '.join(sorted(names - listed))}")
+        if listed >= {f"{library}__{cell}" for cell in cells} and listed - names:
+            found.append(f"{CONFIGS[library]} lists {', '.join(sorted(listed - names))}, written at no corner")
+    return found
 
 
 def pending_rows(path):

@@ -123,23 +123,17 @@ class Device:
 
 
 def floor_devices(library, cells):
-    """The zero-area and drawn-area device of each transistor model in the cells, at its first size.
+    """A zero-area and a drawn-area device of each transistor model in the cells.
 
-    The drawn device's junctions have the diffusion that the CDL's sa describes: w by sa, and w
-    plus twice sa around it.
+    The zero-area floor does not depend on size, so each device is 1 um wide at the model's most
+    common length in the library; the drawn device's junctions have the diffusion that the CDL's
+    most common sa describes (w by sa, and w plus twice sa around it).
     """
-    first = {}
-    for cell in cells:
-        for _, _, _, _, _, model, values in netlist.devices(netlist.subcircuit(library, cell)):
-            first.setdefault(model, (cell, values))
+    models = sorted({device[5] for cell in cells for device in netlist.devices(netlist.subcircuit(library, cell))})
     found = []
-    for model, (cell, values) in sorted(first.items()):
-        cdl = netlist.subcircuit(library, cell, "cdl" if library == "sky130_fd_sc_hd" else "kit")
-        extents = {device[6].get("sa") for device in netlist.devices(cdl) if device[5] == model}
-        if len(extents) != 1 or None in extents:
-            raise KitError(f"the CDL of {cdl.name} gives sa {', '.join(map(str, extents))} for {model}, "
-                           "so the drawn junction area is not known")
-        extent, width, length = netlist.number(extents.pop()), netlist.number(values["w"]), netlist.number(values["l"])
+    for model in models:
+        common = netlist.common_values(library, model)
+        width, length, extent = 1.0, common["l"], common["sa"]
         area, perimeter = width * extent, width + 2 * extent
         size = f"w={width:g} l={length:g}"
         found.append(Device(library, model, size, "floor_zero"))

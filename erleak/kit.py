@@ -13,8 +13,8 @@ SHORT = {"sky130_fd_sc_hd": "hd", "sky130_fd_sc_hdll": "hdll"}
 
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
 
-# CELLS OF THE BENCH
-OUTPUTS = {"nand3_1": "Y", "nor3_2": "Y", "a21oi_1": "Y", "mux2i_1": "Y", "einvp_1": "Z", "inv_8": "Y"}
+# The kit's netlists mark inputs and outputs (CDL *.PININFO) but not a three-state enable, so the
+# enable of each three-state cell is named here; doc/cells.rst says why
 ENABLES = {"einvp_1": "TE"}     # three-state outputs, driven while the enable is high
 
 
@@ -77,6 +77,14 @@ def cdl_path(lib):
     if lib == "sky130_fd_sc_hd":
         return _existing(pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl", "hd CDL netlist")
     return netlist_path(lib)
+
+
+def verilog_paths(lib):
+    """(cell models, table primitives) of the kit's Verilog for a library."""
+    library(lib)
+    folder = (pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/verilog" if lib == "sky130_fd_sc_hd"
+              else pdk_root() / "sky130_fd_sc_hdll/verilog")
+    return _existing(folder / f"{lib}.v", f"{lib} Verilog models"), _existing(folder / "primitives.v", f"{lib} primitives")
 
 
 def lef_path(lib):

@@ -27,15 +27,12 @@ class Subcircuit:
     cell: str           # short name, such as nand3_1
     ports: tuple
     text: str           # .subckt ... .ends, ready for ngspice
+    output: str         # the one output pin, from the CDL's *.PININFO
     view: str = "kit"
 
     @property
     def name(self):
         return f"{self.library}__{self.cell}" + ("" if self.view == "kit" else f"__{self.view}")
-
-    @property
-    def output(self):
-        return kit.OUTPUTS[self.cell]
 
     @property
     def inputs(self):
@@ -114,12 +111,26 @@ def subcircuit(library, cell, view="kit"):
         lines = [f".subckt {name}__{view} {' '.join(lines[0].split()[2:])}", *lines[1:-1], ".ends"]
     check_values(name, lines)
     ports = tuple(lines[0].split()[2:])
-    if cell not in kit.OUTPUTS:
-        raise KitError(f"{name} is in the kit but not one of erleak's cells ({', '.join(kit.OUTPUTS)})")
-    missing = set(kit.POWER_PINS + (kit.OUTPUTS[cell],)) - set(ports)
+    output = output_pin(library, cell)
+    missing = set(kit.POWER_PINS + (output,)) - set(ports)
     if missing:
         raise KitError(f"{name} has no port {', '.join(sorted(missing))}")
-    return Subcircuit(library, cell, ports, "\n".join(lines) + "\n", view)
+    return Subcircuit(library, cell, ports, "\n".join(lines) + "\n", output, view)
+
+
+def output_pin(library, cell):
+    """The cell's one output, from the *.PININFO line of the kit's CDL."""
+    name = f"{library}__{cell}"
+    block = _blocks(kit.cdl_path(library)).get(name.lower())
+    if block is None:
+        raise KitError(f"{name} is not a cell of the kit's {library} CDL")
+    info = [line for line in block if line.lower().startswith("*.pininfo")]
+    if len(info) != 1:
+        raise KitError(f"{name} has {len(info)} *.PININFO lines in the kit's CDL, so its pins are not known")
+    outputs = [word.split(":")[0] for word in info[0].split()[1:] if word.upper().endswith(":O")]
+    if len(outputs) != 1:
+        raise KitError(f"{name} has the outputs {', '.join(outputs) or 'none'}; erleak measures cells with one output")
+    return outputs[0]
 
 
 def check_values(name, lines):
@@ -130,6 +141,26 @@ def check_values(name, lines):
             key, equals, value = word.partition("=")
             if equals and not (NUMBER.fullmatch(value) or EXPRESSION.fullmatch(value)):
                 raise KitError(f"{name}: {key}={value} is not a number, in the netlist line: {line}")
+
+
+@functools.cache
+def common_values(library, model):
+    """The most common l and sa of a model's device lines over the library's whole CDL, as numbers.
+
+    These size the junction-floor devices, which must not follow the cells of a run.
+    """
+    counts = {"l": {}, "sa": {}}
+    for block in _blocks(kit.cdl_path(library)).values():
+        for line in block:
+            words = line.split()
+            if len(words) > 6 and words[0][0] in "Mm" and f"sky130_fd_pr__{words[5]}" == model:
+                values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+                for key in counts:
+                    if key in values:
+                        counts[key][values[key]] = counts[key].get(values[key], 0) + 1
+    if not all(counts.values()):
+        raise KitError(f"the {library} CDL has no {model} line with l and sa")
+    return {key: number(max(found, key=lambda value: (found[value], value))) for key, found in counts.items()}
 
 
 def number(text):

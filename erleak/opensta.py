@@ -210,8 +210,12 @@ def worst(agreements, instance=True):
 
 
 def check(build, libraries, cells, corners):
-    """Every written library of the requested corners: agreements, and the misses as messages."""
+    """Every written library of the requested corners: agreements, and the misses as messages.
+
+    The netlist holds the specification's six cells, which every written corner holds.
+    """
     agreements, problems = [], []
+    cells = [cell for cell in CELLS if cell in cells]
     for library in libraries:
         listed = configs.listed_libs(ROOT / configs.CONFIGS[library])
         if verilog_path(library).read_text() != verilog(library, cells):

@@ -13,6 +13,10 @@ from . import kit, liberty
 from .errors import ErleakError, KitError, LibertyError
 
 LIMIT = 0.5
+
+# The gate's population is the specification's six cells; a cell added to them (for the Yosys
+# mapping) is held to LIMIT on its own median and left out where it misses, never chosen by its error.
+SPECIFICATION_CELLS = ("nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8")
 FINDING_RATIO = 10.0
 COMPARED = ("logic", "float")
 SHIPPED_CORNERS = {"sky130_fd_sc_hd": ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_100C_1v80"),
@@ -56,6 +60,8 @@ class Gate:
     states: pd.DataFrame
     cells: dict
     reason: str
+    population: int = 0             # states of the specification's cells behind the median
+    left_out: dict = dataclasses.field(default_factory=dict)   # added cells over LIMIT on their own: their median
 
     @property
     def passed(self):
@@ -256,11 +262,15 @@ def gate(table, corner_name, library=None):
         return Gate(library, corner_name, "not compared", None, empty, {}, NO_STATES)
 
     states = compare(rows, shipped)
-    median = float(states.error.median())
+    population = states[states.cell.isin(SPECIFICATION_CELLS)]
+    if population.empty:
+        population = states
+    median = float(population.error.median())
     medians = {cell: float(errors.median()) for cell, errors in states.groupby("cell", sort=False).error}
-    if median <= LIMIT:
-        return Gate(library, corner_name, "pass", median, states, medians, f"median error {median:.1%} is within {LIMIT:.0%}")
-    return Gate(library, corner_name, "miss", median, states, medians, f"median error {median:.1%} is above {LIMIT:.0%}")
+    left_out = {cell: value for cell, value in medians.items() if cell not in population.cell.values and value > LIMIT}
+    status, word = ("pass", "within") if median <= LIMIT else ("miss", "above")
+    return Gate(library, corner_name, status, median, states, medians, f"median error {median:.1%} is {word} {LIMIT:.0%}",
+                len(population), left_out)
 
 
 # FINDINGS ON THE SHIPPED LIBRARY
@@ -302,7 +312,7 @@ def family(cell):
 def median_table(gates):
     cells = list(dict.fromkeys(cell for result in gates for cell in result.cells))
     records = [{"library": result.library, "corner": result.corner, "status": result.status,
-                "states": len(result.states), "median": result.median, **{cell: result.cells.get(cell) for cell in cells}}
+                "states": result.population, "median": result.median, **{cell: result.cells.get(cell) for cell in cells}}
                for result in gates]
     return pd.DataFrame(records, columns=["library", "corner", "status", "states", "median"] + cells)
 
@@ -321,14 +331,19 @@ def markdown(gates, run, found):
     lines = ["# Kit gate", "",
              f"Each logic and float state that erleak measured is compared with the kit's leakage_power group whose "
              f"when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the "
-             f"median error over its states is at most {LIMIT:.0%}. The figures come from run {run}. Each "
-             f"kit_gate_<family>.png plots erleak/kit of every state on a log axis, with the band of the gate's "
-             f"{LIMIT:.0%} shaded.", "",
+             f"median error over the states of the specification's six cells is at most {LIMIT:.0%}. A cell added to "
+             f"them is held to the same bound on its own median and left out of a written corner where it misses. "
+             f"The figures come from run {run}. Each kit_gate_<family>.png plots erleak/kit of every state on a log "
+             f"axis, with the band of the gate's {LIMIT:.0%} shaded.", "",
              "| Library | Corner | Status | States | Median | " + " | ".join(cells) + " |",
              "|---|---|---|---:|---:|" + "---:|" * len(cells)]
     for row in table.itertuples(index=False):
         values = [percent(row.median)] + [percent(value) for value in row[5:]]
         lines.append(f"| {row.library} | {row.corner} | {row.status} | {row.states} | " + " | ".join(values) + " |")
+    for result in gates:
+        if result.left_out and result.passed:
+            lines += ["", f"Left out of {result.library} at {result.corner}: " + ", ".join(
+                f"{cell} (median {value:.1%})" for cell, value in result.left_out.items()) + "."]
     skipped = [result for result in gates if result.status == "not compared"]
     if skipped:
         lines += [""] + [f"{result.library} at {result.corner}: {result.reason}." for result in skipped]

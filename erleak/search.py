@@ -13,7 +13,8 @@ from .errors import ErleakError
 
 TIE_SHARE = 0.005           # of the extreme state
 TIE_CURRENT = 1e-17         # A, times VDD
-SOLVER_TOLERANCE = 1e-9     # on the scaled E
+SOLVER_TOLERANCE = 1e-9     # on E over the largest state
+SOLVER_SCALE = 1e4          # HiGHS's absolute feasibility tolerance of 1e-6 is then 1e-10 of the largest state
 PARTS = ("p_vpwr", "p_vpb", "p_inputs")
 
 
@@ -59,13 +60,15 @@ def integer_programme(states, values, vdd, worst=False, where="cell"):
     """The document's ILP with one binary per state; the worst state bounds E by the chosen value from above.
 
     Values are divided by the largest before solving, because HiGHS treats matrix entries below 1e-9
-    as zero and leakage in watts lies at 1e-14 to 1e-9.
+    as zero and leakage in watts lies at 1e-14 to 1e-9, and set on a scale of SOLVER_SCALE, because
+    HiGHS accepts a constraint missed by 1e-6 and two states that close would return an E of neither.
+    The MIP gap is closed for the same reason.
     """
     states, values = _candidates(states, values, where)
     scale = np.max(np.abs(values))
     if scale <= 0:
         raise ErleakError(f"{where}: every state has zero leakage")
-    scaled = values / scale
+    scaled = values / scale * SOLVER_SCALE
     count = len(states)
 
     # x_0 .. x_n-1, then E
@@ -77,14 +80,15 @@ def integer_programme(states, values, vdd, worst=False, where="cell"):
         bound = optimize.LinearConstraint(np.hstack([np.diag(scaled), -np.ones((count, 1))]), -np.inf, 0)
         objective = np.concatenate([np.zeros(count), [1.0]])
     result = optimize.milp(objective, constraints=[one, bound], integrality=np.concatenate([np.ones(count), [0]]),
-                           bounds=optimize.Bounds(np.concatenate([np.zeros(count), [-1.0]]),
-                                                  np.concatenate([np.ones(count), [2.0]])))
+                           bounds=optimize.Bounds(np.concatenate([np.zeros(count), [-SOLVER_SCALE]]),
+                                                  np.concatenate([np.ones(count), [2 * SOLVER_SCALE]])),
+                           options={"mip_rel_gap": 0})
     if result.status != 0:
         raise ErleakError(f"{where}: the integer programme ended with status {result.status} ({result.message})")
     chosen = int(np.argmax(result.x[:count]))
-    if abs(result.x[-1] - scaled[chosen]) > SOLVER_TOLERANCE or abs(result.x[chosen] - 1) > 1e-6:
-        raise ErleakError(f"{where}: the integer programme returned E = {result.x[-1]:.12g} with state "
-                          f"{states[chosen]} at {scaled[chosen]:.12g}")
+    if abs(result.x[-1] - scaled[chosen]) / SOLVER_SCALE > SOLVER_TOLERANCE or abs(result.x[chosen] - 1) > 1e-6:
+        raise ErleakError(f"{where}: the integer programme returned E = {result.x[-1] / SOLVER_SCALE:.12g} of the "
+                          f"largest state with state {states[chosen]} at {scaled[chosen] / SOLVER_SCALE:.12g}")
     return _settle(states, values, chosen, vdd)
 
 

@@ -9,11 +9,14 @@ LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
 CELLS = ["nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8"]
 
 
+MAPPED = CELLS + ["buf_1", "nand2_1"]
+
+
 @pytest.fixture(scope="session")
 def hot(tmp_path_factory):
-    """hd nand3_1 measured once at tt_125C_1v80, where the stack states lie at 1 to 100 pA."""
+    """The eight hd cells measured once at tt_125C_1v80, where the stack states lie at 1 to 100 pA."""
     build = tmp_path_factory.mktemp("hot")
-    assert runner.characterize(["sky130_fd_sc_hd"], ["nand3_1"], ["tt_125C_1v80"], build) == {}
+    assert runner.characterize(["sky130_fd_sc_hd"], MAPPED, ["tt_125C_1v80"], build) == {}
     return build
 
 

@@ -74,7 +74,7 @@ def test_flagged_states_and_a_missing_flag():
     rows = [("inv_8", "0", "logic", 1e-13, 0, 0, 0, 0, VDD, True), ("inv_8", "1", "logic", 1e-11, 0, 0, 0, 0, 0.0, False),
             ("inv_8", "0", "view", 1e-13, 0, 0, 0, 0, VDD, True)]
     found = causes.flagged({(HD, "ss_n40C_1v44"): table(rows)}).iloc[0]
-    assert (found.flagged, found.states, found.which) == (1, 2, "inv_8 0")
+    assert (found.flagged, found.states, found.six_cells, found.which) == (1, 2, "1 of 2", "inv_8 0")
     rows[1] = rows[1][:-1] + (None,)
     with pytest.raises(ValueError, match="no floor flag"):
         causes.flagged({(HD, "ss_n40C_1v44"): table(rows)})

@@ -74,7 +74,7 @@ def test_floor_device_reads_half_its_bulk_current():
 def test_drawn_device_has_the_diffusion_of_the_cdl():
     devices = {(device.kind, device.drawn): device for device in deck.floor_devices(HD, ["nand3_1"])}
     assert "ad=" not in devices[("nfet_01v8", False)].text()
-    assert "ad=0.17225 as=0.17225 pd=1.18 ps=1.18" in devices[("nfet_01v8", True)].text()
+    assert "w=1 l=0.15 ad=0.265 as=0.265 pd=1.53 ps=1.53" in devices[("nfet_01v8", True)].text()
 
 
 @pytest.fixture(scope="module")

@@ -206,7 +206,7 @@ def test_reports_name_the_run(tmp_path):
                              "when": ["!A&!B&!C", "A&B&C", "!A&!TE"], "kit_when": ["!A&!B&!C", "A&B&C", "!A&!TE"],
                              "p_erleak": [1.2e-13, 8e-12, 1e-12], "p_kit": [1e-13, 7e-12, 1e-12], "error": [0.2, 1 / 7, 0.0]},
                             columns=reference.STATE_COLUMNS)
-    gates = [reference.Gate(HD, TT, "pass", 0.2, compared, {"nand3_1": 0.171, "einvp_1": 0.0}, "median error 20.0% is within 50%"),
+    gates = [reference.Gate(HD, TT, "pass", 0.2, compared, {"nand3_1": 0.171, "einvp_1": 0.0}, "median error 20.0% is within 50%", 3),
              reference.Gate(HDLL, "ss_n40C_1v44", "not compared", None, compared.iloc[:0], {}, reference.NO_STATES)]
     found = [reference.Finding(HDLL, TT, "nand3_1", "!A&!B&!C", 65.066e-12, 0.0226e-12, 0.0441e-12)]
     written = reference.write_reports(gates, "ci-1234", tmp_path / "reports", found)
@@ -222,3 +222,16 @@ def test_reports_name_the_run(tmp_path):
     table = pd.read_csv(tmp_path / "reports/kit_gate.csv")
     assert table.columns.tolist() == ["library", "corner", "status", "states", "median", "nand3_1", "einvp_1"]
     assert table.status.tolist() == ["pass", "not compared"]
+
+
+@pytest.mark.parametrize("factor, left_out", [(0.499, False), (0.501, True)])
+def test_added_cell_on_its_own_median_leaves_the_population_alone(factor, left_out):
+    nand = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["nand3_1"])["nand3_1"].states}
+    buf = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["buf_1"])["buf_1"].states}
+    table = pd.concat([measured(HD, "nand3_1", NAND3, {state: nand[states.when(NAND3, state)] * 1.1 for state in SMALL_WHENS}),
+                       measured(HD, "buf_1", ("A",), {state: buf[states.when(("A",), state)] * (1 + factor) for state in "01"})])
+    result = reference.gate(table, TT)
+    assert result.median == pytest.approx(0.1) and result.population == 8 and result.passed
+    assert result.cells["buf_1"] == pytest.approx(factor)
+    assert (result.left_out == {"buf_1": pytest.approx(factor)}) == left_out
+    assert (result.left_out == {}) != left_out

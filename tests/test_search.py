@@ -78,12 +78,21 @@ def test_one_input_cell_agrees_with_the_heuristic(values):
         assert search.heuristic(["0", "1"], values, VDD, worst).state == search.exhaustive(["0", "1"], values, VDD, worst).state
 
 
+def test_states_a_millionth_apart_give_the_solver_no_room():
+    # 3.58578756e-10 against 3.58578428e-10 W, hd buf_1 at ff_100C_1v95: unscaled, HiGHS took the
+    # greater state for the least with an E of the lesser
+    values = [3.58578756e-10, 3.58578428e-10]
+    for worst in (False, True):
+        pick = search.integer_programme(["0", "1"], values, 1.95, worst)
+        assert (pick.state, pick.tied) == ("0", ("1",)) == (search.exhaustive(["0", "1"], values, 1.95, worst).state, ("1",))
+
+
 def test_solver_answer_is_checked_against_the_chosen_state(monkeypatch):
     real = search.optimize.milp
 
     def drifted(*arguments, **options):
         result = real(*arguments, **options)
-        result.x[-1] += 1e-6
+        result.x[-1] += 2e-9 * search.SOLVER_SCALE
         return result
 
     monkeypatch.setattr(search.optimize, "milp", drifted)

@@ -1,19 +1,21 @@
 # Kit gate
 
-Each logic and float state that erleak measured is compared with the kit's leakage_power group whose when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the median error over its states is at most 50%. The figures come from run make reports, 2026-12-19, ngspice-45. Each kit_gate_<family>.png plots erleak/kit of every state on a log axis, with the band of the gate's 50% shaded.
+Each logic and float state that erleak measured is compared with the kit's leakage_power group whose when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the median error over the states of the specification's six cells is at most 50%. A cell added to them is held to the same bound on its own median and left out of a written corner where it misses. The figures come from run make reports, 2026-12-19, ngspice-45. Each kit_gate_<family>.png plots erleak/kit of every state on a log axis, with the band of the gate's 50% shaded.
 
-| Library | Corner | Status | States | Median | nand3_1 | nor3_2 | a21oi_1 | mux2i_1 | einvp_1 | inv_8 |
-|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd | tt_025C_1v80 | miss | 38 | 52.4% | 41.2% | 84.2% | 20.5% | 35.3% | 82.8% | 108.4% |
-| sky130_fd_sc_hdll | tt_025C_1v80 | miss | 38 | 69.4% | 85.4% | 70.0% | 63.8% | 58.3% | 227.2% | 127.9% |
-| sky130_fd_sc_hd | ss_n40C_1v44 | pass | 38 | 44.0% | 221.6% | 37.8% | 70.4% | 14.6% | 97.4% | 15.1% |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | not compared | 0 |  |  |  |  |  |  |  |
-| sky130_fd_sc_hd | ff_100C_1v95 | miss | 38 | 92.8% | 92.2% | 92.1% | 93.3% | 93.8% | 95.4% | 91.5% |
-| sky130_fd_sc_hdll | ff_100C_1v95 | miss | 38 | 95.8% | 96.1% | 93.3% | 95.8% | 96.3% | 96.0% | 94.4% |
-| sky130_fd_sc_hd | tt_100C_1v80 | miss | 38 | 96.2% | 75.8% | 97.2% | 98.1% | 97.5% | 88.5% | 73.2% |
-| sky130_fd_sc_hdll | tt_100C_1v80 | not compared | 0 |  |  |  |  |  |  |  |
-| sky130_fd_sc_hd | tt_125C_1v80 | not compared | 0 |  |  |  |  |  |  |  |
-| sky130_fd_sc_hdll | tt_125C_1v80 | not compared | 0 |  |  |  |  |  |  |  |
+| Library | Corner | Status | States | Median | nand3_1 | nor3_2 | a21oi_1 | mux2i_1 | einvp_1 | inv_8 | buf_1 | nand2_1 |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| sky130_fd_sc_hd | tt_025C_1v80 | miss | 38 | 52.4% | 41.2% | 84.2% | 20.5% | 35.3% | 82.8% | 108.4% | 135.8% | 26.1% |
+| sky130_fd_sc_hdll | tt_025C_1v80 | miss | 38 | 69.4% | 85.4% | 70.0% | 63.8% | 58.3% | 227.2% | 127.9% | 84.5% | 61.3% |
+| sky130_fd_sc_hd | ss_n40C_1v44 | pass | 38 | 44.0% | 221.6% | 37.8% | 70.4% | 14.6% | 97.4% | 15.1% | 278.6% | 140.8% |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | not compared | 0 |  |  |  |  |  |  |  |  |  |
+| sky130_fd_sc_hd | ff_100C_1v95 | miss | 38 | 92.8% | 92.2% | 92.1% | 93.3% | 93.8% | 95.4% | 91.5% | 95.8% | 92.0% |
+| sky130_fd_sc_hdll | ff_100C_1v95 | miss | 38 | 95.8% | 96.1% | 93.3% | 95.8% | 96.3% | 96.0% | 94.4% | 97.1% | 96.4% |
+| sky130_fd_sc_hd | tt_100C_1v80 | miss | 38 | 96.2% | 75.8% | 97.2% | 98.1% | 97.5% | 88.5% | 73.2% | 84.7% | 53.6% |
+| sky130_fd_sc_hdll | tt_100C_1v80 | not compared | 0 |  |  |  |  |  |  |  |  |  |
+| sky130_fd_sc_hd | tt_125C_1v80 | not compared | 0 |  |  |  |  |  |  |  |  |  |
+| sky130_fd_sc_hdll | tt_125C_1v80 | not compared | 0 |  |  |  |  |  |  |  |  |  |
+
+Left out of sky130_fd_sc_hd at ss_n40C_1v44: buf_1 (median 278.6%), nand2_1 (median 140.8%).
 
 sky130_fd_sc_hdll at ss_n40C_1v44: not compared, the kit ships no leakage states.
 sky130_fd_sc_hdll at tt_100C_1v80: no kit table to compare: the kit ships no Liberty for this corner.
@@ -28,10 +30,11 @@ Shipped states more than 10 times off both the twin library's shipped state and 
 | sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | !A&B&!C | 6.648 | 0.03372 | 0.05589 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | A&!B&!C | 11.69 | 0.03936 | 0.07765 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | einvp_1 | A&!TE | 9.415 | 0.4579 | 0.1099 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nand2_1 | !A&!B | 6.599 | 0.03006 | 0.0444 |
 
 ## Why the gate misses
 
-Every figure in this part comes from run make reports, 2026-12-19, ngspice-45, with the kit's shipped Liberty read in place. A ratio is erleak over the kit for the same state.
+Every figure in this part comes from run make reports, 2026-12-19, ngspice-45, with the kit's shipped Liberty read in place, over the states of the specification's six cells that the gate's median covers. A ratio is erleak over the kit for the same state.
 
 ### Output level and rank
 
@@ -123,57 +126,57 @@ hd is characterised from the kit's SPICE netlist, which has no sa, sb and sd, be
 | Corner | Off network | States | Median ratio | Least | Greatest |
 |---|---|---:|---:|---:|---:|
 | tt_025C_1v80 | both networks off | 2 | 0.688 | 0.684 | 0.691 |
-| tt_025C_1v80 | nfet network off | 17 | 0.543 | 0.44 | 0.985 |
-| tt_025C_1v80 | pfet network off | 19 | 1.03 | 0.999 | 2 |
-| ss_n40C_1v44 | nfet network off | 18 | 0.999 | 0.995 | 1 |
-| ss_n40C_1v44 | pfet network off | 20 | 1 | 0.999 | 1.01 |
+| tt_025C_1v80 | nfet network off | 21 | 0.543 | 0.44 | 1.01 |
+| tt_025C_1v80 | pfet network off | 21 | 1.03 | 0.999 | 2 |
+| ss_n40C_1v44 | nfet network off | 22 | 0.999 | 0.993 | 1 |
+| ss_n40C_1v44 | pfet network off | 22 | 1 | 0.999 | 1.01 |
 | ff_100C_1v95 | both networks off | 1 | 0.894 | 0.894 | 0.894 |
-| ff_100C_1v95 | nfet network off | 18 | 0.488 | 0.477 | 5.24 |
-| ff_100C_1v95 | pfet network off | 19 | 6.28 | 3.43 | 6.54 |
-| tt_100C_1v80 | nfet network off | 18 | 0.472 | 0.47 | 2.77 |
-| tt_100C_1v80 | pfet network off | 20 | 5.79 | 1.11 | 6.95 |
+| ff_100C_1v95 | nfet network off | 22 | 0.488 | 0.477 | 5.24 |
+| ff_100C_1v95 | pfet network off | 21 | 6.28 | 3.43 | 6.54 |
+| tt_100C_1v80 | nfet network off | 22 | 0.472 | 0.47 | 3.22 |
+| tt_100C_1v80 | pfet network off | 22 | 5.79 | 1.11 | 6.95 |
 | tt_125C_1v80 | both networks off | 1 | 1.02 | 1.02 | 1.02 |
-| tt_125C_1v80 | nfet network off | 18 | 0.494 | 0.485 | 3.48 |
-| tt_125C_1v80 | pfet network off | 19 | 5.89 | 3.78 | 6.13 |
+| tt_125C_1v80 | nfet network off | 22 | 0.494 | 0.485 | 3.76 |
+| tt_125C_1v80 | pfet network off | 21 | 5.89 | 3.76 | 6.13 |
 
 ### Junction floor
 
-The kit's netlists carry no junction areas. A single device of each model, with drain, gate and source at one rail and the bulk at the other, gives the current of one reverse-biased junction with zero area and with the area and perimeter of its own diffusion (w by sa of the CDL, and w plus twice sa).
+The kit's netlists carry no junction areas. A single 1 um wide device of each model, with drain, gate and source at one rail and the bulk at the other, gives the current of one reverse-biased junction with zero area and with the area and perimeter of a diffusion of the CDL's most common sa (w by sa, and w plus twice sa).
 
 | Library | Corner | Model | Zero area (A) | Drawn area (A) |
 |---|---|---|---:|---:|
-| sky130_fd_sc_hd | tt_025C_1v80 | nfet_01v8 | 1e-14 | 4.28e-16 |
+| sky130_fd_sc_hd | tt_025C_1v80 | nfet_01v8 | 1e-14 | 5.65e-16 |
 | sky130_fd_sc_hd | tt_025C_1v80 | pfet_01v8_hvt | 9.99e-15 | 2.26e-16 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | nfet_01v8 | 1e-14 | 4.28e-16 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | pfet_01v8_hvt | 9.99e-15 | 2.26e-16 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | nfet_01v8 | 1e-14 | 1.45e-18 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nfet_01v8 | 1e-14 | 5.65e-16 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | pfet_01v8_hvt | 1e-14 | 2.43e-16 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | nfet_01v8 | 1e-14 | 1.46e-18 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | pfet_01v8_hvt | 1e-14 | 3.47e-18 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | nfet_01v8 | 1e-14 | 1.45e-18 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | pfet_01v8_hvt | 1e-14 | 3.47e-18 |
-| sky130_fd_sc_hd | ff_100C_1v95 | nfet_01v8 | 1e-14 | 8.67e-13 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | nfet_01v8 | 1e-14 | 1.46e-18 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | pfet_01v8_hvt | 1e-14 | 8.67e-18 |
+| sky130_fd_sc_hd | ff_100C_1v95 | nfet_01v8 | 1e-14 | 1.15e-12 |
 | sky130_fd_sc_hd | ff_100C_1v95 | pfet_01v8_hvt | 9.99e-15 | 5.93e-13 |
-| sky130_fd_sc_hdll | ff_100C_1v95 | nfet_01v8 | 1e-14 | 8.67e-13 |
-| sky130_fd_sc_hdll | ff_100C_1v95 | pfet_01v8_hvt | 9.99e-15 | 5.93e-13 |
-| sky130_fd_sc_hd | tt_100C_1v80 | nfet_01v8 | 1e-14 | 8.67e-13 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | nfet_01v8 | 1e-14 | 1.15e-12 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | pfet_01v8_hvt | 1e-14 | 5.93e-13 |
+| sky130_fd_sc_hd | tt_100C_1v80 | nfet_01v8 | 1e-14 | 1.15e-12 |
 | sky130_fd_sc_hd | tt_100C_1v80 | pfet_01v8_hvt | 9.99e-15 | 5.93e-13 |
-| sky130_fd_sc_hdll | tt_100C_1v80 | nfet_01v8 | 1e-14 | 8.67e-13 |
-| sky130_fd_sc_hdll | tt_100C_1v80 | pfet_01v8_hvt | 9.99e-15 | 5.93e-13 |
-| sky130_fd_sc_hd | tt_125C_1v80 | nfet_01v8 | 1e-14 | 5.98e-12 |
+| sky130_fd_sc_hdll | tt_100C_1v80 | nfet_01v8 | 1e-14 | 1.15e-12 |
+| sky130_fd_sc_hdll | tt_100C_1v80 | pfet_01v8_hvt | 1e-14 | 5.93e-13 |
+| sky130_fd_sc_hd | tt_125C_1v80 | nfet_01v8 | 1e-14 | 7.9e-12 |
 | sky130_fd_sc_hd | tt_125C_1v80 | pfet_01v8_hvt | 9.99e-15 | 4.33e-12 |
-| sky130_fd_sc_hdll | tt_125C_1v80 | nfet_01v8 | 1e-14 | 5.98e-12 |
-| sky130_fd_sc_hdll | tt_125C_1v80 | pfet_01v8_hvt | 9.99e-15 | 4.33e-12 |
+| sky130_fd_sc_hdll | tt_125C_1v80 | nfet_01v8 | 1e-14 | 7.9e-12 |
+| sky130_fd_sc_hdll | tt_125C_1v80 | pfet_01v8_hvt | 1e-14 | 4.33e-12 |
 
 A state is flagged when its leakage is at most 3 times the floor power of its reverse-biased zero-area junctions (each junction's floor current, times its multiplier, times 1 - exp(-V/vT) for its reverse bias V, times VDD). A flagged state is still written; it measures the netlist's floor, not its devices. The column floor_limited of the results tables carries the flag.
 
-| Library | Corner | Flagged | Of | States (cell and input bits) |
-|---|---|---:|---:|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 9 | 38 | nand3_1 000 001 010 100 110; nor3_2 100 110; einvp_1 00 10 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | 15 | 38 | nand3_1 000 001 010 100 101 110; nor3_2 010 100 110; a21oi_1 000 100 110; mux2i_1 000; einvp_1 00 10 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | 23 | 38 | nand3_1 000 001 010 011 100 101 110; nor3_2 000 010 100 110; a21oi_1 000 010 100 110; mux2i_1 000 001 010 100 101; einvp_1 00 10; inv_8 0 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | 36 | 38 | nand3_1 000 001 010 011 100 101 110 111; nor3_2 000 001 010 011 100 101 110 111; a21oi_1 000 001 010 011 100 101 110 111; mux2i_1 000 001 010 011 100 101 110 111; einvp_1 00 10; inv_8 0 1 |
-| sky130_fd_sc_hd | ff_100C_1v95 | 0 | 38 | none |
-| sky130_fd_sc_hdll | ff_100C_1v95 | 0 | 38 | none |
-| sky130_fd_sc_hd | tt_100C_1v80 | 0 | 38 | none |
-| sky130_fd_sc_hdll | tt_100C_1v80 | 0 | 38 | none |
-| sky130_fd_sc_hd | tt_125C_1v80 | 0 | 38 | none |
-| sky130_fd_sc_hdll | tt_125C_1v80 | 0 | 38 | none |
+| Library | Corner | Flagged | Of | Of the six cells | States (cell and input bits) |
+|---|---|---:|---:|---:|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 10 | 44 | 9 of 38 | nand3_1 000 001 010 100 110; nor3_2 100 110; einvp_1 00 10; nand2_1 00 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | 17 | 44 | 15 of 38 | nand3_1 000 001 010 100 101 110; nor3_2 010 100 110; a21oi_1 000 100 110; mux2i_1 000; einvp_1 00 10; nand2_1 00 10 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | 26 | 44 | 23 of 38 | nand3_1 000 001 010 011 100 101 110; nor3_2 000 010 100 110; a21oi_1 000 010 100 110; mux2i_1 000 001 010 100 101; einvp_1 00 10; inv_8 0; nand2_1 00 01 10 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | 40 | 44 | 36 of 38 | nand3_1 000 001 010 011 100 101 110 111; nor3_2 000 001 010 011 100 101 110 111; a21oi_1 000 001 010 011 100 101 110 111; mux2i_1 000 001 010 011 100 101 110 111; einvp_1 00 10; inv_8 0 1; nand2_1 00 01 10 11 |
+| sky130_fd_sc_hd | ff_100C_1v95 | 0 | 44 | 0 of 38 | none |
+| sky130_fd_sc_hdll | ff_100C_1v95 | 0 | 44 | 0 of 38 | none |
+| sky130_fd_sc_hd | tt_100C_1v80 | 0 | 44 | 0 of 38 | none |
+| sky130_fd_sc_hdll | tt_100C_1v80 | 0 | 44 | 0 of 38 | none |
+| sky130_fd_sc_hd | tt_125C_1v80 | 0 | 44 | 0 of 38 | none |
+| sky130_fd_sc_hdll | tt_125C_1v80 | 0 | 44 | 0 of 38 | none |

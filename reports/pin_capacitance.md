@@ -4,12 +4,12 @@ erleak's pin capacitance is charge over swing: each ramp of a transient is integ
 
 | Library | Corner | Pins | Median error | Least | Greatest |
 |---|---|---:|---:|---:|---:|
-| sky130_fd_sc_hd | tt_025C_1v80 | 16 | -12.2% | -22.8% | -5.4% |
-| sky130_fd_sc_hd | ss_n40C_1v44 | 16 | -13.5% | -26.0% | -5.5% |
-| sky130_fd_sc_hd | ff_100C_1v95 | 16 | -9.7% | -24.3% | -1.1% |
-| sky130_fd_sc_hd | tt_100C_1v80 | 16 | -11.5% | -23.7% | -4.3% |
-| sky130_fd_sc_hdll | tt_025C_1v80 | 16 | -4.9% | -20.8% | +2.2% |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | 16 | -6.9% | -18.9% | +1.4% |
-| sky130_fd_sc_hdll | ff_100C_1v95 | 16 | -1.1% | -20.0% | +6.4% |
+| sky130_fd_sc_hd | tt_025C_1v80 | 19 | -12.7% | -22.8% | -5.4% |
+| sky130_fd_sc_hd | ss_n40C_1v44 | 19 | -13.8% | -26.0% | -5.5% |
+| sky130_fd_sc_hd | ff_100C_1v95 | 19 | -9.6% | -24.3% | -1.1% |
+| sky130_fd_sc_hd | tt_100C_1v80 | 19 | -12.2% | -23.7% | -4.3% |
+| sky130_fd_sc_hdll | tt_025C_1v80 | 19 | -5.2% | -20.8% | +2.2% |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | 19 | -7.3% | -18.9% | +1.4% |
+| sky130_fd_sc_hdll | ff_100C_1v95 | 19 | -1.2% | -20.0% | +6.4% |
 
 Not compared, for want of a shipped figure: sky130_fd_sc_hd tt_125C_1v80, sky130_fd_sc_hdll tt_100C_1v80, sky130_fd_sc_hdll tt_125C_1v80.

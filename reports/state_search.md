@@ -10,66 +10,86 @@ Each cell's least and greatest leakage state is found three ways on the measured
 | sky130_fd_sc_hd | tt_025C_1v80 | mux2i_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  |  |
 | sky130_fd_sc_hd | tt_025C_1v80 | einvp_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
 | sky130_fd_sc_hd | tt_025C_1v80 | inv_8 | 0 | 0 | 0 |  | 1 | 1 | 1 |  |  |
+| sky130_fd_sc_hd | tt_025C_1v80 | buf_1 | 0 | 0 | 0 |  | 0 | 0 | 0 |  | best with 1; worst with 1 |
+| sky130_fd_sc_hd | tt_025C_1v80 | nand2_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  |  |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nor3_2 | 110 | 110 | 000 |  | 001 | 001 | 111 |  |  |
 | sky130_fd_sc_hdll | tt_025C_1v80 | a21oi_1 | 000 | 000 | 000 |  | 001 | 001 | 111 |  | worst with 011 101 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | mux2i_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  |  |
 | sky130_fd_sc_hdll | tt_025C_1v80 | einvp_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
 | sky130_fd_sc_hdll | tt_025C_1v80 | inv_8 | 0 | 0 | 0 |  | 1 | 1 | 1 |  |  |
+| sky130_fd_sc_hdll | tt_025C_1v80 | buf_1 | 0 | 0 | 0 |  | 0 | 0 | 0 |  | best with 1; worst with 1 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nand2_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nand3_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  | best with 001 010 011 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nor3_2 | 000 | 000 | 000 |  | 001 | 001 | 111 |  | best with 010 110; worst with 011 101 111 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | a21oi_1 | 000 | 000 | 000 |  | 001 | 001 | 111 |  | best with 010; worst with 011 101 111 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | mux2i_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  |  |
 | sky130_fd_sc_hd | ss_n40C_1v44 | einvp_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_8 | 0 | 0 | 0 |  | 1 | 1 | 1 |  |  |
+| sky130_fd_sc_hd | ss_n40C_1v44 | buf_1 | 0 | 0 | 0 |  | 0 | 0 | 0 |  | best with 1; worst with 1 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | nand2_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  | best with 01 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | nand3_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  | best with 001 010 011 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | nor3_2 | 001 | 001 | 111 |  | 100 | 100 | 000 |  | best with 011 101 111 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | 001 | 001 | 111 |  | 100 | 100 | 000 |  | best with 011 101 111; worst with 110 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | mux2i_1 | 000 | 000 | 000 |  | 011 | 011 | 111 |  |  |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | einvp_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | inv_8 | 0 | 0 | 0 |  | 1 | 1 | 1 |  |  |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | buf_1 | 0 | 0 | 0 |  | 0 | 0 | 0 |  | best with 1; worst with 1 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | nand2_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  | best with 01 |
 | sky130_fd_sc_hd | ff_100C_1v95 | nand3_1 | 000 | 000 | 000 | 000 | 111 | 111 | 111 | 111 |  |
 | sky130_fd_sc_hd | ff_100C_1v95 | nor3_2 | 110 | 110 | 111 |  | 001 | 001 | 000 |  |  |
 | sky130_fd_sc_hd | ff_100C_1v95 | a21oi_1 | 111 | 111 | 111 | 111 | 110 | 110 | 000 | 110 |  |
 | sky130_fd_sc_hd | ff_100C_1v95 | mux2i_1 | 000 | 000 | 000 | 000 | 011 | 011 | 111 | 011 |  |
 | sky130_fd_sc_hd | ff_100C_1v95 | einvp_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hd | ff_100C_1v95 | inv_8 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |  |
+| sky130_fd_sc_hd | ff_100C_1v95 | buf_1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | best with 1; worst with 1 |
+| sky130_fd_sc_hd | ff_100C_1v95 | nand2_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hdll | ff_100C_1v95 | nand3_1 | 000 | 000 | 000 | 000 | 111 | 111 | 111 | 111 |  |
 | sky130_fd_sc_hdll | ff_100C_1v95 | nor3_2 | 111 | 111 | 111 | 111 | 000 | 000 | 000 | 000 |  |
 | sky130_fd_sc_hdll | ff_100C_1v95 | a21oi_1 | 111 | 111 | 111 | 111 | 110 | 110 | 000 | 110 |  |
 | sky130_fd_sc_hdll | ff_100C_1v95 | mux2i_1 | 000 | 000 | 000 | 000 | 011 | 011 | 111 | 011 |  |
 | sky130_fd_sc_hdll | ff_100C_1v95 | einvp_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hdll | ff_100C_1v95 | inv_8 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |  |
+| sky130_fd_sc_hdll | ff_100C_1v95 | buf_1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | best with 1; worst with 1 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | nand2_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hd | tt_100C_1v80 | nand3_1 | 000 | 000 | 000 | 000 | 111 | 111 | 111 | 111 |  |
 | sky130_fd_sc_hd | tt_100C_1v80 | nor3_2 | 110 | 110 | 111 |  | 000 | 000 | 000 |  |  |
 | sky130_fd_sc_hd | tt_100C_1v80 | a21oi_1 | 111 | 111 | 111 |  | 010 | 010 | 000 |  |  |
 | sky130_fd_sc_hd | tt_100C_1v80 | mux2i_1 | 001 | 001 | 111 | 111 | 010 | 010 | 000 | 010 | best with 111 |
 | sky130_fd_sc_hd | tt_100C_1v80 | einvp_1 | 00 | 00 | 00 |  | 01 | 01 | 11 |  |  |
 | sky130_fd_sc_hd | tt_100C_1v80 | inv_8 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |  |
+| sky130_fd_sc_hd | tt_100C_1v80 | buf_1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | best with 1; worst with 1 |
+| sky130_fd_sc_hd | tt_100C_1v80 | nand2_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hdll | tt_100C_1v80 | nand3_1 | 000 | 000 | 000 | 000 | 111 | 111 | 111 | 111 |  |
 | sky130_fd_sc_hdll | tt_100C_1v80 | nor3_2 | 111 | 111 | 111 | 111 | 000 | 000 | 000 | 000 |  |
 | sky130_fd_sc_hdll | tt_100C_1v80 | a21oi_1 | 111 | 111 | 111 | 111 | 110 | 110 | 000 | 110 |  |
 | sky130_fd_sc_hdll | tt_100C_1v80 | mux2i_1 | 000 | 000 | 000 | 000 | 011 | 011 | 111 | 011 |  |
 | sky130_fd_sc_hdll | tt_100C_1v80 | einvp_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
 | sky130_fd_sc_hdll | tt_100C_1v80 | inv_8 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |  |
+| sky130_fd_sc_hdll | tt_100C_1v80 | buf_1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | best with 1; worst with 1 |
+| sky130_fd_sc_hdll | tt_100C_1v80 | nand2_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hd | tt_125C_1v80 | nand3_1 | 000 | 000 | 000 | 000 | 111 | 111 | 111 | 111 |  |
 | sky130_fd_sc_hd | tt_125C_1v80 | nor3_2 | 111 | 111 | 111 | 111 | 000 | 000 | 000 | 000 |  |
 | sky130_fd_sc_hd | tt_125C_1v80 | a21oi_1 | 111 | 111 | 111 | 111 | 110 | 110 | 000 | 110 |  |
 | sky130_fd_sc_hd | tt_125C_1v80 | mux2i_1 | 000 | 000 | 000 | 000 | 011 | 011 | 111 | 011 |  |
 | sky130_fd_sc_hd | tt_125C_1v80 | einvp_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hd | tt_125C_1v80 | inv_8 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |  |
+| sky130_fd_sc_hd | tt_125C_1v80 | buf_1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | best with 1; worst with 1 |
+| sky130_fd_sc_hd | tt_125C_1v80 | nand2_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hdll | tt_125C_1v80 | nand3_1 | 000 | 000 | 000 | 000 | 111 | 111 | 111 | 111 |  |
 | sky130_fd_sc_hdll | tt_125C_1v80 | nor3_2 | 111 | 111 | 111 | 111 | 000 | 000 | 000 | 000 |  |
 | sky130_fd_sc_hdll | tt_125C_1v80 | a21oi_1 | 000 | 000 | 000 | 111 | 110 | 110 | 000 | 110 | best with 111 |
 | sky130_fd_sc_hdll | tt_125C_1v80 | mux2i_1 | 000 | 000 | 000 | 000 | 011 | 011 | 111 | 011 |  |
 | sky130_fd_sc_hdll | tt_125C_1v80 | einvp_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 | sky130_fd_sc_hdll | tt_125C_1v80 | inv_8 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |  |
+| sky130_fd_sc_hdll | tt_125C_1v80 | buf_1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | best with 1; worst with 1 |
+| sky130_fd_sc_hdll | tt_125C_1v80 | nand2_1 | 00 | 00 | 00 | 00 | 11 | 11 | 11 | 11 |  |
 
 The integer programme agrees with the exhaustive search in every pick.
 
 ## Where the heuristic disagrees
 
-The heuristic's pick lies outside the band of the exhaustive one in 22 of 60 cell corners (7 of 12 cells at one corner or more):
+The heuristic's pick lies outside the band of the exhaustive one in 22 of 80 cell corners (7 of 16 cells at one corner or more):
 
 | Library | Corner | Cell | Sense | Heuristic (pW) | Exhaustive (pW) | Cause |
 |---|---|---|---|---|---|---|
