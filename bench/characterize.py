@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from erleak import capacitance, deck, kit, states
-from erleak.options import option_string
+from erleak.options import spice_options
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
@@ -50,7 +50,7 @@ def erleak_time(build, expected):
 def batch_deck(bench, title, sources, commands):
     sub = bench.sub
     lines = [f"* {sub.name} {title}", f'.lib "{kit.model_library()}" {CORNER.process}', sub.text.strip(),
-             f".option {option_string()}", f".temp {CORNER.temp:g}", f"Xcell {' '.join(sub.ports)} {sub.name}"]
+             f".option {spice_options()}", f".temp {CORNER.temp:g}", f"Xcell {' '.join(sub.ports)} {sub.name}"]
     lines += [f"V{port} {port} 0 {source}" for port, source in sources.items()]
     lines += [".control", "set num_threads=1", *commands, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -156,7 +156,7 @@ The run covers {', '.join(CELLS)} of {' and '.join(LIBRARIES)} at {', '.join(COR
 
 erleak runs one libngspice session per corner and library, {len(CORNERS) * len(LIBRARIES)} sessions in parallel processes with one ngspice thread each, up to `--jobs {JOBS}` at a time on a machine of {cores} cores (os.cpu_count()). Each session loads the model library once and runs every `op` and `tran` of its corner and library. Its figure is the wall time of `{' '.join(ERLEAK)}` into an empty temporary build folder, Python start-up and the results tables included, and it uses all the cores at once.
 
-Each batch deck loads `$PDK_ROOT/{kit.model_library().relative_to(kit.pdk_root())}` (section {CORNER.process}), the cell's subcircuit, `.option {option_string()}`, `.temp {CORNER.temp:g}`, VPWR = VPB = {CORNER.vdd:g} V and VGND = VNB = 0 V. A state deck sets the inputs of its state and runs `op`; a transient deck ramps its pin as erleak does and runs `tran {capacitance.STEP:g} {capacitance.STOP:g}`. Each `.control` block sets num_threads=1, and the run folder's `.spiceinit` sets ngbehavior=hsa and ng_nomodcheck, as erleak's session does. The decks ran one after another, so the batch figures are for one core.
+Each batch deck loads `$PDK_ROOT/{kit.model_library().relative_to(kit.pdk_root())}` (section {CORNER.process}), the cell's subcircuit, `.option {spice_options()}`, `.temp {CORNER.temp:g}`, VPWR = VPB = {CORNER.vdd:g} V and VGND = VNB = 0 V. A state deck sets the inputs of its state and runs `op`; a transient deck ramps its pin as erleak does and runs `tran {capacitance.STEP:g} {capacitance.STOP:g}`. Each `.control` block sets num_threads=1, and the run folder's `.spiceinit` sets ngbehavior=hsa and ng_nomodcheck, as erleak's session does. The decks ran one after another, so the batch figures are for one core.
 
 Only {2 * len(runs)} batch decks ran, all at {CORNER.name} (process {CORNER.process}, {CORNER.temp:g} C, {CORNER.vdd:g} V): for every bench, its first state (all inputs low) and the first side state of its first measured pin.
 

@@ -258,7 +258,7 @@ The second review of the plan (S1 to S5) came after the first build. Those whose
      - The gate's median is taken over the 38 states of the specification's six cells only. An added cell
        is held to the same 50% on its own median at every shipped corner and left out of that corner's
        library where it misses, with its row in ``signoff/pending``; no cell is chosen by its error. In the
-       run of ``make lib`` hd ss_n40C_1v44 stays at 44.0% and leaves out buf_1 (278.6%) and nand2_1
+       run of ``make lib`` of 2026-12-20 hd ss_n40C_1v44 stays at 44.2% and leaves out buf_1 (278.6%) and nand2_1
        (140.8%), and that library, left without the mapping cells, stands as ``erleak:yosys:...``.
      - ``configs.cell_problems`` fails ``erleak liberty`` when a left-out cell has no row or a written cell
        is not listed; ``test_library_without_the_needed_cells_needs_its_row`` for the mapping.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import kit, netlist
 from .errors import KitError
-from .options import option_string
+from .options import spice_options
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -163,7 +163,7 @@ def session_deck(all_benches, process, temp, options=None):
     subcircuits = {bench.sub.name: bench.sub.text for bench in all_benches if isinstance(bench, Bench)}
     template = string.Template((DECKS / "leakage_op.sp").read_text())
     return template.substitute(
-        process=process, models=kit.model_library(), options=option_string(options), temp=f"{temp:g}",
+        process=process, models=kit.model_library(), options=spice_options(options), temp=f"{temp:g}",
         subcircuits="\n".join(subcircuits.values()), cells="\n".join(bench.text() for bench in all_benches))
 
 

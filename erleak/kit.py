@@ -36,6 +36,9 @@ CORNERS = {corner.name: corner for corner in (
 
 
 def corner(name):
+    """A corner of the table by name; a Corner made elsewhere (a regression's changed one) passes as it is."""
+    if isinstance(name, Corner):
+        return name
     try:
         return CORNERS[name]
     except KeyError:
@@ -65,7 +68,11 @@ def _existing(path, what):
 
 
 def netlist_path(lib):
+    """The netlist that erleak characterises, or the one that ERLEAK_NETLIST_<HD|HDLL> names for a regression."""
     library(lib)
+    other = os.environ.get(f"ERLEAK_NETLIST_{SHORT[lib].upper()}")
+    if other:
+        return _existing(Path(other).resolve(), f"{SHORT[lib]} netlist named by ERLEAK_NETLIST_{SHORT[lib].upper()}")
     if lib == "sky130_fd_sc_hd":
         return _existing(pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", "hd SPICE netlist")
     return _existing(pdk_root() / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl", "hdll CDL netlist")
@@ -95,6 +102,10 @@ def lef_path(lib):
 
 
 def model_library():
+    """The combined model library, or the one that ERLEAK_MODEL_LIBRARY names for a regression."""
+    other = os.environ.get("ERLEAK_MODEL_LIBRARY")
+    if other:
+        return _existing(Path(other).resolve(), "model library named by ERLEAK_MODEL_LIBRARY")
     return _existing(pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice", "combined model library")
 
 

@@ -12,7 +12,7 @@ import pandas as pd
 
 from . import cache, capacitance, deck, floor, kit, states, sweep
 from .errors import ErleakError, KitError, RejectedState, SessionError
-from .options import option_string
+from .options import option_string, set_commands
 from .session import ngspice_version
 
 BUILD = Path("build")
@@ -22,17 +22,21 @@ def cache_path(build=BUILD):
     return Path(build) / "cache" / "erleak.sqlite"
 
 
+ALL_KINDS = ("state", "capacitance", "floor", "sweep")
+
+
 def plan(libraries, corners):
-    """One session for each corner and library: (corner name, library), in a fixed order."""
+    """One session for each corner and library: (corner, library), in a fixed order; a corner is a name or a Corner."""
     for library in libraries:
         kit.library(library)
-    return [(kit.corner(name).name, library) for name in corners for library in libraries]
+    return [(name if isinstance(name, kit.Corner) else kit.corner(name).name, library)
+            for name in corners for library in libraries]
 
 
 RAMPS = f"ramps {capacitance.START:g} {capacitance.RAMP:g} {capacitance.HOLD:g} {capacitance.STEP:g}"
 
 
-def _keys(benches, corners, options, models, ngspice, kinds=("state", "capacitance", "floor", "sweep")):
+def _keys(benches, corners, options, models, ngspice, kinds=ALL_KINDS):
     """(corner, bench, kind, item, cache key) of every job; a capacitance item is (pin, side state).
 
     A floor or sweep job's bench is a single device, and its item is the kind's name.
@@ -86,23 +90,29 @@ def session_benches(library, cells):
     return benches, failures
 
 
-def run_session(corner_name, library, cells, build, options, use_cache, number, ngspice):
-    """One corner of one library in one libngspice: every missing state and capacitance of its benches."""
+def session_jobs(corner_name, library, cells, options, ngspice, kinds=ALL_KINDS):
+    """(benches, failures, jobs) of one session: its benches and devices, the cells left out, and every job."""
+    corner = kit.corner(corner_name)
+    benches, failures = session_benches(library, cells)
+    models = cache.model_digest(str(kit.model_library()), corner.process)
+    return benches, failures, list(_keys(benches, [corner], option_string(options), models, ngspice, kinds))
+
+
+def run_session(corner_name, library, cells, build, options, use_cache, number, ngspice, kinds=ALL_KINDS):
+    """One corner of one library in one libngspice: every missing job of the kinds asked for."""
     from .session import Session
 
     corner = kit.corner(corner_name)
     build = Path(build).resolve()
-    benches, rejected = session_benches(library, cells)
-    models = cache.model_digest(str(kit.model_library()), corner.process)
+    benches, rejected, jobs = session_jobs(corner, library, cells, options, ngspice, kinds)
     store = cache.Cache(cache_path(build))
-    jobs = list(_keys(benches, [corner], option_string(options), models, ngspice))
     missing = [job for job in jobs if not use_cache or store.get(job[4], ngspice) is None]
-    name = f"{kit.SHORT[library]} {corner_name}"
+    name = f"{kit.SHORT[library]} {corner.name}"
     progress(f"{name}: {len(jobs)} jobs, {len(jobs) - len(missing)} cached, {len(missing)} to simulate")
     if not missing:
         return {"session": name, "simulated": 0, "cached": len(jobs), "rejected": rejected}
 
-    session = Session(build / "run" / f"w{number}")
+    session = Session(build / "run" / f"w{number}", set_commands(options))
     if session.version != ngspice:
         raise SessionError(f"{name}: this session's libngspice is ngspice-{session.version}, "
                            f"the run's cache keys were made for ngspice-{ngspice}")
@@ -161,16 +171,36 @@ def _stop(pools):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache=True, jobs=8, worker=None):
+def _cached_sessions(planned, cells, build, options, ngspice, kinds):
+    """The planned sessions whose every job is already stored: each costs a process start, a library
+    import and a model digest, so they are found here, before any session starts."""
+    store = cache.Cache(cache_path(build))
+    found = []
+    try:
+        for corner_name, library in planned:
+            _, failures, jobs = session_jobs(corner_name, library, cells, options, ngspice, kinds)
+            if not failures and all(store.get(job[4], ngspice) is not None for job in jobs):
+                found.append((corner_name, library, len(jobs)))
+    finally:
+        store.close()
+    return found
+
+
+def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache=True, jobs=8, worker=None,
+                 kinds=ALL_KINDS):
     """Run every session, each in a one-worker pool of its own, so that a worker that dies stops only its corner.
 
-    Returns {(corner name, library): [failures]} of the sessions that did not finish clean. On Ctrl-C
+    Returns {(corner, library): [failures]} of the sessions that did not finish clean. On Ctrl-C
     every session is killed at once; a row is stored in one transaction, so only whole rows remain
     and a re-run takes them from the cache. worker stands in for run_session in tests.
     """
     ngspice = ngspice_version()
     context = multiprocessing.get_context("spawn")
     waiting = list(plan(libraries, corners))
+    if use_cache and worker is None:
+        for corner_name, library, count in _cached_sessions(waiting, cells, build, options, ngspice, kinds):
+            waiting.remove((corner_name, library))
+            progress(f"{kit.SHORT[library]} {kit.corner(corner_name).name}: {count} jobs, {count} cached, 0 to simulate")
     failures, pools, running = {}, [], {}
     try:
         while waiting or running:
@@ -180,14 +210,14 @@ def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache
                 pool = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context,
                                                               initializer=_ignore_interrupt)
                 pools.append(pool)
-                future = pool.submit(worker or run_session, corner_name, library, cells, str(build),
-                                     options, use_cache, number, ngspice)
+                arguments = (corner_name, library, cells, str(build), options, use_cache, number, ngspice)
+                future = pool.submit(worker, *arguments) if worker else pool.submit(run_session, *arguments, kinds)
                 running[future] = (corner_name, library, pool)
             done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
             for future in done:
                 corner_name, library, pool = running.pop(future)
                 pool.shutdown()
-                name = f"{kit.SHORT[library]} {corner_name}"
+                name = f"{kit.SHORT[library]} {kit.corner(corner_name).name}"
                 try:
                     summary = future.result()
                 except concurrent.futures.process.BrokenProcessPool:
@@ -240,11 +270,14 @@ def sweeps(library, cells, corner_name, build=BUILD, options=None):
             for device, _, found in _cached("sweep", library, cells, corner_name, build, options)}
 
 
-def results(library, cells, corner_name, build=BUILD, options=None):
-    """The results table of one library and corner, evaluated from the cache, with the floor flag."""
-    zero = floors(library, cells, corner_name, build, options)
-    zero = zero[~zero.drawn]
-    found = floor.Floors(kit.corner(corner_name).temp, dict(zip(zero.model, zero.junction_current)))
+def results(library, cells, corner_name, build=BUILD, options=None, flag_floor=True):
+    """The results table of one library and corner, evaluated from the cache, with the floor flag unless
+    flag_floor is false (a regression measures states only)."""
+    found = None
+    if flag_floor:
+        zero = floors(library, cells, corner_name, build, options)
+        zero = zero[~zero.drawn]
+        found = floor.Floors(kit.corner(corner_name).temp, dict(zip(zero.model, zero.junction_current)))
     rows = [states.evaluate(bench, state, corner_name, stored["raw"], stored["convergence"], found)
             for bench, state, stored in _cached("state", library, cells, corner_name, build, options)]
     return pd.DataFrame(rows, columns=states.COLUMNS)

@@ -11,6 +11,7 @@ import sys
 import tempfile
 
 from .errors import SessionError
+from .options import set_commands
 
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -71,7 +72,7 @@ def culprits(messages, lines):
 class Session:
     """One libngspice per process; libngspice keeps global state, so parallel work is parallel processes."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, settings=None):
         global _instance
         if _instance is not None:
             raise SessionError("this process already holds a libngspice session")
@@ -90,7 +91,7 @@ class Session:
         self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         _instance = self
-        for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+        for line in ["set num_threads=1", *(set_commands() if settings is None else settings)]:
             self.command(line)
         self.version = self._version()
 

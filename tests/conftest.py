@@ -7,8 +7,6 @@ from erleak import runner
 
 LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
 CELLS = ["nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8"]
-
-
 MAPPED = CELLS + ["buf_1", "nand2_1"]
 
 
@@ -22,9 +20,10 @@ def hot(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def characterized(tmp_path_factory):
-    """The six cells of both libraries measured once at tt_025C_1v80, into a build folder of the tests."""
+    """The eight cells of both libraries measured once at tt_025C_1v80, into a build folder of the tests, in
+    the same session decks as make lib's."""
     build = tmp_path_factory.mktemp("build")
-    failures = runner.characterize(LIBRARIES, CELLS, ["tt_025C_1v80"], build)
+    failures = runner.characterize(LIBRARIES, MAPPED, ["tt_025C_1v80"], build)
     assert failures == {}
     return build
 

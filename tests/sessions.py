@@ -10,6 +10,7 @@ from pathlib import Path
 
 from erleak import deck, kit, states
 from erleak.errors import RejectedState, SessionError
+from erleak.options import set_commands
 from erleak.session import Session
 
 CASES = Path(__file__).parent / "cases"
@@ -18,7 +19,7 @@ FAILED = re.compile(r"\berror\b|aborted|no convergence|singular matrix|timestep 
 
 def measure(libraries_cells, process, temp, vdd, wanted, options=None, commands=(), temp_after_load=None):
     """wanted holds (bench uid, state); each answer is a results row or the rejection's text."""
-    session = Session(Path(tempfile.mkdtemp(prefix="erleak-test-")))
+    session = Session(Path(tempfile.mkdtemp(prefix="erleak-test-")), set_commands(options))
     benches = [bench for library, cells in libraries_cells for bench in deck.benches(library, cells)]
     session.load(deck.session_deck(benches, process, temp, options))
     for command in commands:

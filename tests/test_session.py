@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from conftest import CELLS
+from conftest import MAPPED
 from erleak import kit, runner
 from sessions import batch, load_error, measure
 
@@ -14,7 +14,7 @@ HD = "sky130_fd_sc_hd"
 
 RUNS = {
     "abstol": ([(HD, ["nand3_1", "einvp_1"])], "tt", 25, 1.8, [("hd_nand3_1", "000")], {"abstol": 1e-18}),
-    "forced": ([(HD, ["einvp_1"])], "tt", 25, 1.8, [("hd_einvp_1", "00")], {"abstol": 1e-18},
+    "forced": ([(HD, ["einvp_1"])], "tt", 25, 1.8, [("hd_einvp_1", "00")], {"abstol": 1e-18, "itl1": 100},
                ["optran 1 0 0 100n 10u 0"]),
     "shared": ([(HD, ["nand3_1", "einvp_1"])], "tt", 25, 1.8,
                [("hd_einvp_1", "00"), ("hd_einvp_1", "10"), ("hd_nand3_1", "000")]),
@@ -40,8 +40,9 @@ def runs():
 
 def test_every_state_converges_without_fallback(characterized):
     for library in kit.LIBRARIES:
-        table = runner.results(library, CELLS, "tt_025C_1v80", characterized)
-        counts = [("nand3_1", 8), ("nor3_2", 8), ("a21oi_1", 8), ("mux2i_1", 8), ("einvp_1", 4), ("inv_8", 2)]
+        table = runner.results(library, MAPPED, "tt_025C_1v80", characterized)
+        counts = [("nand3_1", 8), ("nor3_2", 8), ("a21oi_1", 8), ("mux2i_1", 8), ("einvp_1", 4), ("inv_8", 2),
+                  ("buf_1", 2), ("nand2_1", 4)]
         expected = {f"{kit.SHORT[library]}_{cell}": count for cell, count in counts + [("einvp_1_held", 4)]}
         if library == HD:
             expected |= {f"hd_{cell}_cdl": count for cell, count in counts}

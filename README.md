@@ -6,9 +6,9 @@ The cells are nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1 and inv_8 of both libra
 
 einvp_1 with TE low is the `float` class: Z is left unconnected and settles where the leakage currents balance. Pin capacitance is charge over swing, each ramp of a transient integrated on its own, the largest over every side state; einvp_1's Z is measured with the driver off.
 
-Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states of the six cells must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. buf_1 and nand2_1 are each held to the same bound on their own median, and a written corner leaves out an added cell that misses it (hd ss_n40C_1v44 leaves out buf_1 at 278.6% and nand2_1 at 140.8%). In the run of 2026-12-19 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.0%). hdll ships no tt_100C_1v80 or tt_125C_1v80 Liberty and hd none at tt_125C_1v80, so those corners have no table to compare and are written.
+Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states of the six cells must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. buf_1 and nand2_1 are each held to the same bound on their own median, and a written corner leaves out an added cell that misses it (hd ss_n40C_1v44 leaves out buf_1 at 278.6% and nand2_1 at 140.8%). In the run of 2026-12-20 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.2%). hdll ships no tt_100C_1v80 or tt_125C_1v80 Liberty and hd none at tt_125C_1v80, so those corners have no table to compare and are written.
 
-`reports/kit_gate.md` gives the medians per cell, the shipped states that look wrong, and the causes of the misses as erleak measures them (run `make reports`, 2026-12-19, ngspice-45). At ff_100C_1v95 every state lies 7 to 43 times below the kit, in nearly the kit's order (rank correlation 0.97 in hd and 0.95 in hdll), and at hd tt_100C_1v80 1.3 to 96 times below. From 25 to 100 C the kit's hd table rises 272 times where erleak rises 14.6 times. At tt_025C_1v80 the bulk-carried states (GIDL and junction current) miss by a median of 76% in hd and the channel-carried ones by 26%. The kit's netlists carry no junction areas, so every junction has BSIM4's fixed floor of 1e-14 A. 23 of the 38 hd states at ss_n40C_1v44, the one corner that passes, read that floor and carry the flag `floor_limited`.
+`reports/kit_gate.md` gives the medians per cell, the shipped states that look wrong, and the causes of the misses as erleak measures them (run `make reports`, 2026-12-20, ngspice-45). At ff_100C_1v95 every state lies 7 to 43 times below the kit, in nearly the kit's order (rank correlation 0.97 in hd and 0.95 in hdll), and at hd tt_100C_1v80 1.3 to 96 times below. From 25 to 100 C the kit's hd table rises 272 times where erleak rises 14.6 times. At tt_025C_1v80 the bulk-carried states (GIDL and junction current) miss by a median of 76% in hd and the channel-carried ones by 26%. The kit's netlists carry no junction areas, so every junction has BSIM4's fixed floor of 1e-14 A. 23 of the 38 hd states at ss_n40C_1v44, the one corner that passes, read that floor and carry the flag `floor_limited`.
 
 ## Requirements
 
@@ -30,7 +30,7 @@ Both commands do all their own set-up on a fresh machine (a virtual environment 
 
 `make lib` ends with a summary that names every library corner, the file written for it or the reason it was left out. Cells, corners and libraries are chosen with make variables, for example `make lib CELLS="nand3_1 inv_8" CORNERS=tt_125C_1v80` or `LIBRARIES=sky130_fd_sc_hd`. Each `make lib` clears `build/liberty` and `build/lib`, so they hold the corners of the last run only.
 
-`make check` runs OpenSTA (sta 3.1.0) on every written library. `tests/cases/six_cells_<library>.v` holds one instance of each cell with every input a primary input, and eight vectors of `set_case_analysis` put state k (k modulo the cell's state count) on every cell, so all 38 states are visited. The Leakage column of `report_power`, for the design and for each instance, must lie within 5% of the results table (for einvp_1 with TE low, the float state); a miss fails CI. In the run of 2026-12-19 (`make check`) the worst per-instance error is 3.6e-6 at hd ss_n40C_1v44, 3.4e-6 at hd tt_125C_1v80, 3.6e-6 at hdll tt_100C_1v80 and 3.8e-6 at hdll tt_125C_1v80, the rounding of the six written digits.
+`make check` runs OpenSTA (sta 3.1.0) on every written library. `tests/cases/six_cells_<library>.v` holds one instance of each cell with every input a primary input, and eight vectors of `set_case_analysis` put state k (k modulo the cell's state count) on every cell, so all 38 states are visited. The Leakage column of `report_power`, for the design and for each instance, must lie within 5% of the results table (for einvp_1 with TE low, the float state); a miss fails CI. In the run of 2026-12-20 (`make check`) the worst per-instance error is 3.3e-6 at hd ss_n40C_1v44, 3.9e-6 at hd tt_125C_1v80, 3.5e-6 at hdll tt_100C_1v80 and 3.9e-6 at hdll tt_125C_1v80, the rounding of the six written digits.
 
 OpenSTA reads leakage in ways a user of these libraries must know. Each was measured with sta 3.1.0 on erleak's hd tt_125C_1v80 library (`tests/test_opensta.py` for the first three):
 
@@ -39,11 +39,11 @@ OpenSTA reads leakage in ways a user of these libraries must know. Each was meas
 - With `related_pg_pin : "VGND"` in the leakage groups it drops every when, and vectors 111 and 000 both report the mean.
 - An output with no timing arc keeps its default activity under case analysis: with every input of the six-cell netlist at 0, einvp_1 shows 0.286 uW of switching power on Z. The check therefore reads the Leakage column, not Total, and sets the inputs' activity to zero as well.
 
-`make map` maps `tests/cases/adder_mux.v` (a 4-bit adder and a 4:1 mux) onto every written library with Yosys (`read_liberty -lib`, `synth -flatten`, `abc -liberty`, `stat -liberty`) and proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. The cells are modelled by the kit's own Verilog functional models, read in place; the kit's combinational table primitives, which Yosys cannot read, are turned into Verilog with the same truth tables. In the run of 2026-12-19 (`make map`) the design maps onto 43 cells at hd tt_125C_1v80, hdll tt_100C_1v80 and hdll tt_125C_1v80 alike: 19 nand2_1, 13 inv_8, 7 nand3_1, 3 mux2i_1 and 1 a21oi_1. hd ss_n40C_1v44 lacks buf_1 and nand2_1 and stands in `signoff/pending`. ABC skips einvp_1 as a three-state cell, and a design's `en ? ~a : 1'bz` is folded into plain logic (one inv_8).
+`make map` maps `tests/cases/adder_mux.v` (a 4-bit adder and a 4:1 mux) onto every written library with Yosys (`read_liberty -lib`, `synth -flatten`, `abc -liberty`, `stat -liberty`) and proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. The cells are modelled by the kit's own Verilog functional models, read in place; the kit's combinational table primitives, which Yosys cannot read, are turned into Verilog with the same truth tables. In the run of 2026-12-20 (`make map`) the design maps onto 43 cells at hd tt_125C_1v80, hdll tt_100C_1v80 and hdll tt_125C_1v80 alike: 19 nand2_1, 13 inv_8, 7 nand3_1, 3 mux2i_1 and 1 a21oi_1. hd ss_n40C_1v44 lacks buf_1 and nand2_1 and stands in `signoff/pending`. ABC skips einvp_1 as a three-state cell, and a design's `en ? ~a : 1'bz` is folded into plain logic (one inv_8).
 
-`make stack` fits the closed-form stack model of "Leakage Power Estimation and Minimization in VLSI Circuits" (section 2) to single-device sweeps at each cell's own device sizes, predicts every state from the netlist, and writes `reports/stack_model.md` and `reports/stack_model.csv`. In the run of 2026-12-19 (`make stack`, ngspice-45) the median error at tt_125C_1v80 is 23.3%, 4.4% and 3.5% at stack depths 1, 2 and 3 in hd (33, 9 and 2 states of the eight cells) and 14.5%, 6.6% and 6.6% in hdll. At tt_025C_1v80 and ss_n40C_1v44 no device keeps enough points where its channel carries ten times its bulk current, so the model is out of scope there. The model gates nothing; a cell whose median error exceeds 50% at a corner must stand in `signoff/pending`, and `make stack` fails when the list disagrees.
+`make stack` fits the closed-form stack model of "Leakage Power Estimation and Minimization in VLSI Circuits" (section 2) to single-device sweeps at each cell's own device sizes, predicts every state from the netlist, and writes `reports/stack_model.md` and `reports/stack_model.csv`. In the run of 2026-12-20 (`make stack`, ngspice-45) the median error at tt_125C_1v80 is 23.3%, 4.4% and 3.5% at stack depths 1, 2 and 3 in hd (33, 9 and 2 states of the eight cells) and 14.5%, 6.6% and 6.6% in hdll. At tt_025C_1v80 and ss_n40C_1v44 no device keeps enough points where its channel carries ten times its bulk current, so the model is out of scope there. The model gates nothing; a cell whose median error exceeds 50% at a corner must stand in `signoff/pending`, and `make stack` fails when the list disagrees.
 
-`make search` finds the best and worst state of every cell and corner three ways on the measured tables (exhaustive search, the integer programme of section 4 of the same document, and its two-state heuristic of section 5) and writes `reports/state_search.md`. States within max(0.5%, 1e-17 A times VDD) of the extreme are tied. In the run of 2026-12-19 (`make search`, ngspice-45) the integer programme agrees with the exhaustive search everywhere, and the heuristic's pick lies outside the tie band in 22 of the 80 cell corners, for 7 of the 16 cells at one corner or more.
+`make search` finds the best and worst state of every cell and corner three ways on the measured tables (exhaustive search, the integer programme of section 4 of the same document, and its two-state heuristic of section 5) and writes `reports/state_search.md`. States within max(0.5%, 1e-17 A times VDD) of the extreme are tied. In the run of 2026-12-20 (`make search`, ngspice-45) the integer programme agrees with the exhaustive search everywhere, and the heuristic's pick lies outside the tie band in 22 of the 80 cell corners, for 7 of the 16 cells at one corner or more.
 
 `make reports` rewrites the short reports in `reports/` (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit) from the cached results.
 

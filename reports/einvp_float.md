@@ -1,25 +1,25 @@
 # einvp_1 float states
 
-With TE low the driver is off and Z is left unconnected, so Z settles where the leakage currents of the off pull-up and pull-down stacks balance. These states are written to Liberty. The two diagnostic states hold Z at 0 V and at VDD through an outside source; their power includes that source's and they are not written, because a leakage_power when cannot name an output. Figures from run make reports, 2026-12-19, ngspice-45.
+With TE low the driver is off and Z is left unconnected, so Z settles where the leakage currents of the off pull-up and pull-down stacks balance. These states are written to Liberty. The two diagnostic states hold Z at 0 V and at VDD through an outside source; their power includes that source's and they are not written, because a leakage_power when cannot name an output. Figures from run make reports, 2026-12-20, ngspice-45.
 
 | Library | Corner | when | V(Z) (V) | Float (pW) | Z held at 0 (pW) | Z held at VDD (pW) |
 |---|---|---|---:|---:|---:|---:|
 | sky130_fd_sc_hd | tt_025C_1v80 | !A&!TE | 1.476 | 0.1279 | 0.244 | 0.131 |
-| sky130_fd_sc_hd | tt_025C_1v80 | A&!TE | 0.4319 | 0.1654 | 2.795 | 0.2806 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | !A&!TE | 1.757 | 0.08746 | 0.1486 | 0.08777 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | A&!TE | 0.3454 | 0.1099 | 0.6656 | 0.1565 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | !A&!TE | 1.43 | 0.02891 | 0.05767 | 0.02882 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | A&!TE | 0.1044 | 0.05684 | 0.1134 | 0.05764 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | !A&!TE | 1.43 | 0.02893 | 0.05764 | 0.02879 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | A&!TE | 0.02235 | 0.03932 | 0.04216 | 0.05765 |
+| sky130_fd_sc_hd | tt_025C_1v80 | A&!TE | 0.4319 | 0.1653 | 2.795 | 0.2809 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | !A&!TE | 1.757 | 0.08759 | 0.1487 | 0.08769 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | A&!TE | 0.3454 | 0.1098 | 0.6656 | 0.1565 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | !A&!TE | 1.43 | 0.02888 | 0.05768 | 0.02882 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | A&!TE | 0.1044 | 0.05681 | 0.1134 | 0.05764 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | !A&!TE | 1.43 | 0.02874 | 0.05775 | 0.0288 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | A&!TE | 0.02235 | 0.03935 | 0.04216 | 0.05764 |
 | sky130_fd_sc_hd | ff_100C_1v95 | !A&!TE | 1.928 | 55.99 | 274.6 | 56 |
 | sky130_fd_sc_hd | ff_100C_1v95 | A&!TE | 0.4063 | 63.43 | 73.18 | 109.1 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | !A&!TE | 1.945 | 31.02 | 93.51 | 31.02 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | A&!TE | 1.008 | 43.53 | 48.74 | 56.81 |
-| sky130_fd_sc_hd | tt_100C_1v80 | !A&!TE | 1.692 | 7.244 | 13.79 | 7.268 |
+| sky130_fd_sc_hd | tt_100C_1v80 | !A&!TE | 1.692 | 7.244 | 13.79 | 7.267 |
 | sky130_fd_sc_hd | tt_100C_1v80 | A&!TE | 0.1698 | 7.782 | 9.717 | 17.57 |
 | sky130_fd_sc_hdll | tt_100C_1v80 | !A&!TE | 1.792 | 3.825 | 13.32 | 3.826 |
-| sky130_fd_sc_hdll | tt_100C_1v80 | A&!TE | 0.7655 | 5.721 | 6.641 | 8.659 |
+| sky130_fd_sc_hdll | tt_100C_1v80 | A&!TE | 0.7655 | 5.721 | 6.642 | 8.659 |
 | sky130_fd_sc_hd | tt_125C_1v80 | !A&!TE | 1.775 | 22.97 | 64.85 | 22.99 |
 | sky130_fd_sc_hd | tt_125C_1v80 | A&!TE | 0.3003 | 26.62 | 29.4 | 53 |
 | sky130_fd_sc_hdll | tt_125C_1v80 | !A&!TE | 1.795 | 12.52 | 60.32 | 12.52 |

@@ -1,12 +1,12 @@
 # Kit gate
 
-Each logic and float state that erleak measured is compared with the kit's leakage_power group whose when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the median error over the states of the specification's six cells is at most 50%. A cell added to them is held to the same bound on its own median and left out of a written corner where it misses. The figures come from run make reports, 2026-12-19, ngspice-45. Each kit_gate_<family>.png plots erleak/kit of every state on a log axis, with the band of the gate's 50% shaded.
+Each logic and float state that erleak measured is compared with the kit's leakage_power group whose when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the median error over the states of the specification's six cells is at most 50%. A cell added to them is held to the same bound on its own median and left out of a written corner where it misses. The figures come from run make reports, 2026-12-20, ngspice-45. Each kit_gate_<family>.png plots erleak/kit of every state on a log axis, with the band of the gate's 50% shaded.
 
 | Library | Corner | Status | States | Median | nand3_1 | nor3_2 | a21oi_1 | mux2i_1 | einvp_1 | inv_8 | buf_1 | nand2_1 |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | sky130_fd_sc_hd | tt_025C_1v80 | miss | 38 | 52.4% | 41.2% | 84.2% | 20.5% | 35.3% | 82.8% | 108.4% | 135.8% | 26.1% |
 | sky130_fd_sc_hdll | tt_025C_1v80 | miss | 38 | 69.4% | 85.4% | 70.0% | 63.8% | 58.3% | 227.2% | 127.9% | 84.5% | 61.3% |
-| sky130_fd_sc_hd | ss_n40C_1v44 | pass | 38 | 44.0% | 221.6% | 37.8% | 70.4% | 14.6% | 97.4% | 15.1% | 278.6% | 140.8% |
+| sky130_fd_sc_hd | ss_n40C_1v44 | pass | 38 | 44.2% | 222.5% | 37.8% | 70.4% | 14.6% | 97.4% | 15.1% | 278.6% | 140.8% |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | not compared | 0 |  |  |  |  |  |  |  |  |  |
 | sky130_fd_sc_hd | ff_100C_1v95 | miss | 38 | 92.8% | 92.2% | 92.1% | 93.3% | 93.8% | 95.4% | 91.5% | 95.8% | 92.0% |
 | sky130_fd_sc_hdll | ff_100C_1v95 | miss | 38 | 95.8% | 96.1% | 93.3% | 95.8% | 96.3% | 96.0% | 94.4% | 97.1% | 96.4% |
@@ -26,15 +26,15 @@ Shipped states more than 10 times off both the twin library's shipped state and 
 
 | Library | Corner | Cell | when | Shipped (pW) | Twin (pW) | erleak (pW) |
 |---|---|---|---|---:|---:|---:|
-| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | !A&!B&!C | 65.07 | 0.02263 | 0.04412 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | !A&B&!C | 6.648 | 0.03372 | 0.05589 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | A&!B&!C | 11.69 | 0.03936 | 0.07765 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | einvp_1 | A&!TE | 9.415 | 0.4579 | 0.1099 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | !A&!B&!C | 65.07 | 0.02263 | 0.04418 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | !A&B&!C | 6.648 | 0.03372 | 0.05595 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | A&!B&!C | 11.69 | 0.03936 | 0.0777 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | einvp_1 | A&!TE | 9.415 | 0.4579 | 0.1098 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nand2_1 | !A&!B | 6.599 | 0.03006 | 0.0444 |
 
 ## Why the gate misses
 
-Every figure in this part comes from run make reports, 2026-12-19, ngspice-45, with the kit's shipped Liberty read in place, over the states of the specification's six cells that the gate's median covers. A ratio is erleak over the kit for the same state.
+Every figure in this part comes from run make reports, 2026-12-20, ngspice-45, with the kit's shipped Liberty read in place, over the states of the specification's six cells that the gate's median covers. A ratio is erleak over the kit for the same state.
 
 ### Output level and rank
 
@@ -43,13 +43,13 @@ The states are split by the measured output: output high means the nfet network 
 | Library | Corner | Off network | States | Median ratio | Least | Greatest | Rank correlation |
 |---|---|---|---:|---:|---:|---:|---:|
 | sky130_fd_sc_hd | tt_025C_1v80 | both networks off | 2 | 0.337 | 0.313 | 0.361 | 0.68 |
-| sky130_fd_sc_hd | tt_025C_1v80 | nfet network off | 17 | 0.819 | 0.32 | 3.8 | 0.68 |
+| sky130_fd_sc_hd | tt_025C_1v80 | nfet network off | 17 | 0.818 | 0.32 | 3.8 | 0.68 |
 | sky130_fd_sc_hd | tt_025C_1v80 | pfet network off | 19 | 1.09 | 0.102 | 41.6 | 0.68 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | both networks off | 1 | 0.0117 | 0.0117 | 0.0117 | 0.11 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | nfet network off | 18 | 0.344 | 0.000678 | 5.7 | 0.11 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nfet network off | 18 | 0.344 | 0.000679 | 5.68 | 0.11 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | pfet network off | 19 | 1.09 | 0.219 | 11.4 | 0.11 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | nfet network off | 18 | 2.76 | 0.725 | 15.3 | 0.84 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | pfet network off | 20 | 0.845 | 0.0232 | 5.48 | 0.84 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | nfet network off | 18 | 2.76 | 0.725 | 15.3 | 0.83 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | pfet network off | 20 | 0.845 | 0.0232 | 5.48 | 0.83 |
 | sky130_fd_sc_hd | ff_100C_1v95 | both networks off | 1 | 0.0552 | 0.0552 | 0.0552 | 0.97 |
 | sky130_fd_sc_hd | ff_100C_1v95 | nfet network off | 18 | 0.0723 | 0.0248 | 0.0991 | 0.97 |
 | sky130_fd_sc_hd | ff_100C_1v95 | pfet network off | 19 | 0.0727 | 0.0394 | 0.143 | 0.97 |
@@ -77,7 +77,7 @@ A state is channel-carried where the smaller of |I(VPWR)| and |I(VGND)| (the off
 | sky130_fd_sc_hd | tt_025C_1v80 | channel | 10 | 25.9% | 0.741 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | bulk | 29 | 78.1% | 0.979 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | channel | 9 | 65.9% | 0.341 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | bulk | 38 | 44.0% | 1.42 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | bulk | 38 | 44.2% | 1.42 |
 | sky130_fd_sc_hd | ff_100C_1v95 | bulk | 1 | 85.7% | 0.143 |
 | sky130_fd_sc_hd | ff_100C_1v95 | channel | 37 | 92.8% | 0.0721 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | channel | 38 | 95.8% | 0.0417 |
@@ -88,22 +88,22 @@ The bulk-carried hd states at tt_025C_1v80, with the kit's value of the same sta
 
 | Cell | when | erleak (pW) | VPB share | Floor | Kit tt_025C_1v80 (pW) | Kit ss_n40C_1v44 (pW) | Kit ff_n40C_1v95 (pW) |
 |---|---|---:|---:|---|---:|---:|---:|
-| nand3_1 | !A&!B&!C | 0.0559 | 0% | floor | 0.02263 | 0.004445 | 0.008096 |
-| nand3_1 | !A&!B&C | 0.05871 | 0% | floor | 0.03956 | 0.004522 | 0.008227 |
-| nand3_1 | !A&B&!C | 0.07752 | 0% | floor | 0.03372 | 0.004621 | 0.008413 |
-| nand3_1 | A&!B&!C | 0.09216 | 0% | floor | 0.03936 | 0.007998 | 0.01481 |
+| nand3_1 | !A&!B&!C | 0.05592 | 0% | floor | 0.02263 | 0.004445 | 0.008096 |
+| nand3_1 | !A&!B&C | 0.05873 | 0% | floor | 0.03956 | 0.004522 | 0.008227 |
+| nand3_1 | !A&B&!C | 0.07753 | 0% | floor | 0.03372 | 0.004621 | 0.008413 |
+| nand3_1 | A&!B&!C | 0.0922 | 0% | floor | 0.03936 | 0.007998 | 0.01481 |
 | nand3_1 | A&B&C | 8.174 | 100% |  | 7.212 | 0.3544 | 18.62 |
 | nor3_2 | !A&!B&C | 5.449 | 100% |  | 7.942 | 0.2399 | 12.43 |
 | nor3_2 | !A&B&!C | 0.3428 | 97% |  | 2.288 | 0.02492 | 1.083 |
 | nor3_2 | !A&B&C | 5.445 | 100% |  | 0.2563 | 0.2348 | 12.39 |
-| nor3_2 | A&!B&!C | 0.3586 | 97% | floor | 2.159 | 0.02625 | 0.7453 |
+| nor3_2 | A&!B&!C | 0.3585 | 97% | floor | 2.159 | 0.02625 | 0.7453 |
 | nor3_2 | A&!B&C | 5.447 | 100% |  | 0.2589 | 0.2438 | 12.39 |
-| nor3_2 | A&B&!C | 0.3415 | 100% | floor | 0.2484 | 0.02437 | 1.08 |
+| nor3_2 | A&B&!C | 0.3412 | 100% | floor | 0.2484 | 0.02437 | 1.08 |
 | nor3_2 | A&B&C | 5.446 | 100% |  | 0.131 | 0.2366 | 12.4 |
 | a21oi_1 | !A1&!A2&B1 | 2.725 | 100% |  | 2.869 | 0.1199 | 6.21 |
 | a21oi_1 | !A1&A2&B1 | 2.725 | 100% |  | 2.869 | 0.1199 | 6.21 |
 | a21oi_1 | A1&!A2&B1 | 2.725 | 100% |  | 2.869 | 0.1199 | 6.21 |
-| a21oi_1 | A1&A2&!B1 | 0.2775 | 96% |  | 2.709 | 0.0182 | 0.9014 |
+| a21oi_1 | A1&A2&!B1 | 0.2776 | 96% |  | 2.709 | 0.0182 | 0.9014 |
 | a21oi_1 | A1&A2&B1 | 2.723 | 100% |  | 0.2865 | 4.263 | 6.266 |
 | mux2i_1 | !A0&!A1&S | 3.004 | 90% |  | 9.401 | 0.1377 | 6.284 |
 | mux2i_1 | !A0&A1&S | 5.62 | 100% |  | 11.52 | 0.2547 | 12.93 |
@@ -113,7 +113,7 @@ The bulk-carried hd states at tt_025C_1v80, with the kit's value of the same sta
 | mux2i_1 | A0&A1&S | 8.172 | 100% |  | 10.14 | 0.3604 | 18.65 |
 | einvp_1 | !A&!TE | 0.1279 | 42% | floor | 0.4082 | 0.03985 | 0.1059 |
 | einvp_1 | !A&TE | 4.291 | 95% |  | 1.13 | 0.01515 | 0.04069 |
-| einvp_1 | A&!TE | 0.1654 | 56% | floor | 0.4579 | 0.04051 | 0.1104 |
+| einvp_1 | A&!TE | 0.1653 | 56% | floor | 0.4579 | 0.04051 | 0.1104 |
 | einvp_1 | A&TE | 6.794 | 100% |  | 3.452 | 0.1245 | 6.223 |
 | inv_8 | A | 21.8 | 100% |  | 8.279 | 0.9336 | 49.59 |
 
@@ -125,11 +125,11 @@ hd is characterised from the kit's SPICE netlist, which has no sa, sb and sd, be
 
 | Corner | Off network | States | Median ratio | Least | Greatest |
 |---|---|---:|---:|---:|---:|
-| tt_025C_1v80 | both networks off | 2 | 0.688 | 0.684 | 0.691 |
+| tt_025C_1v80 | both networks off | 2 | 0.689 | 0.685 | 0.693 |
 | tt_025C_1v80 | nfet network off | 21 | 0.543 | 0.44 | 1.01 |
 | tt_025C_1v80 | pfet network off | 21 | 1.03 | 0.999 | 2 |
 | ss_n40C_1v44 | nfet network off | 22 | 0.999 | 0.993 | 1 |
-| ss_n40C_1v44 | pfet network off | 22 | 1 | 0.999 | 1.01 |
+| ss_n40C_1v44 | pfet network off | 22 | 1 | 1 | 1.01 |
 | ff_100C_1v95 | both networks off | 1 | 0.894 | 0.894 | 0.894 |
 | ff_100C_1v95 | nfet network off | 22 | 0.488 | 0.477 | 5.24 |
 | ff_100C_1v95 | pfet network off | 21 | 6.28 | 3.43 | 6.54 |

@@ -1,6 +1,6 @@
 # Pin capacitance against the kit
 
-erleak's pin capacitance is charge over swing: each ramp of a transient is integrated on its own, each charge is divided by VDD, and the larger over both ramps and every side state is written. The kit's figure is the pin's capacitance attribute in the shipped Liberty of the same corner. Figures from run make reports, 2026-12-19, ngspice-45; the full table is pin_capacitance.csv.
+erleak's pin capacitance is charge over swing: each ramp of a transient is integrated on its own, each charge is divided by VDD, and the larger over both ramps and every side state is written. The kit's figure is the pin's capacitance attribute in the shipped Liberty of the same corner. Figures from run make reports, 2026-12-20, ngspice-45; the full table is pin_capacitance.csv.
 
 | Library | Corner | Pins | Median error | Least | Greatest |
 |---|---|---:|---:|---:|---:|

@@ -1,6 +1,6 @@
 # Stack model
 
-The closed-form subthreshold model of "Leakage Power Estimation and Minimization in VLSI Circuits", section 2, is fitted to single-device sweeps at each cell's own device sizes and then predicts every logic and float state of the six cells. Every cell state is left out of the fit, which uses single devices only. Figures from run make stack, 2026-12-19, ngspice-45.
+The closed-form subthreshold model of "Leakage Power Estimation and Minimization in VLSI Circuits", section 2, is fitted to single-device sweeps at each cell's own device sizes and then predicts every logic and float state of the six cells. Every cell state is left out of the fit, which uses single devices only. Figures from run make stack, 2026-12-20, ngspice-45.
 
 The fit is least squares on the log of the channel current, the drain current less the bulk current, over Vgs from -0.3 V to 0, Vds from 3 vT to VDD and Vsb from 0 to VDD/2. Points under 3 vT of Vds or where the channel carries less than ten times the bulk current are dropped, and a device left with fewer than three Vgs, two Vds or two Vsb values is outside the model's scope at that corner. A state is predicted by solving the network of its off devices for its inner node voltages by KCL (equal current in a series chain, as sections 2.2 to 2.4 split Vds; parallel paths add), with the on devices as shorts and the measured output voltage. The measured figure is the off network's channel current, the smaller of |I(VPWR)| and |I(VGND)|. The depth is the least count of off devices on a path that carries it.
 
@@ -132,12 +132,12 @@ Section 3 of the document (Figures 2 to 5) orders the 3-input NAND by the count 
 | Cell | Corner | Measured, least first | Document | Least agrees | Groups in turn |
 |---|---|---|---|---|---|
 | nand3_1 | tt_025C_1v80 | 000 < 001 < 010 < 100 < 101 < 011 < 110 < 111 | {000} < {001, 010, 100} < {011, 101, 110} < {111} | yes | yes |
-| nand3_1 | ss_n40C_1v44 | 001 < 011 < 010 < 000 < 101 < 100 < 110 < 111 | {000} < {001, 010, 100} < {011, 101, 110} < {111} | no | no |
+| nand3_1 | ss_n40C_1v44 | 011 < 010 < 001 < 000 < 101 < 100 < 110 < 111 | {000} < {001, 010, 100} < {011, 101, 110} < {111} | no | no |
 | nand3_1 | ff_100C_1v95 | 000 < 100 < 001 < 010 < 110 < 101 < 011 < 111 | {000} < {001, 010, 100} < {011, 101, 110} < {111} | yes | yes |
 | nand3_1 | tt_100C_1v80 | 000 < 100 < 001 < 010 < 110 < 101 < 011 < 111 | {000} < {001, 010, 100} < {011, 101, 110} < {111} | yes | yes |
 | nand3_1 | tt_125C_1v80 | 000 < 100 < 001 < 010 < 110 < 101 < 011 < 111 | {000} < {001, 010, 100} < {011, 101, 110} < {111} | yes | yes |
 | nor3_2 | tt_025C_1v80 | 110 < 010 < 100 < 000 < 011 < 111 < 101 < 001 | {111} least | no |  |
-| nor3_2 | ss_n40C_1v44 | 010 < 110 < 000 < 100 < 001 < 111 < 011 < 101 | {111} least | no |  |
+| nor3_2 | ss_n40C_1v44 | 010 < 110 < 000 < 100 < 111 < 001 < 101 < 011 | {111} least | no |  |
 | nor3_2 | ff_100C_1v95 | 110 < 111 < 011 < 101 < 100 < 010 < 000 < 001 | {111} least | no |  |
 | nor3_2 | tt_100C_1v80 | 110 < 111 < 011 < 101 < 100 < 010 < 001 < 000 | {111} least | no |  |
 | nor3_2 | tt_125C_1v80 | 111 < 110 < 011 < 101 < 100 < 010 < 001 < 000 | {111} least | yes |  |

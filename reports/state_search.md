@@ -1,6 +1,6 @@
 # Best and worst state
 
-Each cell's least and greatest leakage state is found three ways on the measured table: exhaustive search, the integer programme of "Leakage Power Estimation and Minimization in VLSI Circuits" (section 4, solved with scipy.optimize.milp on values divided by the cell's largest state) and the two-state heuristic of section 5 (all inputs 0 against all inputs 1). States within max(0.5%, 1e-17 A times VDD) of the extreme are tied, and the lowest state among them is taken. The stack model's column ranks the states by their predicted channel current, and is empty where the model does not predict every state of the cell at that corner. Figures from run make search, 2026-12-19, ngspice-45.
+Each cell's least and greatest leakage state is found three ways on the measured table: exhaustive search, the integer programme of "Leakage Power Estimation and Minimization in VLSI Circuits" (section 4, solved with scipy.optimize.milp on values divided by the cell's largest state) and the two-state heuristic of section 5 (all inputs 0 against all inputs 1). States within max(0.5%, 1e-17 A times VDD) of the extreme are tied, and the lowest state among them is taken. The stack model's column ranks the states by their predicted channel current, and is empty where the model does not predict every state of the cell at that corner. Figures from run make search, 2026-12-20, ngspice-45.
 
 | Library | Corner | Cell | Best | ILP | Heuristic | Model | Worst | ILP | Heuristic | Model | Ties |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -12,7 +12,7 @@ Each cell's least and greatest leakage state is found three ways on the measured
 | sky130_fd_sc_hd | tt_025C_1v80 | inv_8 | 0 | 0 | 0 |  | 1 | 1 | 1 |  |  |
 | sky130_fd_sc_hd | tt_025C_1v80 | buf_1 | 0 | 0 | 0 |  | 0 | 0 | 0 |  | best with 1; worst with 1 |
 | sky130_fd_sc_hd | tt_025C_1v80 | nand2_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
-| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  |  |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nand3_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  | best with 001 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nor3_2 | 110 | 110 | 000 |  | 001 | 001 | 111 |  |  |
 | sky130_fd_sc_hdll | tt_025C_1v80 | a21oi_1 | 000 | 000 | 000 |  | 001 | 001 | 111 |  | worst with 011 101 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | mux2i_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  |  |
@@ -29,8 +29,8 @@ Each cell's least and greatest leakage state is found three ways on the measured
 | sky130_fd_sc_hd | ss_n40C_1v44 | buf_1 | 0 | 0 | 0 |  | 0 | 0 | 0 |  | best with 1; worst with 1 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nand2_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  | best with 01 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | nand3_1 | 000 | 000 | 000 |  | 111 | 111 | 111 |  | best with 001 010 011 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | nor3_2 | 001 | 001 | 111 |  | 100 | 100 | 000 |  | best with 011 101 111 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | 001 | 001 | 111 |  | 100 | 100 | 000 |  | best with 011 101 111; worst with 110 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | nor3_2 | 001 | 001 | 111 |  | 100 | 100 | 000 |  | best with 011 101 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | 001 | 001 | 111 |  | 100 | 100 | 000 |  | best with 011 101; worst with 110 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | mux2i_1 | 000 | 000 | 000 |  | 011 | 011 | 111 |  |  |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | einvp_1 | 00 | 00 | 00 |  | 11 | 11 | 11 |  |  |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | inv_8 | 0 | 0 | 0 |  | 1 | 1 | 1 |  |  |
@@ -94,13 +94,15 @@ The heuristic's pick lies outside the band of the exhaustive one in 22 of 80 cel
 | Library | Corner | Cell | Sense | Heuristic (pW) | Exhaustive (pW) | Cause |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd | tt_025C_1v80 | nor3_2 | best | 000 (1.33) | 010 (0.3428) | p_vpwr carries the difference (+1.32 pW); off in 000: X0 X4 X7 X8 X9 X11; off in 010: X3 X5 X7 X8 X9 X11 |
-| sky130_fd_sc_hd | tt_025C_1v80 | a21oi_1 | best | 000 (0.2805) | 110 (0.2775) | p_vpwr carries the difference (+0.269 pW); off in 000: X0 X3 X5; off in 110: X1 X3 X4 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | nor3_2 | best | 000 (0.5856) | 110 (0.2011) | p_vpwr carries the difference (+0.583 pW); off in 000: XMMN0 XMMN1 XMMN2; off in 110: XMMP0 XMMP1 XMMN2 |
+| sky130_fd_sc_hd | tt_025C_1v80 | a21oi_1 | best | 000 (0.2805) | 110 (0.2776) | p_vpwr carries the difference (+0.269 pW); off in 000: X0 X3 X5; off in 110: X1 X3 X4 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nor3_2 | best | 000 (0.5856) | 110 (0.2012) | p_vpwr carries the difference (+0.583 pW); off in 000: XMMN0 XMMN1 XMMN2; off in 110: XMMP0 XMMP1 XMMN2 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nor3_2 | worst | 111 (1.244) | 001 (1.258) | p_vpwr carries the difference (-0.0379 pW); off in 111: XMMP0 XMMP1 XMMP2; off in 001: XMMP2 XMMN0 XMMN1 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | a21oi_1 | worst | 111 (0.6241) | 001 (0.6291) | p_vpwr carries the difference (-0.0165 pW); off in 111: XMMPA0 XMMPA1 XMMPB0; off in 001: XMMPB0 XMMNA0 XMMNA1 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | nor3_2 | worst | 000 (0.08647) | 100 (0.1442) | p_vpb carries the difference (-0.144 pW); off in 000: XMMN0 XMMN1 XMMN2; off in 100: XMMP0 XMMN1 XMMN2 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | worst | 000 (0.02881) | 100 (0.05758) | p_vpwr carries the difference (-0.0288 pW); off in 000: XMMNA0 XMMNA1 XMMNB0; off in 100: XMMPA0 XMMNA1 XMMNB0 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | mux2i_1 | worst | 111 (0.083) | 011 (0.0985) | p_vpb carries the difference (-0.0155 pW); off in 111: XMMNA01 XMMPA00 XMMPA01 XMMPA11 XMMIP1; off in 011: XMMNA00 XMMNA01 XMMPA00 XMMPA11 XMMIP1 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | nor3_2 | best | 111 (0.05569) | 001 (0.05535) | p_vpb carries the difference (+0.00033 pW); off in 111: XMMP0 XMMP1 XMMP2; off in 001: XMMP2 XMMN0 XMMN1 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | nor3_2 | worst | 000 (0.08648) | 100 (0.1442) | p_vpb carries the difference (-0.144 pW); off in 000: XMMN0 XMMN1 XMMN2; off in 100: XMMP0 XMMN1 XMMN2 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | best | 111 (0.02785) | 001 (0.02767) | p_vpb carries the difference (+0.000175 pW); off in 111: XMMPA0 XMMPA1 XMMPB0; off in 001: XMMPB0 XMMNA0 XMMNA1 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | worst | 000 (0.0288) | 100 (0.0576) | p_vpwr carries the difference (-0.0288 pW); off in 000: XMMNA0 XMMNA1 XMMNB0; off in 100: XMMPA0 XMMNA1 XMMNB0 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | mux2i_1 | worst | 111 (0.083) | 011 (0.09849) | p_vpb carries the difference (-0.0155 pW); off in 111: XMMNA01 XMMPA00 XMMPA01 XMMPA11 XMMIP1; off in 011: XMMNA00 XMMNA01 XMMPA00 XMMPA11 XMMIP1 |
 | sky130_fd_sc_hd | ff_100C_1v95 | nor3_2 | best | 111 (32.25) | 110 (29.97) | p_vpb carries the difference (+15.3 pW); off in 111: X1 X2 X3 X5 X6 X10; off in 110: X2 X3 X5 X6 X9 X11 |
 | sky130_fd_sc_hd | ff_100C_1v95 | nor3_2 | worst | 000 (450.9) | 001 (739.7) | p_vpwr carries the difference (-270 pW); off in 000: X0 X4 X7 X8 X9 X11; off in 001: X0 X1 X4 X7 X8 X10 |
 | sky130_fd_sc_hd | ff_100C_1v95 | a21oi_1 | worst | 000 (81.14) | 110 (435.4) | p_vpwr carries the difference (-353 pW); off in 000: X0 X3 X5; off in 110: X1 X3 X4 |
