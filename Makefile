@@ -8,7 +8,7 @@ PYTHON    := $(VENV)/bin/python
 BUILD     := build
 ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
 
-.PHONY: lib check map test setup characterize liberty reports stack search clean
+.PHONY: lib check map test setup characterize liberty reports stack search baseline regress no-change clean
 
 # Only the corners that erleak liberty wrote (those that pass the kit gate, and those the kit ships
 # no Liberty for) are merged: one header, the cell fragments, the closing brace, then the header check.
@@ -32,6 +32,18 @@ check: lib
 # adder_mux mapped by Yosys onto every written library, proved equal to its RTL with the kit's cell models
 map: lib
 	$(ERLEAK) map $(ARGS)
+
+# The regression: baselines from the cached results, a check that nothing moved, and the report of
+# the fixed list of changes
+baseline: characterize
+	$(ERLEAK) baseline --libraries $(LIBRARIES) --cells $(CELLS) --corners tt_025C_1v80 tt_125C_1v80 --build $(BUILD)
+
+no-change: setup
+	$(ERLEAK) regress --libraries $(LIBRARIES) --build $(BUILD)
+
+regress: setup
+	$(ERLEAK) regression-report --libraries $(LIBRARIES) --build $(BUILD) \
+	    --run "make regress, $$(date -u +%Y-%m-%d), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)"
 
 setup: $(VENV)/.installed
 

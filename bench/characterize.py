@@ -8,7 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from erleak import capacitance, deck, kit, states
+from erleak import capacitance, deck, kit, runner, states
 from erleak.options import spice_options
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,6 +94,21 @@ def erleak_row(build, bench, suffix, match):
     return found[0]
 
 
+def total_jobs():
+    """Every job of every session: states, transients, and the floor and sweep devices."""
+    version = runner.ngspice_version()
+    return sum(len(runner.session_jobs(corner, library, CELLS, None, version)[2])
+               for corner in CORNERS for library in LIBRARIES)
+
+
+def write_section(path, heading, text):
+    """Replace the section under heading in the benchmark report, or add it; other sections stay."""
+    old = path.read_text() if path.exists() else "# Benchmarks\n"
+    pattern = re.compile(rf"^{re.escape(heading)}.*?(?=^## |\Z)", re.M | re.S)
+    new = pattern.sub(lambda match: text, old) if pattern.search(old) else old.rstrip("\n") + "\n\n" + text
+    path.write_text(new)
+
+
 def main():
     version = ngspice_version()
     cores = os.cpu_count()
@@ -110,7 +125,7 @@ def main():
 
     with tempfile.TemporaryDirectory() as temporary:
         build, folder = Path(temporary) / "build", Path(temporary) / "batch"
-        erleak_seconds = erleak_time(build, total_states + total_transients)
+        erleak_seconds = erleak_time(build, total_jobs())
         folder.mkdir()
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
         runs, current_differences, capacitance_differences = [], [], []
@@ -148,7 +163,7 @@ def main():
     summary = ["| Item | Simulations | Wall time |", "|---|---:|---:|"]
     summary += [f"| {item} | {count} | {seconds:.1f} s |" for item, count, seconds in rows]
 
-    report = f"""# Characterisation time: erleak against one ngspice batch run per simulation
+    report = f"""## Characterisation time: erleak against one ngspice batch run per simulation
 
 The run covers {', '.join(CELLS)} of {' and '.join(LIBRARIES)} at {', '.join(CORNERS)}: {len(benches)} benches (einvp_1 has a second bench with Z held, whose states are diagnostics but are simulated too), {total_states} leakage states (one `op` each) and {total_transients} pin-capacitance transients (one `tran` per pin and side state).
 
@@ -169,7 +184,7 @@ The sampled batch runs read the same ground current (VGND plus VNB) as erleak's 
 The batch runs used {version}. The run was on {datetime.date.today().isoformat()}, made by `.venv/bin/python bench/characterize.py`.
 """
     (ROOT / "reports").mkdir(exist_ok=True)
-    (ROOT / "reports" / "benchmark.md").write_text(report)
+    write_section(ROOT / "reports" / "benchmark.md", "## Characterisation time", report)
 
 
 if __name__ == "__main__":

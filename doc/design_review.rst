@@ -114,8 +114,11 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
    * - R12
      - With the baseline corner changed from tt to ss, only three hd states move by more than 1 pA at 25 C.
      - medium
-     - Not built yet: baselines at tt_125C_1v80.
-     - Listed as ``erleak:fault:baseline_tt_to_ss``.
+     - Baselines at tt_125C_1v80 as well as tt_025C_1v80, for the eight cells of both libraries
+       (``baselines/``, written by ``make baseline``).
+     - The [[fault]] entry ``baseline_tt_to_ss`` in both sign-off configurations runs ``make no-change`` on a
+       copy whose tt_125C_1v80 is simulated at ss; it expects a flagged state at tt_125C_1v80 (hd a21oi_1 110
+       moves -89.5%, -46.2 pA), so the catch is the flag rule.
 
 Cases from the second review
 ----------------------------
@@ -270,4 +273,20 @@ The second review of the plan (S1 to S5) came after the first build. Those whose
      - ``test_nand2_written_as_or_is_not_equivalent``, and the [[fault]] entry ``nand2_or_function`` in both
        sign-off configurations, which runs ``make map`` on a copy with ``tests/faults/nand2_or_function.patch``.
 
-S1 and S4 belong to the regression engine, which is not built yet (``erleak:step:regression``).
+   * - S1
+     - A header mismatch stopped every planted regression fault before a state was compared.
+     - ``erleak regress`` always computes and flags every state's move; it prints each header difference
+       above the deltas as the stated cause, marked requested where the one change asked for it, and an
+       unrequested difference makes the exit status 1 even where no state moves.
+     - ``test_unrequested_difference_is_named_and_the_deltas_still_come``,
+       ``test_command_exits_1_and_prints_the_field``, and the three regression faults, whose ``says`` name a
+       flagged state (hd nand3_1 011 at tt_125C_1v80 moves -19.4% with the A nfet doubled; a fresh batch
+       deck of the changed netlist reads the same current within 0.5%, ``test_long_nfet_delta_against_a_fresh_batch_deck``).
+       In hdll the same fault moves that state -7.0% (-0.86 pA), under the 1 pA floor: only the header
+       catches it, and ``erleak:fault:nand3_nfet_length_hdll_flag`` lists the miss.
+   * - S4
+     - ngbehavior was set outside the option string, so a changed mode found every row cached.
+     - Every ``set`` that can change a solution (ngbehavior and ng_nomodcheck) is part of the option string,
+       and so of every cache key and baseline header; the session sets them from the same options.
+     - ``test_changed_mode_misses_the_cache``; ``make regress`` runs ngbehavior left at its default, which
+       flags 21 hdll states and no hd state at the two baseline corners (``reports/regression.md``).

@@ -5,8 +5,16 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import configs, kit, liberty, mapping, opensta, reference, report, runner, search, stacks
+import importlib
+
+from . import kit, runner
 from .errors import ErleakError
+
+
+def _load(*names):
+    """Modules imported when a command needs them: scipy, sympy and the Liberty parser take seconds to
+    import, and a regression that finds everything cached must not wait for them."""
+    return [importlib.import_module(f"erleak.{name}") for name in names]
 
 
 def _common(parser):
@@ -40,11 +48,13 @@ def characterize(args):
 
 def written(gate):
     """A corner is written where the kit gate holds, and where the kit ships no Liberty to compare."""
+    reference, = _load("reference")
     return gate.passed or gate.reason == reference.NO_LIBERTY
 
 
 def write_liberty(args):
     """Fragments of every corner that is written; build/liberty holds this run's corners only."""
+    configs, liberty, reference = _load("configs", "liberty", "reference")
     shutil.rmtree(args.build / "liberty", ignore_errors=True)
     decisions = []
     for library in args.libraries:
@@ -88,6 +98,7 @@ def summary(decisions, build):
 
 
 def check_header(args):
+    liberty, = _load("liberty")
     problems = liberty.check_header(args.lib, args.library, args.corner)
     if problems:
         raise ErleakError(f"{args.lib}: the header disagrees with the kit or the corner table:\n  " + "\n  ".join(problems))
@@ -95,22 +106,26 @@ def check_header(args):
 
 
 def write_reports(args):
+    report, = _load("report")
     for path in report.write(args.build, args.cells, args.corners, args.run, args.folder):
         runner.progress(f"wrote {path}")
 
 
 def stack_model(args):
+    stacks, = _load("stacks")
     for path in stacks.write(args.build, args.libraries, args.cells, args.corners, args.run, args.folder):
         runner.progress(f"wrote {path}")
 
 
 def search_states(args):
+    search, = _load("search")
     paths, found = search.write(args.build, args.libraries, args.cells, args.corners, args.run, args.folder)
     for path in paths:
         runner.progress(f"wrote {path}")
 
 
 def opensta_check(args):
+    opensta, = _load("opensta")
     agreements, problems = opensta.check(args.build, args.libraries, args.cells, args.corners)
     if not agreements:
         raise ErleakError("no written library to check among the requested corners")
@@ -125,6 +140,7 @@ def opensta_check(args):
 
 
 def map_design(args):
+    mapping, = _load("mapping")
     mappings, problems = mapping.check(args.build, args.libraries, args.corners)
     for item in mappings:
         counts = ", ".join(f"{count} {cell.split('__')[-1]}" for cell, count in sorted(item.cells.items()))
@@ -134,6 +150,50 @@ def map_design(args):
         raise ErleakError("the Yosys mapping failed:\n  " + "\n  ".join(problems))
     if not mappings:
         raise ErleakError("no written library among the requested corners could be mapped")
+
+
+def write_baselines(args):
+    regress, = _load("regress")
+    for path in regress.write_baselines(args.build, args.libraries, args.cells, args.corners):
+        runner.progress(f"wrote {path}")
+
+
+def change_of(args):
+    """The one change of a regression, as (kind, value), or None."""
+    asked = [(kind, getattr(args, kind)) for kind in ("process", "temp", "vdd", "models", "netlist", "gmin", "abstol",
+                                                      "reltol", "ngbehavior") if getattr(args, kind) is not None]
+    if len(asked) > 1:
+        raise ErleakError(f"a regression takes one change at a time, not {', '.join(kind for kind, _ in asked)}")
+    if not asked:
+        return None
+    kind, value = asked[0]
+    if kind == "process":
+        if value not in ("tt", "ss", "ff", "sf", "fs"):
+            raise ErleakError(f"unknown process corner {value!r}; known: tt, ss, ff, sf, fs")
+    if kind == "netlist":
+        library, equals, path = value.partition("=")
+        if not equals:
+            raise ErleakError("--netlist takes LIBRARY=PATH")
+        value = (kit.library(library), path)
+    if kind == "ngbehavior" and value == "default":
+        return "ngbehavior", None
+    return kind, value
+
+
+def regression(args):
+    regress, = _load("regress")
+    change = change_of(args)
+    outcome = regress.regress(args.build, change, args.libraries, args.cells, args.corners, jobs=args.jobs)
+    for line in regress.summary(outcome, change):
+        print(line)
+    if outcome.failed:
+        raise ErleakError(f"{len(outcome.flagged)} states moved by more than {regress.SHARE:.0%} or "
+                          f"{regress.FLOOR / 1e-12:g} pA, and {len(outcome.unrequested)} header fields differ unasked")
+
+
+def regression_report(args):
+    regress, = _load("regress")
+    runner.progress(f"wrote {regress.write_report(args.build, args.run, args.libraries, jobs=args.jobs)}")
 
 
 def clean(args):
@@ -193,6 +253,34 @@ def main(argv=None):
     command = commands.add_parser("map", help="map a small design onto every written library with Yosys and prove it")
     _common(command)
     command.set_defaults(handler=map_design)
+
+    command = commands.add_parser("baseline", help="write the regression baselines from the cached results")
+    _common(command)
+    command.set_defaults(handler=write_baselines)
+
+    command = commands.add_parser("regress", help="re-run the baselines' states with at most one change and compare")
+    command.add_argument("--libraries", nargs="+", metavar="LIBRARY")
+    command.add_argument("--cells", nargs="+", metavar="CELL")
+    command.add_argument("--corners", nargs="+", metavar="CORNER")
+    command.add_argument("--build", type=Path, default=runner.BUILD)
+    command.add_argument("--jobs", type=int, default=8)
+    command.add_argument("--process", help="tt, ss, ff, sf or fs in place of the baseline's")
+    command.add_argument("--temp", type=float, help="temperature in C")
+    command.add_argument("--vdd", type=float, help="supply in V")
+    command.add_argument("--models", help="another model library, such as libs.tech/ngspice/sky130.lib.spice")
+    command.add_argument("--netlist", help="LIBRARY=PATH, another netlist for one library")
+    command.add_argument("--gmin", type=float)
+    command.add_argument("--abstol", type=float)
+    command.add_argument("--reltol", type=float)
+    command.add_argument("--ngbehavior", help="a compatibility mode, or 'default' to leave it unset")
+    command.set_defaults(handler=regression)
+
+    command = commands.add_parser("regression-report", help="run the fixed list of changes and write reports/regression.md")
+    command.add_argument("--libraries", nargs="+", metavar="LIBRARY")
+    command.add_argument("--build", type=Path, default=runner.BUILD)
+    command.add_argument("--jobs", type=int, default=8)
+    command.add_argument("--run", required=True, help="how the figures were made, named in the report")
+    command.set_defaults(handler=regression_report)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     command.add_argument("--build", type=Path, default=runner.BUILD)

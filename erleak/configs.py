@@ -3,7 +3,7 @@
 import tomllib
 from pathlib import Path
 
-from . import liberty
+from . import kit
 from .errors import KitError
 
 CONFIGS = {"sky130_fd_sc_hd": "signoff/erleak_hd.toml", "sky130_fd_sc_hdll": "signoff/erleak_hdll.toml"}
@@ -76,7 +76,7 @@ def problems(decisions, root=Path(".")):
         config = CONFIGS[library]
         name = Path(config).stem
         libs = listed_libs(root / config).get(corner)
-        lib = f"build/lib/{liberty.library_name(library, corner)}.lib"
+        lib = f"build/lib/{kit.library_name(library, corner)}.lib"
         row = rows.get(f"{name}:liberty:{corner}/present")
         if libs is None:
             found.append(f"{config} has no corner {corner}")

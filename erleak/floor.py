@@ -3,7 +3,7 @@
 import dataclasses
 import math
 
-from . import netlist, stack_model
+from . import kit, netlist
 from .errors import RejectedState
 
 # The kit's netlists carry no junction areas, and with zero area BSIM4 gives every junction a fixed
@@ -19,7 +19,7 @@ class Floors:
     current: dict       # model name: A per junction, zero junction area
 
     def thermal_voltage(self):
-        return stack_model.thermal_voltage(self.temp)
+        return kit.thermal_voltage(self.temp)
 
 
 def measure(session, device, vdd, corner_name):

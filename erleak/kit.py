@@ -35,6 +35,18 @@ CORNERS = {corner.name: corner for corner in (
 )}
 
 
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5     # V/K
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+
+
+def library_name(library, corner_name):
+    """The name of a written library, and of its file under build/lib."""
+    return f"erleak_{library}__{corner_name}"
+
+
 def corner(name):
     """A corner of the table by name; a Corner made elsewhere (a regression's changed one) passes as it is."""
     if isinstance(name, Corner):

@@ -93,8 +93,7 @@ def unit_value(text):
 
 # WRITING
 
-def library_name(library, corner_name):
-    return f"erleak_{library}__{corner_name}"
+library_name = kit.library_name
 
 
 def write_header(library, corner_name, facts):

@@ -10,6 +10,7 @@ import sympy
 from liberty.parser import parse_boolean_function, parse_liberty
 
 from . import kit, liberty
+from .states import WRITTEN
 from .errors import ErleakError, KitError, LibertyError
 
 LIMIT = 0.5
@@ -18,7 +19,7 @@ LIMIT = 0.5
 # mapping) is held to LIMIT on its own median and left out where it misses, never chosen by its error.
 SPECIFICATION_CELLS = ("nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8")
 FINDING_RATIO = 10.0
-COMPARED = ("logic", "float")
+COMPARED = WRITTEN
 SHIPPED_CORNERS = {"sky130_fd_sc_hd": ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_100C_1v80"),
                    "sky130_fd_sc_hdll": ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")}
 TWINS = {"sky130_fd_sc_hd": "sky130_fd_sc_hdll", "sky130_fd_sc_hdll": "sky130_fd_sc_hd"}

@@ -5,11 +5,9 @@ import dataclasses
 import math
 
 import numpy as np
-from scipy import optimize
 
+from . import kit
 from .errors import ErleakError
-
-BOLTZMANN_OVER_CHARGE = 8.617333262e-5     # V/K
 
 # Below 3 vT the factor 1 - exp(-Vds/vT) is near zero and ngspice returns numerical zeros of either
 # sign. Below ten times the bulk current the channel is a small difference of two large currents.
@@ -35,8 +33,7 @@ class SolveError(ErleakError):
     pass
 
 
-def thermal_voltage(temp_c):
-    return BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+thermal_voltage = kit.thermal_voltage
 
 
 # DEVICE MODEL
@@ -137,7 +134,10 @@ def fit(vgs, vds, vsb, i_drain, i_bulk, vt, where, start_n=1.5):
         drive = (vgs - gamma * vsb + eta * vds) / (n * vt)
         return np.column_stack([np.ones(kept), -drive / n, vds / (n * vt), -vsb / (n * vt)])
 
-    # Least squares
+    # Least squares; scipy.optimize is imported here, because importing it costs a second that
+    # every erleak command would otherwise pay
+    from scipy import optimize
+
     start = [float(np.mean(target - vgs / (start_n * vt))), start_n, 0.0, 0.0]
     names = ["n", "eta", "gamma"]
     lower = [-np.inf] + [BOUNDS[name][0] for name in names]

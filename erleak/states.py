@@ -7,6 +7,7 @@ from . import floor, kit
 from .errors import RejectedState
 from .options import INPUT_CURRENT_LIMIT, KCL_FLOOR, KCL_RELATIVE, NEGATIVE_POWER_LIMIT
 
+WRITTEN = ("logic", "float")     # the classes written to Liberty; held and view rows are diagnostics
 SUPPLIES = ("VPWR", "VPB")
 GROUNDS = ("VGND", "VNB")
 

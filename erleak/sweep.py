@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from .errors import RejectedState
-from .stack_model import thermal_voltage
+from .kit import thermal_voltage
 
 VGS_POINTS, VDS_POINTS, VSB_POINTS = 7, 6, 4
 VGS_LOW = -0.3      # V; the upper devices of an off stack sit at Vgs = -Vx

@@ -45,6 +45,24 @@ OpenSTA reads leakage in ways a user of these libraries must know. Each was meas
 
 `make search` finds the best and worst state of every cell and corner three ways on the measured tables (exhaustive search, the integer programme of section 4 of the same document, and its two-state heuristic of section 5) and writes `reports/state_search.md`. States within max(0.5%, 1e-17 A times VDD) of the extreme are tied. In the run of 2026-12-20 (`make search`, ngspice-45) the integer programme agrees with the exhaustive search everywhere, and the heuristic's pick lies outside the tie band in 22 of the 80 cell corners, for 7 of the 16 cells at one corner or more.
 
+## Regression
+
+The regression holds every later change of model, option or corner against committed baselines. `baselines/<library>/<cell>/<corner>.csv` holds, per state of the eight cells at tt_025C_1v80 and tt_125C_1v80, p_total, p_vpwr, p_vpb, p_inputs and the total supply current, under a header line with the corner, the option string, the model and netlist digests and the ngspice version. `make baseline` writes them from the cached results.
+
+`.venv/bin/erleak regress` re-runs the baselines' states with at most one change and compares the supply current of each state:
+
+| Change | Option |
+|---|---|
+| process corner | `--process tt`, `ff`, `ss`, `sf` or `fs` |
+| temperature, supply | `--temp -40`, `--vdd 1.98` |
+| model library | `--models PATH` |
+| netlist | `--netlist sky130_fd_sc_hd=PATH` |
+| simulator option | `--gmin`, `--abstol`, `--reltol`, `--ngbehavior MODE` (`default` leaves it unset) |
+
+A state is flagged when its current moves by more than 3% or 1 pA, whichever is larger. Every header field that differs is printed above the deltas, as requested where the change asked for it and unrequested otherwise. The command exits 1 when a state is flagged or a field differs unrequested, and prints the flagged states first, worst first. With nothing changed it simulates nothing, since every job is looked up in the cache before any session starts. `bench/regression.py` measured 1.17 to 1.35 s for that on 2026-12-20, and 9.8 s for a changed gmin at one corner, which starts one session per library (`reports/benchmark.md`). CI runs `make no-change`, the regression with no change, on the libraries it has just built.
+
+`make regress` runs a fixed list of changes (every process corner, the three temperatures, VDD plus and minus 10%, gmin 1e-12, abstol 1e-12, reltol 1e-3, ngbehavior left at its default and the older model set in libs.tech/ngspice) and writes `reports/regression.md`.
+
 `make reports` rewrites the short reports in `reports/` (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit) from the cached results.
 
 The command line is `.venv/bin/erleak` once `make` has set up the environment (`.venv/bin/erleak --help` lists its subcommands). Every subcommand takes `--build`, which defaults to `./build` relative to the current folder.

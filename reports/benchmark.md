@@ -1,4 +1,6 @@
-# Characterisation time: erleak against one ngspice batch run per simulation
+# Benchmarks
+
+## Characterisation time: erleak against one ngspice batch run per simulation
 
 The run covers nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1, inv_8 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95, tt_125C_1v80: 14 benches (einvp_1 has a second bench with Z held, whose states are diagnostics but are simulated too), 336 leakage states (one `op` each) and 440 pin-capacitance transients (one `tran` per pin and side state).
 
@@ -40,3 +42,11 @@ The batch estimate is the mean `op` run times the 336 states plus the mean `tran
 The sampled batch runs read the same ground current (VGND plus VNB) as erleak's results table within 4.2e-06 relative, and the same rising capacitance as erleak's capacitance table within 1.8e-03 relative.
 
 The batch runs used ngspice-45. The run was on 2026-12-19, made by `.venv/bin/python bench/characterize.py`.
+
+## Regression time
+
+`erleak regress` with nothing changed compares 176 states of 32 baselines and simulates nothing: every job is found in the cache before any session starts. Over 5 runs its wall time was 1.17 to 1.35 s (median 1.25 s), Python start-up included.
+
+`erleak regress --gmin 1e-12 --corners tt_125C_1v80` into a build folder that held only that corner's rows started one session per library (92 and 48 states to simulate), each parsing the model library once, and took 9.8 s of wall time on a machine of 8 cores.
+
+The figures come from `.venv/bin/python bench/regression.py` on 2026-12-20, after `make lib`.
