@@ -89,7 +89,7 @@ def summary(decisions, build):
     lines = [f"erleak liberty: {sum(written for _, _, written, _ in decisions)} of {len(decisions)} library corners written"]
     for library, corner, written, gate in decisions:
         if written:
-            lines.append(f"  written   {library} {corner}: {build / 'lib' / liberty.library_name(library, corner)}.lib ({gate.reason})")
+            lines.append(f"  written   {library} {corner}: {build / 'lib' / kit.library_name(library, corner)}.lib ({gate.reason})")
             lines += [f"    without {cell} (its own median {value:.1%}); listed in signoff/pending"
                       for cell, value in gate.left_out.items()]
         else:
@@ -132,8 +132,10 @@ def opensta_check(args):
     for library, corner in dict.fromkeys((item.library, item.corner) for item in agreements):
         items = [item for item in agreements if (item.library, item.corner) == (library, corner)]
         instance, design = opensta.worst(items), opensta.worst(items, instance=False)
-        print(f"opensta {library} {corner}: {len(items)} comparisons over {opensta.VECTORS} vectors; worst instance "
-              f"{instance.instance} state {instance.state} {instance.error:.2g}, worst design total {design.error:.2g}")
+        # A planted fault expects "instance <cell>" from a miss alone, so this line words it otherwise
+        print(f"opensta {library} {corner}: {len(items)} comparisons over {opensta.VECTORS} vectors; the largest "
+              f"error is {instance.error:.2g} ({instance.instance} state {instance.state}), of the design total "
+              f"{design.error:.2g}")
     if problems:
         raise ErleakError(f"OpenSTA disagrees with the ngspice states by more than {opensta.LIMIT:.0%}:\n  "
                           + "\n  ".join(problems))
