@@ -24,6 +24,11 @@ def _common(parser):
     parser.add_argument("--build", type=Path, default=runner.BUILD)
 
 
+def _report(parser):
+    parser.add_argument("--run", required=True, help="how the figures were made, named in the report")
+    parser.add_argument("--folder", type=Path, default=Path("reports"))
+
+
 def characterize(args):
     """Every corner that finished clean gets its results tables; a failed corner gets none, old or new."""
     for library in args.libraries:
@@ -232,20 +237,17 @@ def main(argv=None):
 
     command = commands.add_parser("report", help="write the kit gate, ratio, float and capacitance reports")
     _common(command)
-    command.add_argument("--run", required=True, help="how the figures were made, named in every report")
-    command.add_argument("--folder", type=Path, default=Path("reports"))
+    _report(command)
     command.set_defaults(handler=write_reports)
 
     command = commands.add_parser("stack-model", help="fit the stack model and write its report against every state")
     _common(command)
-    command.add_argument("--run", required=True, help="how the figures were made, named in the report")
-    command.add_argument("--folder", type=Path, default=Path("reports"))
+    _report(command)
     command.set_defaults(handler=stack_model)
 
     command = commands.add_parser("search", help="best and worst state of each cell: exhaustive, integer programme, heuristic")
     _common(command)
-    command.add_argument("--run", required=True, help="how the figures were made, named in the report")
-    command.add_argument("--folder", type=Path, default=Path("reports"))
+    _report(command)
     command.set_defaults(handler=search_states)
 
     command = commands.add_parser("opensta", help="OpenSTA's leakage of every written library against the states")

@@ -26,7 +26,7 @@ Both commands do all their own set-up on a fresh machine (a virtual environment 
 | Command | What it does |
 |---|---|
 | `make lib` | characterises the cells and writes the merged libraries to `build/lib/erleak_<library>__<corner>.lib` |
-| `make test` | runs the tests: 2 min 16 s on two cores and 1 min 27 s on eight in the run of 2026-12-19, after about half a minute of set-up on a fresh machine (the session tests load the model library several times) |
+| `make test` | runs the tests: 7 min 29 s on two cores in `.ci/run` on 2026-12-20, after about half a minute of set-up on a fresh machine (the session tests load the model library several times) |
 
 `make lib` ends with a summary that names every library corner, the file written for it or the reason it was left out. Cells, corners and libraries are chosen with make variables, for example `make lib CELLS="nand3_1 inv_8" CORNERS=tt_125C_1v80` or `LIBRARIES=sky130_fd_sc_hd`. Each `make lib` clears `build/liberty` and `build/lib`, so they hold the corners of the last run only.
 
@@ -65,7 +65,7 @@ A state is flagged when its current moves by more than 3% or 1 pA, whichever is 
 
 `make reports` rewrites the short reports in `reports/` (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit) from the cached results.
 
-The command line is `.venv/bin/erleak` once `make` has set up the environment (`.venv/bin/erleak --help` lists its subcommands). Every subcommand takes `--build`, which defaults to `./build` relative to the current folder.
+The command line is `.venv/bin/erleak` once `make` has set up the environment (`.venv/bin/erleak --help` lists its subcommands). Every subcommand that reads or writes results takes `--build`, which defaults to `./build` relative to the current folder.
 
 ## Results
 

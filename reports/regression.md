@@ -21,12 +21,12 @@ Each change below re-runs every state of the committed baselines (tt_025C_1v80 a
 
 | Change | Library | States | Flagged | Largest move | State | Unrequested |
 |---|---|---:|---:|---:|---|---|
-| temp=-40.0 | sky130_fd_sc_hd | 88 | 44 | -100.0% | inv_8 0 at tt_125C_1v80 |  |
-| temp=-40.0 | sky130_fd_sc_hdll | 88 | 43 | -99.9% | nand2_1 01 at tt_125C_1v80 |  |
-| temp=25.0 | sky130_fd_sc_hd | 88 | 44 | -99.7% | a21oi_1 110 at tt_125C_1v80 |  |
-| temp=25.0 | sky130_fd_sc_hdll | 88 | 43 | -99.8% | a21oi_1 110 at tt_125C_1v80 |  |
-| temp=125.0 | sky130_fd_sc_hd | 88 | 44 | +33363.6% | a21oi_1 110 at tt_025C_1v80 |  |
-| temp=125.0 | sky130_fd_sc_hdll | 88 | 43 | +60161.8% | a21oi_1 110 at tt_025C_1v80 |  |
+| temp=-40 | sky130_fd_sc_hd | 88 | 44 | -100.0% | inv_8 0 at tt_125C_1v80 |  |
+| temp=-40 | sky130_fd_sc_hdll | 88 | 43 | -99.9% | nand2_1 01 at tt_125C_1v80 |  |
+| temp=25 | sky130_fd_sc_hd | 88 | 44 | -99.7% | a21oi_1 110 at tt_125C_1v80 |  |
+| temp=25 | sky130_fd_sc_hdll | 88 | 43 | -99.8% | a21oi_1 110 at tt_125C_1v80 |  |
+| temp=125 | sky130_fd_sc_hd | 88 | 44 | +33363.6% | a21oi_1 110 at tt_025C_1v80 |  |
+| temp=125 | sky130_fd_sc_hdll | 88 | 43 | +60161.8% | a21oi_1 110 at tt_025C_1v80 |  |
 
 ## vdd
 
@@ -69,5 +69,5 @@ Each change below re-runs every state of the committed baselines (tt_025C_1v80 a
 
 | Change | Library | States | Flagged | Largest move | State | Unrequested |
 |---|---|---:|---:|---:|---|---|
-| models=/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice | sky130_fd_sc_hd | 88 | 47 | +162.3% | nand2_1 11 at tt_125C_1v80 |  |
-| models=/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice | sky130_fd_sc_hdll | 88 | 29 | +355.4% | buf_1 1 at tt_125C_1v80 |  |
+| models=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice | sky130_fd_sc_hd | 88 | 47 | +162.3% | nand2_1 11 at tt_125C_1v80 |  |
+| models=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice | sky130_fd_sc_hdll | 88 | 29 | +355.4% | buf_1 1 at tt_125C_1v80 |  |
