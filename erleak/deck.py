@@ -147,6 +147,11 @@ def sweep_role(values):
     return "sweep_" + "_".join(f"{key}{value:g}" for key, value in size.items()).replace(".", "p")
 
 
+def sweep_uid(library, model, values):
+    """The uid of the sweep device that a cell's device line of these values is fitted from."""
+    return Device(library, model, "", sweep_role(values)).uid
+
+
 def sweep_devices(library, cells):
     """One device for each distinct model and instance line among the cells, with that line's values as they are."""
     found = {}

@@ -73,9 +73,10 @@ def primitives_verilog(text):
         if not complete:
             continue
         terms = [" & ".join(port if bit == "1" else f"~{port}" for port, bit in zip(ports[1:], bits)) for bits in ones]
+        expression = " | ".join(f"({term})" for term in terms) or "1'b0"
         modules.append(f"module {name} ({', '.join(ports)});\n  output {ports[0]};\n  input {', '.join(ports[1:])};\n"
-                       f"  assign {ports[0]} = {' | '.join(f'({term})' for term in terms) or '1b0'};\nendmodule\n")
-    return "".join(modules).replace("= 1b0", "= 1'b0")
+                       f"  assign {ports[0]} = {expression};\nendmodule\n")
+    return "".join(modules)
 
 
 # ONE LIBRARY

@@ -237,7 +237,7 @@ def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache
     return failures
 
 
-def _cached(kind, library, cells, corner_name, build, options):
+def cached(kind, library, cells, corner_name, build, options):
     """(bench, item, raw) of every job of one kind; a job with no stored result is an error."""
     corner = kit.corner(corner_name)
     models = cache.model_digest(str(kit.model_library()), corner.process)
@@ -259,7 +259,7 @@ def _cached(kind, library, cells, corner_name, build, options):
 def floors(library, cells, corner_name, build=BUILD, options=None):
     """The junction current of every floor device of one library and corner, zero and drawn area, from the cache."""
     rows = [floor.evaluate(device, corner_name, found["raw"])
-            for device, _, found in _cached("floor", library, cells, corner_name, build, options)]
+            for device, _, found in cached("floor", library, cells, corner_name, build, options)]
     return pd.DataFrame(rows, columns=["library", "model", "drawn", "values", "junction_current"])
 
 
@@ -267,7 +267,7 @@ def sweeps(library, cells, corner_name, build=BUILD, options=None):
     """{device: its sweep's arrays} of every distinct device of the cells at one corner, from the cache."""
     corner = kit.corner(corner_name)
     return {device: sweep.evaluate(device, corner.vdd, corner.temp, corner_name, found["raw"])
-            for device, _, found in _cached("sweep", library, cells, corner_name, build, options)}
+            for device, _, found in cached("sweep", library, cells, corner_name, build, options)}
 
 
 def results(library, cells, corner_name, build=BUILD, options=None, flag_floor=True):
@@ -279,14 +279,14 @@ def results(library, cells, corner_name, build=BUILD, options=None, flag_floor=T
         zero = zero[~zero.drawn]
         found = floor.Floors(kit.corner(corner_name).temp, dict(zip(zero.model, zero.junction_current)))
     rows = [states.evaluate(bench, state, corner_name, stored["raw"], stored["convergence"], found)
-            for bench, state, stored in _cached("state", library, cells, corner_name, build, options)]
+            for bench, state, stored in cached("state", library, cells, corner_name, build, options)]
     return pd.DataFrame(rows, columns=states.COLUMNS)
 
 
 def capacitances(library, cells, corner_name, build=BUILD, options=None):
     """Rise and fall capacitance of every pin at every side state, from the cache."""
     rows = [capacitance.evaluate(bench, *item, corner_name, found["raw"])
-            for bench, item, found in _cached("capacitance", library, cells, corner_name, build, options)]
+            for bench, item, found in cached("capacitance", library, cells, corner_name, build, options)]
     return pd.DataFrame(rows, columns=["library", "cell", "pin", "side", "rise_capacitance", "fall_capacitance"])
 
 

@@ -139,7 +139,7 @@ def search(library, cells, corner_name, build=runner.BUILD):
     corner = kit.corner(corner_name)
     table = runner.results(library, cells, corner_name, build)
     raws = {}
-    for bench, state, stored in runner._cached("state", library, cells, corner_name, build, None):
+    for bench, state, stored in runner.cached("state", library, cells, corner_name, build, None):
         if not bench.diagnostic:
             raws.setdefault(bench.sub.cell, {})[state] = (bench, stored["raw"])
     predicted = {}

@@ -1,6 +1,7 @@
 """The stack model against every measured state: fits per device and corner, predictions, report and pending rows."""
 
 import dataclasses
+from pathlib import Path
 
 import pandas as pd
 
@@ -90,7 +91,7 @@ def network(bench, raw, found, vdd):
     for name, drain, gate, source, bulk, model, values in off:
         if group[drain] == group[source]:
             continue
-        uid = deck.Device(bench.sub.library, model, "", deck.sweep_role(values)).uid
+        uid = deck.sweep_uid(bench.sub.library, model, values)
         fit = found.get(uid)
         if fit is None:
             raise ErleakError(f"{bench.label}: device {name} has no sweep {uid}")
@@ -150,7 +151,7 @@ def predictions(library, cells, corner_name, build=runner.BUILD):
     rows = []
     table = runner.results(library, cells, corner_name, build)
     when = {(row.bench, row.state): row.when for row in table.itertuples()}
-    for bench, state, stored in runner._cached("state", library, cells, corner_name, build, None):
+    for bench, state, stored in runner.cached("state", library, cells, corner_name, build, None):
         if bench.diagnostic or (bench.uid, state) not in when:
             continue
         rows.append(predict(bench, state, when[(bench.uid, state)], stored["raw"], found, corner.vdd, corner.temp))
@@ -326,8 +327,6 @@ def markdown(states, depths, parameters, medians, run, tables):
 
 def write(build, libraries, cells, corners, run, folder="reports", pending=configs.PENDING):
     """reports/stack_model.md and stack_model.csv; the paths written, after checking the pending rows."""
-    from pathlib import Path
-
     folder = Path(folder)
     found, fitted, tables = {}, {}, {}
     for library in libraries:
