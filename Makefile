@@ -7,6 +7,10 @@ CORNERS   := $(SKY130_CORNERS) typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ
 # library at its own kit's corners
 CHECKED   := $(LIBRARIES)
 CHECKED_CORNERS := $(CORNERS)
+# Multiple-input-switching delay: the four cells whose inputs steer one edge through one stage
+MIS_LIBRARIES ?= $(LIBRARIES)
+MIS_CELLS     ?= nand2_1 nand3_1 nor3_2 a21oi_1
+MIS_CORNERS   ?= tt_025C_1v80 ss_n40C_1v44 typ_1p20V_25C slow_1p08V_125C
 VENV      := .venv
 SYSTEM_PYTHON ?= python3
 ERLEAK    := $(VENV)/bin/python -m erleak.cli
@@ -18,7 +22,7 @@ RUN        = $$(date -u +%Y-%m-%d), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | 
 ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
 CHECKED_ARGS = --libraries $(CHECKED) --cells $(CELLS) --corners $(CHECKED_CORNERS) --build $(BUILD)
 
-.PHONY: lib check map peer loading test setup characterize reports stack search baseline regress no-change clean
+.PHONY: lib check map peer loading mis test setup characterize reports stack search baseline regress no-change clean
 
 # Characterise, gate, write and merge. build/lib and build/liberty are cleared first, so that they hold
 # the libraries of this run only, and the summary says how the run ended.
@@ -43,6 +47,11 @@ peer: lib
 loading: setup
 	$(ERLEAK) loading --libraries $(CHECKED) --cells $(CELLS) --build $(BUILD) --jobs $(JOBS) --folder $(REPORTS) \
 	    --run "make loading, $(RUN)"
+
+# Delay of two or three inputs switching together against the single-input delay, swept in skew
+mis: setup
+	$(ERLEAK) mis --libraries $(MIS_LIBRARIES) --cells $(MIS_CELLS) --corners $(MIS_CORNERS) --build $(BUILD) \
+	    --jobs $(JOBS) --folder $(REPORTS) --run "make mis, $(RUN)"
 
 # The regression: baselines from the cached results, a check that nothing moved, and the report of
 # the fixed list of changes

@@ -360,6 +360,14 @@ switching. Those whose part is built:
        unsets ngbehavior before it loads a deck and checks the note that ngspice prints against the mode.
      - ``test_a_session_of_each_kit_after_one_of_the_other``, in both orders in one libngspice, and the
        session tests of a refused note in ``test_regress.py``.
+   * - T5
+     - With A1 at 0, A2 at +s and B1 at +2s, all rising, a21oi_1's Y falls when A2 arrives; a reference of the
+       earliest input (A1) or the latest (B1) would time the whole sweep from the wrong input.
+     - The reference is the input whose arrival first changes the function, found by applying the inputs to
+       the kit's function in their order of arrival; each point is compared with the single-input delay of
+       that input with the others at the levels they hold when it arrives.
+     - ``test_a21oi_triple_rising_in_order_is_timed_from_a2`` (A2 with A1 high and B1 low, and B1 for the
+       reversed order) and ``test_nand_and_nor_take_the_earliest_controlling_and_the_latest_non_controlling``.
    * - T6
      - A fresh ``op`` of a peer circuit whose sources are bare PWL ramps reads every source at 0 V.
      - Every peer source is written ``DC V PWL(0 0 1n V)``: the op solves at V and the transient still starts

@@ -332,6 +332,22 @@ def loading_bench(args):
         runner.progress(f"wrote {path}")
 
 
+def mis_delay(args):
+    mis, = _load("mis")
+    cells = [cell for cell in args.cells if cell in mis.CELLS]
+    if not cells:
+        raise ErleakError(f"none of {', '.join(args.cells)} is an MIS cell ({', '.join(mis.CELLS)})")
+    corners = args.corners or list(mis.CORNERS)
+    failures = runner.characterize(args.libraries, cells, corners, args.build, None, jobs=args.jobs, kinds=("mis",))
+    if failures:
+        raise ErleakError("the MIS sweep failed:\n  " + "\n  ".join(line for found in failures.values() for line in found))
+    rows = []
+    for library, corner in kit.pairs(args.libraries, corners):
+        rows += mis.measured_rows(args.build, library, cells, corner.name)
+    for path in mis.write(rows, args.run, args.folder or args.build / "reports"):
+        runner.progress(f"wrote {path}")
+
+
 def write_baselines(args):
     regress, = _load("regress")
     for path in regress.write_baselines(args.build, args.libraries, args.cells, args.corners):
@@ -455,6 +471,18 @@ def main(argv=None):
     command.add_argument("--folder", type=Path, help="where loading.md and loading.csv are written; default BUILD/reports")
     command.add_argument("--run", required=True, help="how the figures were made, named in the report")
     command.set_defaults(handler=loading_bench)
+
+    command = commands.add_parser("mis", help="multiple-input-switching delay against single-input delay, swept in skew")
+    command.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY")
+    command.add_argument("--cells", nargs="+", default=["nand2_1", "nand3_1", "nor3_2", "a21oi_1"], metavar="CELL")
+    command.add_argument("--corners", nargs="+", metavar="CORNER",
+                         help="default: tt_025C_1v80 and ss_n40C_1v44, typ_1p20V_25C and slow_1p08V_125C")
+    command.add_argument("--build", type=Path, default=runner.BUILD)
+    _jobs(command)
+    command.add_argument("--folder", type=Path, help="where mis_delay.md, its plots and mis_delay.csv are written; "
+                         "default BUILD/reports")
+    command.add_argument("--run", required=True, help="how the figures were made, named in the report")
+    command.set_defaults(handler=mis_delay)
 
     command = commands.add_parser("baseline", help="write the regression baselines from the cached results")
     _common(command)

@@ -62,6 +62,13 @@ def parsed_header(text, where):
         raise LibertyError(f"{where}: the header cannot be parsed ({str(error).splitlines()[0][:200]})") from None
 
 
+def _number(value, name, where):
+    try:
+        return float(str(value).strip('"'))
+    except ValueError:
+        raise LibertyError(f"{where}: {name} {value} is not a number") from None
+
+
 def read_header(text, where):
     group = parsed_header(text, where)
     facts = {}
@@ -70,18 +77,20 @@ def read_header(text, where):
             facts[attribute.name] = str(attribute.value).strip('"')
         elif attribute.name == "capacitive_load_unit":
             number, unit = attribute.value
-            facts["capacitive_load_unit"] = f"{float(number):g}{str(unit).strip(chr(34))}"
+            facts["capacitive_load_unit"] = f"{_number(number, attribute.name, where):g}{str(unit).strip(chr(34))}"
         elif attribute.name in ("nom_process", "nom_temperature", "nom_voltage") + COPIED:
-            facts[attribute.name] = float(attribute.value)
+            facts[attribute.name] = _number(attribute.value, attribute.name, where)
         elif attribute.name == "voltage_map":
-            facts.setdefault("voltage_map", {})[str(attribute.value[0]).strip('"')] = float(attribute.value[1])
+            facts.setdefault("voltage_map", {})[str(attribute.value[0]).strip('"')] = _number(
+                attribute.value[1], "voltage_map", where)
         elif attribute.name == "default_operating_conditions":
             facts["default_operating_conditions"] = str(attribute.value).strip('"')
     conditions = group.get_groups("operating_conditions")
     if conditions:
         first = conditions[0]
         facts["operating_conditions"] = {"name": str(first.args[0]).strip('"'),
-                                         **{key: float(first[key]) for key in ("process", "voltage", "temperature")}}
+                                         **{key: _number(first[key], f"operating_conditions {key}", where)
+                                            for key in ("process", "voltage", "temperature")}}
     missing = [name for name in UNITS + ("capacitive_load_unit", "nom_voltage", "nom_temperature") if name not in facts]
     if missing:
         raise LibertyError(f"{where}: the header has no {', '.join(missing)}")

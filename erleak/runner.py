@@ -15,7 +15,7 @@ from queue import Empty
 
 import pandas as pd
 
-from . import cache, capacitance, deck, floor, kit, loading, states, sweep
+from . import cache, capacitance, deck, floor, kit, loading, mis, states, sweep
 from .errors import ErleakError, KitError, RejectedState, SessionError
 from .options import option_string, set_commands
 from .session import ngspice_version
@@ -90,6 +90,11 @@ def _keys(benches, corners, options, models, ngspice, kinds=ALL_KINDS):
         for bench in benches:
             text = deck.cell_deck_text(bench)
             where = (corner.process, corner.temp, corner.vdd)
+            if isinstance(bench, mis.MisBench):
+                if "mis" in kinds:
+                    for item in mis.items(bench, corner.name):
+                        yield corner, bench, "mis", item, cache.key(text, where, item.key, options, models, ngspice)
+                continue
             if isinstance(bench, loading.LoadingBench):
                 if "loading" in kinds:
                     for state in bench.states():
@@ -119,6 +124,8 @@ def _label(kind, item):
         return f"capacitance {item[0]} side {item[1]}"
     if kind == "loading":
         return f"loading {item[0]} R={item[1]:g}"
+    if kind == "mis":
+        return item.key
     return f"{kind} {item}" if kind == "state" else kind
 
 
@@ -130,17 +137,19 @@ def session_benches(library, cells, kinds=ALL_KINDS):
     """The benches of a session and the failures of cells whose netlist cannot be run.
 
     A cell with a garbled netlist line would stop ngspice from loading the whole deck, so it is
-    left out here and named, and the other cells of the corner go on. The loading bench has
-    sessions of its own, so that it never changes the deck of a leakage state.
+    left out here and named, and the other cells of the corner go on. The loading bench and the MIS
+    transients have sessions of their own, so that they never change the deck of a leakage state.
     """
     benches, failures, good = [], [], []
+    own = {"loading": loading.benches, "mis": mis.benches}
+    kind = next((kind for kind in own if kind in kinds), None)
     for cell in cells:
         try:
-            benches += loading.benches(library, [cell]) if "loading" in kinds else deck.benches(library, [cell])
+            benches += own[kind](library, [cell]) if kind else deck.benches(library, [cell])
             good.append(cell)
         except KitError as error:
             failures.append(str(error))
-    if good and "loading" not in kinds:
+    if good and not kind:
         benches += devices(library, good)
     return benches, failures
 
@@ -175,6 +184,9 @@ def _run_job(session, corner, bench, kind, item):
     elif kind == "loading":
         raw, convergence = loading.measure(session, bench, *item, corner.vdd, corner.name)
         loading.evaluate(bench, *item, corner.name, raw, corner.vdd)
+    elif kind == "mis":
+        raw, convergence = mis.measure(session, bench, item, corner), "transient"
+        mis.evaluate(bench, item, corner.name, raw)
     else:
         raw, convergence = capacitance.measure(session, bench, *item, corner.vdd, corner.name), "transient"
         capacitance.evaluate(bench, *item, corner.name, raw)
@@ -260,7 +272,7 @@ def _stop(pools):
 # A job's cost counted in operating points, so that the work of a corner can be shared among
 # sessions by count: a capacitance transient costs about 20, a sweep one per grid point, and the
 # model library's parse about 200.
-WEIGHTS = {"state": 1, "floor": 1, "loading": 1, "capacitance": 20}
+WEIGHTS = {"state": 1, "floor": 1, "loading": 1, "capacitance": 20, "mis": 20}
 PARSE_WEIGHT = 200
 
 
@@ -424,6 +436,8 @@ def cached(kind, library, cells, corner_name, build, options):
     try:
         if kind == "loading":
             benches = loading.benches(library, cells)
+        elif kind == "mis":
+            benches = mis.benches(library, cells)
         else:
             benches = deck.benches(library, cells) + devices(library, cells)
         jobs = _keys(benches, [corner], option_string(options, library.kit), models, ngspice, (kind,))

@@ -104,6 +104,8 @@ def test_garbled_header_is_an_error():
         liberty.read_header("cell (x) {}\n", "garbled.lib")
     with pytest.raises(LibertyError, match="has no voltage_unit.*leakage_power_unit"):
         liberty.read_header('library ("x") {\n time_unit : "1ns";\n}\n', "short.lib")
+    with pytest.raises(LibertyError, match="garbled.lib: input_threshold_pct_rise fifty is not a number"):
+        liberty.read_header('library ("x") {\n  input_threshold_pct_rise : fifty;\n}\n', "garbled.lib")
 
 
 def test_garbled_shipped_header_is_an_error(monkeypatch, tmp_path):
