@@ -38,6 +38,7 @@ def main():
         raise RuntimeError(f"erleak mis named no library corner it simulated:\n{done.stderr[-2000:]}")
     rows = "\n".join(f"| {name} | {count} |" for name, count in groups)
     total = sum(int(count) for _, count in groups)
+    build = f" --build {args.build}" if args.build is not None else ""
     text = f"""## MIS sweep time
 
 `erleak mis --jobs {args.jobs}` ran the full sweep (nand2_1, nand3_1, nor3_2 and a21oi_1 of hd, hdll and SG13G2, at tt_025C_1v80 and ss_n40C_1v44, typ_1p20V_25C and slow_1p08V_125C) from an empty cache: {total} transients in {seconds:.0f} s of wall time on {args.jobs} cores, {seconds * args.jobs / total:.2f} core-seconds a transient.
@@ -46,7 +47,7 @@ def main():
 |---|---:|
 {rows}
 
-The figures come from `.venv/bin/python bench/mis.py --jobs {args.jobs}` on {datetime.date.today().isoformat()}.
+The figures come from `.venv/bin/python bench/mis.py --jobs {args.jobs}{build}` on {datetime.date.today().isoformat()}.
 """
     write_section(ROOT / "reports" / "benchmark.md", "## MIS sweep time", text)
 

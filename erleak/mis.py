@@ -2,6 +2,7 @@
 
 import dataclasses
 import functools
+import io
 import itertools
 import math
 import string
@@ -518,6 +519,7 @@ def plot(points, cell, edge, run, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    from PIL import Image
 
     chosen = points[(points.cell == cell) & (points.edge == edge)]
     if chosen.empty:
@@ -540,12 +542,16 @@ def plot(points, cell, edge, run, path):
                 panel.set_xlabel("skew (input slews)", fontsize=7)
             if column == 0:
                 panel.set_ylabel("delay (ps)", fontsize=7)
-    axes[0][0].legend(fontsize=6)
+                # Each library has its own kit's slews, so each row names its own
+                panel.legend(fontsize=5)
     figure.suptitle(f"{cell}, output {edge}: delay against skew", fontsize=9)
     figure.text(0.01, 0.005, f"run {run}", fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 0.97))
-    figure.savefig(path, dpi=72)
+    # Saved in 64 colours: the full-colour file of 24 panels is four times the size and looks the same
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=72)
     pyplot.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, "PNG", optimize=True)
     return True
 
 

@@ -75,3 +75,18 @@ The figures come from `.venv/bin/python bench/regression.py` on 2026-12-20, afte
 | sg13g2_stdcell | fast_1p65V_m40C | 10 s |
 
 The figures come from `.venv/bin/python bench/peer.py` on 2026-12-20, after `make lib`.
+
+## MIS sweep time
+
+`erleak mis --jobs 6` ran the full sweep (nand2_1, nand3_1, nor3_2 and a21oi_1 of hd, hdll and SG13G2, at tt_025C_1v80 and ss_n40C_1v44, typ_1p20V_25C and slow_1p08V_125C) from an empty cache: 13728 transients in 2075 s of wall time on 6 cores, 0.91 core-seconds a transient.
+
+| Library and corner | Transients |
+|---|---:|
+| hd tt_025C_1v80 | 2288 |
+| hdll tt_025C_1v80 | 2288 |
+| hd ss_n40C_1v44 | 2288 |
+| hdll ss_n40C_1v44 | 2288 |
+| sg13g2 typ_1p20V_25C | 2288 |
+| sg13g2 slow_1p08V_125C | 2288 |
+
+The figures come from `.venv/bin/python bench/mis.py --jobs 6 --build build` on 2026-12-20.
