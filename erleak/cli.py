@@ -8,7 +8,7 @@ from pathlib import Path
 
 import importlib
 
-from . import kit, runner
+from . import kit, loading, mis, runner
 from .errors import ErleakError
 
 
@@ -303,7 +303,6 @@ def peer_check(args):
 
 
 def loading_bench(args):
-    loading, = _load("loading")
     corners = args.corners or list(loading.CORNERS)
     kit_gmin = {"gmin": loading.KIT_GMIN}
     floating = [cell for cell in args.cells if any(cell in library.enables for library in args.libraries)]
@@ -333,7 +332,6 @@ def loading_bench(args):
 
 
 def mis_delay(args):
-    mis, = _load("mis")
     cells = [cell for cell in args.cells if cell in mis.CELLS]
     if not cells:
         raise ErleakError(f"none of {', '.join(args.cells)} is an MIS cell ({', '.join(mis.CELLS)})")
@@ -465,7 +463,7 @@ def main(argv=None):
     command = commands.add_parser("loading", help="the loading bench: every cell drives three inv_1 through R")
     command.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY")
     command.add_argument("--cells", nargs="+", required=True, metavar="CELL")
-    command.add_argument("--corners", nargs="+", metavar="CORNER", help="default: tt_025C_1v80 and tt_125C_1v80")
+    command.add_argument("--corners", nargs="+", metavar="CORNER", help=f"default: {', '.join(loading.CORNERS)}")
     command.add_argument("--build", type=Path, default=runner.BUILD)
     _jobs(command)
     command.add_argument("--folder", type=Path, help="where loading.md and loading.csv are written; default BUILD/reports")
@@ -474,9 +472,8 @@ def main(argv=None):
 
     command = commands.add_parser("mis", help="multiple-input-switching delay against single-input delay, swept in skew")
     command.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY")
-    command.add_argument("--cells", nargs="+", default=["nand2_1", "nand3_1", "nor3_2", "a21oi_1"], metavar="CELL")
-    command.add_argument("--corners", nargs="+", metavar="CORNER",
-                         help="default: tt_025C_1v80 and ss_n40C_1v44, typ_1p20V_25C and slow_1p08V_125C")
+    command.add_argument("--cells", nargs="+", default=list(mis.CELLS), metavar="CELL")
+    command.add_argument("--corners", nargs="+", metavar="CORNER", help=f"default: {', '.join(mis.CORNERS)}")
     command.add_argument("--build", type=Path, default=runner.BUILD)
     _jobs(command)
     command.add_argument("--folder", type=Path, help="where mis_delay.md, its plots and mis_delay.csv are written; "

@@ -108,7 +108,7 @@ class Device:
     @property
     def gate_current(self):
         """Whether the kit's models carry gate current, which a sweep then reads from the gate source."""
-        return kit.library(self.library).kit.input_current_limit is None
+        return kit.library(self.library).kit.gate_current
 
     @property
     def drawn(self):

@@ -67,6 +67,11 @@ class Kit:
     def ngbehavior(self):
         return dict(self.settings).get("ngbehavior")
 
+    @property
+    def gate_current(self):
+        """Whether the kit's devices model gate current."""
+        return self.input_current_limit is None
+
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
@@ -94,8 +99,8 @@ class Library(str):
     primitives under PDK_ROOT; pins (power pin: pg_type and share of VDD); twins (erleak cell: the
     kit's cell); enables (three-state cell: its enable and the level that drives the output); views
     of the kit's netlist; floor where the netlist's junctions have zero area, so that the floor
-    devices are run and every state carries the floor flag; sweeps where the sessions hold the
-    stack model's single-device sweeps; length_unit, metres per unit of the netlist's w and l;
+    devices are run and every state carries the floor flag; length_unit, metres per unit of the
+    netlist's w and l;
     output_whens where the kit's leakage whens name the output level as well.
     """
 
@@ -157,21 +162,21 @@ TABLE = (
             lef=f"{HD_LIB}/lef/sky130_fd_sc_hd.lef", liberty=HD_LIB + "/lib/sky130_fd_sc_hd__{corner}.lib",
             verilog=f"{HD_LIB}/verilog/sky130_fd_sc_hd.v", primitives=f"{HD_LIB}/verilog/primitives.v",
             pins=SKY130_PINS, twins={}, enables={"einvp_1": ("TE", "1")}, views=("kit", "cdl"), floor=True,
-            sweeps=True, length_unit=1e-6, output_whens=False),
+            length_unit=1e-6, output_whens=False),
     Library("sky130_fd_sc_hdll", kit=SKY130, short="hdll", signoff_kit="sky130hdll", prefix="sky130_fd_sc_hdll__",
             netlist="sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl", cdl="sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl",
             lef="sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef",
             liberty="sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner}.lib.gz",
             verilog="sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v", primitives="sky130_fd_sc_hdll/verilog/primitives.v",
             pins=SKY130_PINS, twins={}, enables={"einvp_1": ("TE", "1")}, views=("kit",), floor=True,
-            sweeps=True, length_unit=1e-6, output_whens=False),
+            length_unit=1e-6, output_whens=False),
     Library("sg13g2_stdcell", kit=SG13G2, short="sg13g2", signoff_kit="ihp-sg13g2", prefix="sg13g2_",
             netlist=f"{SG13G2_LIB}/spice/sg13g2_stdcell.spice", cdl=f"{SG13G2_LIB}/cdl/sg13g2_stdcell.cdl",
             lef=f"{SG13G2_LIB}/lef/sg13g2_stdcell.lef", liberty=SG13G2_LIB + "/lib/sg13g2_stdcell_{corner}.lib",
             verilog=f"{SG13G2_LIB}/verilog/sg13g2_stdcell.v", primitives=f"{SG13G2_LIB}/verilog/sg13g2_udp.v",
             pins={"VSS": ("primary_ground", 0.0), "VDD": ("primary_power", 1.0)},
             twins={"mux2i_1": "sg13g2_mux2_1", "einvp_1": "sg13g2_einvn_2"},
-            enables={"einvp_1": ("TE_B", "0")}, views=("kit",), floor=False, sweeps=True, length_unit=1.0,
+            enables={"einvp_1": ("TE_B", "0")}, views=("kit",), floor=False, length_unit=1.0,
             output_whens=True),
 )
 LIBRARIES = TABLE

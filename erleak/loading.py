@@ -22,11 +22,6 @@ LOAD_CELL = "inv_1"
 # Room temperature and the hottest corner of each kit; a library runs those of its own kit
 CORNERS = ("tt_025C_1v80", "tt_125C_1v80", "typ_1p20V_25C", "slow_1p08V_125C")
 
-
-def supplies(library):
-    """{power pin: share of VDD} of a library's cells."""
-    return {pin: share for pin, (_, share) in kit.library(library).pins.items()}
-
 # The loaded float state of einvp_1 is solved by a transient to its steady state, not by an op. With
 # three loads on the floating output Newton needs tens of thousands of iterations at 25 C, and at hdll
 # tt_125C_1v80 state 10 it fails even at itl1 50000 and falls back to a transient operating point.
@@ -79,7 +74,7 @@ class LoadingBench:
                     found[(part, port)] = f"{self.uid}_{part}_{port}"
         for part in [f"l{index}" for index in range(1, self.loads + 1)] + ["j0", "j1"]:
             for port in self.load.ports:
-                if port in self.supplies or (part.startswith("j") and port in self.load.inputs):
+                if port in self.driver.library.pins or (part.startswith("j") and port in self.load.inputs):
                     found[(part, port)] = f"{self.uid}_{part}_{port}"
         return found
 
@@ -114,16 +109,12 @@ class LoadingBench:
                                    driver="\n".join(driver), loads="\n".join(loads + ([self.extra] if self.extra else [])),
                                    isolated="\n".join(isolated))
 
-    @property
-    def supplies(self):
-        return supplies(self.driver.library)
-
     def levels(self, state, vdd):
         """Voltage of every source in a state of the driver."""
-        found = {}
+        found, pins = {}, self.driver.library.pins
         for part, port in self.places():
-            if port in self.supplies:
-                found[(part, port)] = self.supplies[port] * vdd
+            if port in pins:
+                found[(part, port)] = pins[port][1] * vdd
             elif part in ("d", "i"):
                 found[(part, port)] = vdd * int(state[self.driver.inputs.index(port)])
             else:
@@ -375,7 +366,7 @@ def verdict(library, logic):
     rows, above = len(logic), logic[logic.i_above | logic.v_above | logic.p_above]
     if above.empty:
         reason = (" sky130's 1.8 V devices model no gate current, so the loads draw nothing through R."
-                  if kit.library(library).kit is kit.SKY130 else "")
+                  if not kit.library(library).kit.gate_current else "")
         return (f"{library}: no loading effect above the floor; no row of a logic state carries a current, a voltage "
                 f"drop or a change of the total above its floor.{reason}")
     loads = [column for column in logic.columns if re.fullmatch(r"i_load\d+", column)]

@@ -136,12 +136,7 @@ def functional_models(text, primitives):
         return code
     instance = re.compile(r"(?<![\w$])(" + "|".join(map(re.escape, primitives)) + r")(?![\w$])(\s*)(?=\()")
     count = itertools.count(1)
-
-    def named(found):
-        if re.search(r"\bprimitive\s*$", code[max(found.start() - 40, 0):found.start()]):
-            return found[0]
-        return f"{found[1]} erleak_table_{next(count)}{found[2]}"
-    return instance.sub(named, code)
+    return instance.sub(lambda found: f"{found[1]} erleak_table_{next(count)}{found[2]}", code)
 
 
 def cell_models(library):
@@ -151,7 +146,7 @@ def cell_models(library):
     tables = kit.read_text(primitives)
     names = primitive_names(tables)
     code = functional_models(kit.read_text(models), names)
-    used = set(names) & set(re.findall(r"[\w$]+", code))
+    used = set(re.findall(r"[\w$]+", code))
     return code, primitives_verilog(tables, used)
 
 
@@ -222,12 +217,11 @@ def check(build, libraries, corners, root=ROOT):
     """(mappings, problems): every written library of the requested corners is mapped, or lacks the cells
     that ABC needs and stands in signoff/pending; a row for a library that maps is a problem too."""
     rows = configs.pending_rows(root / configs.PENDING)
-    mappings, problems, listed = [], [], {}
+    mappings, problems = [], []
     for library, corner in kit.pairs(libraries, corners):
-        if library not in listed:
-            listed[library] = configs.listed_libs(root / configs.CONFIGS[library])
+        listed = configs.listed_libs(root / configs.CONFIGS[library])
         key = pending_key(library, corner.name)
-        for lib in listed[library].get(corner.name, []):
+        for lib in listed.get(corner.name, []):
             path = Path(build) / Path(lib).relative_to("build")
             lacking = path.is_file() and any(library.cell_name(cell) not in lib_cells(path) for cell in NEEDED)
             if lacking and key in rows:

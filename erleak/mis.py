@@ -36,30 +36,24 @@ SETTLED = 0.1           # of VDD: the output must end this close to its rail
 
 @functools.lru_cache(maxsize=32)
 def function(library, cell, corner_name):
-    """(inputs, output, evaluate) of a cell, from the output pin's function in the kit's Liberty of that corner."""
-    from . import reference
+    """(inputs, output, truth table) of a cell, from the output pin's function in the kit's Liberty of that corner."""
+    import sympy
+    from . import reference, timing
 
     library = kit.library(library)
-    found = reference.shipped_groups(library, corner_name, [cell])
-    if found is None:
-        raise ErleakError(f"the kit ships no {library} Liberty at {corner_name} to read {cell}'s function from")
-    path, _, groups = found
     sub = netlist.subcircuit(library, cell)
-    outputs = [pin for pin in groups[cell].get_groups("pin") if pin.get("function") is not None]
-    if len(outputs) != 1 or str(outputs[0].args[0]).strip('"') != sub.output:
-        raise ErleakError(f"{path}: {library.cell_name(cell)} has no single function on its output {sub.output}")
-    text = str(outputs[0].get("function")).strip('"')
-    expression = reference.parse_when(text, sub.inputs, f"{path}: {library.cell_name(cell)} function \"{text}\"")
+    path, _, group = timing.shipped_cell(library, corner_name, library.cell_name(cell))
+    where = f"{path}: cell {library.cell_name(cell)}"
+    outputs = [pin for pin in group.get_groups("pin") if pin.get("function") is not None]
+    if len(outputs) != 1 or timing.unquoted(outputs[0].args[0]) != sub.output:
+        raise ErleakError(f"{where} has no single function on its output {sub.output}")
+    text = timing.unquoted(outputs[0].get("function"))
+    expression = reference.parse_when(text, sub.inputs, f'{where}: function "{text}"')
     table = {}
     for bits in itertools.product((0, 1), repeat=len(sub.inputs)):
-        table[bits] = int(reference.holds(expression, dict(zip(map(_symbol, sub.inputs), map(bool, bits)))))
+        levels = {sympy.Symbol(pin): bool(bit) for pin, bit in zip(sub.inputs, bits)}
+        table[bits] = int(reference.holds(expression, levels))
     return sub.inputs, sub.output, table
-
-
-def _symbol(name):
-    import sympy
-
-    return sympy.Symbol(name)
 
 
 def evaluate_function(inputs, table, levels):

@@ -133,6 +133,10 @@ def progress(message):
     print(f"erleak {time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
 
 
+# Kinds whose benches have sessions of their own
+OWN_BENCHES = {"loading": loading.benches, "mis": mis.benches}
+
+
 def session_benches(library, cells, kinds=ALL_KINDS):
     """The benches of a session and the failures of cells whose netlist cannot be run.
 
@@ -141,11 +145,10 @@ def session_benches(library, cells, kinds=ALL_KINDS):
     transients have sessions of their own, so that they never change the deck of a leakage state.
     """
     benches, failures, good = [], [], []
-    own = {"loading": loading.benches, "mis": mis.benches}
-    kind = next((kind for kind in own if kind in kinds), None)
+    kind = next((kind for kind in OWN_BENCHES if kind in kinds), None)
     for cell in cells:
         try:
-            benches += own[kind](library, [cell]) if kind else deck.benches(library, [cell])
+            benches += OWN_BENCHES[kind](library, [cell]) if kind else deck.benches(library, [cell])
             good.append(cell)
         except KitError as error:
             failures.append(str(error))
@@ -159,7 +162,7 @@ def devices(library, cells):
     junctions, then the stack model's sweeps."""
     library = kit.library(library)
     found = deck.floor_devices(library, cells) if library.floor else []
-    return found + (deck.sweep_devices(library, cells) if library.sweeps else [])
+    return found + deck.sweep_devices(library, cells)
 
 
 def session_jobs(corner_name, library, cells, options, ngspice, kinds=ALL_KINDS):
@@ -434,10 +437,8 @@ def cached(kind, library, cells, corner_name, build, options):
     ngspice = ngspice_version()
     store = cache.Cache(cache_path(build))
     try:
-        if kind == "loading":
-            benches = loading.benches(library, cells)
-        elif kind == "mis":
-            benches = mis.benches(library, cells)
+        if kind in OWN_BENCHES:
+            benches = OWN_BENCHES[kind](library, cells)
         else:
             benches = deck.benches(library, cells) + devices(library, cells)
         jobs = _keys(benches, [corner], option_string(options, library.kit), models, ngspice, (kind,))

@@ -155,10 +155,10 @@ def search(library, cells, corner_name, build=runner.BUILD):
         if rows.empty:
             raise ErleakError(f"{where}: the results table holds no state of the cell")
         states, values = list(rows.index), rows.p_total.to_numpy()
-        gate = rows.p_inputs.idxmax()
+        input_state = rows.p_inputs.idxmax()
         record = {"library": library, "corner": corner_name, "cell": cell,
                   "floor_limited_best": int(rows.floor_limited.fillna(False).astype(bool).sum()),
-                  "input_current": rows.p_inputs[gate] / corner.vdd, "input_current_state": gate}
+                  "input_current": rows.p_inputs[input_state] / corner.vdd, "input_current_state": input_state}
         for sense, worst in (("best", False), ("worst", True)):
             picks = {"exhaustive": exhaustive(states, values, corner.vdd, worst, where),
                      "ilp": integer_programme(states, values, corner.vdd, worst, where),

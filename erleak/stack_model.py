@@ -119,7 +119,7 @@ def fit(vgs, vds, vsb, i_drain, i_bulk, vt, where, start_n=1.5, i_gate=None):
     # Point selection
     bulk, gate = np.abs(c["i_bulk"]), np.abs(c["i_gate"])
     other = bulk + gate
-    channel = np.abs(c["i_drain"]) - bulk - gate
+    channel = np.abs(c["i_drain"]) - other
     above_floor = c["vds"] >= VDS_FLOOR_VT * vt
     keep = above_floor & (channel > 0) & (channel >= CHANNEL_OVER_BULK * other)
     points, kept = len(channel), int(np.count_nonzero(keep))

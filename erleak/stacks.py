@@ -1,6 +1,7 @@
 """The stack model against every measured state: fits per device and corner, predictions, report and pending rows."""
 
 import dataclasses
+import math
 from pathlib import Path
 
 import pandas as pd
@@ -27,6 +28,7 @@ class Prediction:
     depth: int | None
     scope: str              # "in", or why the state is not predicted
     gate: float = 0.0       # A, the current that the inputs deliver and sink, where the kit models gate current
+    input_share: float = math.nan   # of the state's power, delivered by its inputs
 
     @property
     def error(self):
@@ -152,7 +154,7 @@ def predict(bench, state, when, raw, found, vdd, temp):
     power, ground = library.pin_of("primary_power"), library.pin_of("primary_ground")
     wells = [pin for pin in (library.pin_of("nwell"), library.pin_of("pwell")) if pin]
     current = {port: abs(raw[f"{bench.source(port)}#branch".lower()]) for port in (power, ground, *wells)}
-    delivered, sunk = gate_currents(bench, raw) if library.kit.input_current_limit is None else (0.0, 0.0)
+    delivered, sunk = gate_currents(bench, raw) if library.kit.gate_current else (0.0, 0.0)
     measured = min(current[power] - sunk, current[ground] - delivered)
     bulk = sum(current[pin] for pin in wells)
     gate = delivered + sunk
@@ -190,11 +192,13 @@ def predictions(library, cells, corner_name, build=runner.BUILD):
     found = fits(library, cells, corner_name, build)
     rows = []
     table = runner.results(library, cells, corner_name, build)
-    when = {(row.bench, row.state): row.when for row in table.itertuples()}
+    measured = {(row.bench, row.state): row for row in table.itertuples()}
     for bench, state, stored in runner.cached("state", library, cells, corner_name, build, None):
-        if bench.diagnostic or (bench.uid, state) not in when:
+        row = measured.get((bench.uid, state))
+        if bench.diagnostic or row is None:
             continue
-        rows.append(predict(bench, state, when[(bench.uid, state)], stored["raw"], found, corner.vdd, corner.temp))
+        item = predict(bench, state, row.when, stored["raw"], found, corner.vdd, corner.temp)
+        rows.append(dataclasses.replace(item, input_share=row.p_inputs / row.p_total))
     return rows, found
 
 
@@ -305,22 +309,9 @@ def _outside(item):
     return f"{item.device} ({item.channel_over_bulk:.2g}{', gate' if item.limit == 'gate' else ''})"
 
 
-def input_shares(states, tables):
-    """The share of each state's power that its inputs deliver, from the results tables, in the order of states."""
-    shares = []
-    for row in states.itertuples():
-        table = tables[(row.library, row.corner)]
-        found = table[(table.bench == f"{kit.library(row.library).short}_{row.cell}") & (table.state == row.state)]
-        if len(found) != 1:
-            raise ErleakError(f"{row.library} {row.cell} state {row.state} at {row.corner}: {len(found)} rows in the "
-                              "results table")
-        shares.append(found.p_inputs.iloc[0] / found.p_total.iloc[0])
-    return pd.Series(shares, index=states.index, dtype=float)
-
-
-def gate_section(states, parameters, tables):
+def gate_section(states, parameters):
     """The lines on gate current, for the libraries whose kit models it; none where the run holds no such library."""
-    modelled = [library for library in dict.fromkeys(states.library) if kit.library(library).kit.input_current_limit is None]
+    modelled = [library for library in dict.fromkeys(states.library) if kit.library(library).kit.gate_current]
     if not modelled:
         return []
     lines = ["", "## Gate current", "",
@@ -334,13 +325,13 @@ def gate_section(states, parameters, tables):
              "| Library | Corner | Device | Points kept | Largest kept Vds (V) | VDD (V) | n | eta | gamma | RMS of ln I |",
              "|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
     fitted = parameters[parameters.library.isin(modelled) & (parameters.scope == "in")]
+    fitted = fitted.assign(vdd=[kit.corner(name).vdd for name in fitted.corner])
     for row in fitted.itertuples():
-        vdd = kit.corner(row.corner).vdd
         lines.append(f"| {row.library} | {row.corner} | {row.device} | {row.kept} of {row.points} | {row.vds_kept:.3g} | "
-                     f"{vdd:g} | {row.n:.3f} | {row.eta:.3f} | {row.gamma:.3f} | {row.rms_log:.3f} |")
+                     f"{row.vdd:g} | {row.n:.3f} | {row.eta:.3f} | {row.gamma:.3f} | {row.rms_log:.3f} |")
     if fitted.empty:
         lines.append("| none | | | | | | | | | |")
-    short = fitted[fitted.vds_kept < fitted.corner.map(lambda name: kit.corner(name).vdd) * (1 - 1e-9)]
+    short = fitted[fitted.vds_kept < fitted.vdd * (1 - 1e-9)]
     if len(short):
         corners = ", ".join(dict.fromkeys(short.corner))
         lines += ["", f"At {corners} the ten-times rule drops every point of some fitted devices at Vds = VDD, where "
@@ -348,7 +339,6 @@ def gate_section(states, parameters, tables):
                   "extrapolation in Vds."]
 
     found = states[states.library.isin(modelled)].copy()
-    found["share"] = input_shares(found, tables)
     found["over"] = found.gate > found.measured
     lines += ["", "The inputs' part of each state, over every logic and float state, and the error of the predicted "
               "states with more gate current than channel current beside the rest:", "",
@@ -358,7 +348,7 @@ def gate_section(states, parameters, tables):
     for (library, corner), group in found.groupby(["library", "corner"], sort=True):
         inside = group[group.scope == "in"]
         over, rest = inside[inside.over], inside[~inside.over]
-        lines.append(f"| {library} | {corner} | {len(group)} | {group.share.median():.1%} | {group.share.max():.1%} | "
+        lines.append(f"| {library} | {corner} | {len(group)} | {group.input_share.median():.1%} | {group.input_share.max():.1%} | "
                      f"{int(group.over.sum())} | {len(over)} | {_percent(over.error.median() if len(over) else None)} | "
                      f"{_percent(rest.error.median() if len(rest) else None)} |")
     worst = found[(found.scope == "in") & found.over]
@@ -419,7 +409,7 @@ def markdown(states, depths, parameters, medians, run, tables):
                   f"their current lies between {share.min():.0%} and {share.max():.0%} (median {share.median():.0%}). "
                   "The model knows only subthreshold channel current, so these are reported, not fitted."]
 
-    lines += gate_section(states, parameters, tables)
+    lines += gate_section(states, parameters)
 
     missed = {key: median for key, median in medians.items() if median > LIMIT}
     lines += ["", "## Cells", "",
@@ -467,9 +457,8 @@ def write(build, libraries, cells, corners, run, folder, pending=configs.PENDING
     folder.mkdir(parents=True, exist_ok=True)
     parameters.to_csv(folder / "stack_model.csv", index=False, float_format="%.6g")
     (folder / "stack_model.md").write_text(markdown(states, depths, parameters, medians, run, tables))
-    modelled = [library for library in kit.LIBRARIES if library.sweeps]
-    full = (set(kit.CELLS) <= set(cells) and set(modelled) <= set(libraries)
-            and all(set(library.kit.corners) <= set(corners) for library in modelled))
+    full = (set(kit.CELLS) <= set(cells) and set(kit.LIBRARIES) <= set(libraries)
+            and all(set(library.kit.corners) <= set(corners) for library in kit.LIBRARIES))
     scope = None if full else {(library, cell, corner) for library, corner in pairs for cell in cells}
     problems = check_pending(medians, pending, scope)
     if problems:

@@ -181,7 +181,8 @@ def test_verdict_of_rows_above_a_floor():
 
 
 def test_supplies_are_the_library_pins():
-    assert loading.supplies(HD) == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.0, "VPWR": 1.0}
-    assert loading.supplies(SG13G2) == {"VSS": 0.0, "VDD": 1.0}
     bench = loading.benches(kit.library(SG13G2), ["nand3_1"])[0]
-    assert bench.levels("101", 1.2)[("d", "VDD")] == 1.2 and bench.levels("101", 1.2)[("d", "B")] == 0.0
+    assert bench.levels("101", 1.2)[("d", "VDD")] == 1.2 and bench.levels("101", 1.2)[("d", "VSS")] == 0.0
+    assert bench.levels("101", 1.2)[("d", "B")] == 0.0
+    levels = loading.benches(kit.library(HD), ["nand3_1"])[0].levels("101", 1.8)
+    assert [levels[("d", pin)] for pin in ("VPWR", "VPB", "VGND", "VNB")] == [1.8, 1.8, 0.0, 0.0]

@@ -221,12 +221,10 @@ def off_currents(corner_name, lengths):
 
 
 @pytest.mark.slow
-def test_a_longer_sg13_lv_nmos_leaks_more_at_both_corners_of_the_fault():
+@pytest.mark.parametrize("corner_name, expected", [("typ_1p20V_25C", [1.62e-11, 7.67e-11]),
+                                                   ("slow_1p08V_125C", [1.17e-10, 1.02e-9])])
+def test_a_longer_sg13_lv_nmos_leaks_more_at_both_corners_of_the_fault(corner_name, expected):
     """The fault nand3_nmos_length raises sg13g2 nand3_1 state 011, where it lowers sky130's: one off device
     drawn at 260 nm leaks more than at 130 nm in the kit's models."""
     with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        typical = pool.submit(off_currents, "typ_1p20V_25C", [130, 260]).result()
-    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        slow = pool.submit(off_currents, "slow_1p08V_125C", [130, 260]).result()
-    assert typical == pytest.approx([1.62e-11, 7.67e-11], rel=0.01)
-    assert slow == pytest.approx([1.17e-10, 1.02e-9], rel=0.01)
+        assert pool.submit(off_currents, corner_name, [130, 260]).result() == pytest.approx(expected, rel=0.01)

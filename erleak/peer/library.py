@@ -46,7 +46,9 @@ class Library:
 
         match = re.fullmatch(r"erleak_(\w+?)__\w+", self.name)
         try:
-            found = kits.library(match[1] if match else self.name)
+            if match is None:
+                raise ErleakError(f"{self.name} is not a name that erleak writes (erleak_<library>__<corner>)")
+            found = kits.library(match[1])
             for cell in self.cells:
                 found.cell_of(cell.name)
         except ErleakError as error:

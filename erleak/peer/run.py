@@ -84,14 +84,13 @@ def source_power(vectors, instance, port):
 
 def settings_of(found, root):
     """The set variables and compiled models that a kit loads before its deck, and its mode."""
-    values = dict(found.settings)
     lines = [f"set {name}" if value is True else f"set {name}={value}" for name, value in found.settings]
-    lines += [] if "ngbehavior" in values else ["unset ngbehavior"]
+    lines += [] if found.ngbehavior else ["unset ngbehavior"]
     lines += [f"osdi {Path(root) / path}" for path in found.osdi]
-    return lines, values.get("ngbehavior")
+    return lines, found.ngbehavior
 
 
-def simulate(deck_text, all_instances, window, folder, settings=(), mode=None):
+def simulate(deck_text, all_instances, window, folder, settings, mode):
     """{uid: (op power, half-window mean, third-quarter mean, last-quarter mean)} in W."""
     simulator = Simulator(folder)
     (Path(folder) / "peer.sp").write_text(deck_text)
@@ -128,12 +127,11 @@ def run_corner(path, corner, root, folder, window):
 
     The model library, its section and the settings are the kit's own, from the library table.
     """
-    from .. import kit as kits
     from . import circuit, library
 
     start = time.perf_counter()
     written = library.read(path)
-    found = kits.library(written.family).kit
+    found = written.family.kit
     if abs(written.temperature - corner.temp) > 1e-9 or abs(written.voltage - corner.vdd) > 1e-9:
         raise PeerError(f"{path} is written for {written.temperature:g} C and {written.voltage:g} V, the corner "
                         f"{corner.name} is {corner.temp:g} C and {corner.vdd:g} V")
