@@ -7,17 +7,16 @@ CORNERS   := $(SKY130_CORNERS) typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ
 # library at its own kit's corners
 CHECKED   := $(LIBRARIES)
 CHECKED_CORNERS := $(CORNERS)
-# Multiple-input-switching delay: the four cells whose inputs steer one edge through one stage
-MIS_LIBRARIES ?= $(LIBRARIES)
-MIS_CELLS     ?= nand2_1 nand3_1 nor3_2 a21oi_1
-MIS_CORNERS   ?= tt_025C_1v80 ss_n40C_1v44 typ_1p20V_25C slow_1p08V_125C
+# The loading bench keeps its own corners and the MIS sweep its own cells and corners (erleak/loading.py,
+# erleak/mis.py): GIVEN passes CELLS or CORNERS on to them only where it is named on the command line
+GIVEN      = $(if $(filter command line,$(origin $(1))),--$(2) $($(1)))
 VENV      := .venv
 SYSTEM_PYTHON ?= python3
 ERLEAK    := $(VENV)/bin/python -m erleak.cli
 PYTHON    := $(VENV)/bin/python
 BUILD     := build
 JOBS      ?= $(shell nproc)
-REPORTS   ?= reports
+REPORTS   ?= $(BUILD)/reports
 RUN        = $$(date -u +%Y-%m-%d), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)
 ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
 CHECKED_ARGS = --libraries $(CHECKED) --cells $(CELLS) --corners $(CHECKED_CORNERS) --build $(BUILD)
@@ -39,18 +38,20 @@ map: lib
 
 # Every written state against the peer's own deck, run through InSpice in processes of its own
 peer: lib
-	$(ERLEAK) peer --libraries $(CHECKED) --corners $(CHECKED_CORNERS) --build $(BUILD) --jobs $(JOBS) --folder $(REPORTS) \
+	$(ERLEAK) peer --libraries $(CHECKED) --cells $(CELLS) --corners $(CHECKED_CORNERS) --build $(BUILD) --jobs $(JOBS) \
+	    --folder $(REPORTS) \
 	    --run "make peer, $(RUN)"
 
 # The loading bench of phase 2: every cell drives three inv_1 through R, at tt_025C_1v80 and tt_125C_1v80
 # (SG13G2: typ_1p20V_25C and slow_1p08V_125C)
 loading: setup
-	$(ERLEAK) loading --libraries $(CHECKED) --cells $(CELLS) --build $(BUILD) --jobs $(JOBS) --folder $(REPORTS) \
-	    --run "make loading, $(RUN)"
+	$(ERLEAK) loading --libraries $(CHECKED) --cells $(CELLS) $(call GIVEN,CORNERS,corners) --build $(BUILD) \
+	    --jobs $(JOBS) --folder $(REPORTS) --run "make loading, $(RUN)"
 
-# Delay of two or three inputs switching together against the single-input delay, swept in skew
+# Delay of two or three inputs switching together against the single-input delay, swept in skew; by default
+# the four cells whose inputs steer one edge through one stage, at two corners of each kit
 mis: setup
-	$(ERLEAK) mis --libraries $(MIS_LIBRARIES) --cells $(MIS_CELLS) --corners $(MIS_CORNERS) --build $(BUILD) \
+	$(ERLEAK) mis --libraries $(CHECKED) $(call GIVEN,CELLS,cells) $(call GIVEN,CORNERS,corners) --build $(BUILD) \
 	    --jobs $(JOBS) --folder $(REPORTS) --run "make mis, $(RUN)"
 
 # The regression: baselines from the cached results, a check that nothing moved, and the report of
@@ -78,8 +79,8 @@ $(VENV)/.installed: pyproject.toml
 characterize: setup
 	$(ERLEAK) characterize $(ARGS) --jobs $(JOBS)
 
-# Every report names its run: the command, the date and the simulator. REPORTS=build/reports writes
-# them beside the build, as CI does, and leaves the committed reports as they are.
+# Every report names its run: the command, the date and the simulator. Reports go beside the build
+# ($(BUILD)/reports) unless REPORTS names another folder; REPORTS=reports rewrites the committed ones.
 reports: characterize
 	$(ERLEAK) report $(ARGS) --folder $(REPORTS) --run "make reports, $(RUN)"
 

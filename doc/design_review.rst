@@ -112,8 +112,9 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
        with the trapezoidal rule every source current rings by about 90 nA from step to step and the
        average reads 42 times high. The last two quarters of the window must agree within 1%. Measured on
        the written libraries: with 1 ms the hdll einvp_1 float state !A&!TE reads 49% high at tt_100C_1v80
-       and four states are unsettled; with 1 s every state agrees within 0.2% and none is unsettled
-       (``reports/peer.md``).
+       and four states are unsettled; with 1 s none is unsettled and every state lies inside its bounds.
+       The largest relative error, +1.43% on hdll nand3_1 state 000 at ss_n40C_1v44 (0.0146 pW), lies
+       inside the 2 pW floor (``reports/peer.md``).
      - ``test_settling_rule`` and ``test_a_transient_that_does_not_settle_is_named``; the time of every
        written library and corner on two cores in ``reports/benchmark.md`` (``bench/peer.py``).
    * - R11
@@ -379,3 +380,79 @@ switching. Those whose part is built:
      - ``signoff/erleak_sg13g2.limits.toml`` is the lock's copy, made with ``rsync -rl --exclude pending``.
      - signoff's lock check (``signoff run ... --only lock``) in CI.
 
+
+Findings of the fourth review
+-----------------------------
+
+The fourth review (U1 to U5) covered whole libraries, block leakage, sequential cells and every shipped
+corner, where they meet the built parts. Those parts are not built yet, so each finding names the part that
+is missing, its row in ``signoff/pending`` and the test planned for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 33 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The peer runs one circuit per library and corner. With the built peer decks copied ten times (440
+       instances), hd tt_125C_1v80 grows from 11 s and 278 MB to 139 s and 2.53 GB, so a whole hd corner of
+       4468 instances would need about 25 GB. The SG13G2 peer also runs three times in every CI run.
+     - high
+     - The peer splits each library and corner into circuits bounded by a device count, one process each,
+       logs the peak memory and names the cells of a failing circuit. A peer fault runs only the cell and
+       corner that it needs, and the whole-library peer has a time budget.
+     - In part. Every peer fault of the three sign-off configurations runs ``make peer`` with the library,
+       ``CELLS`` and ``CORNERS`` that it needs. The split peer is not built and stands as
+       ``erleak:whole_libraries:peer_split``. Its planned test runs the peer on the whole SG13G2 library on
+       two cores, timed with its peak memory, and a failing circuit that names its cells.
+   * - U2
+     - With CLK and D low, the storing transient of hd dfxtp_1 at tt_025C_1v80 ends at Q = 0.28 uV, but an
+       ``op`` of the same loaded circuit gives Q = 1.8 V (12.66 pW). With ``.nodeset`` cards in the deck it
+       gives Q = 2 nV at 16.73 pW, 32% higher, and ngspice cannot set a nodeset once the deck is loaded.
+     - high
+     - A held state is the settled end of a hold transient under the peer's settling rule, or the ``op`` of
+       a deck with one instance per state and its nodesets, loaded once per batch, whichever measurement
+       chooses. Q must sit at the stored value or the state is rejected. The peer stores the bit its own
+       way.
+     - Nothing yet. Sequential cells are not built and stand as ``erleak:sequential:stored_bit``. Their
+       planned test holds dfxtp_1 states !CLK&!D&!Q and !CLK&!D&Q, each with the right Q, in erleak and in
+       the peer.
+   * - U3
+     - Ties and decaps ship no leakage state. SG13G2 typ_1p20V_25C ships only cell_leakage_power for
+       decap_8 (791.2 pW), tiehi and tielo, and hd tt_025C_1v80 ships 0.00324 nW for both decap_8 and
+       conb_1. No when can be evaluated and "not compared" is never a pass, so decap_8, 90% of the SG13G2
+       gcd block, would be left out, although ngspice gives it 802.7 pW, 1.5% from the kit.
+     - high
+     - A one-state cell is gated on the shipped cell_leakage_power. Other cells without shipped states are
+       listed by name, and hd's one figure for two different cells is listed as a finding on the shipped
+       library.
+     - Nothing yet. The kit gate of whole libraries is not built and stands as
+       ``erleak:whole_libraries:one_state_gate``. Its planned test runs the gate on SG13G2 decap_8, tiehi
+       and tielo and on hd conb_1 and decap_8.
+   * - U4
+     - The built SG13G2 rows and baselines are keyed by erleak's names (mux2i_1, einvp_1), while ``all``
+       from the kit's catalogue names the same cells mux2_1 and einvn_2. The two decks name their sources
+       differently, so a run that needs both would simulate one kit cell twice under two cache keys and
+       write two groups named sg13g2_mux2_1.
+     - medium
+     - The kit's full cell name is the one identity in the cache, the results, the fragments and the
+       baselines. The specification's names resolve to it, and a request that names one kit cell twice runs
+       it once.
+     - Nothing yet. Whole-library runs are not built and stand as ``erleak:whole_libraries:kit_names``.
+       Their planned test runs ``CELLS="mux2i_1 all"`` on SG13G2, which must write one sg13g2_mux2_1, and
+       ``make no-change`` against the committed baselines.
+   * - U5
+     - The block report's second computation multiplies the instance counts by the written figures. The
+       plan's own example, gcd at hd tt_025C_1v80, has no written library (six-cell median 52.4%). Where a
+       corner is written, the per-cell gate leaves types out, and the report sets no case analysis.
+     - medium
+     - The second computation is the instance counts times the mean of each type's measured states from
+       the results table. OpenSTA with no case analysis reads cell_leakage_power, which is that mean (inv_8
+       driven by nand2_1 read 0.428011 nW exactly in the fourth review).
+     - Nothing yet. Block leakage is not built and stands as ``erleak:block:second_computation``. Its
+       planned test runs the project's own Yosys design at hd tt_025C_1v80 with one type that the gate
+       leaves out.

@@ -18,11 +18,42 @@ def _load(*names):
     return [importlib.import_module(f"erleak.{name}") for name in names]
 
 
+# NAMES IN THE HELP
+
+LIBRARY_NAMES = ", ".join(kit.LIBRARIES)
+CORNER_NAMES = "; ".join(f"{found.name}: {', '.join(found.corners)}"
+                         for found in dict.fromkeys(library.kit for library in kit.LIBRARIES))
+CELL_NAMES = (f"a cell by its short name in the kit, such as nand3_1 for {kit.LIBRARIES[0].cell_name('nand3_1')} and "
+              f"{kit.LIBRARIES[-1].cell_name('nand3_1')}")
+
+
+def _libraries(parser):
+    parser.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY",
+                        help=f"{LIBRARY_NAMES}; default: all three")
+
+
+def _cells(parser, described=None, **keywords):
+    """--cells, required where no default is described."""
+    parser.add_argument("--cells", nargs="+", metavar="CELL", required=described is None, **keywords,
+                        help=f"{CELL_NAMES}; " + (f"default: {described}" if described else
+                                                  f"required, such as the eight: {', '.join(kit.CELLS)}"))
+
+
+def _corners(parser, described=None):
+    parser.add_argument("--corners", nargs="+", metavar="CORNER", required=described is None,
+                        help=f"corners by kit, {CORNER_NAMES}; " + (f"default: {described}" if described else "required"))
+
+
+def _build(parser):
+    parser.add_argument("--build", type=Path, default=runner.BUILD,
+                        help="the build folder of results, cache and libraries; default: ./build")
+
+
 def _common(parser, jobs=False):
-    parser.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY")
-    parser.add_argument("--cells", nargs="+", required=True, metavar="CELL")
-    parser.add_argument("--corners", nargs="+", required=True, metavar="CORNER")
-    parser.add_argument("--build", type=Path, default=runner.BUILD)
+    _libraries(parser)
+    _cells(parser)
+    _corners(parser)
+    _build(parser)
     if jobs:
         _jobs(parser)
 
@@ -57,6 +88,9 @@ def check_names(args):
         if unknown:
             raise ErleakError(f"unknown cell {', '.join(unknown)}: the kit's {library} netlist "
                               f"{library.netlist_path().name} has no {', '.join(map(library.cell_name, unknown))}")
+    if cells and args.command not in ("peer", "regress"):
+        catalogue, = _load("catalogue")
+        catalogue.refuse_storage(getattr(args, "libraries", None) or kit.LIBRARIES, cells)
     if getattr(args, "jobs", 1) < 1:
         raise ErleakError(f"--jobs {args.jobs}: at least one session must run")
 
@@ -218,7 +252,8 @@ def check_header(args):
     problems = liberty.check_header(args.lib, args.library, args.corner)
     if problems:
         raise ErleakError(f"{args.lib}: the header disagrees with the kit or the corner table:\n  " + "\n  ".join(problems))
-    print(f"{args.lib}: units agree with the kit's {args.library} tt_025C_1v80 header, conditions with {args.corner}")
+    print(f"{args.lib}: units agree with the kit's {args.library} {liberty.unit_corner(args.library)} header, "
+          f"conditions with {args.corner}")
 
 
 def write_reports(args):
@@ -287,7 +322,8 @@ def map_design(args):
 
 def peer_check(args):
     check, = _load("peer.check")
-    outcomes, failures = check.check(args.build, args.libraries, args.corners or list(kit.CORNERS), args.jobs)
+    outcomes, failures = check.check(args.build, args.libraries, args.corners or list(kit.CORNERS), args.jobs,
+                                     args.cells)
     for item in outcomes:
         transient = check.worst([comparison for comparison in item.comparisons if comparison.kind == "transient"])
         fresh = check.worst([comparison for comparison in item.comparisons if comparison.kind == "op"])
@@ -304,6 +340,9 @@ def peer_check(args):
 
 def loading_bench(args):
     corners = args.corners or list(loading.CORNERS)
+    outside = [corner for corner in corners if corner not in loading.CORNERS]
+    if outside:
+        raise ErleakError(f"the loading bench does not run at {', '.join(outside)}; it runs at {', '.join(loading.CORNERS)}")
     kit_gmin = {"gmin": loading.KIT_GMIN}
     floating = [cell for cell in args.cells if any(cell in library.enables for library in args.libraries)]
     failures = {}
@@ -332,9 +371,11 @@ def loading_bench(args):
 
 
 def mis_delay(args):
-    cells = [cell for cell in args.cells if cell in mis.CELLS]
-    if not cells:
-        raise ErleakError(f"none of {', '.join(args.cells)} is an MIS cell ({', '.join(mis.CELLS)})")
+    cells = args.cells
+    outside = [cell for cell in cells if cell not in mis.CELLS]
+    if outside:
+        raise ErleakError(f"{', '.join(outside)} {'is not an MIS cell' if len(outside) == 1 else 'are not MIS cells'}; "
+                          f"the MIS cells are {', '.join(mis.CELLS)}")
     corners = args.corners or list(mis.CORNERS)
     failures = runner.characterize(args.libraries, cells, corners, args.build, None, jobs=args.jobs, kinds=("mis",))
     if failures:
@@ -372,18 +413,26 @@ def change_of(args):
     return kind, value
 
 
+class Moved(ErleakError):
+    """A regression that ran and found a state flagged or a header field changed unasked."""
+
+
 def regression(args):
-    """One change against the baselines; regress checks both before any session starts."""
+    """One change against the baselines; regress checks both, and the CSV's path, before any session starts."""
     regress, = _load("regress")
     change = change_of(args)
+    if args.csv:
+        liberty, = _load("liberty")
+        regress.writable(args.csv, "--csv")
+        revision = liberty.revision()
     outcome = regress.regress(args.build, change, args.libraries, args.cells, args.corners, jobs=args.jobs)
     for line in regress.summary(outcome, change):
         print(line)
     if args.csv:
-        runner.progress(f"wrote {regress.write_table(outcome, args.csv)}")
+        runner.progress(f"wrote {regress.write_table(outcome, args.csv, change, revision)}")
     if outcome.failed:
-        raise ErleakError(f"{len(outcome.flagged)} states moved by more than {regress.SHARE:.0%} or "
-                          f"{regress.FLOOR / 1e-12:g} pA, and {len(outcome.unrequested)} header fields differ unasked")
+        raise Moved(f"{len(outcome.flagged)} states moved by more than {regress.SHARE:.0%} or "
+                    f"{regress.FLOOR / 1e-12:g} pA, and {len(outcome.unrequested)} header fields differ unasked")
 
 
 def regression_report(args):
@@ -404,8 +453,25 @@ def clean(args):
     print(f"removed {folder}")
 
 
+class Version(argparse.Action):
+    """--version: erleak's revision and the ngspice version, asked only when the option is given."""
+
+    def __init__(self, option_strings, dest, **keywords):
+        super().__init__(option_strings, dest, nargs=0, default=argparse.SUPPRESS, **keywords)
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        liberty, session = _load("liberty", "session")
+        try:
+            print(f"erleak {liberty.revision()}, ngspice {session.ngspice_version()}")
+        except ErleakError as error:
+            parser.exit(1, f"erleak: {error}\n")
+        parser.exit()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="erleak", description=__doc__)
+    parser.add_argument("--version", action=Version, help="print erleak's revision (git describe of its checkout) "
+                        "and the version of the ngspice that sessions load")
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("characterize", help="measure every state in ngspice and write build/results")
@@ -424,8 +490,8 @@ def main(argv=None):
 
     command = commands.add_parser("check-header", help="compare a merged library's header with the kit and the corner")
     command.add_argument("lib", type=Path)
-    command.add_argument("--library", required=True)
-    command.add_argument("--corner", required=True)
+    command.add_argument("--library", required=True, help=LIBRARY_NAMES)
+    command.add_argument("--corner", required=True, help=f"corners by kit, {CORNER_NAMES}")
     command.set_defaults(handler=check_header)
 
     command = commands.add_parser("report", help="write the kit gate, ratio, float and capacitance reports")
@@ -452,29 +518,30 @@ def main(argv=None):
     command.set_defaults(handler=map_design)
 
     command = commands.add_parser("peer", help="every written state against the peer's own transient and fresh op")
-    command.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY")
-    command.add_argument("--corners", nargs="+", metavar="CORNER")
-    command.add_argument("--build", type=Path, default=runner.BUILD)
+    _libraries(command)
+    _cells(command, "every written cell of each library")
+    _corners(command, "every corner of each library's kit")
+    _build(command)
     _jobs(command)
     command.add_argument("--folder", type=Path, help="where peer.md and peer.csv are written; default BUILD/reports")
     command.add_argument("--run", required=True, help="how the figures were made, named in the report")
     command.set_defaults(handler=peer_check)
 
     command = commands.add_parser("loading", help="the loading bench: every cell drives three inv_1 through R")
-    command.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY")
-    command.add_argument("--cells", nargs="+", required=True, metavar="CELL")
-    command.add_argument("--corners", nargs="+", metavar="CORNER", help=f"default: {', '.join(loading.CORNERS)}")
-    command.add_argument("--build", type=Path, default=runner.BUILD)
+    _libraries(command)
+    _cells(command)
+    _corners(command, f"{', '.join(loading.CORNERS)}, the only corners that the bench runs")
+    _build(command)
     _jobs(command)
     command.add_argument("--folder", type=Path, help="where loading.md and loading.csv are written; default BUILD/reports")
     command.add_argument("--run", required=True, help="how the figures were made, named in the report")
     command.set_defaults(handler=loading_bench)
 
     command = commands.add_parser("mis", help="multiple-input-switching delay against single-input delay, swept in skew")
-    command.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY")
-    command.add_argument("--cells", nargs="+", default=list(mis.CELLS), metavar="CELL")
-    command.add_argument("--corners", nargs="+", metavar="CORNER", help=f"default: {', '.join(mis.CORNERS)}")
-    command.add_argument("--build", type=Path, default=runner.BUILD)
+    _libraries(command)
+    _cells(command, f"{', '.join(mis.CELLS)}, the only MIS cells", default=list(mis.CELLS))
+    _corners(command, ", ".join(mis.CORNERS))
+    _build(command)
     _jobs(command)
     command.add_argument("--folder", type=Path, help="where mis_delay.md, its plots and mis_delay.csv are written; "
                          "default BUILD/reports")
@@ -486,10 +553,10 @@ def main(argv=None):
     command.set_defaults(handler=write_baselines)
 
     command = commands.add_parser("regress", help="re-run the baselines' states with at most one change and compare")
-    command.add_argument("--libraries", nargs="+", metavar="LIBRARY")
-    command.add_argument("--cells", nargs="+", metavar="CELL")
-    command.add_argument("--corners", nargs="+", metavar="CORNER")
-    command.add_argument("--build", type=Path, default=runner.BUILD)
+    _libraries(command)
+    _cells(command, f"the eight of the baselines, {', '.join(kit.CELLS)}")
+    _corners(command, "every corner of each library's kit")
+    _build(command)
     _jobs(command)
     command.add_argument("--process", help="tt, ss, ff, sf or fs in place of the baseline's")
     command.add_argument("--temp", type=float, help="temperature in C")
@@ -506,8 +573,8 @@ def main(argv=None):
     command.set_defaults(handler=regression)
 
     command = commands.add_parser("regression-report", help="run the fixed list of changes and write reports/regression.md")
-    command.add_argument("--libraries", nargs="+", metavar="LIBRARY")
-    command.add_argument("--build", type=Path, default=runner.BUILD)
+    _libraries(command)
+    _build(command)
     _jobs(command)
     command.add_argument("--run", required=True, help="how the figures were made, named in the report")
     command.add_argument("--folder", type=Path, help="where regression.md is written; default BUILD/reports")
@@ -515,7 +582,7 @@ def main(argv=None):
     command.set_defaults(handler=regression_report)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
-    command.add_argument("--build", type=Path, default=runner.BUILD)
+    _build(command)
     command.set_defaults(handler=clean)
 
     args = parser.parse_args(argv)
@@ -524,9 +591,12 @@ def main(argv=None):
         args.handler(args)
     except ErleakError as error:
         print(f"erleak: {error}", file=sys.stderr)
-        return 1
+        # A regression that cannot run exits 2, so that a script tells it from one that found a move
+        return 2 if args.command == "regress" and not isinstance(error, Moved) else 1
     except KeyboardInterrupt:
-        print("erleak: interrupted; every state stored so far stays in the cache, and a re-run takes it from there",
+        # The peer stores nothing, so its interrupt promises no cache
+        print("erleak: interrupted" if args.command == "peer" else
+              "erleak: interrupted; every state stored so far stays in the cache, and a re-run takes it from there",
               file=sys.stderr)
         return 130
     return 0

@@ -341,7 +341,11 @@ def library_text(library, corner_name, cells, table, pins, made=None):
 
 def check_header(path, library, corner_name):
     """Differences between a merged library's header and the kit and corner table; empty when it agrees."""
-    written = read_header(Path(path).read_text(), str(path))
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path} cannot be read: {error.strerror}") from None
+    written = read_header(text, str(path))
     corner, library = kit.corner(corner_name), kit.library(library)
     reference = shipped_header(library, unit_corner(library))
     shipped = shipped_header(library, corner_name)

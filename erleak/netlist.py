@@ -38,32 +38,43 @@ class Subcircuit:
 
 @functools.cache
 def _blocks(path):
-    """Every .subckt block of a netlist file, by lower-case name, continuation lines joined."""
+    """Every .subckt block of a netlist file, by lower-case name, continuation lines joined, each line with the
+    number of the file line where it starts."""
     lines = kit.read_text(path).splitlines()
     joined = []
-    for line in lines:
+    for number, line in enumerate(lines, 1):
         if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
+            joined[-1][1] += " " + line[1:].strip()
         else:
-            joined.append(line.rstrip())
+            joined.append([number, line.rstrip()])
     blocks, current = {}, None
-    for line in joined:
+    for number, line in joined:
         words = line.split()
         if not words:
             continue
         head = words[0].lower()
         if head == ".subckt":
-            current = [line]
+            current = [(number, line)]
             blocks[words[1].lower()] = current
         elif current is not None:
-            current.append(line)
+            current.append((number, line))
             if head == ".ends":
                 current = None
     return blocks
 
 
-def _hd(block):
-    return [line for line in block if line.strip() and not line.startswith("*")]
+def _text(block):
+    return [line for _, line in block]
+
+
+def _hd(block, where):
+    """A SPICE cell's lines; every device must be a transistor, an X or M line with four nodes and a model."""
+    lines = [(number, line) for number, line in block if line.strip() and not line.startswith("*")]
+    for number, line in lines[1:-1]:
+        words = line.split()
+        if words[0][0] not in "XxMm" or len(words) < 6 or any("=" in word for word in words[1:6]):
+            raise KitError(f"{where(number)}: {line.strip()!r} is not a transistor with four nodes and a model")
+    return [line for _, line in lines]
 
 
 def convert_cdl_device(line):
@@ -77,19 +88,22 @@ def convert_cdl_device(line):
     return f"X{name} {' '.join(nodes)} sky130_fd_pr__{model} {kept}"
 
 
-def _cdl(block):
+def _cdl(block, where):
     out = []
-    for line in block:
+    for number, line in block:
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
         head = stripped.split()[0]
         if head[0] in "Mm":
-            out.append(convert_cdl_device(stripped))
+            try:
+                out.append(convert_cdl_device(stripped))
+            except KitError as error:
+                raise KitError(f"{where(number)}: {error}") from None
         elif head.lower() in (".subckt", ".ends"):
             out.append(stripped)
         else:
-            raise KitError(f"unexpected line in a CDL cell: {stripped}")
+            raise KitError(f"{where(number)}: unexpected line in a CDL cell: {stripped}")
     return out
 
 
@@ -99,17 +113,22 @@ def has_cell(library, cell):
     return library.cell_name(cell).lower() in _blocks(library.netlist_path())
 
 
-def subcircuit(library, cell, view="kit"):
-    """The cell as erleak characterises it, or as the kit's CDL has it (view "cdl" where the library has it, renamed)."""
+def subcircuit(library, cell, view="kit", path=None):
+    """The cell as erleak characterises it, or as the kit's CDL has it (view "cdl" where the library has it, renamed);
+    path names another netlist of the same form to read it from."""
     library = kit.library(library)
     if view not in library.views:
         raise KitError(f"no {view!r} view of {library}: its views are {', '.join(library.views)}")
-    path = library.cdl_path() if view == "cdl" else library.netlist_path()
+    path = path or (library.cdl_path() if view == "cdl" else library.netlist_path())
     name = library.cell_name(cell)
     block = _blocks(path).get(name.lower())
     if block is None:
-        raise KitError(f"{name} is not a cell of the kit's {library} netlist {path.name}")
-    lines = _hd(block) if path.suffix == ".spice" else _cdl(block)
+        raise KitError(f"{name} is not a cell of the {library} netlist {path}")
+
+    def where(number):
+        return f"{path}, line {number}, cell {name}"
+
+    lines = _hd(block, where) if path.suffix == ".spice" else _cdl(block, where)
     if view != "kit":
         lines = [f".subckt {name}__{view} {' '.join(lines[0].split()[2:])}", *lines[1:-1], ".ends"]
     check_values(name, lines)
@@ -128,7 +147,7 @@ def output_pin(library, cell):
     block = _blocks(library.cdl_path()).get(name.lower())
     if block is None:
         raise KitError(f"{name} is not a cell of the kit's {library} CDL")
-    info = [line for line in block if line.lower().startswith("*.pininfo")]
+    info = [line for line in _text(block) if line.lower().startswith("*.pininfo")]
     if len(info) != 1:
         raise KitError(f"{name} has {len(info)} *.PININFO lines in the kit's CDL, so its pins are not known")
     outputs = [word.split(":")[0] for word in info[0].split()[1:] if word.upper().endswith(":O")]
@@ -155,7 +174,7 @@ def common_values(library, model):
     """
     counts = {"l": {}, "sa": {}}
     for block in _blocks(kit.library(library).cdl_path()).values():
-        for line in block:
+        for line in _text(block):
             words = line.split()
             if len(words) > 6 and words[0][0] in "Mm" and f"sky130_fd_pr__{words[5]}" == model:
                 values = dict(word.split("=", 1) for word in words[6:] if "=" in word)

@@ -10,11 +10,16 @@ import sympy
 from liberty.parser import parse_boolean_function, parse_liberty
 
 from . import kit, liberty
+from .catalogue import CELL_HEADER, cell_groups
 from .states import WRITTEN
 from .errors import ErleakError, KitError, LibertyError
 
 LIMIT = 0.5
 BAND = (1 - LIMIT, 1 + LIMIT)       # erleak/kit within the gate's limit
+
+# A plot has a series for each shipped library corner, up to 13, and tab10 has ten colours, so the
+# colours repeat with a hatch
+HATCHES = ("", "////", "xxxx")
 
 # The gate's population is the specification's six cells; a cell added to them (for the Yosys
 # mapping) is held to LIMIT on its own median and left out where it misses, never chosen by its error.
@@ -31,8 +36,6 @@ NO_LIBERTY = "no kit table to compare: the kit ships no Liberty for this corner"
 
 STATE_COLUMNS = ["cell", "state", "when", "kit_when", "p_erleak", "p_kit", "error"]
 
-CELL_HEADER = re.compile(r'^[ \t]*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', re.M)
-BRACE_TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|[{}]', re.S)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -86,33 +89,6 @@ class Finding:
 
 
 # READING THE SHIPPED LIBERTY
-
-def cell_groups(text, names, where):
-    """The text of each named cell group, cut out by brace matching so that the rest of the file is never parsed."""
-    headers = {}
-    for match in CELL_HEADER.finditer(text):
-        headers.setdefault(match[1], []).append(match)
-
-    groups = {}
-    for name in names:
-        found = headers.get(name, [])
-        if not found:
-            raise LibertyError(f"{where} has no cell {name}")
-        if len(found) > 1:
-            raise LibertyError(f"{where} has {len(found)} cell groups named {name}")
-        depth = 0
-        for token in BRACE_TOKEN.finditer(text, found[0].end() - 1):
-            if token[0] == "{":
-                depth += 1
-            elif token[0] == "}":
-                depth -= 1
-                if depth == 0:
-                    groups[name] = text[found[0].start():token.end()]
-                    break
-        else:
-            raise LibertyError(f"{where}: the group of cell {name} is not closed")
-    return groups
-
 
 def parse_when(when, inputs, where, outputs=()):
     """A when's expression; it may name the outputs only where outputs are given."""
@@ -458,10 +434,17 @@ def ratio_plot(ratios, name, run, path):
     finite = {label: values for label, values in finite.items() if len(values)}
     if not finite:
         return False
+    styles = list(itertools.product(HATCHES, matplotlib.colormaps["tab10"].colors))
+    if len(finite) > len(styles):
+        raise ErleakError(f"{name}: {len(finite)} library corners to plot, more than the {len(styles)} styles of the plot")
     bins = bin_edges(pd.concat(list(finite.values())))
     figure, axes = pyplot.subplots(figsize=(7, 4))
     axes.axvspan(*BAND, color="0.9", label=f"within {LIMIT:.0%} of the kit")
-    axes.hist(list(finite.values()), bins=bins, label=list(finite), histtype="barstacked")
+    _, _, bars = axes.hist(list(finite.values()), bins=bins, label=list(finite), histtype="barstacked",
+                           color=[colour for _, colour in styles[:len(finite)]])
+    for series, (hatch, _) in zip(bars if len(finite) > 1 else [bars], styles):
+        for patch in series:
+            patch.set_hatch(hatch)
     axes.axvline(1, color="black", linewidth=0.8)
     axes.set_xscale("log")
     axes.set_xlabel("erleak / kit")

@@ -305,7 +305,24 @@ def readable(path, option):
         raise OptionError(f"{option}: the file cannot be read")
 
 
-def check_change(change, corners=None, libraries=None):
+def writable(path, option):
+    """OptionError where a file cannot be written into an existing folder; a file made to find out is removed."""
+    path = Path(path)
+    if path.is_dir():
+        raise OptionError(f"{option} {path}: is a folder, not a file")
+    if not path.parent.is_dir():
+        raise OptionError(f"{option} {path}: the folder {path.parent} does not exist")
+    existed = path.exists()
+    try:
+        with open(path, "a"):
+            pass
+    except OSError as error:
+        raise OptionError(f"{option} {path}: cannot be written ({error.strerror})") from None
+    if not existed:
+        path.unlink()
+
+
+def check_change(change, corners=None, libraries=None, cells=None):
     """OptionError, naming the option, where the change cannot be run."""
     if change is None:
         return
@@ -320,6 +337,8 @@ def check_change(change, corners=None, libraries=None):
     if kind == "netlist":
         library, name = value
         readable(Path(name), f"--netlist {library}={name}")
+        for cell in cells or kit.CELLS:
+            netlist.subcircuit(library, cell, path=Path(name))
     if kind == "models":
         readable(Path(value), f"--models {value}")
         kits = {kit.library(library).kit for library in libraries or kit.LIBRARIES}
@@ -384,7 +403,7 @@ def compare(baselines, runs, headers, change):
 
 def regress(build, change=None, libraries=None, cells=None, corners=None, folder=BASELINES, jobs=None):
     """Re-run the states of the baselines with at most one change and hold them against the baselines."""
-    check_change(change, corners, libraries)
+    check_change(change, corners, libraries, cells)
     baselines = find_baselines(libraries, cells, corners, folder)
     options = options_of(change)
     environment = {}
@@ -464,17 +483,18 @@ def table_lines(outcome):
                       for index, (text, width) in enumerate(zip(line, widths))).rstrip() for line in cells]
 
 
-def write_table(outcome, path):
+def write_table(outcome, path, change=None, revision=""):
+    """table_rows under two comment lines that name the change and erleak's revision."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    pd.DataFrame(table_rows(outcome), columns=TABLE).to_csv(path, index=False, float_format="%.7e")
+    text = pd.DataFrame(table_rows(outcome), columns=TABLE).to_csv(index=False, float_format="%.7e")
+    path.write_text(f"# change: {named(change)}\n# revision: {revision}\n{text}")
     return path
 
 
 def summary(outcome, change):
     """The printed report: header differences as the stated cause, flagged states, every state's move, the count."""
     lines = []
-    asked = f"{change[0]}={shown(change[1])}" if change else "no change"
+    asked = named(change)
     grouped = {}
     for item, field, was, now, requested in outcome.differences:
         grouped.setdefault((field, was, now, requested), []).append(f"{item.library}__{item.cell} at {item.corner}")
@@ -501,6 +521,10 @@ def fixed_changes():
             + [("temp", temp) for temp in (-40.0, 25.0, 125.0)]
             + [("vdd_scale", scale) for scale in (0.9, 1.1)]
             + [("gmin", 1e-12), ("abstol", 1e-12), ("reltol", 1e-3), ("ngbehavior", None), ("models", str(older))])
+
+
+def named(change):
+    return f"{change[0]}={shown(change[1])}" if change else "no change"
 
 
 def shown(value):

@@ -50,8 +50,14 @@ def build_lock(build):
     if path in _locks:
         yield
         return
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "a+") as handle:
+    if Path(build).exists() and not Path(build).is_dir():
+        raise ErleakError(f"the build folder {build} is a file, not a folder")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle = open(path, "a+")
+    except OSError as error:
+        raise ErleakError(f"the build folder {build} cannot hold the run's lock {path}: {error.strerror}") from None
+    with handle:
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
@@ -81,6 +87,15 @@ def plan(libraries, corners):
 RAMPS = f"ramps {capacitance.START:g} {capacitance.RAMP:g} {capacitance.HOLD:g} {capacitance.STEP:g}"
 
 
+def bias(bench):
+    """(the share of VDD at each power pin,) of a cell bench's library, which the sessions apply by alter and
+    the deck text does not hold; empty for a single device, whose every terminal is a source of its own."""
+    if isinstance(bench, deck.Device):
+        return ()
+    owner = bench.driver if isinstance(bench, loading.LoadingBench) else bench.sub
+    return (sorted((pin, share) for pin, (_, share) in kit.library(owner.library).pins.items()),)
+
+
 def _keys(benches, corners, options, models, ngspice, kinds=ALL_KINDS):
     """(corner, bench, kind, item, cache key) of every job; a capacitance item is (pin, side state).
 
@@ -89,7 +104,7 @@ def _keys(benches, corners, options, models, ngspice, kinds=ALL_KINDS):
     for corner in corners:
         for bench in benches:
             text = deck.cell_deck_text(bench)
-            where = (corner.process, corner.temp, corner.vdd)
+            where = (corner.process, corner.temp, corner.vdd) + bias(bench)
             if isinstance(bench, mis.MisBench):
                 if "mis" in kinds:
                     for item in mis.items(bench, corner.name):

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from erleak import capacitance, deck, netlist
+from erleak import capacitance, deck, netlist, runner
 from erleak.errors import RejectedState
 
 
@@ -44,3 +45,42 @@ def test_side_states():
     assert capacitance.side_states(held, "Z") == ["00x", "10x"]
     nand = deck.Bench(netlist.subcircuit("sky130_fd_sc_hd", "nand3_1"))
     assert capacitance.side_states(nand, "B") == ["0x0", "0x1", "1x0", "1x1"]
+
+
+class RampSession:
+    """Answers a capacitance transient with fifteen time points, one at the end of the rise."""
+
+    def __init__(self, bench, pin):
+        self.commands, self.source = [], f"{bench.source(pin)}#branch".lower()
+        self.time = np.linspace(0.0, capacitance.STOP, 15)
+        self.time[7] = capacitance.RISE_END
+
+    def command(self, text):
+        self.commands.append(text)
+        return []
+
+    def vector(self, name):
+        if name == "time":
+            return list(self.time)
+        if name == self.source:
+            return [-1e-6] * len(self.time)
+        return None
+
+    def clear(self):
+        pass
+
+
+def test_the_transient_steps_at_most_a_tenth_of_a_ramp(nand):
+    session = RampSession(nand, "A")
+    capacitance.measure(session, nand, "A", "x11", 1.8, "tt")
+    (transient,) = [text for text in session.commands if text.startswith("tran ")]
+
+    # Each ramp's current is integrated over the points inside it, so the largest step keeps ten there
+    _, stop, start, largest = map(float, transient.split()[1:])
+    assert (stop, start) == (capacitance.STOP, 0.0)
+    assert largest <= capacitance.RAMP / 10 * (1 + 1e-9)
+
+
+def test_the_cache_key_of_a_ramp_carries_every_ramp_time_and_the_step():
+    assert runner.RAMPS.split() == ["ramps"] + [f"{value:g}" for value in (capacitance.START, capacitance.RAMP,
+                                                                            capacitance.HOLD, capacitance.STEP)]

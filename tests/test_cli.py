@@ -1,6 +1,8 @@
 import importlib
 import os
+import re
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
@@ -99,6 +101,22 @@ def test_bad_names_stop_before_anything_runs(tmp_path, monkeypatch, capsys, comm
     assert cli.main([command, *names, "--build", str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
     assert table.read_text() == "an earlier run's table\n" and library.exists()
+
+
+@pytest.mark.parametrize("command", ["characterize", "lib", "loading"])
+@pytest.mark.parametrize("library, cell, corner, named", [
+    ("sg13g2_stdcell", "dfrbpq_1", "typ_1p20V_25C", "sg13g2_dfrbpq_1 (ff group)"),
+    (HD, "dfxtp_1", TT, f"{HD}__dfxtp_1 (ff group)"),
+])
+def test_storage_cells_are_refused_before_anything_runs(tmp_path, monkeypatch, capsys, command, library, cell, corner,
+                                                        named):
+    table, written = earlier_run(tmp_path)
+    monkeypatch.setattr(runner, "characterize", lambda *arguments, **options: pytest.fail("a session was started"))
+    assert cli.main([command, "--libraries", library, "--cells", "nand2_1", cell, "--corners", corner,
+                     "--build", str(tmp_path), "--run", "a test"][:None if command == "loading" else -2]) == 1
+    error = capsys.readouterr().err
+    assert f"{named} holds a storage group in the kit's Liberty" in error and "nand2_1" not in error
+    assert table.read_text() == "an earlier run's table\n" and written.exists()
 
 
 def test_jobs_default_to_the_cores_of_this_process(tmp_path, monkeypatch):
@@ -206,3 +224,181 @@ def test_reports_go_to_the_build_folder_unless_told(tmp_path, monkeypatch, comma
     arguments = [command, "--cells", "inv_8", "--corners", TT, "--build", str(tmp_path / "build"), "--run", "a test"]
     assert cli.main(arguments + (["--folder", str(tmp_path / folder)] if folder else [])) == 0
     assert written == [tmp_path / (folder or "build/reports")]
+
+
+# A make run inside make test takes none of the outer run's variables
+PLAIN = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
+def committed_reports():
+    """Every file of the committed reports folder, with its bytes and modification time."""
+    return {path: (path.read_bytes(), path.stat().st_mtime_ns) for path in sorted((ROOT / "reports").rglob("*"))
+            if path.is_file()}
+
+
+def test_report_of_a_subset_leaves_the_committed_reports_alone(tmp_path, monkeypatch):
+    before = committed_reports()
+    fake_results(monkeypatch)
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["report", "--libraries", HD, "--cells", "inv_8", "--corners", TT, "--build", str(tmp_path),
+                     "--run", "a test"]) == 0
+    assert (tmp_path / "reports" / "kit_gate.md").exists()
+    assert committed_reports() == before
+
+
+@pytest.mark.slow
+def test_make_loading_of_a_subset_writes_beside_its_build(tmp_path):
+    before = committed_reports()
+    done = subprocess.run(["make", "-C", str(ROOT), "-o", ".venv/.installed", "loading", f"LIBRARIES={HD}",
+                           "CELLS=inv_8", f"CORNERS={TT}", f"BUILD={tmp_path}", "JOBS=1"], capture_output=True, text=True,
+                          env=PLAIN)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == ["loading.csv", "loading.md"]
+    assert committed_reports() == before
+
+
+# THE STUDIES' OWN CELLS AND CORNERS
+
+def make_commands(*variables):
+    done = subprocess.run(["make", "-C", str(ROOT), "-n", "-o", ".venv/.installed", "mis", "loading", *variables],
+                          capture_output=True, text=True, env=PLAIN)
+    assert done.returncode == 0, done.stderr
+    text = done.stdout.replace("\\\n", " ")
+    return [" ".join(line.split()) for line in text.splitlines() if "erleak.cli mis" in line or "erleak.cli loading" in line]
+
+
+def test_make_studies_keep_their_own_cells_and_corners_unless_named():
+    mis_line, loading_line = make_commands()
+    assert "--cells" not in mis_line and "--corners" not in mis_line and "--folder build/reports" in mis_line
+    assert f"--cells {' '.join(kit.CELLS)} --build" in loading_line and "--corners" not in loading_line
+    mis_line, loading_line = make_commands(f"LIBRARIES={HD}", "CELLS=nand2_1 nor3_2", "CORNERS=tt_025C_1v80")
+    assert f"mis --libraries {HD} --cells nand2_1 nor3_2 --corners tt_025C_1v80 --build build" in mis_line
+    assert f"loading --libraries {HD} --cells nand2_1 nor3_2 --corners tt_025C_1v80 --build build" in loading_line
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["mis", "--cells", "nand2_1", "inv_8"], "inv_8 is not an MIS cell; the MIS cells are nand2_1, nand3_1, nor3_2, a21oi_1"),
+    (["mis", "--cells", "buf_1", "inv_8"], "buf_1, inv_8 are not MIS cells"),
+    (["loading", "--cells", "inv_8", "--corners", TT, SS], "the loading bench does not run at ss_n40C_1v44; it runs at "
+                                                           "tt_025C_1v80, tt_125C_1v80, typ_1p20V_25C, slow_1p08V_125C"),
+])
+def test_name_outside_a_study_is_an_error_before_anything_runs(tmp_path, monkeypatch, capsys, arguments, message):
+    monkeypatch.setattr(runner, "characterize", lambda *arguments, **options: pytest.fail("a session was started"))
+    assert cli.main([*arguments, "--build", str(tmp_path), "--run", "a test"]) == 1
+    assert message in capsys.readouterr().err
+
+
+# INTERRUPTS
+
+@pytest.mark.parametrize("command, handler, message", [
+    (["peer", "--run", "a test"], "peer_check", "erleak: interrupted\n"),
+    (["characterize", "--cells", "inv_8", "--corners", TT], "characterize",
+     "erleak: interrupted; every state stored so far stays in the cache, and a re-run takes it from there\n"),
+])
+def test_interrupt_names_the_cache_only_where_there_is_one(tmp_path, monkeypatch, capsys, command, handler, message):
+    def interrupted(args):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli, handler, interrupted)
+    assert cli.main([*command, "--build", str(tmp_path)]) == 130
+    assert capsys.readouterr().err == message
+
+
+# BUILD FOLDERS THAT CANNOT BE USED
+
+@pytest.mark.parametrize("command", ["characterize", "lib"])
+def test_build_that_is_a_file_is_an_error(tmp_path, capsys, command):
+    build = tmp_path / "build"
+    build.write_text("a file\n")
+    assert cli.main([command, "--libraries", HD, "--cells", "inv_8", "--corners", TT, "--build", str(build)]) == 1
+    assert capsys.readouterr().err == f"erleak: the build folder {build} is a file, not a folder\n"
+    assert build.read_text() == "a file\n"
+
+
+def test_read_only_build_is_an_error_and_keeps_the_earlier_run(tmp_path):
+    table, library = earlier_run(tmp_path)
+    tmp_path.chmod(stat.S_IRUSR | stat.S_IXUSR)
+    try:
+        done = unprivileged(sys.executable, "-m", "erleak.cli", "lib", "--libraries", HD, "--cells", "inv_8",
+                            "--corners", TT, "--build", tmp_path)
+    finally:
+        tmp_path.chmod(stat.S_IRWXU)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert done.stderr == (f"erleak: the build folder {tmp_path} cannot hold the run's lock {tmp_path / 'run' / 'lock'}: "
+                           "Permission denied\n")
+    assert table.read_text() == "an earlier run's table\n" and library.exists()
+
+
+# CHECK-HEADER
+
+def test_check_header_of_a_missing_file_is_an_error(tmp_path, capsys):
+    assert cli.main(["check-header", str(tmp_path / "missing.lib"), "--library", HD, "--corner", TT]) == 1
+    assert capsys.readouterr().err == f"erleak: {tmp_path / 'missing.lib'} cannot be read: No such file or directory\n"
+
+
+@pytest.mark.parametrize("library, corner, units", [(HD, TT, "tt_025C_1v80"),
+                                                    ("sg13g2_stdcell", "slow_1p08V_125C", "typ_1p20V_25C")])
+def test_check_header_names_the_corner_of_the_units(tmp_path, capsys, library, corner, units):
+    from erleak import liberty
+
+    made = {"revision": "v0.1-3-g0123abc", "ngspice": "45", "models": "0" * 64, "options": "gmin=1e-18",
+            "date": "2000-01-01"}
+    path = tmp_path / "merged.lib"
+    path.write_text(liberty.write_header(library, corner, liberty.header_facts(library, corner), made) + "}\n")
+    assert cli.main(["check-header", str(path), "--library", library, "--corner", corner]) == 0
+    assert capsys.readouterr().out == (f"{path}: units agree with the kit's {library} {units} header, "
+                                       f"conditions with {corner}\n")
+
+
+# HELP AND VERSION
+
+SUBCOMMANDS = ["characterize", "lib", "liberty", "report", "stack-model", "search", "opensta", "map", "peer", "loading",
+               "mis", "baseline", "regress", "regression-report", "clean"]
+
+
+def help_of(command, capsys):
+    with pytest.raises(SystemExit) as raised:
+        cli.main([command, "--help"])
+    assert raised.value.code == 0
+    return " ".join(capsys.readouterr().out.split())
+
+
+@pytest.mark.parametrize("command", SUBCOMMANDS)
+def test_help_lists_the_names_and_defaults(capsys, command):
+    text = help_of(command, capsys)
+    options = re.findall(r"--(libraries|cells|corners|build) ", text)
+    assert "build" in options
+    if "libraries" in options:
+        assert f"{', '.join(kit.LIBRARIES)}; default: all three" in text
+    if "cells" in options:
+        assert "a cell by its short name in the kit, such as nand3_1 for sky130_fd_sc_hd__nand3_1 and sg13g2_nand3_1" in text
+    if "corners" in options:
+        assert (f"sky130A: {', '.join(list(kit.CORNERS)[:5])}; ihp-sg13g2: {', '.join(list(kit.CORNERS)[5:])}; "
+                in text)
+    assert "default: ./build" in text
+
+
+@pytest.mark.parametrize("command, words", [
+    ("lib", ["required, such as the eight: nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1, inv_8, buf_1, nand2_1"]),
+    ("mis", ["default: nand2_1, nand3_1, nor3_2, a21oi_1, the only MIS cells",
+             "default: tt_025C_1v80, ss_n40C_1v44, typ_1p20V_25C, slow_1p08V_125C"]),
+    ("loading", ["default: tt_025C_1v80, tt_125C_1v80, typ_1p20V_25C, slow_1p08V_125C, the only corners"]),
+    ("regress", ["default: the eight of the baselines, nand3_1, nor3_2", "default: every corner of each library's kit"]),
+    ("peer", ["default: every written cell of each library"]),
+])
+def test_help_gives_each_subcommands_own_defaults(capsys, command, words):
+    text = help_of(command, capsys)
+    assert all(word in text for word in words), text
+
+
+def test_version_names_the_revision_and_ngspice(capsys):
+    from erleak import session
+
+    described = "not a git checkout"
+    if (ROOT / ".git").exists():
+        described = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
+                                   text=True).stdout.strip()
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["--version"])
+    assert raised.value.code == 0
+    assert capsys.readouterr().out == f"erleak {described}, ngspice {session.ngspice_version()}\n"

@@ -151,6 +151,13 @@ def test_rail_bands(voltage, level):
     assert liberty.logic_level(voltage, 1.8) == level
 
 
+@pytest.mark.parametrize("vdd", [1.8, 1.44, 1.2])
+def test_a_level_exactly_on_a_band_edge_belongs_to_the_rail(vdd):
+    # Each edge is computed as logic_level computes it, so the comparison meets the edge exactly
+    assert liberty.logic_level(liberty.RAIL_SHARE * vdd, vdd) == 0
+    assert liberty.logic_level((1 - liberty.RAIL_SHARE) * vdd, vdd) == 1
+
+
 def test_voltage_map_missing_or_wrong_fails_the_header_check(tmp_path):
     facts = liberty.header_facts("sky130_fd_sc_hd", "ss_n40C_1v44")
     path = tmp_path / "merged.lib"

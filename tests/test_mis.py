@@ -9,7 +9,7 @@ import pytest
 
 from erleak import kit, mis, timing
 from erleak.errors import ErleakError, RejectedState
-from sessions import batch
+from sessions import CASES, batch
 
 HD = "sky130_fd_sc_hd"
 TT = "tt_025C_1v80"
@@ -88,6 +88,36 @@ def test_arrivals_cross_the_input_threshold_at_their_offsets():
     # a falling input crosses 30% of VDD after 70% of its 100 ps ramp
     assert found["B"][1] - found["B"][0] == pytest.approx(70e-12)
     assert found["B"][0] == pytest.approx(mis.LEAD)
+
+
+@pytest.fixture
+def unequal():
+    """Thresholds of a header whose rise and fall values all differ, with a slew derate of 0.5."""
+    path = CASES / "thresholds_unequal.lib"
+    return timing.read_thresholds(path.read_text(), str(path))
+
+
+@pytest.mark.parametrize("direction, ramp, crossing", [("rise", 50e-12, 20e-12), ("fall", 100e-12, 70e-12)])
+def test_unequal_input_thresholds_are_read_each_for_its_own_edge(unequal, direction, ramp, crossing):
+    """An 80 ps slew derated by 0.5 is 40 ps between the slew thresholds: 10 to 90% makes a rising ramp 50 ps
+    long, which crosses 40% after 20 ps; 30 to 70% makes a falling ramp 100 ps long, which crosses 30% of VDD
+    after 70 ps."""
+    item = mis.Item(mis.Case(("A", "B"), direction, (("C", 1),)), (0.0, 20e-12), 80e-12, 2e-15, unequal, "fall")
+    assert mis.ramp_time(item.slew, unequal, direction) == pytest.approx(ramp)
+    found = mis.arrivals(item, unequal)
+    assert found["A"][0] == pytest.approx(mis.LEAD)
+    for pin, offset in (("A", 0.0), ("B", 20e-12)):
+        assert found[pin][1] - found[pin][0] == pytest.approx(crossing)
+        assert found[pin][1] == pytest.approx(mis.LEAD + offset + crossing)
+
+
+@pytest.mark.parametrize("edge, values, expected", [("rise", [0.0, 1.0], (55.0, 10.0, 90.0)),
+                                                    ("fall", [1.0, 0.0], (55.0, 70.0, 30.0))])
+def test_unequal_output_thresholds_are_read_each_for_its_own_edge(unequal, edge, values, expected):
+    """A ramp over 100 time units on a VDD of 1 crosses a share of VDD at that share of 100 rising, and at the
+    rest of 100 falling: 55%, 10% and 90% rising, 45%, 30% and 70% falling."""
+    found = mis.reduce([0.0, 100.0], values, 1.0, edge, unequal)
+    assert (found["t_output"], found["t_low"], found["t_high"]) == pytest.approx(expected)
 
 
 # CROSSINGS AND ONE POINT

@@ -80,3 +80,43 @@ def test_missing_pdk_root_is_an_error(monkeypatch, tmp_path):
 def test_unknown_corner_is_an_error():
     with pytest.raises(KitError, match="unknown corner"):
         kit.corner("nokit_025C_1v80")
+
+
+# A NETLIST THAT CANNOT BE READ
+
+def cell_block(library, cell):
+    """The lines of one cell of the library's netlist, .subckt to .ends, as the kit ships them."""
+    text = kit.read_text(kit.netlist_path(library))
+    start = text.lower().index(f".subckt {library}__{cell} ")
+    end = text.index("\n", text.lower().index(".ends", start))
+    return text[start:end].splitlines()
+
+
+def test_another_netlist_reads_as_the_kit_does(tmp_path):
+    path = tmp_path / "copy.spice"
+    path.write_text("* a copy\n" + "\n".join(cell_block("sky130_fd_sc_hd", "nand3_1")) + "\n")
+    assert netlist.subcircuit("sky130_fd_sc_hd", "nand3_1", path=path) == netlist.subcircuit("sky130_fd_sc_hd", "nand3_1")
+
+
+@pytest.mark.parametrize("library, suffix, number, old, new, words", [
+    ("sky130_fd_sc_hd", "spice", 3, "X1 a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
+     "X1 a_109_47# B", "'X1 a_109_47# B' is not a transistor with four nodes and a model"),
+    ("sky130_fd_sc_hd", "spice", 3, "X1 a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
+     "this is no device", "'this is no device' is not a transistor with four nodes and a model"),
+    ("sky130_fd_sc_hd", "spice", 3, "X1 a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
+     "X1 a_109_47# B a_193_47# w=650000u VNB sky130_fd_pr__nfet_01v8", "is not a transistor"),
+    # The CDL's continuation lines count as lines of the file: MMN1 stands on line 11 of the cell, 12 of the file
+    ("sky130_fd_sc_hdll", "cdl", 11, "MMN1 sndA B sndB VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265",
+     "MMN1 sndA B", "unreadable CDL device line: MMN1 sndA B sb=0.265"),
+    ("sky130_fd_sc_hdll", "cdl", 11, "MMN1 sndA B sndB VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265",
+     "this is no device", "unexpected line in a CDL cell: this is no device"),
+])
+def test_cut_or_garbled_device_line_names_file_line_and_cell(tmp_path, library, suffix, number, old, new, words):
+    lines = cell_block(library, "nand3_1")
+    assert lines[number - 1] == old
+    path = tmp_path / f"cut.{suffix}"
+    path.write_text("* one cell\n" + "\n".join(lines[:number - 1] + [new] + lines[number:]) + "\n")
+    with pytest.raises(KitError) as raised:
+        netlist.subcircuit(library, "nand3_1", path=path)
+    assert str(raised.value).startswith(f"{path}, line {number + 1}, cell {library}__nand3_1: ")
+    assert words in str(raised.value)

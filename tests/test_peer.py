@@ -7,7 +7,7 @@ import pytest
 
 from erleak import cli, kit, liberty, runner
 from erleak.errors import ErleakError, LibertyError
-from erleak.peer import check, circuit, library, run
+from erleak.peer import check, circuit, library, run, shipped
 
 ROOT = Path(__file__).resolve().parent.parent
 HD = "sky130_fd_sc_hd"
@@ -54,6 +54,8 @@ def test_worst_is_nearest_its_bound_in_both_orders(order):
              comparison(1e-12, 1.2e-12, 2e-12, bits="100")][::order]
     assert check.worst(items).bits == "010"
     assert check.worst([]) is None
+    assert check.largest(items).bits == "100"
+    assert check.largest([]) is None
 
 
 # COMPARING A WRITTEN LIBRARY
@@ -168,6 +170,153 @@ def test_the_peer_imports_nothing_of_the_characterisation_path():
                 assert not any(alias.name.startswith("erleak") for alias in node.names), path.name
 
 
+# LEVELS AND MODE FROM THE KIT'S OWN FILES
+
+def test_the_table_attributes_that_set_levels_and_mode_are_never_read():
+    # Levels and mode come from the kit's Liberty, LEF and start-up file; the table gives file locations only
+    barred = {"pins", "settings", "osdi", "ngbehavior", "enables", "pin_of", "osdi_paths", "input_current_limit"}
+    for path in (ROOT / "erleak" / "peer").glob("*.py"):
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Attribute):
+                assert node.attr not in barred, f"{path.name} reads .{node.attr}"
+
+
+def test_start_up_files_of_both_kits():
+    sky130 = shipped.init("sky130A", kit.pdk_root())
+    assert sky130.mode == "hsa" and sky130.commands == ("set ngbehavior=hsa", "set ng_nomodcheck")
+    sg13g2 = shipped.init("ihp-sg13g2", kit.pdk_root())
+    assert sg13g2.mode is None and sg13g2.commands[-1] == "unset ngbehavior"
+    assert [Path(line.split()[1]).name for line in sg13g2.commands[:-1]] == [
+        "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def start_up(root, text, kit_name="sky130A"):
+    path = root / shipped.INIT_FILES[kit_name]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return shipped.init(kit_name, root)
+
+
+def test_a_commented_mode_leaves_ngbehavior_unset_and_osdi_paths_are_filled(tmp_path):
+    (tmp_path / "ihp-sg13g2" / "osdi").mkdir(parents=True)
+    (tmp_path / "ihp-sg13g2" / "osdi" / "psp103.osdi").write_bytes(b"")
+    found = start_up(tmp_path, "* a comment\n*set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath models )\n"
+                               "osdi  '$PDK_ROOT/$PDK/osdi/psp103.osdi'\n", "ihp-sg13g2")
+    assert found.mode is None
+    assert found.commands == (f"osdi {tmp_path}/ihp-sg13g2/osdi/psp103.osdi", "unset ngbehavior")
+    assert start_up(tmp_path, "set ngbehavior = ltpsa\nset ng_nomodcheck\n").mode == "ltpsa"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("option klu\n", "cannot read 'option klu'"),
+    ("set =hsa\n", "cannot read 'set =hsa'"),
+    ("osdi '$PDK_ROOT/$PDK/none.osdi'\n", "none.osdi is not there"),
+])
+def test_a_start_up_line_the_peer_cannot_read_fails(tmp_path, text, message):
+    with pytest.raises(ErleakError, match=message):
+        start_up(tmp_path, text)
+
+
+def test_a_missing_start_up_file_or_kit_fails(tmp_path):
+    with pytest.raises(ErleakError, match="has no ngspice start-up file"):
+        shipped.init("sky130A", tmp_path)
+    with pytest.raises(ErleakError, match="no start-up file of the kit nokit"):
+        shipped.init("nokit", tmp_path)
+
+
+def kit_supplies(name, cell, corner_name):
+    found, corner = kit.library(name), kit.corner(corner_name)
+    return shipped.supplies(str(kit.pdk_root() / found.liberty), kit.pdk_root() / found.lef, cell, corner.vdd,
+                            corner_name)
+
+
+def test_levels_of_a_shipped_corner_are_its_voltage_map():
+    found = kit_supplies(HD, f"{HD}__einvp_1", "ss_n40C_1v44")
+    assert found.levels == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.44, "VPWR": 1.44}
+    assert found.high == {"A": 1.44, "TE": 1.44} and found.source == f"{HD}__ss_n40C_1v44.lib"
+
+
+def test_levels_of_an_unshipped_corner_are_scaled_to_its_supply():
+    found = kit_supplies("sky130_fd_sc_hdll", "sky130_fd_sc_hdll__inv_8", HOT)
+    assert found.levels == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8} and "scaled to 1.8 V" in found.source
+
+
+def test_sg13g2_levels_come_from_its_lef_pins_at_nom_voltage():
+    found = kit_supplies("sg13g2_stdcell", "sg13g2_nand3_1", "slow_1p08V_125C")
+    assert found.levels == {"VDD": 1.08, "VSS": 0.0} and found.high == {"A": 1.08, "B": 1.08, "C": 1.08}
+
+
+LIBERTY = """library (nokit) {
+  nom_voltage : 1.8;
+  voltage_map ("VPWR", 1.8);
+  voltage_map ("VGND", 0);
+  voltage_map ("VPB", 1.5);
+  cell ("nokit__inv_1") {
+    pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; }
+    pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; }
+    pg_pin ("VPB") { pg_type : nwell; voltage_name : "VPB"; }
+    pin ("A") { direction : input; related_power_pin : "VPWR"; }
+    pin ("Y") { direction : output; }
+  }
+}
+"""
+
+
+def liberty_supplies(tmp_path, text, corner_name="tt_025C_1v80", vdd=1.8):
+    (tmp_path / "nokit__tt_025C_1v80.lib").write_text(text)
+    return shipped.supplies(str(tmp_path / "nokit__{corner}.lib"), tmp_path / "none.lef", "nokit__inv_1", vdd,
+                            corner_name)
+
+
+def test_every_level_is_the_kit_files_own(tmp_path):
+    found = liberty_supplies(tmp_path, LIBERTY)
+    assert found.levels == {"VPWR": 1.8, "VGND": 0.0, "VPB": 1.5} and found.high == {"A": 1.8}
+    scaled = liberty_supplies(tmp_path, LIBERTY, "tt_100C_1v20", 1.2)
+    assert scaled.levels == pytest.approx({"VPWR": 1.2, "VGND": 0.0, "VPB": 1.0})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('voltage_name : "VPB"', 'voltage_name : "VPX"', "names voltage VPX, which voltage_map lacks"),
+    ("pg_type : nwell", "pg_type : well", "has pg_type well"),
+    ('related_power_pin : "VPWR"', 'related_power_pin : "VDD"', "names related_power_pin VDD"),
+    ('cell ("nokit__inv_1")', 'cell ("nokit__inv_2")', "holds 0 cells named nokit__inv_1"),
+    ("nom_voltage : 1.8;", "", "0 nom_voltage attributes"),
+])
+def test_a_kit_liberty_the_peer_cannot_use_fails(tmp_path, old, new, message):
+    assert old in LIBERTY
+    with pytest.raises(ErleakError, match=message):
+        liberty_supplies(tmp_path, LIBERTY.replace(old, new))
+
+
+def test_written_levels_never_reach_the_deck(tmp_path):
+    # VPB written at 0.9 of VDD, as a fault in erleak's pin table would write it: the deck keeps the kit's 1.8 V
+    (tmp_path / "sample.lib").write_text(sample_text(**{'voltage_map ("VPB", 1.8);': 'voltage_map ("VPB", 1.62);'}))
+    written = library.read(tmp_path / "sample.lib")
+    assert {cell.supplies["VPB"] for cell in written.cells} == {1.62}
+    corner = kit.corner(HOT)
+    text, instances, sources = circuit.library_deck(written, written.cells, kit.pdk_root(), "models.lib", "tt", corner)
+    vpb = [instance.levels["VPB"] for instance in instances]
+    assert len(vpb) == 14 and set(vpb) == {1.8}
+    assert "PWL(0 0 1e-09 1.62)" not in text and sources == [f"{HD}__ff_100C_1v65.lib, scaled to 1.8 V"]
+
+
+def test_written_pg_pins_that_are_not_the_kits_fail(tmp_path):
+    cell = written([1e-12] * 4).cells[0]
+    levels = shipped.Supplies("a.lib", {"VPWR": 1.8, "VGND": 0.0}, {"A": 1.8, "B": 1.8})
+    with pytest.raises(ValueError, match="written pg_pins VGND, VNB, VPB, VPWR are not the kit's VGND, VPWR"):
+        circuit.instances(cell, ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), levels)
+
+
+def test_the_peer_checks_only_the_cells_asked_for(tmp_path):
+    (tmp_path / "sample.lib").write_text(sample_text())
+    found = library.read(tmp_path / "sample.lib")
+    assert [cell.name for cell in run.chosen_cells(found, ["inv_8", f"{HD}__nand3_1", "nor3_2"])] == [
+        f"{HD}__nand3_1", f"{HD}__inv_8"]
+    assert len(run.chosen_cells(found, None)) == 3
+    with pytest.raises(run.PeerError, match="holds none of nor3_2"):
+        run.chosen_cells(found, ["nor3_2"])
+
+
 # THE PEER'S OWN DECK AGAINST A HAND CALCULATION
 
 def resistor_powers(folder, level, resistance, window):
@@ -175,7 +324,8 @@ def resistor_powers(folder, level, resistance, window):
     subcircuit = f".subckt rcell VPWR VGND\nR1 VPWR VGND {resistance:g}\n.ends rcell\n"
     instance = circuit.Instance("rcell", "1", ("VPWR", "VGND"), {"VPWR": level, "VGND": 0.0})
     text = circuit.deck("resistor", [subcircuit], [instance], 27, "")
-    return run.simulate(text, [instance], window, folder, *run.settings_of(kit.SKY130, kit.pdk_root()))[instance.uid]
+    start_up = shipped.init("sky130A", kit.pdk_root())
+    return run.simulate(text, [instance], window, folder, list(start_up.commands), start_up.mode)[instance.uid]
 
 
 def test_averaged_power_of_a_resistor_is_v_squared_over_r(tmp_path):
@@ -230,6 +380,9 @@ def test_report_of_one_library_corner(tmp_path):
     assert header[:4] == ["Library", "Corner", "Window", "States"]
     assert row == [HD, HOT, "1 s", "1", "nand3_1 !A&!B&!C", "+1.00% (0.1 pW of 2)", "1", "nand3_1 !A&!B&!C",
                    "+3.00% (0.3 pW of 0.5)", "0", "21 s"]
+    assert ("The largest relative error of the transient over every comparison is +1.00%: "
+            f"{HD}__nand3_1 state 001 at {HOT}, 10.1 pW against 10 pW written, inside its bound of 2 pW.") in text
+    assert "of the fresh op over every comparison is +3.00%" in text
     table = check.table([outcome]).set_index("kind")
     assert table.loc["op", "measured"] == pytest.approx(10.3e-12) and not table.missed.any()
 
@@ -238,3 +391,65 @@ def test_a_written_library_of_no_known_kit_fails():
     cell = written([1e-12] * 4).cells[0]
     with pytest.raises(LibertyError, match="unknown library 'nokit'"):
         library.Library("a.lib", "erleak_nokit__tt", 125.0, 1.8, (cell,)).family
+
+
+# CTRL-C
+
+def children(pid):
+    """Every process below pid, read from /proc."""
+    found, waiting = [], [pid]
+    while waiting:
+        parent = waiting.pop()
+        for task in Path(f"/proc/{parent}/task").glob("*/children"):
+            try:
+                waiting += [int(child) for child in task.read_text().split()]
+            except OSError:
+                continue
+        found.append(parent)
+    return found[1:]
+
+
+def alive(pid):
+    """A process that runs still; a zombie that waits for its new parent to reap it has ended."""
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except OSError:
+        return False
+
+
+@pytest.mark.slow
+def test_ctrl_c_stops_the_peer_at_once(hot, tmp_path):
+    import os
+    import signal
+    import subprocess
+    import sys
+    import time
+
+    cells = ["nand3_1", "einvp_1"]
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"erleak_{HD}__{HOT}.lib").write_text(liberty.library_text(
+        HD, HOT, cells, runner.results(HD, cells, HOT, hot), runner.capacitances(HD, cells, HOT, hot)))
+    command = [sys.executable, "-m", "erleak.cli", "peer", "--libraries", HD, "--corners", HOT, "--build", str(tmp_path),
+               "--jobs", "1", "--run", "a test"]
+    run_process = subprocess.Popen(command, stderr=subprocess.PIPE, text=True, start_new_session=True, cwd=ROOT,
+                                   preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    deck = tmp_path / "peer" / HD / HOT / "peer.sp"
+    for _ in range(600):
+        if deck.exists() or run_process.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert run_process.poll() is None, "the peer ended before it could be interrupted"
+    time.sleep(1)
+    started = children(run_process.pid)
+    assert started
+
+    os.killpg(run_process.pid, signal.SIGINT)
+    try:
+        _, stderr = run_process.communicate(timeout=10)
+    except subprocess.TimeoutExpired:
+        os.killpg(run_process.pid, signal.SIGKILL)
+        pytest.fail("the peer did not stop within 10 s of Ctrl-C")
+    assert run_process.returncode == 130, stderr[-2000:]
+    assert "interrupted" in stderr and "Traceback" not in stderr and "cache" not in stderr, stderr[-2000:]
+    assert not [pid for pid in started if alive(pid)]
+    assert not (tmp_path / "reports" / "peer.md").exists()

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import markdown_tables
 from erleak import kit, reference, states
-from erleak.errors import KitError, LibertyError
+from erleak.errors import ErleakError, KitError, LibertyError
 
 HD, HDLL = kit.LIBRARIES[:2]
 TT = "tt_025C_1v80"
@@ -292,6 +292,42 @@ def test_kit_gate_cites_only_the_plots_written(tmp_path):
     text = (tmp_path / "kit_gate.md").read_text()
     assert "in kit_gate_nand3.png." in text and "kit_gate_einvp.png" not in text
     markdown_tables(text)
+
+
+# PLOT STYLES
+
+def drawn(count, path, monkeypatch):
+    """The figure that ratio_plot draws for count library corners, kept open."""
+    from matplotlib import pyplot
+
+    figures = []
+    monkeypatch.setattr(pyplot, "close", figures.append)
+    labels = [f"sg13g2 corner {index}" for index in range(count)]
+    ratios = {label: pd.Series([0.5 + index / 10, 2.0 - index / 40]) for index, label in enumerate(labels)}
+    assert reference.ratio_plot(ratios, "nand3", "a test", path)
+    return figures[0], labels
+
+
+@pytest.mark.parametrize("count", [12, 30])
+def test_every_library_corner_of_a_plot_has_its_own_colour_and_hatch(count, tmp_path, monkeypatch):
+    figure, labels = drawn(count, tmp_path / "kit_gate_nand3.png", monkeypatch)
+    (axes,) = figure.axes
+    styles = []
+    for series in axes.containers:
+        found = {(tuple(patch.get_facecolor()), patch.get_hatch() or "") for patch in series}
+        assert len(found) == 1, found
+        styles += found
+    assert len(styles) == count and len(set(styles)) == count
+    legend = axes.get_legend()
+    assert [text.get_text() for text in legend.get_texts()][1:] == labels
+    keys = {(tuple(handle.get_facecolor()), handle.get_hatch() or "") for handle in legend.legend_handles[1:]}
+    assert keys == set(styles)
+
+
+def test_more_library_corners_than_styles_fail(tmp_path, monkeypatch):
+    with pytest.raises(ErleakError, match="nand3: 31 library corners to plot, more than the 30 styles of the plot"):
+        drawn(31, tmp_path / "kit_gate_nand3.png", monkeypatch)
+    assert not (tmp_path / "kit_gate_nand3.png").exists()
 
 
 # HISTOGRAM BINS

@@ -1,5 +1,6 @@
 import re
 import shutil
+import stat
 import string
 import subprocess
 import sys
@@ -8,7 +9,7 @@ import types
 import pandas as pd
 import pytest
 
-from conftest import markdown_tables
+from conftest import markdown_tables, unprivileged
 from erleak import cache, cli, kit, options, regress, runner, session, states
 from erleak.errors import CacheError, ErleakError, OptionError, SessionError
 from erleak.regress import Baseline, BaselineError, Move, Outcome
@@ -87,11 +88,22 @@ def test_no_change_prints_no_negative_zero(share, printed):
     assert lines[-2].split()[-4:] == ["+0.0%", "+0" if share != -2e-5 else "-0.036", "-0.0001", "+0"]
 
 
+README = (regress.ROOT / "README.md").read_text()
+
+
+def readme_table(path):
+    """The CSV read by the line that the README's regression section gives."""
+    line, = re.findall(r"^table = pd\.read_csv\(.*\)$", README.split("## Regression")[1], re.M)
+    found = {"pd": pd, "path": path}
+    exec(line, found)
+    return found["table"]
+
+
 def test_csv_holds_the_printed_rows(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(regress, "regress", lambda *arguments, **keywords: Outcome(SPREAD, []))
     assert cli.main(["regress", "--csv", str(tmp_path / "moves.csv")]) == 1
     printed = capsys.readouterr().out.splitlines()
-    table = pd.read_csv(tmp_path / "moves.csv", dtype={"state": str})
+    table = readme_table(tmp_path / "moves.csv")
     assert list(table.columns) == regress.TABLE
     assert table.state.tolist() == ["111", "011", "000", "101"] and len(printed) == 2 + 1 + 4 + 1
     assert table.flagged.tolist() == [True, True, False, False]
@@ -161,8 +173,121 @@ def test_command_exits_1_and_prints_the_field(monkeypatch, capsys):
     assert "1 header fields differ unasked" in output.err
 
 
-def test_one_change_at_a_time():
-    assert cli.main(["regress", "--gmin", "1e-12", "--temp", "25"]) == 1
+def test_csv_names_the_change_and_the_revision(monkeypatch, tmp_path):
+    from erleak import liberty
+
+    monkeypatch.setattr(regress, "regress", lambda *arguments, **keywords: Outcome(SPREAD, []))
+    assert cli.main(["regress", "--gmin", "1e-12", "--csv", str(tmp_path / "moves.csv")]) == 1
+    lines = (tmp_path / "moves.csv").read_text().splitlines()
+    assert lines[:2] == ["# change: gmin=1e-12", f"# revision: {liberty.revision()}"]
+    assert lines[2] == ",".join(regress.TABLE)
+    # Read without the README's dtype, state 011 would come back as 11
+    assert pd.read_csv(tmp_path / "moves.csv", comment="#").state.tolist() == [111, 11, 0, 101]
+    assert readme_table(tmp_path / "moves.csv").state.tolist() == ["111", "011", "000", "101"]
+
+
+# EXIT STATUS: 0 NOTHING MOVED, 1 A MOVE, 2 CANNOT RUN
+
+def test_nothing_moved_exits_0(monkeypatch):
+    monkeypatch.setattr(regress, "regress", lambda *arguments, **keywords: Outcome([move("101", 5e-12, 5e-12)], []))
+    assert cli.main(["regress"]) == 0
+
+
+def test_one_change_at_a_time(capsys):
+    assert cli.main(["regress", "--gmin", "1e-12", "--temp", "25"]) == 2
+    assert "a regression takes one change at a time, not temp, gmin" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [["--temp", "hot"], ["--bogus"], ["--jobs"]])
+def test_unreadable_option_exits_2(capsys, arguments):
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["regress", *arguments])
+    assert raised.value.code == 2
+    assert re.search(r"^erleak( regress)?: error: ", capsys.readouterr().err, re.M)
+
+
+def test_no_job_to_run_exits_2(no_session, capsys):
+    assert cli.main(["regress", "--jobs", "0"]) == 2
+    assert "--jobs 0: at least one session must run" in capsys.readouterr().err
+
+
+def test_baseline_error_exits_2(no_session, committed, monkeypatch, capsys):
+    folder, path = committed
+    edited(path, lambda lines: lines[:5] + lines[6:])
+    found = regress.find_baselines
+    monkeypatch.setattr(regress, "find_baselines", lambda *arguments: found(*arguments[:3], folder))
+    assert cli.main(["regress", "--libraries", HD]) == 2
+    assert f"{path}, line 6, state 011: the row of the state is missing" in capsys.readouterr().err
+
+
+def test_failed_session_exits_2(monkeypatch, capsys):
+    monkeypatch.setattr(runner, "characterize", lambda *arguments, **keywords: {
+        (HOT, HD): [f"{HD}__nand3_1 state 011 at {HOT}: no operating point"]})
+    assert cli.main(["regress", "--libraries", HD, "--cells", "nand3_1", "--corners", HOT, "--gmin", "1e-12"]) == 2
+    assert "the regression run failed:\n  sky130_fd_sc_hd__nand3_1 state 011" in capsys.readouterr().err
+
+
+def test_interrupt_exits_130(monkeypatch, capsys):
+    def interrupted(*arguments, **keywords):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(regress, "regress", interrupted)
+    assert cli.main(["regress"]) == 130
+    assert "erleak: interrupted; every state stored so far stays in the cache" in capsys.readouterr().err
+
+
+def kit_nand3(tmp_path, old=None, new=None):
+    """hd nand3_1 alone, from the kit's SPICE netlist, with the line old replaced by new where given."""
+    text = kit.read_text(kit.netlist_path(HD))
+    start = text.index(f".subckt {HD}__nand3_1 ")
+    block = text[start:text.index(".ends", start) + 5]
+    if old:
+        assert block.count(old) == 1
+        block = block.replace(old, new)
+    path = tmp_path / "nand3_1.spice"
+    path.write_text(block + "\n")
+    return path
+
+
+@pytest.mark.parametrize("new", ["X1 a_109_47# B", "X1 a_109_47# B a_193_47# VNB l=150000u w=650000u", "garbage"])
+def test_unreadable_netlist_exits_2_before_any_session(no_session, tmp_path, capsys, new):
+    path = kit_nand3(tmp_path, "X1 a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", new)
+    earlier = tmp_path / "moves.csv"
+    earlier.write_text("an earlier run's moves\n")
+    assert cli.main(["regress", "--libraries", HD, "--cells", "nand3_1", "--netlist", f"{HD}={path}",
+                     "--csv", str(earlier)]) == 2
+    assert capsys.readouterr().err == (f"erleak: {path}, line 3, cell {HD}__nand3_1: {new!r} is not a transistor "
+                                       "with four nodes and a model\n")
+    assert earlier.read_text() == "an earlier run's moves\n"
+
+
+def test_netlist_without_a_cell_asked_for_exits_2(no_session, tmp_path, capsys):
+    path = kit_nand3(tmp_path)
+    assert cli.main(["regress", "--libraries", HD, "--cells", "nand3_1", "inv_8", "--netlist", f"{HD}={path}"]) == 2
+    assert f"{HD}__inv_8 is not a cell of the {HD} netlist {path}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, words", [("missing/moves.csv", "the folder {folder}/missing does not exist"),
+                                         ("taken", "is a folder, not a file")])
+def test_unwritable_csv_exits_2_before_any_session(no_session, tmp_path, capsys, name, words):
+    (tmp_path / "taken").mkdir()
+    assert cli.main(["regress", "--csv", str(tmp_path / name)]) == 2
+    assert f"--csv {tmp_path / name}: {words.format(folder=tmp_path)}" in capsys.readouterr().err
+    assert not (tmp_path / "missing").exists() and not list((tmp_path / "taken").iterdir())
+
+
+def test_csv_in_a_read_only_folder_exits_2(tmp_path):
+    folder = tmp_path / "read_only"
+    folder.mkdir()
+    folder.chmod(stat.S_IRUSR | stat.S_IXUSR)
+    try:
+        done = unprivileged(sys.executable, "-m", "erleak.cli", "regress", "--libraries", HD, "--cells", "nand3_1",
+                            "--corners", HOT, "--build", tmp_path / "build", "--csv", folder / "moves.csv")
+    finally:
+        folder.chmod(stat.S_IRWXU)
+    assert done.returncode == 2, done.stdout + done.stderr
+    assert f"--csv {folder / 'moves.csv'}: cannot be written (Permission denied)" in done.stderr
+    assert not (tmp_path / "build").exists() and not list(folder.iterdir())
 
 
 def write(tmp_path, text):
@@ -299,7 +424,7 @@ def no_session(monkeypatch):
 
 @pytest.mark.parametrize("cell", ["nand3_9", "nand2_2"])
 def test_unknown_cell_fails_before_any_session(no_session, capsys, cell):
-    assert cli.main(["regress", "--cells", "nand3_1", cell]) == 1
+    assert cli.main(["regress", "--cells", "nand3_1", cell]) == 2
     error = capsys.readouterr().err
     assert "unknown cell" in error and cell in error
 
@@ -328,9 +453,13 @@ def models(tmp_path):
     (["--models", "{folder}/open_tt.spice", "--libraries", HD], ["--models {folder}/open_tt.spice: model file",
                                               "section '.lib tt' of line 8 has no .endl"]),
     (["--netlist", f"{HD}=/nonexistent.spice"], [f"--netlist {HD}=/nonexistent.spice: no such file"]),
+    (["--netlist", "{folder}/no_tt.spice"], ["--netlist {folder}/no_tt.spice: takes LIBRARY=PATH"]),
+    (["--models", "{folder}/no_tt.spice"], ["--models {folder}/no_tt.spice: a model library belongs to one kit"]),
+    (["--libraries", "nokit"], ["unknown library 'nokit'"]),
+    (["--corners", "tt_025C_1v8"], ["unknown corner 'tt_025C_1v8'"]),
 ])
 def test_bad_option_fails_before_any_session(no_session, models, capsys, arguments, words):
-    assert cli.main(["regress", *(item.format(folder=models) for item in arguments)]) == 1
+    assert cli.main(["regress", *(item.format(folder=models) for item in arguments)]) == 2
     error = capsys.readouterr().err
     assert all(word.format(folder=models) in error for word in words), error
     assert "ERLEAK_" not in error
@@ -514,7 +643,7 @@ def test_supply_scale_follows_each_corners_own_supply(name):
 
 def test_supply_scale_is_checked_and_named_as_the_option(monkeypatch, capsys):
     monkeypatch.setattr(regress.runner, "characterize", lambda *arguments, **options: pytest.fail("a session was started"))
-    assert cli.main(["regress", "--vdd-scale", "0"]) == 1
+    assert cli.main(["regress", "--vdd-scale", "0"]) == 2
     assert "--vdd-scale 0: must be a finite number above 0" in capsys.readouterr().err
 
 

@@ -234,3 +234,22 @@ def test_a_changed_corner_runs_as_it_is_given(tmp_path, capsys):
     changed = runner.kit.Corner("tt_125C_1v80+process=ss", "ss", 1.8, 125)
     assert runner.characterize([HD], ["inv_8"], [changed], tmp_path, worker=takes_three, jobs=2) == {}
     assert "hd tt_125C_1v80+process=ss: done" in capsys.readouterr().err
+
+
+# CACHE IDENTITY OF THE BIAS LEVELS
+
+def test_a_changed_pin_level_misses_the_cache_of_every_cell_job(monkeypatch):
+    from erleak import kit
+
+    def keys():
+        _, _, jobs = runner.session_jobs("tt_125C_1v80", HD, ["nand3_1"], None, "45")
+        return {(bench.uid, kind, str(item)): key for _, bench, kind, item, key in jobs}
+
+    before = keys()
+    monkeypatch.setitem(kit.SKY130_PINS, "VPB", ("nwell", 0.9))
+    after = keys()
+    assert before.keys() == after.keys()
+    moved = {job[:2] for job in before if before[job] != after[job]}
+    kept = {job[:2] for job in before if before[job] == after[job]}
+    assert {kind for _, kind in moved} == {"state", "capacitance"}
+    assert {kind for _, kind in kept} == {"floor", "sweep"}

@@ -171,7 +171,7 @@ def test_thicker_oxide_moves_a21oi_111_on_power_and_hardly_on_supply(tmp_path):
 def test_models_of_two_kits_cannot_change_at_once(monkeypatch, capsys):
     monkeypatch.setattr(runner, "characterize", lambda *arguments, **options: pytest.fail("a session was started"))
     path = kit.pdk_root() / kit.SG13G2.models
-    assert cli.main(["regress", "--models", str(path)]) == 1
+    assert cli.main(["regress", "--models", str(path)]) == 2
     assert "a model library belongs to one kit" in capsys.readouterr().err
 
 

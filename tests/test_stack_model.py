@@ -121,6 +121,11 @@ def test_device_just_inside_and_just_outside_the_bound_margin(n, rejected):
         assert found.parameters.n == pytest.approx(n, abs=1e-9)
 
 
+def test_largest_ratio_of_one_point_and_of_none():
+    assert stack_model.largest_ratio(np.array([3e-12]), np.array([2e-12])) == pytest.approx(1.5)
+    assert math.isnan(stack_model.largest_ratio(np.array([]), np.array([])))
+
+
 @pytest.mark.parametrize("under", [9.0, 11.0])
 def test_scope_counts_the_gate_voltages_that_survive(under):
     # The junction current is the largest channel current at Vgs = -0.3 V over 9 or the smallest over

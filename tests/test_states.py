@@ -3,6 +3,7 @@ import math
 import pytest
 
 from erleak import deck, netlist, states
+from erleak.session import Session
 from erleak.errors import RejectedState
 
 VDD = 1.8
@@ -111,6 +112,37 @@ def test_fallback_is_rejected_and_the_cell_released(bench):
     session = FallbackSession()
     with pytest.raises(RejectedState, match=r"sky130_fd_sc_hd__nand3_1 state 000 at tt_025C_1v80: .*transient"):
         states.measure(session, bench, "000", VDD, "tt_025C_1v80")
+    assert session.commands[-len(bench.driven):] == [f"alter {bench.source(port)} = 0" for port in bench.driven]
+
+
+class FailedOpSession:
+    """Prints the output of an operating point that failed, and reads it with Session.op."""
+    failure = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+               "Note: Starting source stepping", "Warning: source stepping failed", "op simulation(s) aborted"]
+    op = Session.op
+
+    def __init__(self):
+        self.output, self.commands = [], []
+
+    def command(self, text):
+        self.commands.append(text)
+        said = self.failure if text == "op" else []
+        self.output += said
+        return said
+
+    def vectors(self, keep=None):
+        raise AssertionError("a rejected state must not be read")
+
+    def clear(self):
+        pass
+
+
+def test_failed_op_is_rejected_with_the_last_three_lines_of_its_output(bench):
+    session = FailedOpSession()
+    with pytest.raises(RejectedState) as caught:
+        states.measure(session, bench, "000", VDD, "tt_025C_1v80")
+    assert caught.value.reason == ("no operating point: Note: Starting source stepping | "
+                                   "Warning: source stepping failed | op simulation(s) aborted")
     assert session.commands[-len(bench.driven):] == [f"alter {bench.source(port)} = 0" for port in bench.driven]
 
 

@@ -97,6 +97,13 @@ def test_thresholds_of_a_header_without_derate():
     assert (found.input_rise, found.slew_lower_fall, found.slew_upper_fall, found.slew_derate) == (0.5, 0.2, 0.8, 1.0)
 
 
+def test_unequal_rise_and_fall_thresholds_each_land_in_their_own_field():
+    path = CASES / "thresholds_unequal.lib"
+    assert timing.read_thresholds(path.read_text(), str(path)) == timing.Thresholds(
+        input_rise=0.4, input_fall=0.3, output_rise=0.55, output_fall=0.45,
+        slew_lower_rise=0.1, slew_upper_rise=0.9, slew_lower_fall=0.3, slew_upper_fall=0.7, slew_derate=0.5)
+
+
 @pytest.mark.parametrize("name, value, message", [
     ("input_threshold_pct_rise", "fifty", "input_threshold_pct_rise is fifty, not a number"),
     ("output_threshold_pct_fall", "150", "output_threshold_pct_fall is 150, outside 0 to 100"),

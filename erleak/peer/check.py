@@ -3,6 +3,7 @@
 import concurrent.futures
 import dataclasses
 import multiprocessing
+import signal
 from pathlib import Path
 
 import pandas as pd
@@ -89,6 +90,11 @@ def worst(comparisons):
     return max(comparisons, key=lambda item: item.share, default=None)
 
 
+def largest(comparisons):
+    """The comparison with the largest relative error; None where there is none."""
+    return max(comparisons, key=lambda item: abs(item.relative), default=None)
+
+
 def compare(written, powers, corner_name, vdd):
     """(comparisons, unsettled lines) of one library and corner."""
     found, unsettled = [], []
@@ -136,18 +142,38 @@ class Outcome:
         return [item for item in self.comparisons if item.missed]
 
 
-def check(build, libraries, corners, jobs):
-    """Every written library and corner in a process of its own, at most jobs at once; the outcomes."""
+def _ignore_interrupt():
+    # Ctrl-C reaches every process of the terminal's group; the main process stops the circuits
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def _stop(pool):
+    """Kill every circuit's process at once and drop the circuits not started."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    children = multiprocessing.active_children()
+    for child in children:
+        child.kill()
+    for child in children:
+        child.join()
+    pool.shutdown(wait=True, cancel_futures=True)
+
+
+def check(build, libraries, corners, jobs, cells=None):
+    """Every written library and corner in a process of its own, at most jobs at once; the outcomes.
+
+    cells, by erleak's or the kit's names, narrows each library to those of its written cells.
+    """
     chosen = written_libraries(build, libraries, corners)
     context = multiprocessing.get_context("spawn")
     outcomes, failures = [], []
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=context,
-                                                max_tasks_per_child=1) as pool:
+    pool = concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=context, max_tasks_per_child=1,
+                                                  initializer=_ignore_interrupt)
+    try:
         futures = {}
         for library, corner_name, path in chosen:
             corner = kit.corner(corner_name)
             folder = (Path(build) / "peer" / library / corner_name).resolve()
-            arguments = (str(path.resolve()), corner, str(kit.pdk_root()), str(folder), WINDOW)
+            arguments = (str(path.resolve()), corner, str(kit.pdk_root()), str(folder), WINDOW, cells)
             futures[pool.submit(run.run_corner, *arguments)] = (library, corner_name)
         for future in concurrent.futures.as_completed(futures):
             library, corner_name = futures[future]
@@ -159,6 +185,10 @@ def check(build, libraries, corners, jobs):
             comparisons, unsettled = compare(written, powers, corner_name, vdd)
             outcomes.append(Outcome(library, corner_name, WINDOW, seconds,
                                     comparisons, unsettled))
+    except KeyboardInterrupt:
+        _stop(pool)
+        raise
+    pool.shutdown()
     order = [(library, corner) for library, corner, _ in chosen]
     outcomes.sort(key=lambda outcome: order.index((outcome.library, outcome.corner)))
     return outcomes, failures
@@ -210,6 +240,14 @@ def markdown(outcomes, run_name):
                      f"{item.seconds:.0f} s |")
     lines += ["", "The worst state of each kind is the one nearest its bound. Time is the wall time of the library's "
               "process, model parse included. peer.csv holds every comparison."]
+    every = [comparison for item in outcomes for comparison in item.comparisons]
+    for kind, label in (("transient", "transient"), ("op", "fresh op")):
+        chosen = largest([comparison for comparison in every if comparison.kind == kind])
+        if chosen is not None:
+            lines += ["", f"The largest relative error of the {label} over every comparison is "
+                      f"{signed_share(chosen.relative)}: {chosen.cell} state {chosen.bits} at {chosen.corner}, "
+                      f"{chosen.measured / 1e-12:.4g} pW against {chosen.written / 1e-12:.4g} pW written, "
+                      f"{'past' if chosen.missed else 'inside'} its bound of {chosen.bound / 1e-12:.4g} pW."]
     return "\n".join(lines) + "\n"
 
 

@@ -4,7 +4,8 @@ import dataclasses
 import string
 from pathlib import Path
 
-from . import netlist
+from .. import kit as kits
+from . import netlist, shipped
 
 TEMPLATE = Path(__file__).resolve().parent.parent.parent / "decks" / "peer_transient.sp"
 
@@ -39,16 +40,23 @@ class Instance:
         return "\n".join(lines)
 
 
-def instances(cell, ports):
-    """Every state of a written cell on the subcircuit's ports: supplies at their voltage, inputs at 0 V or high."""
+def instances(cell, ports, supplies):
+    """Every state of a written cell on the subcircuit's ports: power pins and inputs at the kit's levels
+    (shipped.Supplies), inputs low at 0 V."""
+    if set(cell.supplies) != set(supplies.levels):
+        raise ValueError(f"{cell.name}: the written pg_pins {', '.join(sorted(cell.supplies))} are not the kit's "
+                         f"{', '.join(sorted(supplies.levels))} ({supplies.source})")
+    missing = sorted(set(cell.inputs) - set(supplies.high))
+    if missing:
+        raise ValueError(f"{cell.name}: the kit's Liberty ({supplies.source}) has no input {', '.join(missing)}")
     found = []
     for state in cell.states:
         levels = {}
         for port in ports:
-            if port in cell.supplies:
-                levels[port] = cell.supplies[port]
+            if port in supplies.levels:
+                levels[port] = supplies.levels[port]
             elif port in cell.inputs:
-                levels[port] = cell.high[port] if state.bits[cell.inputs.index(port)] == "1" else 0.0
+                levels[port] = supplies.high[port] if state.bits[cell.inputs.index(port)] == "1" else 0.0
             elif port not in cell.outputs:
                 raise ValueError(f"{cell.name}: the netlist port {port} is no pin of the written library")
         missing = set(cell.supplies) | set(cell.inputs) | set(cell.outputs)
@@ -65,13 +73,19 @@ def deck(title, subcircuits, all_instances, temp, models_line, options=OPTIONS):
         instances="\n".join(instance.text() for instance in all_instances))
 
 
-def library_deck(written, root, models, section, temp):
-    """(deck text, instances) of every state of every cell of a written library, with the models' section."""
+def library_deck(written, cells, root, models, section, corner):
+    """(deck text, instances, where the levels came from) of every state of the chosen cells of a written
+    library, with the models' section; each level is the kit's, never the written library's."""
     path = netlist.kit_netlist(root, written.family)
-    subcircuits, found = [], []
-    for cell in written.cells:
+    found_kit = kits.library(written.family)
+    pattern = str(Path(root) / found_kit.liberty)
+    lef = Path(root) / found_kit.lef
+    subcircuits, found, sources = [], [], set()
+    for cell in cells:
         ports, text = netlist.subcircuit(path, cell.name)
         subcircuits.append(text)
-        found += instances(cell, ports)
-    title = f"{written.name}: every state of {len(written.cells)} cells"
-    return deck(title, subcircuits, found, temp, f'.lib "{models}" {section}'), found
+        levels = shipped.supplies(pattern, lef, cell.name, corner.vdd, corner.name)
+        sources.add(levels.source)
+        found += instances(cell, ports, levels)
+    title = f"{written.name}: every state of {len(cells)} cells"
+    return deck(title, subcircuits, found, corner.temp, f'.lib "{models}" {section}'), found, sorted(sources)

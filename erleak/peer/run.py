@@ -1,5 +1,6 @@
 """One library and corner in a process of its own: the op first, then the transient, through InSpice."""
 
+import dataclasses
 import math
 import os
 import re
@@ -82,14 +83,6 @@ def source_power(vectors, instance, port):
     return -voltage * current
 
 
-def settings_of(found, root):
-    """The set variables and compiled models that a kit loads before its deck, and its mode."""
-    lines = [f"set {name}" if value is True else f"set {name}={value}" for name, value in found.settings]
-    lines += [] if found.ngbehavior else ["unset ngbehavior"]
-    lines += [f"osdi {Path(root) / path}" for path in found.osdi]
-    return lines, found.ngbehavior
-
-
 def simulate(deck_text, all_instances, window, folder, settings, mode):
     """{uid: (op power, half-window mean, third-quarter mean, last-quarter mean)} in W."""
     simulator = Simulator(folder)
@@ -122,20 +115,40 @@ def simulate(deck_text, all_instances, window, folder, settings, mode):
     return powers
 
 
-def run_corner(path, corner, root, folder, window):
-    """Every state of one written library in a fresh process: (cells, {uid: powers}, vdd, wall time in s).
+def chosen_cells(written, cells):
+    """The written cells among those asked for by erleak's or the kit's name, all where none is named; an error
+    where none of them is written."""
+    if cells is None:
+        return list(written.cells)
+    found_kit = written.family
+    names = {found_kit.cell_name(cell) if not cell.startswith(found_kit.prefix) else cell for cell in cells}
+    found = [cell for cell in written.cells if cell.name in names]
+    if not found:
+        raise PeerError(f"{written.path} holds none of {', '.join(cells)}")
+    return found
 
-    The model library, its section and the settings are the kit's own, from the library table.
+
+def run_corner(path, corner, root, folder, window, cells=None):
+    """Every state of the chosen cells of one written library in a fresh process: (cells, {uid: powers}, vdd,
+    wall time in s).
+
+    The supplies' levels and the simulator's mode are read from the kit's own Liberty, LEF and start-up
+    file, never from erleak's library table or the library under test. The model library and its
+    section are the kit's files that the table names.
     """
-    from . import circuit, library
+    from . import circuit, library, shipped
 
     start = time.perf_counter()
     written = library.read(path)
-    found = written.family.kit
     if abs(written.temperature - corner.temp) > 1e-9 or abs(written.voltage - corner.vdd) > 1e-9:
         raise PeerError(f"{path} is written for {written.temperature:g} C and {written.voltage:g} V, the corner "
                         f"{corner.name} is {corner.temp:g} C and {corner.vdd:g} V")
-    text, instances = circuit.library_deck(written, root, Path(root) / found.models, found.section(corner.process),
-                                           corner.temp)
-    powers = simulate(text, instances, window, folder, *settings_of(found, root))
-    return written, powers, corner.vdd, time.perf_counter() - start
+    chosen = chosen_cells(written, cells)
+    found_kit = written.family.kit
+    text, instances, sources = circuit.library_deck(written, chosen, root, Path(root) / found_kit.models,
+                                                    found_kit.section(corner.process), corner)
+    start_up = shipped.init(found_kit.name, root)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "levels.txt").write_text(f"levels: {', '.join(sources)}\nstart-up: {start_up.path}\n")
+    powers = simulate(text, instances, window, folder, list(start_up.commands), start_up.mode)
+    return dataclasses.replace(written, cells=tuple(chosen)), powers, corner.vdd, time.perf_counter() - start

@@ -2,7 +2,7 @@
 
 erleak measures the state-dependent leakage of sky130_fd_sc_hd cells, their sky130_fd_sc_hdll twins and their twins in IHP's SG13G2 library (sg13g2_stdcell) in ngspice and writes it as Liberty. It is a regression bench for a sign-off engineer who does not take the kits' leakage_power tables on trust: every figure in the written libraries comes from erleak's own operating points, run through libngspice with each kit's own device models (sky130's combined models, SG13G2's PSP models compiled to OSDI).
 
-The cells are nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1 and inv_8 of both libraries, at tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95, tt_100C_1v80 and tt_125C_1v80. buf_1 and nand2_1 are characterised the same way, because Yosys's ABC cannot map a design onto the six cells alone. A cell is added by naming it: its output comes from the kit CDL's `*.PININFO`, and only a three-state cell's enable is named in `erleak/kit.py` (`doc/cells.rst` says why). Each leakage state is one `op` with the cell's inputs at the rails. The leakage power is the power delivered by every source of the cell (VPWR, VPB and the inputs), and the parts are kept apart in the results table. A state whose operating point is suspect (a transient-op fallback, an input current above 1 fA, negative power, a missing vector) is rejected with an error that names the cell, state and corner, and nothing is stored for it.
+The cells are nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1 and inv_8 of both libraries, at tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95, tt_100C_1v80 and tt_125C_1v80. buf_1 and nand2_1 are characterised the same way, because Yosys's ABC cannot map a design onto the six cells alone. A cell is added by naming it: its output comes from the kit CDL's `*.PININFO`, and only a three-state cell's enable is named in `erleak/kit.py` (`doc/cells.rst` says why). A cell whose kit Liberty holds a storage group (ff, latch or statetable, such as sky130_fd_sc_hd__dfxtp_1 or sg13g2_dfrbpq_1) is refused with its group named before any session starts, because its leakage depends on a stored bit that a combinational state never sets. Each leakage state is one `op` with the cell's inputs at the rails. The leakage power is the power delivered by every source of the cell (VPWR, VPB and the inputs), and the parts are kept apart in the results table. A state whose operating point is suspect (a transient-op fallback, an input current above 1 fA, negative power, a missing vector) is rejected with an error that names the cell, state and corner, and nothing is stored for it.
 
 einvp_1 with TE low is the `float` class: Z is left unconnected and settles where the leakage currents balance. Pin capacitance is charge over swing, each ramp of a transient integrated on its own, the largest over every side state; einvp_1's Z is measured with the driver off.
 
@@ -48,6 +48,19 @@ Both commands do all their own set-up on a fresh machine (a virtual environment 
 
 Sessions run in parallel, one ngspice process each, as many at once as `JOBS` says (`--jobs` on the command line). It defaults to the number of cores that the process may run on (`nproc`, which a CPU affinity mask such as `taskset` narrows). Only one run at a time works in a build folder: a second run on the same `--build` waits until the first ends and then takes the first run's states from the cache.
 
+These make variables choose what a target runs on and where it writes:
+
+| Variable | Default | Meaning |
+|---|---|---|
+| `LIBRARIES` | sky130_fd_sc_hd, sky130_fd_sc_hdll and sg13g2_stdcell | the libraries that every target runs on |
+| `CELLS` | the eight cells | the cells that every target runs on; `make mis` keeps its four MIS cells unless `CELLS` is named on the command line, and refuses any other cell |
+| `CORNERS` | every corner of the three kits | the corners, each library at those of its own kit; `make loading` and `make mis` keep their own corners unless `CORNERS` is named on the command line, and the loading bench refuses a corner other than tt_025C_1v80, tt_125C_1v80, typ_1p20V_25C and slow_1p08V_125C |
+| `JOBS` | the cores that the process may run on | sessions at once |
+| `BUILD` | `build` | the folder of the cache, results, libraries and reports |
+| `REPORTS` | `$(BUILD)/reports` | where every target writes its reports; `REPORTS=reports` rewrites the committed ones |
+| `CHANGES` | the whole fixed list | the kinds of change that `make regress` runs, such as `none` |
+| `SYSTEM_PYTHON` | `python3` | the Python 3.11 that the environment is made with |
+
 `make check`, `make map`, `make peer`, `make stack`, `make search` and `make loading` run on all three libraries, each at its own kit's corners (`CHECKED` in the Makefile). `make check` runs OpenSTA (sta 3.1.0) on every written library. `tests/cases/six_cells_<library>.v` holds one instance of each cell with every input a primary input, and eight vectors of `set_case_analysis` put state k (k modulo the cell's state count) on every cell, so all 38 states are visited. The Leakage column of `report_power`, for the design and for each instance, must lie within 5% of the results table (for einvp_1 with TE low and einvn_2 with TE_B high, the float state); a miss fails CI. In the run of 2026-12-20 (`make check`) the worst per-instance error is 3.3e-6 at hd ss_n40C_1v44, 3.9e-6 at hd tt_125C_1v80, 3.5e-6 at hdll tt_100C_1v80, 3.9e-6 at hdll tt_125C_1v80 and 3.1e-6 to 3.9e-6 at the six SG13G2 corners, the rounding of the six written digits.
 
 OpenSTA reads leakage in ways a user of these libraries must know. Each was measured with sta 3.1.0 on erleak's hd tt_125C_1v80 library (`tests/test_opensta.py` for the first three):
@@ -59,7 +72,7 @@ OpenSTA reads leakage in ways a user of these libraries must know. Each was meas
 
 `make map` maps `tests/cases/adder_mux.v` (a 4-bit adder and a 4:1 mux) onto every written library with Yosys (`read_liberty -lib`, `synth -flatten`, `abc -liberty`, `stat -liberty`) and proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. The cells are modelled by the kit's own Verilog functional models, which erleak extracts from the kit's file because Yosys cannot read SG13G2's `sg13g2_stdcell.v` as it is shipped. The extraction drops the specify blocks, names every unnamed instance of a table primitive (the `ihp_mux2` of mux2_1) and writes each `notif0` as an assignment, since Yosys 0.69 reads `notif0` as `notif1`. The combinational table primitives that the models use (sky130's `primitives.v`, SG13G2's `sg13g2_udp.v`) become Verilog modules with the same truth tables, sequential ones are left out, and a table row that cannot be read is an error. In the run of 2026-12-20 (`make map`) the design maps onto 43 cells at hd tt_125C_1v80, hdll tt_100C_1v80 and hdll tt_125C_1v80 alike: 19 nand2_1, 13 inv_8, 7 nand3_1, 3 mux2i_1 and 1 a21oi_1. `erleak map` on the six SG13G2 corners (2026-12-20) gives the same 43 cells, with mux2_1 in place of mux2i_1. hd ss_n40C_1v44 lacks buf_1 and nand2_1 and stands in `signoff/pending`. ABC skips einvp_1 (SG13G2's einvn_2) as a three-state cell, and a design's `en ? ~a : 1'bz` is folded into plain logic (one inv_8).
 
-`make peer` checks every written library against an independent simulation. The peer (`erleak/peer/`) shares nothing with the characterisation but the kit's files and the corner table: it reads the kit's netlists with its own reader, fills its own deck (`decks/peer_transient.sp`, one instance of every written cell per state, each on sources of its own), drives libngspice through InSpice's NgSpiceShared, and reads the figures it checks from the merged Liberty with liberty-parser. Each library and corner runs in a process of its own. The process first solves an `op`, and every written state below 40 pW must agree with it within 5% or 1e-16 A times VDD. A transient follows in which every source ramps from 0 V in 1 ns (each is written `DC V PWL(0 0 1n V)`, so the `op` solves at V), with a window of 1 s, the maximum step a thousandth of it, and the gear method. The power of every source of a cell, supplies and inputs, is averaged over the second half of the window and must agree with the written leakage_power within 5% or 2 pW, whichever is larger. The last two quarters of the window must agree within 1%, or the state is unsettled and fails. A miss fails CI. In the run of 2026-12-20 (`make peer`, ngspice-45) every state of the eleven written library corners (five of sky130, six of SG13G2) agrees within 0.2% in the transient and within 0.51% in the fresh op (`reports/peer.md`); the SG13G2 states, inputs' power included, agree within 0.01%. The window was measured at the SG13G2 corners before it was kept at 1 s for every kit (`bench/peer_window.py`, `reports/peer_window.md`, 2026-12-20): at 1 us, 9 to 22 of the 44 states of a corner are unsettled and 6 to 26 miss; at 1 ms and at 1 s none is unsettled and none misses.
+`make peer` checks every written library against an independent simulation. The peer (`erleak/peer/`) shares nothing with the characterisation but the kit's files and the corner table: it reads the kit's netlists with its own reader, fills its own deck (`decks/peer_transient.sp`, one instance of every written cell per state, each on sources of its own), drives libngspice through InSpice's NgSpiceShared, and reads the figures it checks from the merged Liberty with liberty-parser. It takes the level of every power pin and input from the kit's shipped Liberty of the library (each pg_pin's voltage_name in the voltage_map, or for SG13G2, whose Liberty has no pg_pin, the LEF's power and ground pins at nom_voltage and 0 V; scaled to the corner's VDD where the kit ships no Liberty for the corner), and the ngspice settings from the kit's own start-up file (sky130A's `libs.tech/ngspice/spinit`, SG13G2's `.spiceinit`, whose osdi lines it loads). It never reads them from erleak's library table or from the library under test, so a wrong level or mode in the characterisation shows as a miss: the planted faults `vpb_at_0p9` (VPB at 0.9 of VDD in erleak's pin table) and `hsa_dropped` (ngbehavior=hsa dropped from erleak's sky130 settings) are each caught by the peer, on hd nand3_1 state 111 (-65.3%) and hdll inv_8 state 1 (+8.45%) at tt_125C_1v80 (`make peer` with the fault's `CELLS` and `CORNERS`, on a copy with each patch applied, 2026-12-20, ngspice-45). Each library and corner runs in a process of its own, and `CELLS` narrows the peer to some of the written cells, as the planted faults do. Ctrl-C stops every process at once and exits 130. The process first solves an `op`, and every written state below 40 pW must agree with it within 5% or 1e-16 A times VDD. A transient follows in which every source ramps from 0 V in 1 ns (each is written `DC V PWL(0 0 1n V)`, so the `op` solves at V), with a window of 1 s, the maximum step a thousandth of it, and the gear method. The power of every source of a cell, supplies and inputs, is averaged over the second half of the window and must agree with the written leakage_power within 5% or 2 pW, whichever is larger. The last two quarters of the window must agree within 1%, or the state is unsettled and fails. A miss fails CI. In the run of 2026-12-20 (`make peer REPORTS=reports`, ngspice-45, `reports/peer.md`) every state of the eleven written library corners (five of sky130, six of SG13G2) lies inside its bounds. The largest relative error of the transient is +1.43%, on hdll nand3_1 state 000 at ss_n40C_1v44 (0.01463 pW against 0.01442 pW written, inside the 2 pW floor), and of the fresh op -0.51%, on hdll nand2_1 state 00 at ss_n40C_1v44. The SG13G2 states, inputs' power included, agree within 0.0005%. The window was measured at the SG13G2 corners before it was kept at 1 s for every kit (`bench/peer_window.py`, `reports/peer_window.md`, 2026-12-20): at 1 us, 9 to 22 of the 44 states of a corner are unsettled and 6 to 26 miss; at 1 ms and at 1 s none is unsettled and none misses.
 
 `make loading` runs the loading bench of "Routing Resistance Influence in Loading Effect on Leakage Analysis" (its Figure 4): every cell drives three inv_1 of its own library through one resistor R of 10 ohm to 10 kohm, in every input state, at tt_025C_1v80 and tt_125C_1v80 (SG13G2: typ_1p20V_25C and slow_1p08V_125C), beside an isolated copy of the driver and of a load in the same state (`decks/loading.sp`). It writes `reports/loading.md`, and every row to `reports/loading.csv`, which is not committed. sky130's 1.8 V devices model no gate current, so in every logic state I(R) stays under abstol, V(N0) - V(N1) under R times abstol and the loaded total within abstol times VDD per source of the isolated sum: no loading effect above the floor (`make loading`, 2026-12-20, ngspice-45). SG13G2's PSP models carry gate current, and in the same run every one of its 840 logic rows lies above a floor: the three loads draw up to 64 pA through R (inv_8 with its output high, typ_1p20V_25C), V(N0) - V(N1) reaches 0.64 uV at 10 kohm, and the loaded total differs from the isolated sum by at most 2.9e-5 of itself (32 rows above its floor, all at slow_1p08V_125C), so the effect is resolved and still negligible. `test_gate_current_of_the_sg13g2_loads_drops_r_times_i_across_r` checks one such row against a hand calculation: V(N0) - V(N1) is R times I(R), and I(R) the sum of the loads' input currents. The one large effect is a floating input: with its enable off (TE low on einvp_1, TE_B high on einvn_2) the driver leaves its output floating, the loads' inputs sit between the rails, and each load leaks up to 6.5e4 times its leakage at a clean level in sky130 and 1.7e5 times in SG13G2 (typ_1p20V_25C, inputs at 0.65 V of 1.2 V). Those rows come from a 10 s transient averaged over its second half, because Newton cannot solve the loaded float node, and the report gives how far they move between the last two quarters of the window.
 
@@ -84,7 +97,7 @@ The regression holds every later change of model, option or corner against commi
 | supply | `--vdd` | above 0 V, the same supply at every corner |
 | supply scale | `--vdd-scale` | above 0, each corner's own supply times the factor |
 | model library | `--models PATH` | a readable file with a closed `.lib` section for the process of every corner that runs |
-| netlist | `--netlist sky130_fd_sc_hd=PATH` | a readable file |
+| netlist | `--netlist sky130_fd_sc_hd=PATH` | a readable file that holds every cell asked for, each device a transistor line with four nodes and a model |
 | simulator option | `--gmin`, `--abstol` | above 0 |
 | | `--reltol` | above 0 and below 1 |
 | | `--ngbehavior MODE` | ngspice's flags hs, ps, xs, lt, ki, ll, s3, eg, spe and a, joined (`hsa`, `ltpsa`, `all`), or `default` to leave it unset |
@@ -102,15 +115,30 @@ A state is flagged when its current moves by more than 3% or 1 pA, whichever is 
 | dp_vpwr pW, dp_vpb pW, dp_inputs pW | change of the power delivered by the primary supply (VPWR or VDD), by VPB and by the inputs |
 | supply change pA | change of the total supply current, which is not judged |
 
-A difference within the rounding of the baseline's eight significant digits is shown as no change. The last line counts the states and baselines compared and names the largest move in current and the largest relative move, which can be different states. `--csv FILE` writes the same table in SI units (A, W, and the relative change as a ratio), one row per state. The command exits 1 when a state is flagged or a field differs unrequested. With nothing changed it simulates nothing, since every job is looked up in the cache before any session starts. `bench/regression.py` measured 1.17 to 1.35 s for that on 2026-12-20, and 9.8 s for a changed gmin at one corner, which starts one session per library (`reports/benchmark.md`). CI runs `make no-change`, the regression with no change, on the libraries it has just built.
+A difference within the rounding of the baseline's eight significant digits is shown as no change. The last line counts the states and baselines compared and names the largest move in current and the largest relative move, which can be different states. `--csv FILE` writes the same table in SI units (A, W, and the relative change as a ratio), one row per state, under two comment lines that name the change and erleak's revision (`git describe --always --dirty` of the checkout, or `not a git checkout`). Its folder must exist, and the file is checked before any session starts. The state column is read as text, so that state 011 keeps its leading zero:
 
-`make regress` runs a fixed list of changes (every process corner, the three temperatures, each corner's VDD plus and minus 10%, gmin 1e-12, abstol 1e-12, reltol 1e-3, ngbehavior left at its default and the older model set in libs.tech/ngspice) and writes `reports/regression.md`. Per change and library it gives the states compared, the flagged states, the largest move in current and the largest relative move with their states, and the header fields that differ unrequested.
+```python
+table = pd.read_csv(path, comment="#", dtype={"state": str})
+```
 
-`make reports` rewrites the short reports in `reports/` (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit, and the Liberty sample) from the cached results. `make reports stack search regress REPORTS=build/reports CHANGES=none` writes every report into `build/reports` instead, as CI does, and `CHANGES` limits `make regress` to some kinds of its fixed list (`none` is the run with nothing changed, which simulates nothing).
+The exit status tells the outcomes apart:
 
-The `report`, `stack-model` and `search` subcommands write into the `reports` folder of their `--build` folder (`build/reports` by default) unless `--folder` names another, so that a run of a few cells cannot overwrite the committed reports. With one library in `--libraries`, `report` writes the kit gate, float and capacitance reports of that library and leaves out the hd/hdll ratio, which needs both, with a line that says so.
+| Status | Meaning |
+|---|---|
+| 0 | nothing moved: no state is flagged and no header field differs unrequested |
+| 1 | a state is flagged or a header field differs unrequested |
+| 2 | the regression cannot run: a bad option, a baseline error, a missing file, a netlist that cannot be read, a `--csv` file that cannot be written, or a session that failed |
+| 130 | interrupted by Ctrl-C |
 
-The command line is `.venv/bin/erleak` once `make` has set up the environment (`.venv/bin/erleak --help` lists its subcommands). Every subcommand that reads or writes results takes `--build`, which defaults to `./build` relative to the current folder.
+With nothing changed it simulates nothing, since every job is looked up in the cache before any session starts. `bench/regression.py` measured 1.17 to 1.35 s for that on 2026-12-20, and 9.8 s for a changed gmin at one corner, which starts one session per library (`reports/benchmark.md`). CI runs `make no-change`, the regression with no change, on the libraries it has just built.
+
+`make regress` runs a fixed list of changes (every process corner, the three temperatures, each corner's VDD plus and minus 10%, gmin 1e-12, abstol 1e-12, reltol 1e-3, ngbehavior left at its default and the older model set in libs.tech/ngspice) and writes `regression.md` into the reports folder. Per change and library it gives the states compared, the flagged states, the largest move in current and the largest relative move with their states, and the header fields that differ unrequested.
+
+`make reports` writes the short reports (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit, and the Liberty sample) from the cached results into `build/reports`, and `make reports REPORTS=reports` rewrites the committed ones in `reports/`. `CHANGES` limits `make regress` to some kinds of its fixed list (`none` is the run with nothing changed, which simulates nothing), and CI runs `make reports stack search regress loading REPORTS=build/reports CHANGES=none`.
+
+Every subcommand that writes a report (`report`, `stack-model`, `search`, `peer`, `loading`, `mis` and `regression-report`) writes into the `reports` folder of its `--build` folder (`build/reports` by default) unless `--folder` names another, so that a run of a few cells cannot overwrite the committed reports. With one library in `--libraries`, `report` writes the kit gate, float and capacitance reports of that library and leaves out the hd/hdll ratio, which needs both, with a line that says so.
+
+The command line is `.venv/bin/erleak` once `make` has set up the environment (`.venv/bin/erleak --help` lists its subcommands, and the help of each, such as `.venv/bin/erleak lib --help`, lists the library, cell and corner names and the defaults). Every subcommand that reads or writes results takes `--build`, which defaults to `./build` relative to the current folder. `.venv/bin/erleak --version` prints erleak's revision (`git describe --always --dirty` of the checkout, or `not a git checkout`) and the version of the ngspice that sessions load.
 
 ## Results
 
