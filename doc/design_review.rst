@@ -37,7 +37,9 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
    * - R3
      - Converged states sum to 2e-17 to 7e-17 A, above a KCL tolerance of 4.1e-17 A.
      - high
-     - KCL is a sanity check at 1e-3 of the largest source current plus 1e-15 A.
+     - KCL is a sanity check at 1e-3 of the largest source current plus abstol times the cell's node count
+       (1e-15 A per node; the fixed 1e-15 A of the first build rejected states of o311ai_4 and ten other x4
+       cells, whose sums reach 1.4 to 2.4 fA).
      - ``test_kcl_just_inside_and_just_past`` and ``test_kcl_limit_follows_the_largest_current_in_both_orders``.
        The rule runs on every stored state, and ``make lib`` stores all states of the six cells at
        ss_n40C_1v44 and tt_025C_1v80 with none rejected.
@@ -385,8 +387,8 @@ Findings of the fourth review
 -----------------------------
 
 The fourth review (U1 to U5) covered whole libraries, block leakage, sequential cells and every shipped
-corner, where they meet the built parts. Those parts are not built yet, so each finding names the part that
-is missing, its row in ``signoff/pending`` and the test planned for it.
+corner, where they meet the built parts. Where a part is not built yet, its finding names the part that is
+missing, its row in ``signoff/pending`` and the test planned for it.
 
 .. list-table::
    :header-rows: 1
@@ -442,9 +444,10 @@ is missing, its row in ``signoff/pending`` and the test planned for it.
      - The kit's full cell name is the one identity in the cache, the results, the fragments and the
        baselines. The specification's names resolve to it, and a request that names one kit cell twice runs
        it once.
-     - Nothing yet. Whole-library runs are not built and stand as ``erleak:whole_libraries:kit_names``.
-       Their planned test runs ``CELLS="mux2i_1 all"`` on SG13G2, which must write one sg13g2_mux2_1, and
-       ``make no-change`` against the committed baselines.
+     - ``test_one_kit_cell_named_three_ways_is_run_and_written_once``: mux2i_1, mux2_1 and sg13g2_mux2_1
+       on SG13G2 run one bench and write one cell group, sg13g2_mux2_1, whose results rows name mux2_1;
+       ``test_catalogue.py`` resolves ``mux2i_1 all`` to mux2_1 once. The committed SG13G2 baselines of
+       mux2i_1 and einvp_1 are kept under mux2_1 and einvn_2, and ``make no-change`` reads them in CI.
    * - U5
      - The block report's second computation multiplies the instance counts by the written figures. The
        plan's own example, gcd at hd tt_025C_1v80, has no written library (six-cell median 52.4%). Where a

@@ -28,7 +28,7 @@ def carriers(table, vdd):
 
 def population(gate):
     """The gate's states of the specification's six cells, over which its median is taken."""
-    return gate.states[gate.states.cell.isin(reference.SPECIFICATION_CELLS)]
+    return gate.states[gate.states.cell.isin(reference.specification_cells(gate.library))]
 
 
 def compared(gate, table):
@@ -149,7 +149,7 @@ def flagged(tables):
         if rows.floor_limited.isna().any():
             raise ValueError(f"{library} {corner}: a state has no floor flag")
         limited = rows[rows.floor_limited.astype(bool)]
-        six = rows.cell.isin(reference.SPECIFICATION_CELLS)
+        six = rows.cell.isin(reference.specification_cells(library))
         records.append({"library": library, "corner": corner, "states": len(rows), "flagged": len(limited),
                         "six_cells": f"{int((six & rows.floor_limited.astype(bool)).sum())} of {int(six.sum())}",
                         "which": "; ".join(f"{cell} {' '.join(group.state)}" for cell, group in limited.groupby("cell", sort=False))})

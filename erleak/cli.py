@@ -82,34 +82,58 @@ def check_names(args):
         kit.corner(corner)
     if getattr(args, "libraries", None) and getattr(args, "corners", None) and not kit.pairs(args.libraries, args.corners):
         raise ErleakError(f"no library of {', '.join(args.libraries)} runs at {', '.join(args.corners)}")
-    cells = getattr(args, "cells", None) or []
-    for library in getattr(args, "libraries", None) or kit.LIBRARIES:
-        unknown = [cell for cell in cells if not netlist.has_cell(library, cell)]
-        if unknown:
-            raise ErleakError(f"unknown cell {', '.join(unknown)}: the kit's {library} netlist "
-                              f"{library.netlist_path().name} has no {', '.join(map(library.cell_name, unknown))}")
-    if cells and args.command not in ("peer", "regress"):
-        catalogue, = _load("catalogue")
-        catalogue.refuse_storage(getattr(args, "libraries", None) or kit.LIBRARIES, cells)
+    if getattr(args, "cells", None):
+        args.cells = resolved(args, args.libraries or kit.LIBRARIES, args.cells)
     if getattr(args, "jobs", 1) < 1:
         raise ErleakError(f"--jobs {args.jobs}: at least one session must run")
 
 
+def resolved(args, libraries, names):
+    """{library: the kit short names of the cells asked for}, each named once; all and a class (combinational, tie,
+    no signal) are read from the kit's catalogue, and the specification's names go through the twin table."""
+    netlist, = _load("netlist")
+    classes = {"all", "combinational", "tie", "no signal"}
+    found = {}
+    for library in libraries:
+        if classes & set(names):
+            catalogue, = _load("catalogue")
+            cells = catalogue.resolve(library, names)
+        else:
+            cells = kit.cells_of(names, library)
+        unknown = [cell for cell in cells if not netlist.has_cell(library, cell)]
+        if unknown:
+            raise ErleakError(f"unknown cell {', '.join(unknown)}: the kit's {library} netlist "
+                              f"{library.netlist_path().name} has no {', '.join(map(library.cell_name, unknown))}")
+        found[library] = cells
+    if args.command not in ("peer", "regress"):
+        catalogue, = _load("catalogue")
+        for library, cells in found.items():
+            catalogue.refuse_storage([library], cells)
+    return found
+
+
 def characterize(args):
-    """Every corner that finished clean gets its results tables; a failed corner gets none, old or new."""
+    """Every corner that finished gets its tables of the cells that finished and of those left out; a corner that
+    failed gets none, old or new."""
     failures = runner.characterize(args.libraries, args.cells, args.corners, args.build,
                                    use_cache=not args.no_cache, jobs=args.jobs)
     for library, corner in kit.pairs(args.libraries, args.corners):
-        if (corner.name, library) in failures:
+        key = (corner.name, library)
+        if key in failures.corners:
             for path in runner.remove_results(library, corner.name, args.build):
                 runner.progress(f"removed {path}, an earlier run's table of a corner that failed now")
             continue
-        path, _ = runner.write_results(library, args.cells, corner.name, args.build)
-        runner.progress(f"wrote {path}")
-    if failures:
-        lines = [line for found in failures.values() for line in found]
-        raise ErleakError(f"{len(lines)} states, cells or sessions failed; the other corners' tables are written:\n  "
-                          + "\n  ".join(lines))
+        dropped = failures.cells.get(key, {})
+        path, _ = runner.write_results(library, kit.cells_of(args.cells, library), corner.name, args.build,
+                                       left_out=dropped)
+        runner.progress(f"wrote {path}" + (f" without {len(dropped)} cells, named with their reasons in "
+                                           f"{runner.result_paths(library, corner.name, args.build)[2]}" if dropped else ""))
+        for cell, reason in dropped.items():
+            runner.progress(f"left out {library.cell_name(cell)} at {corner.name}: {reason}")
+    if failures.corners:
+        lines = [line for found in failures.corners.values() for line in found]
+        raise ErleakError(f"{len(lines)} sessions or devices failed, and their corners have no table; the other "
+                          "corners' tables are written:\n  " + "\n  ".join(lines))
 
 
 def written(gate):
@@ -151,19 +175,21 @@ def write_libraries(args, decisions, merged):
     (args.build / "lib").mkdir(parents=True, exist_ok=True)
     for library, corner in kit.pairs(args.libraries, args.corners):
         corner = corner.name
-        table = runner.results(library, args.cells, corner, args.build)
+        dropped = runner.left_out(library, corner, args.build)
+        cells = [cell for cell in kit.cells_of(args.cells, library) if cell not in dropped]
+        table = runner.results(library, cells, corner, args.build)
         gate = reference.gate(table, corner, library)
-        decisions.append((library, corner, written(gate), gate))
+        decisions.append((library, corner, written(gate), gate, dropped, cells))
         if not written(gate):
             runner.progress(f"left out {library} {corner}: {gate.reason}")
             continue
         folder = args.build / "liberty" / library / corner
         facts = liberty.header_facts(library, corner)
-        pins = runner.capacitances(library, args.cells, corner, args.build)
+        pins = runner.capacitances(library, cells, corner, args.build)
         (folder / "cells").mkdir(parents=True)
         made = liberty.provenance(corner, library=library)
         (folder / "header.lib").write_text(liberty.write_header(library, corner, facts, made))
-        for cell in args.cells:
+        for cell in cells:
             if cell in gate.left_out:
                 runner.progress(f"left out {library.cell_name(cell)} at {corner}: median error {gate.left_out[cell]:.1%}")
                 continue
@@ -172,7 +198,8 @@ def write_libraries(args, decisions, merged):
         merged[(library, corner)] = merge(folder, path, library, corner)
         runner.progress(f"wrote {path} ({gate.reason})")
 
-    covered = [library for library in args.libraries if not any(configs.uncovered(library, args.cells, args.corners))]
+    covered = [library for library in args.libraries
+               if not any(configs.uncovered(library, kit.cells_of(args.cells, library), args.corners))]
     chosen = [decision for decision in decisions if decision[0] in covered]
     problems = configs.problems(chosen) + configs.cell_problems(chosen, args.cells)
     if problems:
@@ -199,7 +226,8 @@ def make_libraries(args, first=None):
             raise
         finally:
             text = summary(decisions, merged, args.build, failure,
-                           {library: configs.uncovered(library, args.cells, args.corners) for library in args.libraries
+                           {library: configs.uncovered(library, kit.cells_of(args.cells, library), args.corners)
+                            for library in args.libraries
                             if library not in covered}, covered)
             (args.build / "liberty").mkdir(parents=True, exist_ok=True)
             (args.build / "liberty" / "summary.txt").write_text(text)
@@ -228,11 +256,14 @@ def summary(decisions, merged, build, failure=None, unchecked=None, compared=())
     else:
         reason = "interrupted" if isinstance(failure, KeyboardInterrupt) else str(failure).splitlines()[0]
         lines = [f"erleak liberty: failed ({reason}); {count} library corners written before it stopped"]
-    for library, corner, is_written, gate in decisions:
+    for library, corner, is_written, gate, dropped, finished in decisions:
         listed = "" if failure or library in unchecked else "; listed in signoff/pending"
         if (library, corner) in merged:
-            lines.append(f"  written   {library} {corner}: {merged[(library, corner)]} ({gate.reason})")
+            lines.append(f"  written   {library} {corner}: {merged[(library, corner)]} ({gate.reason}); "
+                         f"{len(finished) - len(gate.left_out)} cells written, {len(gate.left_out)} left out by the "
+                         f"kit gate, {len(dropped)} by the run")
             lines += [f"    without {cell} (its own median {value:.1%}){listed}" for cell, value in gate.left_out.items()]
+            lines += [f"    without {cell}, left out by the run: {reason}{listed}" for cell, reason in dropped.items()]
         elif is_written:
             lines.append(f"  not written {library} {corner}: the run stopped before its library was merged")
         else:
@@ -261,7 +292,8 @@ def write_reports(args):
     so that the reports of this run do not mark the checkout as changed."""
     liberty, report, sample = _load("liberty", "report", "sample")
     folder = args.folder or args.build / "reports"
-    wanted = sample.LIBRARY in args.libraries and sample.CORNER in args.corners and set(sample.CELLS) <= set(args.cells)
+    wanted = (sample.LIBRARY in args.libraries and sample.CORNER in args.corners
+              and set(sample.CELLS) <= set(kit.cells_of(args.cells, sample.LIBRARY)))
     made = liberty.provenance(sample.CORNER) if wanted else None
     paths, skipped = report.write(args.build, args.libraries, args.cells, args.corners, args.run, folder)
     if wanted:
@@ -299,7 +331,7 @@ def opensta_check(args):
         items = [item for item in agreements if (item.library, item.corner) == (library, corner)]
         instance, design = opensta.worst(items), opensta.worst(items, instance=False)
         # A planted fault expects "instance <cell>" from a miss alone, so this line words it otherwise
-        print(f"opensta {library} {corner}: {len(items)} comparisons over {opensta.VECTORS} vectors; the largest "
+        print(f"opensta {library} {corner}: {len(items)} comparisons over {len({item.vector for item in items})} vectors; the largest "
               f"error is {instance.error:.2g} ({instance.instance} state {instance.state}), of the design total "
               f"{design.error:.2g}")
     if problems:
@@ -344,13 +376,15 @@ def loading_bench(args):
     if outside:
         raise ErleakError(f"the loading bench does not run at {', '.join(outside)}; it runs at {', '.join(loading.CORNERS)}")
     kit_gmin = {"gmin": loading.KIT_GMIN}
-    floating = [cell for cell in args.cells if any(cell in library.enables for library in args.libraries)]
+    floating = {library: [cell for cell in kit.cells_of(args.cells, library) if cell in library.enables]
+                for library in args.libraries}
     failures = {}
     # A three-state driver runs in a deck of its own: its float states are solved by transients, which
     # cost in proportion to the whole deck
-    steady = [cell for cell in args.cells if cell not in floating]
+    steady = {library: [cell for cell in kit.cells_of(args.cells, library) if cell not in floating[library]]
+              for library in args.libraries}
     for options, cells in ((None, steady), (None, floating), (kit_gmin, floating)):
-        if cells:
+        if any(cells.values()):
             for key, found in runner.characterize(args.libraries, cells, corners, args.build, options, jobs=args.jobs,
                                                   kinds=("loading",)).items():
                 failures.setdefault(key, []).extend(found)
@@ -360,10 +394,10 @@ def loading_bench(args):
     vdd = {corner: kit.corner(corner).vdd for corner in corners}
     rows, kit_rows = [], []
     for library, corner in kit.pairs(args.libraries, corners):
-        rows += loading.measured_rows(args.build, library, steady, corner.name, None)
-        rows += loading.measured_rows(args.build, library, floating, corner.name, None)
-        if floating:
-            kit_rows += loading.measured_rows(args.build, library, floating, corner.name, kit_gmin)
+        rows += loading.measured_rows(args.build, library, steady[library], corner.name, None)
+        rows += loading.measured_rows(args.build, library, floating[library], corner.name, None)
+        if floating[library]:
+            kit_rows += loading.measured_rows(args.build, library, floating[library], corner.name, kit_gmin)
     found = loading.table(rows, vdd)
     floats = loading.floating(found, loading.table(kit_rows, vdd) if kit_rows else found.iloc[:0])
     for path in loading.write(found, floats, args.run, args.folder or args.build / "reports"):
@@ -372,7 +406,7 @@ def loading_bench(args):
 
 def mis_delay(args):
     cells = args.cells
-    outside = [cell for cell in cells if cell not in mis.CELLS]
+    outside = list(dict.fromkeys(cell for found in cells.values() for cell in found if cell not in mis.CELLS))
     if outside:
         raise ErleakError(f"{', '.join(outside)} {'is not an MIS cell' if len(outside) == 1 else 'are not MIS cells'}; "
                           f"the MIS cells are {', '.join(mis.CELLS)}")
@@ -382,7 +416,7 @@ def mis_delay(args):
         raise ErleakError("the MIS sweep failed:\n  " + "\n  ".join(line for found in failures.values() for line in found))
     rows = []
     for library, corner in kit.pairs(args.libraries, corners):
-        rows += mis.measured_rows(args.build, library, cells, corner.name)
+        rows += mis.measured_rows(args.build, library, kit.cells_of(cells, library), corner.name)
     for path in mis.write(rows, args.run, args.folder or args.build / "reports"):
         runner.progress(f"wrote {path}")
 
@@ -466,6 +500,15 @@ class Version(argparse.Action):
         except ErleakError as error:
             parser.exit(1, f"erleak: {error}\n")
         parser.exit()
+
+
+def write_catalogue(args):
+    """Every library's classes from its reference Liberty, printed and written to catalogue.md."""
+    catalogue, = _load("catalogue")
+    for library in args.libraries:
+        for line in catalogue.lines(library):
+            print(line)
+    runner.progress(f"wrote {catalogue.write(args.libraries, args.folder or args.build / 'reports')}")
 
 
 def main(argv=None):
@@ -580,6 +623,13 @@ def main(argv=None):
     command.add_argument("--folder", type=Path, help="where regression.md is written; default BUILD/reports")
     command.add_argument("--changes", nargs="+", metavar="KIND", help="only these kinds of the fixed list, such as none")
     command.set_defaults(handler=regression_report)
+
+    command = commands.add_parser("catalogue", help="the classes of every cell of each library's reference Liberty, "
+                                  "printed and written to catalogue.md")
+    _libraries(command)
+    _build(command)
+    command.add_argument("--folder", type=Path, help="where catalogue.md is written; default BUILD/reports")
+    command.set_defaults(handler=write_catalogue)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     _build(command)

@@ -32,16 +32,22 @@ def cell_key(library, cell, corner):
 
 
 def cell_problems(decisions, cells, root=Path(".")):
-    """Added cells left out of a written corner against their pending rows, and the configuration's cell
-    list against the cells written; decisions as for problems, each gate with its left_out cells."""
+    """Cells left out of a written corner, by the kit gate or by the run, against their pending rows, and the
+    configuration's cell list against the cells written; decisions as for problems, each gate with its
+    left_out cells."""
     found = []
     rows = pending_rows(root / PENDING)
     written = {}
-    for library, corner, is_written, gate in decisions:
+    for library, corner, is_written, gate, dropped, _ in decisions:
         left_out = gate.left_out if is_written else {}
-        for cell in cells:
+        dropped = dropped if is_written else {}
+        for cell in kit.cells_of(cells, library):
             key = cell_key(library, cell, corner)
-            if cell in left_out and key not in rows:
+            if cell in dropped:
+                if key not in rows:
+                    found.append(f"{cell} is left out of {library} at {corner} by the run ({dropped[cell]}), but "
+                                 f"{PENDING} has no row {key}")
+            elif cell in left_out and key not in rows:
                 found.append(f"{cell} is left out of {library} at {corner} (median {left_out[cell]:.1%}), but "
                              f"{PENDING} has no row {key}")
             elif cell in left_out and f"{left_out[cell]:.1%}" not in rows[key]:
@@ -50,12 +56,14 @@ def cell_problems(decisions, cells, root=Path(".")):
                 found.append(f"{PENDING} holds {key}, but {cell} is " + ("written there" if is_written else
                                                                        "not left out of that corner by itself"))
         if is_written:
-            written.setdefault(library, set()).update(kit.library(library).cell_name(cell) for cell in cells if cell not in left_out)
+            written.setdefault(library, set()).update(kit.library(library).cell_name(cell)
+                                                      for cell in kit.cells_of(cells, library)
+                                                      if cell not in left_out and cell not in dropped)
     for library, names in written.items():
         listed = set(listed_cells(root / CONFIGS[library]))
         if names - listed:
             found.append(f"{CONFIGS[library]} does not list the written cells {', '.join(sorted(names - listed))}")
-        if listed >= {kit.library(library).cell_name(cell) for cell in cells} and listed - names:
+        if listed >= {kit.library(library).cell_name(cell) for cell in kit.cells_of(cells, library)} and listed - names:
             found.append(f"{CONFIGS[library]} lists {', '.join(sorted(listed - names))}, written at no corner")
     return found
 
@@ -70,10 +78,11 @@ def pending_rows(path):
 
 
 def problems(decisions, root=Path(".")):
-    """decisions: (library, corner, written, gate) of every corner run; the disagreements with the lists."""
+    """decisions: (library, corner, written, gate, cells left out by the run, cells finished) of every corner run;
+    the disagreements with the lists."""
     found = []
     rows = pending_rows(root / PENDING)
-    for library, corner, written, gate in decisions:
+    for library, corner, written, gate, *_ in decisions:
         config = CONFIGS[library]
         name = Path(config).stem
         libs = listed_libs(root / config).get(corner)
@@ -99,4 +108,6 @@ def uncovered(library, cells, corners, root=Path(".")):
     """(cells, corners) of the project and of a library's configuration that a run leaves out; the written
     corners are held against the sign-off lists only by a run that leaves out none."""
     listed = listed_libs(root / CONFIGS[library])
-    return [cell for cell in kit.CELLS if cell not in cells], [corner for corner in listed if corner not in corners]
+    found = kit.library(library)
+    return ([cell for cell in kit.CELLS if found.kit_cell(cell) not in kit.cells_of(cells, found)],
+            [corner for corner in listed if corner not in corners])

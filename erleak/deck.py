@@ -5,7 +5,7 @@ import re
 import string
 from pathlib import Path
 
-from . import kit, netlist
+from . import bins, kit, netlist
 from .errors import KitError
 from .options import spice_options
 
@@ -151,14 +151,16 @@ def floor_devices(library, cells):
     """A zero-area and a drawn-area device of each transistor model in the cells.
 
     The zero-area floor does not depend on size, so each device is 1 um wide at the model's most
-    common length in the library; the drawn device's junctions have the diffusion that the CDL's
-    most common sa describes (w by sa, and w plus twice sa around it).
+    common length in the library, or as wide as the middle of its widest bin where its bins do not
+    hold 1 um (sky130_fd_pr__special_nfet_01v8 at 0.405 um); the drawn device's junctions have the
+    diffusion that the CDL's most common sa describes (w by sa, and w plus twice sa around it).
     """
     models = sorted({device[5] for cell in cells for device in netlist.devices(netlist.subcircuit(library, cell))})
     found = []
     for model in models:
         common = netlist.common_values(library, model)
-        width, length, extent = 1.0, common["l"], common["sa"]
+        length, extent = common["l"], common["sa"]
+        width = bins.floor_width(library, model, length)
         area, perimeter = width * extent, width + 2 * extent
         size = f"w={width:g} l={length:g}"
         found.append(Device(library, model, size, "floor_zero"))

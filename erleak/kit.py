@@ -96,8 +96,8 @@ class Library(str):
     """One library of the table, which is also its own name, so that it stands wherever a name did.
 
     kit, short, signoff_kit; netlist, cdl, lef, liberty ({corner} in the file name), verilog and
-    primitives under PDK_ROOT; pins (power pin: pg_type and share of VDD); twins (erleak cell: the
-    kit's cell); enables (three-state cell: its enable and the level that drives the output); views
+    primitives under PDK_ROOT; pins (power pin: pg_type and share of VDD); twins (the specification's
+    name of a cell: the kit's full name, where the two differ); views
     of the kit's netlist; floor where the netlist's junctions have zero area, so that the floor
     devices are run and every state carries the floor flag; length_unit, metres per unit of the
     netlist's w and l;
@@ -113,16 +113,26 @@ class Library(str):
         return library, (str(self),)
 
     def cell_name(self, cell):
+        """The kit's full name of a cell, named by its kit short name or the specification's name."""
         return self.twins.get(cell, f"{self.prefix}{cell}")
 
+    def kit_cell(self, name):
+        """A cell's identity in every table, cache key and baseline: the kit's name without the library's prefix,
+        from the specification's name (through the twins), the kit's short name or its full name."""
+        return (name if name.startswith(self.prefix) else self.cell_name(name)).removeprefix(self.prefix)
+
     def cell_of(self, name):
-        """The erleak cell of one of the kit's cell names."""
-        for cell, twin in self.twins.items():
-            if twin == name:
-                return cell
+        """The kit short name of one of the kit's full cell names."""
         if not name.startswith(self.prefix):
             raise KitError(f"{name} is no cell of {self}")
         return name.removeprefix(self.prefix)
+
+    @property
+    def enables(self):
+        """{three-state cell: (its enable, the level that drives the output)}, from the kit's Liberty."""
+        from . import catalogue
+
+        return catalogue.enables(self)
 
     def pin_of(self, kind):
         """The power pin of a pg_type, or None."""
@@ -154,21 +164,19 @@ class Library(str):
 HD_LIB = "sky130A/libs.ref/sky130_fd_sc_hd"
 SG13G2_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 
-# The kit's netlists mark inputs and outputs (CDL *.PININFO) but not a three-state enable, so the
-# enable of each three-state cell is named here; doc/cells.rst says why
 TABLE = (
     Library("sky130_fd_sc_hd", kit=SKY130, short="hd", signoff_kit="sky130hd", prefix="sky130_fd_sc_hd__",
             netlist=f"{HD_LIB}/spice/sky130_fd_sc_hd.spice", cdl=f"{HD_LIB}/cdl/sky130_fd_sc_hd.cdl",
             lef=f"{HD_LIB}/lef/sky130_fd_sc_hd.lef", liberty=HD_LIB + "/lib/sky130_fd_sc_hd__{corner}.lib",
             verilog=f"{HD_LIB}/verilog/sky130_fd_sc_hd.v", primitives=f"{HD_LIB}/verilog/primitives.v",
-            pins=SKY130_PINS, twins={}, enables={"einvp_1": ("TE", "1")}, views=("kit", "cdl"), floor=True,
+            pins=SKY130_PINS, twins={}, views=("kit", "cdl"), floor=True,
             length_unit=1e-6, output_whens=False),
     Library("sky130_fd_sc_hdll", kit=SKY130, short="hdll", signoff_kit="sky130hdll", prefix="sky130_fd_sc_hdll__",
             netlist="sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl", cdl="sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl",
             lef="sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef",
             liberty="sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner}.lib.gz",
             verilog="sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v", primitives="sky130_fd_sc_hdll/verilog/primitives.v",
-            pins=SKY130_PINS, twins={}, enables={"einvp_1": ("TE", "1")}, views=("kit",), floor=True,
+            pins=SKY130_PINS, twins={}, views=("kit",), floor=True,
             length_unit=1e-6, output_whens=False),
     Library("sg13g2_stdcell", kit=SG13G2, short="sg13g2", signoff_kit="ihp-sg13g2", prefix="sg13g2_",
             netlist=f"{SG13G2_LIB}/spice/sg13g2_stdcell.spice", cdl=f"{SG13G2_LIB}/cdl/sg13g2_stdcell.cdl",
@@ -176,7 +184,7 @@ TABLE = (
             verilog=f"{SG13G2_LIB}/verilog/sg13g2_stdcell.v", primitives=f"{SG13G2_LIB}/verilog/sg13g2_udp.v",
             pins={"VSS": ("primary_ground", 0.0), "VDD": ("primary_power", 1.0)},
             twins={"mux2i_1": "sg13g2_mux2_1", "einvp_1": "sg13g2_einvn_2"},
-            enables={"einvp_1": ("TE_B", "0")}, views=("kit",), floor=False, length_unit=1.0,
+            views=("kit",), floor=False, length_unit=1.0,
             output_whens=True),
 )
 LIBRARIES = TABLE
@@ -204,6 +212,14 @@ def corner(name):
         return CORNERS[name]
     except KeyError:
         raise KitError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
+
+
+def cells_of(cells, name):
+    """The kit short names of one library's cells, from a {library: cells} mapping or one list of names for every
+    library, each resolved by Library.kit_cell and named once."""
+    found = library(name)
+    names = cells.get(found, ()) if isinstance(cells, dict) else cells
+    return list(dict.fromkeys(found.kit_cell(name) for name in names))
 
 
 def library(name):

@@ -325,6 +325,7 @@ def related(library):
 
 def cell_text(library, cell, corner_name, table, pins, facts):
     """One cell's group from the results and capacitance tables of its corner, in the units of facts."""
+    cell = kit.library(library).kit_cell(cell)
     largest = capacitance.largest(pins[pins.cell == cell].to_dict("records"))
     return write_cell(netlist.subcircuit(library, cell), table[table.cell == cell], corner_name,
                       unit_value(facts["leakage_power_unit"]), largest, unit_value(facts["capacitive_load_unit"]))

@@ -117,6 +117,7 @@ def subcircuit(library, cell, view="kit", path=None):
     """The cell as erleak characterises it, or as the kit's CDL has it (view "cdl" where the library has it, renamed);
     path names another netlist of the same form to read it from."""
     library = kit.library(library)
+    cell = library.kit_cell(cell)
     if view not in library.views:
         raise KitError(f"no {view!r} view of {library}: its views are {', '.join(library.views)}")
     path = path or (library.cdl_path() if view == "cdl" else library.netlist_path())

@@ -36,7 +36,7 @@ SETTINGS = ("ng_nomodcheck", "ngbehavior")      # ngspice set variables that a k
 
 NEGATIVE_POWER_LIMIT = 1e-17    # A, times VDD
 KCL_RELATIVE = 1e-3
-KCL_FLOOR = 1e-15               # A
+SPICE_ABSTOL = 1e-12            # A, ngspice's own abstol, where a run leaves it unset
 
 
 def merged(options=None, kit=None):

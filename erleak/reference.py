@@ -21,8 +21,8 @@ BAND = (1 - LIMIT, 1 + LIMIT)       # erleak/kit within the gate's limit
 # colours repeat with a hatch
 HATCHES = ("", "////", "xxxx")
 
-# The gate's population is the specification's six cells; a cell added to them (for the Yosys
-# mapping) is held to LIMIT on its own median and left out where it misses, never chosen by its error.
+# The specification's six cells decide whether a library corner is written at all; every cell, the
+# six included, is then held to LIMIT on its own median and left out of a written corner where it misses.
 SPECIFICATION_CELLS = ("nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8")
 FINDING_RATIO = 10.0
 COMPARED = WRITTEN
@@ -36,6 +36,10 @@ NO_LIBERTY = "no kit table to compare: the kit ships no Liberty for this corner"
 
 STATE_COLUMNS = ["cell", "state", "when", "kit_when", "p_erleak", "p_kit", "error"]
 
+
+def specification_cells(library):
+    """The kit short names of the specification's six cells in a library."""
+    return [kit.library(library).kit_cell(cell) for cell in SPECIFICATION_CELLS]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,7 +72,7 @@ class Gate:
     cells: dict
     reason: str
     population: int = 0             # states of the specification's cells behind the median
-    left_out: dict = dataclasses.field(default_factory=dict)   # added cells over LIMIT on their own: their median
+    left_out: dict = dataclasses.field(default_factory=dict)   # cells over LIMIT on their own: their median
     shipped_total: dict = dataclasses.field(default_factory=dict)  # cell_leakage_power (W) of a kit with no states
     unshipped: list = dataclasses.field(default_factory=list)      # "cell state" of float states the kit lacks
 
@@ -280,12 +284,12 @@ def gate(table, corner_name, library=None):
     states = compare(rows, shipped, kit.corner(corner_name).vdd)
     compared = set(zip(states.cell, states.state))
     unshipped = [f"{row.cell} {row.state}" for row in rows.itertuples() if (row.cell, row.state) not in compared]
-    population = states[states.cell.isin(SPECIFICATION_CELLS)]
+    population = states[states.cell.isin(specification_cells(library))]
     if population.empty:
         population = states
     median = float(population.error.median())
     medians = {cell: float(errors.median()) for cell, errors in states.groupby("cell", sort=False).error}
-    left_out = {cell: value for cell, value in medians.items() if cell not in population.cell.values and value > LIMIT}
+    left_out = {cell: value for cell, value in medians.items() if value > LIMIT}
     status, word = ("pass", "within") if median <= LIMIT else ("miss", "above")
     return Gate(library, corner_name, status, median, states, medians, f"median error {median:.1%} is {word} {LIMIT:.0%}",
                 len(population), left_out, unshipped=unshipped)
@@ -366,8 +370,8 @@ def markdown(gates, run, found, plots=()):
     lines = ["# Kit gate", "",
              f"Each logic and float state that erleak measured is compared with the kit's leakage_power group whose "
              f"when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the "
-             f"median error over the states of the specification's six cells is at most {LIMIT:.0%}. A cell added to "
-             f"them is held to the same bound on its own median and left out of a written corner where it misses. "
+             f"median error over the states of the specification's six cells is at most {LIMIT:.0%}. Every cell, the six "
+             f"included, is held to the same bound on its own median and left out of a written corner where it misses. "
              f"The figures come from run {run}. {shown}", "",
              table_row(["Library", "Corner", "Status", "States", "Median", *cells]),
              separator("<<<>>" + ">" * len(cells))]

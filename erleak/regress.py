@@ -167,8 +167,9 @@ def write_baselines(build, libraries, cells, corners=None, folder=BASELINES):
     for library in libraries:
         for corner in [corner for corner in corners or baseline_corners(library) if corner in baseline_corners(library)]:
             vdd = kit.corner(corner).vdd
-            table = runner.results(library, cells, corner, build, flag_floor=False)
-            for cell in cells:
+            mine = kit.cells_of(cells, library)
+            table = runner.results(library, mine, corner, build, flag_floor=False)
+            for cell in mine:
                 path = path_of(library, cell, corner, folder)
                 path.parent.mkdir(parents=True, exist_ok=True)
                 rows = baseline_rows(table[table.cell == cell], vdd)
@@ -242,12 +243,14 @@ def find_baselines(libraries=None, cells=None, corners=None, folder=BASELINES):
     A baseline that is missing or cannot be read fails, and so does any other file in the folder.
     """
     libraries = [kit.library(library) for library in dict.fromkeys(libraries or kit.LIBRARIES)]
-    cells = list(dict.fromkeys(cells or kit.CELLS))
+    cells = cells or kit.CELLS
     kept = [corner for library in libraries for corner in baseline_corners(library)]
     corners = list(dict.fromkeys(corners or kept))
-    unknown = [cell for cell in cells if cell not in kit.CELLS]
-    if unknown:
-        raise BaselineError(f"unknown cell {', '.join(unknown)}; the baselines hold {', '.join(kit.CELLS)}")
+    for library in libraries:
+        held = kit.cells_of(kit.CELLS, library)
+        unknown = [cell for cell in kit.cells_of(cells, library) if cell not in held]
+        if unknown:
+            raise BaselineError(f"unknown cell {', '.join(unknown)}; the baselines of {library} hold {', '.join(held)}")
     unknown = [corner for corner in corners if corner not in kept]
     if unknown:
         raise BaselineError(f"no baselines of {', '.join(libraries)} are kept at {', '.join(unknown)}; they are kept at "
@@ -258,12 +261,12 @@ def find_baselines(libraries=None, cells=None, corners=None, folder=BASELINES):
 
     # FILES
     known = {path_of(library, cell, corner, folder)
-             for library in kit.LIBRARIES for cell in kit.CELLS for corner in baseline_corners(library)}
+             for library in kit.LIBRARIES for cell in kit.cells_of(kit.CELLS, library) for corner in baseline_corners(library)}
     problems = [f"{path}: not a baseline of a known library, cell and corner of its kit"
                 for path in sorted(folder.rglob("*")) if not path.is_dir() and path not in known]
     found = []
     for library in libraries:
-        paths = [path_of(library, cell, corner, folder) for cell in cells for corner in corners
+        paths = [path_of(library, cell, corner, folder) for cell in kit.cells_of(cells, library) for corner in corners
                  if corner in baseline_corners(library)]
         if not any(path.exists() for path in known if path.parent.parent.name == library):
             problems.append(f"{folder / library}: no baselines of {library}")
@@ -337,7 +340,7 @@ def check_change(change, corners=None, libraries=None, cells=None):
     if kind == "netlist":
         library, name = value
         readable(Path(name), f"--netlist {library}={name}")
-        for cell in cells or kit.CELLS:
+        for cell in kit.cells_of(cells or kit.CELLS, library):
             netlist.subcircuit(library, cell, path=Path(name))
     if kind == "models":
         readable(Path(value), f"--models {value}")
@@ -421,7 +424,8 @@ def regress(build, change=None, libraries=None, cells=None, corners=None, folder
     try:
         runs, headers = {}, {}
         libraries = list(dict.fromkeys(item.library for item in baselines))
-        cells = list(dict.fromkeys(item.cell for item in baselines))
+        cells = {library: list(dict.fromkeys(item.cell for item in baselines if item.library == library))
+                 for library in libraries}
         targets = {corner: changed_corner(corner, change) for corner in dict.fromkeys(item.corner for item in baselines)}
         failures = runner.characterize(libraries, cells, list(targets.values()), build, options, jobs=jobs, kinds=("state",))
         if failures:

@@ -65,7 +65,7 @@ def float_states(tables):
     """Every einvp_1 float state with its Z voltage and the held-Z diagnostics of the same vector."""
     rows = []
     for (library, corner), table in tables.items():
-        cell = table[table.cell == "einvp_1"]
+        cell = table[table.cell == kit.library(library).kit_cell("einvp_1")]
         for row in cell[cell.klass == "float"].itertuples():
             held = cell[(cell.klass == "held") & cell.state.str.startswith(row.state)]
             low, high = (held[held.state == row.state + level].p_total.item() for level in "01")
@@ -102,9 +102,10 @@ def shipped_capacitance(library, corner, cells):
 def capacitance_table(build, libraries, cells, corners):
     rows = []
     for library, corner in kit.pairs(libraries, corners):
-        pins = runner.capacitances(library, cells, corner.name, build)
-        shipped = shipped_capacitance(library, corner.name, cells)
-        for cell in cells:
+        mine = kit.cells_of(cells, library)
+        pins = runner.capacitances(library, mine, corner.name, build)
+        shipped = shipped_capacitance(library, corner.name, mine)
+        for cell in mine:
             for pin, values in capacitance.largest(pins[pins.cell == cell].to_dict("records")).items():
                 kit_value = shipped.get((cell, pin))
                 rows.append({"library": library, "corner": corner.name, "cell": cell, "pin": pin,
@@ -139,13 +140,15 @@ def write(build, libraries, cells, corners, run, folder):
 
     # KIT GATE AND ITS CAUSES
     pairs = sorted(kit.pairs(libraries, corners), key=lambda pair: kit.LIBRARIES.index(pair[0]))
-    tables = {(library, corner.name): runner.results(library, cells, corner.name, build) for library, corner in pairs}
+    tables = {(library, corner.name): runner.results(library, kit.cells_of(cells, library), corner.name, build)
+              for library, corner in pairs}
     gates = [reference.gate(table, corner, library) for (library, corner), table in tables.items()]
     found = [item for (library, corner), table in tables.items() for item in reference.findings(table, corner, library)]
 
     # The causes of the misses are sky130's, with its junction floor
     sky130 = {key: table for key, table in tables.items() if key[0].floor}
-    floors = {(library, corner): runner.floors(library, cells, corner, build) for library, corner in sky130}
+    floors = {(library, corner): runner.floors(library, kit.cells_of(cells, library), corner, build)
+              for library, corner in sky130}
     gates_sky130 = [gate for gate in gates if kit.library(gate.library).floor]
     text = causes.markdown(gates_sky130, sky130, floors, run) if sky130 else ""
     written += reference.write_reports(gates, run, folder, found, text)

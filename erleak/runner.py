@@ -6,6 +6,7 @@ import dataclasses
 import fcntl
 import multiprocessing
 import os
+import resource
 import signal
 import sys
 import time
@@ -15,7 +16,7 @@ from queue import Empty
 
 import pandas as pd
 
-from . import cache, capacitance, deck, floor, kit, loading, mis, states, sweep
+from . import bins, cache, capacitance, deck, floor, kit, loading, mis, netlist, states, sweep
 from .errors import ErleakError, KitError, RejectedState, SessionError
 from .options import option_string, set_commands
 from .session import ngspice_version
@@ -28,6 +29,7 @@ def cache_path(build=BUILD):
 
 
 ALL_KINDS = ("state", "capacitance", "floor", "sweep")
+DEVICE_KINDS = ("floor", "sweep")
 
 
 def cores():
@@ -152,23 +154,71 @@ def progress(message):
 OWN_BENCHES = {"loading": loading.benches, "mis": mis.benches}
 
 
-def session_benches(library, cells, kinds=ALL_KINDS):
-    """The benches of a session and the failures of cells whose netlist cannot be run.
+@dataclasses.dataclass(frozen=True)
+class Batch:
+    """The cells of one session deck, or with devices the single devices that those cells are made of."""
+    cells: tuple
+    devices: bool = False
 
-    A cell with a garbled netlist line would stop ngspice from loading the whole deck, so it is
-    left out here and named, and the other cells of the corner go on. The loading bench and the MIS
-    transients have sessions of their own, so that they never change the deck of a leakage state.
-    """
-    benches, failures, good = [], [], []
-    kind = next((kind for kind in OWN_BENCHES if kind in kinds), None)
+
+# Transistors in one session deck. ngspice's op slows with the size of the whole circuit (on hd at
+# tt_025C_1v80 one op of nand3_1 took 14 ms in a deck of 5 cells and 45 s in one of 305), so the cells
+# of a library are run in batches; bench/batches.py measured the bound.
+DEVICE_BOUND = 25
+
+
+def device_count(library, cell):
+    return len(netlist.devices(netlist.subcircuit(library, cell)))
+
+
+def batches(library, cells, kinds=ALL_KINDS, bound=None):
+    """(batches, {cell: reason}): the cells in order, packed into batches of at most bound transistors (a larger
+    cell is a batch of its own), then one batch of their single devices; cells whose netlist cannot be read are
+    left out with their reasons."""
+    bound = bound or DEVICE_BOUND
+    found, left_out, batch, size = [], {}, [], 0
     for cell in cells:
         try:
-            benches += OWN_BENCHES[kind](library, [cell]) if kind else deck.benches(library, [cell])
-            good.append(cell)
+            count = device_count(library, cell)
         except KitError as error:
-            failures.append(str(error))
-    if good and not kind:
-        benches += devices(library, good)
+            left_out[cell] = str(error)
+            continue
+        if batch and size + count > bound:
+            found.append(Batch(tuple(batch)))
+            batch, size = [], 0
+        batch.append(cell)
+        size += count
+    if batch:
+        found.append(Batch(tuple(batch)))
+    good = [cell for cell in cells if cell not in left_out]
+    if good and not any(kind in kinds for kind in OWN_BENCHES) and any(kind in kinds for kind in DEVICE_KINDS):
+        found.append(Batch(tuple(good), devices=True))
+    return found, left_out
+
+
+def session_benches(library, batch, kinds=ALL_KINDS):
+    """The benches of a session and {cell: reason} of the cells whose netlist cannot be run.
+
+    A cell with a garbled netlist line would stop ngspice from loading the whole deck, so it is
+    left out here and named, and the other cells of the batch go on. The loading bench and the MIS
+    transients have sessions of their own, so that they never change the deck of a leakage state. A list
+    of cells in place of a Batch gives those cells and their single devices in one deck.
+    """
+    if not isinstance(batch, Batch):
+        benches, failures = session_benches(library, Batch(tuple(batch)), kinds)
+        good = [cell for cell in batch if cell not in failures]
+        if good and not any(kind in kinds for kind in OWN_BENCHES):
+            benches += devices(library, good)
+        return benches, failures
+    if batch.devices:
+        return devices(library, batch.cells), {}
+    benches, failures = [], {}
+    kind = next((kind for kind in OWN_BENCHES if kind in kinds), None)
+    for cell in batch.cells:
+        try:
+            benches += OWN_BENCHES[kind](library, [cell]) if kind else deck.benches(library, [cell])
+        except KitError as error:
+            failures[cell] = str(error)
     return benches, failures
 
 
@@ -180,19 +230,26 @@ def devices(library, cells):
     return found + deck.sweep_devices(library, cells)
 
 
-def session_jobs(corner_name, library, cells, options, ngspice, kinds=ALL_KINDS):
-    """(benches, failures, jobs) of one session: its benches and devices, the cells left out, and every job."""
+def session_jobs(corner_name, library, batch, options, ngspice, kinds=ALL_KINDS):
+    """(benches, failures, jobs) of one session: its benches, the cells left out, and every job."""
     corner, library = kit.corner(corner_name), kit.library(library)
-    benches, failures = session_benches(library, cells, kinds)
+    benches, failures = session_benches(library, batch, kinds)
     models = cache.kit_digest(library.kit, corner.process)
     return benches, failures, list(_keys(benches, [corner], option_string(options, library.kit), models, ngspice, kinds))
 
 
-def _run_job(session, corner, bench, kind, item):
+def owner(bench):
+    """The cell whose result a bench's jobs are, or None for a single device."""
+    if isinstance(bench, deck.Device):
+        return None
+    return bench.driver.cell if isinstance(bench, loading.LoadingBench) else bench.sub.cell
+
+
+def _run_job(session, corner, bench, kind, item, options=None):
     """(raw, convergence) of one job in a loaded session; RejectedState under the measurement's rules."""
     if kind == "state":
         raw, convergence = states.measure(session, bench, item, corner.vdd, corner.name)
-        states.evaluate(bench, item, corner.name, raw, convergence)
+        states.evaluate(bench, item, corner.name, raw, convergence, options=options)
     elif kind == "floor":
         raw, convergence = floor.measure(session, bench, corner.vdd, corner.name)
         floor.evaluate(bench, corner.name, raw)
@@ -220,31 +277,36 @@ def taken(queue):
             return
 
 
-def run_session(corner_name, library, cells, build, options, number, ngspice, queue, kinds=ALL_KINDS):
-    """One libngspice with the deck of one corner and library, running that group's jobs from its queue.
+def run_session(corner_name, library, batch, build, options, number, ngspice, queue, kinds=ALL_KINDS):
+    """One libngspice with the deck of one batch of a corner and library, running that group's jobs from its queue.
 
     Every session of a group loads the same deck and numbers the jobs the same way, so a job gives
-    the same figures whichever session takes it.
+    the same figures whichever session takes it. A deck that ngspice cannot load ends the session
+    with its reason, so that the batch can be split and the cell that fails named.
     """
     from .session import Session
 
     corner, library = kit.corner(corner_name), kit.library(library)
     build = Path(build).resolve()
-    benches, rejected, jobs = session_jobs(corner, library, cells, options, ngspice, kinds)
+    benches, failures, jobs = session_jobs(corner, library, batch, options, ngspice, kinds)
+    rejected = list(failures.items())
     name = f"{library.short} {corner.name} w{number}"
     session = Session(build / "run" / f"w{number}", set_commands(options, library.kit))
     if session.version != ngspice:
         raise SessionError(f"{name}: this session's libngspice is ngspice-{session.version}, "
                            f"the run's cache keys were made for ngspice-{ngspice}")
-    session.load(deck.session_deck(benches, corner.process, corner.temp, options))
+    try:
+        session.load(deck.session_deck(benches, corner.process, corner.temp, options))
+    except SessionError as error:
+        return {"session": name, "simulated": 0, "rejected": rejected, "unloaded": str(error)}
     store = cache.Cache(cache_path(build))
     done = 0
     for index in taken(queue):
         corner, bench, kind, item, row_key = jobs[index]
         try:
-            raw, convergence = _run_job(session, corner, bench, kind, item)
+            raw, convergence = _run_job(session, corner, bench, kind, item, options)
         except RejectedState as error:
-            rejected.append(str(error))
+            rejected.append((owner(bench), str(error)))
             progress(f"{name}: rejected {error}")
             continue
         if convergence == "stepping":
@@ -260,6 +322,8 @@ def run_session(corner_name, library, cells, build, options, number, ngspice, qu
         if done % 40 == 0:
             progress(f"{name}: {done} simulated")
     store.close()
+    peak = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+    progress(f"{name}: ended, {done} simulated, peak memory {peak:.0f} MB")
     return {"session": name, "simulated": done, "rejected": rejected}
 
 
@@ -300,23 +364,39 @@ def weight(kind, corner):
 
 @dataclasses.dataclass
 class Group:
-    """The missing jobs of one corner and library, heaviest first, and the sessions that share them."""
+    """The missing jobs of one batch of a corner and library, heaviest first, and the sessions that share them."""
     corner_name: object     # a corner of the table by name, or a regression's changed Corner
     library: str
+    batch: Batch
     total: int
     order: list             # job numbers in queue order
     weights: list
-    left_out: list          # cells that cannot run, each with its reason
+    left_out: dict          # cell: the reason it cannot run
     queue: object = None
     sessions: int = 0
     running: int = 0
     simulated: int = 0
-    rejected: list = dataclasses.field(default_factory=list)
+    split: bool = False     # its deck would not load, and its cells run one by one
+    stopped: bool = False   # no further session: its batch is split, its lone cell left out or its devices failed
     failures: list = dataclasses.field(default_factory=list)
+
+    @property
+    def key(self):
+        return self.corner_name, self.library
 
     @property
     def name(self):
         return f"{kit.library(self.library).short} {kit.corner(self.corner_name).name}"
+
+    @property
+    def label(self):
+        cells = self.batch.cells
+        what = "devices of" if self.batch.devices else "cells"
+        return f"{self.name} {what} {cells[0]}" + (f" to {cells[-1]} ({len(cells)})" if len(cells) > 1 else "")
+
+    @property
+    def finished(self):
+        return not self.running and (self.stopped or self.failures or not self.queue.qsize())
 
     def remaining(self):
         """Weight of the jobs still queued; the queue is taken in order, so they are its last entries."""
@@ -329,45 +409,120 @@ class Group:
             return True
         return self.remaining() > 2 * PARSE_WEIGHT * (self.running + 1)
 
+    def fail(self, reason):
+        """A session of the group could not run: a batch of cells is split and its cells run one by one, a lone
+        cell is left out, and a batch of devices fails its corner. Whether new groups are wanted."""
+        self.stopped = True
+        if self.batch.devices:
+            self.failures.append(f"{self.label}: {reason}")
+        elif len(self.batch.cells) == 1:
+            self.left_out.setdefault(self.batch.cells[0], reason)
+        elif not self.split:
+            self.split = True
+            return True
+        return False
+
+
+class Failures(dict):
+    """{(corner, library): [reasons]} of every corner and library that did not finish clean.
+
+    cells gives {(corner, library): {cell: reason}} of the cells left out, whose reasons are among the
+    lines; corners gives the reasons that concern no one cell, which stop the whole corner.
+    """
+
+    def __init__(self):
+        super().__init__()
+        self.cells, self.corners = {}, {}
+
+    def add(self, key, reason, cell=None):
+        self.setdefault(key, []).append(reason)
+        if cell is None:
+            self.corners.setdefault(key, []).append(reason)
+        else:
+            self.cells.setdefault(key, {}).setdefault(cell, reason)
+
 
 def groups(planned, cells, build, options, ngspice, kinds, use_cache):
     """(groups with jobs to simulate or cells that cannot run, (name, jobs) of the groups found whole in the cache).
 
-    Every job key is looked up here, before any session starts, because a session costs a process
-    start, a library import and a model parse.
+    planned holds (corner, library) or (corner, library, batch); a pair is packed into batches here.
+    Every job key is looked up before any session starts, because a session costs a process start,
+    a library import and a model parse.
     """
     store = cache.Cache(cache_path(build))
     found, whole = [], []
     try:
-        for corner_name, library in planned:
+        for item in planned:
+            corner_name, library = item[:2]
             corner = kit.corner(corner_name)
-            _, failures, jobs = session_jobs(corner, library, cells, options, ngspice, kinds)
-            missing = [index for index, job in enumerate(jobs) if not use_cache or store.get(job[4], ngspice) is None]
-            missing.sort(key=lambda index: -weight(jobs[index][2], corner))
-            group = Group(corner_name, library, len(jobs), missing,
-                          [weight(jobs[index][2], corner) for index in missing], list(failures))
-            if missing or failures:
-                found.append(group)
+            if len(item) > 2:
+                chosen, left_out = [item[2]], {}
             else:
-                whole.append((group.name, len(jobs)))
+                asked = cells_of(cells, library)
+                refused = bins.refusals(library, asked, corner.process)
+                chosen, left_out = batches(library, [cell for cell in asked if cell not in refused], kinds)
+                left_out |= refused
+            for number, batch in enumerate(chosen):
+                _, failures, jobs = session_jobs(corner, library, batch, options, ngspice, kinds)
+                missing = [index for index, job in enumerate(jobs)
+                           if not use_cache or store.get(job[4], ngspice) is None]
+                missing.sort(key=lambda index: -weight(jobs[index][2], corner))
+                failures |= left_out if number == 0 else {}
+                group = Group(corner_name, library, batch, len(jobs), missing,
+                              [weight(jobs[index][2], corner) for index in missing], failures)
+                if missing or failures:
+                    found.append(group)
+                else:
+                    whole.append((group.label, len(jobs)))
+            if not chosen and left_out:
+                found.append(Group(corner_name, library, Batch(tuple(left_out)), 0, [], [], left_out))
     finally:
         store.close()
     return found, whole
+
+
+def cells_of(cells, library):
+    """The cells of one library, from one list for every library or a {library: cells} mapping."""
+    return list(cells.get(library, ())) if isinstance(cells, dict) else list(cells)
 
 
 def characterize(libraries, cells, corners, build=BUILD, options=None, use_cache=True, jobs=None, worker=None,
                  kinds=ALL_KINDS):
     """Run the missing jobs of every corner and library in sessions, each in a one-worker pool of its own.
 
-    A corner and library starts with one session, and a further one joins it where a worker is free
-    and enough of its work is left, so that the workers stay busy to the end of the run. Returns
-    {(corner, library): [failures]} of the groups that did not finish clean; a worker that dies stops
-    only its own session. On Ctrl-C every session is killed at once; a row is stored in one
-    transaction, so only whole rows remain and a re-run takes them from the cache. worker stands in
-    for run_session in tests.
+    Each corner and library is run in batches of cells. A batch starts with one session, and a
+    further one joins it where a worker is free and enough of its work is left, so that the workers
+    stay busy to the end of the run. Returns Failures, empty where every group finished clean. A
+    rejected state, or a deck of one cell that does not load, leaves out that cell only; a batch
+    whose deck does not load, or whose worker dies, is split and run cell by cell. On Ctrl-C every
+    session is killed at once; a row is stored in one transaction, so only whole rows remain and a
+    re-run takes them from the cache. worker stands in for run_session in tests.
     """
     with build_lock(build):
         return _characterize(libraries, cells, corners, build, options, use_cache, jobs or cores(), worker, kinds)
+
+
+PROGRESS_INTERVAL = 30      # s between progress lines
+
+
+def report_progress(waiting, started):
+    """One line: jobs done of all, cells finished and left out, and the time left at the rate so far."""
+    # A stopped group's jobs are abandoned with its cell, or queued again by the groups of its split
+    running = [group for group in waiting if not group.stopped]
+    total = sum(len(group.order) for group in running)
+    done = sum(len(group.order) - group.queue.qsize() for group in running)
+    weights = sum(sum(group.weights) for group in running)
+    left = sum(group.remaining() for group in running)
+    left_out = {(group.key, cell) for group in waiting for cell in group.left_out}
+    finished = {(group.key, cell) for group in waiting if group.finished and not group.split and not group.failures
+                and not group.batch.devices for cell in group.batch.cells} - left_out
+    elapsed = time.monotonic() - started
+    rate = (weights - left) / elapsed if elapsed > 0 else 0
+    seconds = left / rate if rate > 0 else None
+    remaining = ("none left" if not left else "" if seconds is None else
+                 f"about {seconds / 60:.0f} min left" if seconds >= 90 else f"about {seconds:.0f} s left")
+    progress(f"run: {done} of {total} jobs taken, {len(finished)} cells finished, {len(left_out)} left out"
+             + (f", {remaining}" if remaining else ""))
 
 
 def _characterize(libraries, cells, corners, build, options, use_cache, jobs, worker, kinds):
@@ -377,40 +532,54 @@ def _characterize(libraries, cells, corners, build, options, use_cache, jobs, wo
     for name, count in whole:
         progress(f"{name}: {count} jobs, {count} cached, 0 to simulate")
     if not waiting:
-        return {}
+        return Failures()
 
     pools, running, manager = [], {}, None
     try:
         starting = managers.SyncManager(ctx=context)
         starting.start(_ignore_interrupt)
         manager = starting
-        for group in waiting:
-            group.queue = manager.Queue()
-            for index in group.order:
-                group.queue.put(index)
-            progress(f"{group.name}: {group.total} jobs, {group.total - len(group.order)} cached, "
-                     f"{len(group.order)} to simulate")
+
+        def queued(found):
+            for group in found:
+                group.queue = manager.Queue()
+                for index in group.order:
+                    group.queue.put(index)
+                progress(f"{group.label}: {group.total} jobs, {group.total - len(group.order)} cached, "
+                         f"{len(group.order)} to simulate")
+            return found
+
+        queued(waiting)
 
         def start(group):
             number = len(pools)
             pool = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context,
                                                           initializer=_ignore_interrupt)
             pools.append(pool)
-            arguments = (group.corner_name, group.library, cells, str(build), options, number, ngspice, group.queue)
+            arguments = (group.corner_name, group.library, group.batch, str(build), options, number, ngspice, group.queue)
             running[pool.submit(worker or run_session, *arguments, kinds=kinds)] = (group, pool)
             group.sessions += 1
             group.running += 1
 
+        def split(group):
+            progress(f"{group.label}: its deck does not load, so its cells run one by one")
+            found, _ = groups([(group.corner_name, group.library, Batch((cell,))) for cell in group.batch.cells],
+                              cells, build, options, ngspice, kinds, use_cache)
+            waiting.extend(queued(found))
+
         # Groups without a session first, the largest first; then the group with most work per session
+        started, shown = time.monotonic(), time.monotonic()
         while True:
             while len(running) < max(1, jobs):
-                ready = [group for group in waiting if group.queue.qsize() and not group.failures and group.worth_another()]
+                ready = [group for group in waiting if group.queue.qsize() and not group.failures and not group.stopped
+                         and group.worth_another()]
                 if not ready:
                     break
                 start(max(ready, key=lambda group: (not group.sessions, group.remaining() / (group.running + 1))))
             if not running:
                 break
-            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            done, _ = concurrent.futures.wait(running, timeout=PROGRESS_INTERVAL,
+                                              return_when=concurrent.futures.FIRST_COMPLETED)
             for future in done:
                 group, pool = running.pop(future)
                 pool.shutdown()
@@ -418,24 +587,40 @@ def _characterize(libraries, cells, corners, build, options, use_cache, jobs, wo
                 try:
                     summary = future.result()
                 except concurrent.futures.process.BrokenProcessPool:
-                    group.failures.append(f"{group.name}: an ngspice worker died; the states it finished are kept "
-                                          "in the cache")
+                    if group.fail("an ngspice worker died; the states it finished are kept in the cache"):
+                        split(group)
                     continue
                 except Exception as error:
-                    group.failures.append(f"{group.name}: {type(error).__name__}: {error}")
+                    group.failures.append(f"{group.label}: {type(error).__name__}: {error}")
                     continue
                 group.simulated += summary["simulated"]
-                group.rejected += summary["rejected"]
+                for cell, reason in summary["rejected"]:
+                    if cell is None:
+                        group.failures.append(reason)
+                    else:
+                        group.left_out.setdefault(cell, reason)
+                if summary.get("unloaded") and group.fail(summary["unloaded"]):
+                    split(group)
+            if time.monotonic() - shown >= PROGRESS_INTERVAL:
+                report_progress(waiting, started)
+                shown = time.monotonic()
+        report_progress(waiting, started)
 
-        failures = {}
+        failures = Failures()
         for group in waiting:
             left = group.queue.qsize()
-            if left and not group.failures:
-                group.failures.append(f"{group.name}: {left} jobs were never run")
-            if group.left_out or group.failures or group.rejected:
-                failures[(group.corner_name, group.library)] = group.left_out + group.failures + group.rejected
-            progress(f"{group.name}: done, {group.simulated} simulated, {group.total - len(group.order)} cached, "
-                     f"{len(group.rejected)} rejected, in {group.sessions} sessions")
+            if left and not group.failures and not group.stopped:
+                group.failures.append(f"{group.label}: {left} jobs were never run")
+            for cell, reason in group.left_out.items():
+                failures.add(group.key, reason, cell)
+            for reason in group.failures:
+                failures.add(group.key, reason)
+        for key in dict.fromkeys(group.key for group in waiting):
+            mine = [group for group in waiting if group.key == key]
+            progress(f"{mine[0].name}: done, {sum(group.simulated for group in mine)} simulated, "
+                     f"{sum(group.total - len(group.order) for group in mine if not group.split)} cached, "
+                     f"{len(failures.cells.get(key, {}))} cells left out, in {sum(group.sessions for group in mine)} "
+                     "sessions")
         return failures
     except KeyboardInterrupt:
         _stop(pools)
@@ -489,7 +674,7 @@ def results(library, cells, corner_name, build=BUILD, options=None, flag_floor=T
         zero = floors(library, cells, corner_name, build, options)
         zero = zero[~zero.drawn]
         found = floor.Floors(kit.corner(corner_name).temp, dict(zip(zero.model, zero.junction_current)))
-    rows = [states.evaluate(bench, state, corner_name, stored["raw"], stored["convergence"], found)
+    rows = [states.evaluate(bench, state, corner_name, stored["raw"], stored["convergence"], found, options)
             for bench, state, stored in cached("state", library, cells, corner_name, build, options)]
     return pd.DataFrame(rows, columns=states.COLUMNS)
 
@@ -502,8 +687,12 @@ def capacitances(library, cells, corner_name, build=BUILD, options=None):
 
 
 def result_paths(library, corner_name, build=BUILD):
+    """The leakage, capacitance and left-out tables of one library and corner."""
     folder = Path(build) / "results" / library
-    return folder / f"{corner_name}.csv", folder / f"{corner_name}.capacitance.csv"
+    return folder / f"{corner_name}.csv", folder / f"{corner_name}.capacitance.csv", folder / f"{corner_name}.left_out.csv"
+
+
+LEFT_OUT_COLUMNS = ["library", "cell", "reason"]
 
 
 def _write_whole(table, path):
@@ -516,15 +705,31 @@ def _write_whole(table, path):
         partial.unlink(missing_ok=True)
 
 
-def write_results(library, cells, corner_name, build=BUILD, options=None):
-    """The leakage and capacitance tables of one corner; both are evaluated before either is written."""
-    table = results(library, cells, corner_name, build, options)
-    pins = capacitances(library, cells, corner_name, build, options)
+def write_results(library, cells, corner_name, build=BUILD, options=None, left_out=None):
+    """The leakage and capacitance tables of the cells that finished, and the table of those left out with their
+    reasons ({cell: reason}); every table is evaluated before any is written."""
+    left_out = left_out or {}
+    finished = [cell for cell in cells if cell not in left_out]
+    table = results(library, finished, corner_name, build, options)
+    pins = capacitances(library, finished, corner_name, build, options)
+    missing = pd.DataFrame([{"library": library, "cell": cell, "reason": reason} for cell, reason in left_out.items()],
+                           columns=LEFT_OUT_COLUMNS)
     paths = result_paths(library, corner_name, build)
     paths[0].parent.mkdir(parents=True, exist_ok=True)
-    for frame, path in zip((table, pins), paths):
+    for frame, path in zip((table, pins, missing), paths):
         _write_whole(frame, path)
     return paths[0], table
+
+
+def left_out(library, corner_name, build=BUILD):
+    """{cell: reason} of the cells that the last run of a library and corner left out."""
+    path = result_paths(library, corner_name, build)[2]
+    if not path.exists():
+        return {}
+    table = pd.read_csv(path, dtype=str, keep_default_na=False)
+    if list(table.columns) != LEFT_OUT_COLUMNS:
+        raise ErleakError(f"{path} has the columns {', '.join(table.columns)}, not {', '.join(LEFT_OUT_COLUMNS)}")
+    return dict(zip(table.cell, table.reason))
 
 
 def remove_results(library, corner_name, build=BUILD):

@@ -261,8 +261,8 @@ def markdown(found, run):
 
 def write(build, libraries, cells, corners, run, folder):
     folder = Path(folder)
-    found = pd.concat([search(library, cells, corner.name, build) for library, corner in kit.pairs(libraries, corners)],
-                      ignore_index=True)
+    found = pd.concat([search(library, kit.cells_of(cells, library), corner.name, build)
+                       for library, corner in kit.pairs(libraries, corners)], ignore_index=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "state_search.md").write_text(markdown(found, run))
     columns = [column for column in found.columns if not column.endswith("_value") or column in ("best_value", "worst_value")]

@@ -448,8 +448,9 @@ def write(build, libraries, cells, corners, run, folder, pending=configs.PENDING
     found, fitted, tables = {}, {}, {}
     pairs = [(str(library), corner.name) for library, corner in kit.pairs(libraries, corners)]
     for library, corner in pairs:
-        found[(library, corner)], fitted[(library, corner)] = predictions(library, cells, corner, build)
-        tables[(library, corner)] = runner.results(library, cells, corner, build)
+        mine = kit.cells_of(cells, library)
+        found[(library, corner)], fitted[(library, corner)] = predictions(library, mine, corner, build)
+        tables[(library, corner)] = runner.results(library, mine, corner, build)
     states = state_table(found)
     depths = by_depth(states)
     parameters = parameter_table(fitted)
@@ -457,9 +458,10 @@ def write(build, libraries, cells, corners, run, folder, pending=configs.PENDING
     folder.mkdir(parents=True, exist_ok=True)
     parameters.to_csv(folder / "stack_model.csv", index=False, float_format="%.6g")
     (folder / "stack_model.md").write_text(markdown(states, depths, parameters, medians, run, tables))
-    full = (set(kit.CELLS) <= set(cells) and set(kit.LIBRARIES) <= set(libraries)
+    full = (all({found.kit_cell(cell) for cell in kit.CELLS} <= set(kit.cells_of(cells, found)) for found in kit.LIBRARIES)
+            and set(kit.LIBRARIES) <= set(libraries)
             and all(set(library.kit.corners) <= set(corners) for library in kit.LIBRARIES))
-    scope = None if full else {(library, cell, corner) for library, corner in pairs for cell in cells}
+    scope = None if full else {(library, cell, corner) for library, corner in pairs for cell in kit.cells_of(cells, library)}
     problems = check_pending(medians, pending, scope)
     if problems:
         raise ErleakError("the stack model's misses disagree with signoff/pending:\n  " + "\n  ".join(problems))

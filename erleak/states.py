@@ -3,9 +3,9 @@
 import itertools
 import math
 
-from . import floor
+from . import floor, netlist
 from .errors import RejectedState
-from .options import KCL_FLOOR, KCL_RELATIVE, NEGATIVE_POWER_LIMIT
+from .options import KCL_RELATIVE, NEGATIVE_POWER_LIMIT, SPICE_ABSTOL, merged
 
 WRITTEN = ("logic", "float")     # the classes written to Liberty; held and view rows are diagnostics
 
@@ -78,8 +78,9 @@ def measure(session, bench, state, vdd, corner_name):
     return raw, convergence
 
 
-def evaluate(bench, state, corner_name, raw, convergence="newton", floors=None):
-    """The results row of one state, or RejectedState under the plan's rules; floors adds the floor flag."""
+def evaluate(bench, state, corner_name, raw, convergence="newton", floors=None, options=None):
+    """The results row of one state, or RejectedState under the plan's rules; floors adds the floor flag, and
+    options are the run's simulator options, whose abstol sets the KCL floor."""
     def reject(reason):
         raise RejectedState(bench.label, state, corner_name, reason)
 
@@ -107,10 +108,16 @@ def evaluate(bench, state, corner_name, raw, convergence="newton", floors=None):
     total = sum(power.values())
     if total < -NEGATIVE_POWER_LIMIT * vdd:
         reject(f"leakage power is negative ({total:.3g} W)")
+
+    # A converged op leaves each node's residual within abstol, so the floor counts every net that a
+    # device of the cell touches, its ports and its inner nodes alike
+    abstol = merged(options).get("abstol", SPICE_ABSTOL)
+    nodes = len({node for device in netlist.devices(bench.sub) for node in device[1:5]})
     largest = max(abs(value) for value in current.values())
     residual = sum(current.values())
-    if abs(residual) > KCL_RELATIVE * largest + KCL_FLOOR:
-        reject(f"source currents sum to {residual:.3g} A, above {KCL_RELATIVE:g} of {largest:.3g} A plus {KCL_FLOOR:g} A")
+    if abs(residual) > KCL_RELATIVE * largest + abstol * nodes:
+        reject(f"source currents sum to {residual:.3g} A, above {KCL_RELATIVE:g} of {largest:.3g} A plus "
+               f"{abstol:g} A for each of its {nodes} nodes")
 
     p_floor, limited = math.nan, None
     if floors is not None:

@@ -49,7 +49,8 @@ def gates():
 
     written = reference.Gate(HD, SS, "pass", 0.44, None, {}, "median error 44.0% is within 50%", 38, {"buf_1": 2.786})
     missed = reference.Gate(HD, TT, "miss", 0.524, None, {}, "median error 52.4% is above 50%")
-    return [(HD, SS, True, written), (HD, TT, False, missed)]
+    cells = ["nand3_1", "buf_1", "nand2_1"]
+    return [(HD, SS, True, written, {"nand2_1": "a state was rejected"}, cells[:2]), (HD, TT, False, missed, {}, cells)]
 
 
 def test_make_lib_summary_names_what_was_written_and_left_out(tmp_path):
@@ -57,8 +58,10 @@ def test_make_lib_summary_names_what_was_written_and_left_out(tmp_path):
     text = cli.summary(gates(), {(HD, SS): path}, tmp_path)
     assert text.splitlines() == [
         "erleak liberty: 1 of 2 library corners written",
-        f"  written   {HD} {SS}: {path} (median error 44.0% is within 50%)",
+        f"  written   {HD} {SS}: {path} (median error 44.0% is within 50%); 1 cells written, 1 left out by the kit "
+        "gate, 1 by the run",
         "    without buf_1 (its own median 278.6%); listed in signoff/pending",
+        "    without nand2_1, left out by the run: a state was rejected; listed in signoff/pending",
         f"  left out  {HD} {TT}: median error 52.4% is above 50%; listed in signoff/pending"]
 
 
@@ -79,7 +82,7 @@ def test_summary_of_a_failed_or_subset_run_claims_no_listing(tmp_path):
 
 def earlier_run(build):
     """An earlier run's results table and library, which a refused command must leave as they are."""
-    table, _ = runner.result_paths(HD, TT, build)
+    table = runner.result_paths(HD, TT, build)[0]
     table.parent.mkdir(parents=True)
     table.write_text("an earlier run's table\n")
     library = build / "lib" / f"erleak_{HD}__{TT}.lib"
@@ -121,8 +124,8 @@ def test_storage_cells_are_refused_before_anything_runs(tmp_path, monkeypatch, c
 
 def test_jobs_default_to_the_cores_of_this_process(tmp_path, monkeypatch):
     asked = []
-    monkeypatch.setattr(runner, "characterize", lambda *arguments, jobs, **options: asked.append(jobs) or {})
-    monkeypatch.setattr(runner, "write_results", lambda *arguments: (tmp_path / "table.csv", None))
+    monkeypatch.setattr(runner, "characterize", lambda *arguments, jobs, **options: asked.append(jobs) or runner.Failures())
+    monkeypatch.setattr(runner, "write_results", lambda *arguments, **options: (tmp_path / "table.csv", None))
     assert cli.main(["characterize", "--cells", "inv_8", "--corners", TT, "--build", str(tmp_path)]) == 0
     assert asked == [len(os.sched_getaffinity(0))]
     assert cli.main(["characterize", "--cells", "inv_8", "--corners", TT, "--build", str(tmp_path), "--jobs", "0"]) == 1
@@ -134,12 +137,13 @@ def test_failed_lib_leaves_no_library_and_says_it_failed(tmp_path, monkeypatch, 
     table, library = earlier_run(tmp_path)
     (tmp_path / "liberty").mkdir()
     (tmp_path / "liberty" / "summary.txt").write_text("erleak liberty: 2 of 2 library corners written\n")
-    monkeypatch.setattr(runner, "characterize", lambda *arguments, **options: {
-        (TT, HD): [f"{HD}__inv_8 state 0 at {TT}: no operating point"]})
+    failures = runner.Failures()
+    failures.add((TT, HD), f"hd {TT} devices of inv_8: an ngspice worker died")
+    monkeypatch.setattr(runner, "characterize", lambda *arguments, **options: failures)
     assert cli.main(["lib", "--libraries", HD, "--cells", "inv_8", "--corners", TT, "--build", str(tmp_path)]) == 1
     assert not library.exists() and not list((tmp_path / "lib").glob("*.lib"))
     summary = (tmp_path / "liberty" / "summary.txt").read_text()
-    assert summary.startswith("erleak liberty: failed (1 states, cells or sessions failed")
+    assert summary.startswith("erleak liberty: failed (1 sessions or devices failed")
     assert summary == capsys.readouterr().out
     assert not table.exists()
 

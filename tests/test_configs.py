@@ -96,38 +96,54 @@ def cell_root(root):
     return root
 
 
-HOT = ("sky130_fd_sc_hd", "tt_125C_1v80", True, CellGate(None, "no kit table", {}))
+def decided(library, corner, written, gate, dropped=None):
+    return library, corner, written, gate, dropped or {}, []
+
+
+HOT = decided("sky130_fd_sc_hd", "tt_125C_1v80", True, CellGate(None, "no kit table", {}))
 
 
 def test_left_out_cell_with_its_row_agrees(cell_root):
-    decisions = [(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.786})), HOT]
+    decisions = [decided(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.786})), HOT]
     assert configs.cell_problems(decisions, CELLS, cell_root) == []
 
 
 def test_left_out_cell_needs_its_row_and_median(cell_root):
     (cell_root / "signoff/pending").write_text("")
-    found = configs.cell_problems([(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.786})), HOT], CELLS, cell_root)
+    found = configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.786})), HOT], CELLS, cell_root)
     assert found == [f"buf_1 is left out of {HD} at {SS} (median 278.6%), but signoff/pending has no row "
                      f"erleak_hd:liberty:sky130_fd_sc_hd__buf_1/{SS}/present"]
     (cell_root / "signoff/pending").write_text(f"erleak_hd:liberty:sky130_fd_sc_hd__buf_1/{SS}/present  median 278.6%\n")
-    found = configs.cell_problems([(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.5})), HOT], CELLS, cell_root)
+    found = configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.5})), HOT], CELLS, cell_root)
     assert found == [f"the row erleak_hd:liberty:sky130_fd_sc_hd__buf_1/{SS}/present must give the measured median 250.0%"]
 
 
 def test_row_of_a_written_cell_is_stale(cell_root):
-    found = configs.cell_problems([(HD, SS, True, CellGate(0.44, "within", {}))], CELLS, cell_root)
+    found = configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {}))], CELLS, cell_root)
     assert found == [f"signoff/pending holds erleak_hd:liberty:sky130_fd_sc_hd__buf_1/{SS}/present, but buf_1 is written there"]
 
 
 def test_configuration_lists_exactly_the_written_cells(cell_root):
     (cell_root / "signoff/pending").write_text("")
-    found = configs.cell_problems([(HD, SS, True, CellGate(0.44, "within", {}))], CELLS + ["nand2_1"], cell_root)
+    found = configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {}))], CELLS + ["nand2_1"], cell_root)
     assert found == ["signoff/erleak_hd.toml does not list the written cells sky130_fd_sc_hd__nand2_1"]
     (cell_root / "signoff/erleak_hd.toml").write_text(
         f'[[corner]]\nname = "{SS}"\n\n[library]\ncells = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__buf_1", '
         '"sky130_fd_sc_hd__inv_8"]\n')
-    found = configs.cell_problems([(HD, SS, True, CellGate(0.44, "within", {}))], ["nand3_1", "buf_1", "inv_8"], cell_root)
+    found = configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {}))], ["nand3_1", "buf_1", "inv_8"], cell_root)
     assert found == []
-    found = configs.cell_problems([(HD, SS, True, CellGate(0.44, "within", {"inv_8": 0.6}))], ["nand3_1", "buf_1", "inv_8"],
+    found = configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {"inv_8": 0.6}))], ["nand3_1", "buf_1", "inv_8"],
                                   cell_root)
     assert "lists sky130_fd_sc_hd__inv_8, written at no corner" in found[-1]
+
+
+def test_cell_left_out_by_the_run_needs_its_row(cell_root):
+    dropped = {"nand3_1": "sky130_fd_sc_hd__nand3_1 state 000 at ss_n40C_1v44: no operating point"}
+    found = configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.786}), dropped), HOT],
+                                  CELLS, cell_root)
+    assert found == [f"nand3_1 is left out of {HD} at {SS} by the run ({dropped['nand3_1']}), but signoff/pending has "
+                     f"no row erleak_hd:liberty:sky130_fd_sc_hd__nand3_1/{SS}/present"]
+    with (cell_root / "signoff/pending").open("a") as file:
+        file.write(f"erleak_hd:liberty:sky130_fd_sc_hd__nand3_1/{SS}/present  no operating point\n")
+    assert configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.786}), dropped), HOT],
+                                 CELLS, cell_root) == []

@@ -17,7 +17,7 @@ from erleak.errors import RejectedState
 HD = "sky130_fd_sc_hd"
 
 
-def dies_at_ss(corner_name, library, cells, build, options, number, ngspice, queue, kinds):
+def dies_at_ss(corner_name, library, batch, build, options, number, ngspice, queue, kinds):
     if corner_name == "ss_n40C_1v44":
         os._exit(3)
     return {"session": f"{library} {corner_name}", "simulated": len(list(runner.taken(queue))), "rejected": []}
@@ -26,18 +26,21 @@ def dies_at_ss(corner_name, library, cells, build, options, number, ngspice, que
 def test_a_worker_that_dies_stops_only_its_own_session(tmp_path, capsys):
     corners = ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"]
     failures = runner.characterize([HD], ["inv_8"], corners, tmp_path, worker=dies_at_ss, jobs=3)
-    assert failures == {("ss_n40C_1v44", HD): [
-        "hd ss_n40C_1v44: an ngspice worker died; the states it finished are kept in the cache"]}
-    finished = re.findall(r"(hd \S+): done, (\d+) simulated, 0 cached, 0 rejected, in 1 sessions", capsys.readouterr().err)
-    assert [name for name, _ in finished] == ["hd tt_025C_1v80", "hd ss_n40C_1v44", "hd ff_100C_1v95"]
+    died = "an ngspice worker died; the states it finished are kept in the cache"
+    assert failures.cells == {("ss_n40C_1v44", HD): {"inv_8": died}}
+    assert failures.corners == {("ss_n40C_1v44", HD): [f"hd ss_n40C_1v44 devices of inv_8: {died}"]}
+    finished = re.findall(r"(hd \S+): done, (\d+) simulated, 0 cached, (\d) cells left out, in 2 sessions",
+                          capsys.readouterr().err)
+    assert [name for name, _, _ in finished] == ["hd tt_025C_1v80", "hd ss_n40C_1v44", "hd ff_100C_1v95"]
     assert finished[0][1] == finished[2][1] != "0" and finished[1][1] == "0"
+    assert [left for _, _, left in finished] == ["0", "1", "0"]
 
 
-def takes_three(corner_name, library, cells, build, options, number, ngspice, queue, kinds):
+def takes_three(corner_name, library, batch, build, options, number, ngspice, queue, kinds):
     """A session that ends after three jobs, so that the group needs further sessions."""
     found = list(itertools.islice(runner.taken(queue), 3))
     with open(f"{build}/taken", "a") as file:
-        file.write("".join(f"{number} {index}\n" for index in found))
+        file.write("".join(f"{number} {'devices' if batch.devices else 'cells'} {index}\n" for index in found))
     return {"session": f"w{number}", "simulated": len(found), "rejected": []}
 
 
@@ -45,16 +48,70 @@ def test_every_job_of_a_group_runs_once_over_its_sessions(tmp_path, capsys):
     cells = ["nand3_1", "mux2i_1"]
     assert runner.characterize([HD], cells, ["tt_125C_1v80"], tmp_path, worker=takes_three, jobs=4) == {}
     taken = [line.split() for line in (tmp_path / "taken").read_text().splitlines()]
-    (group,), _ = runner.groups([("tt_125C_1v80", HD)], cells, tmp_path, None, runner.ngspice_version(),
-                                runner.ALL_KINDS, True)
-    assert sorted(int(index) for _, index in taken) == sorted(group.order)
-    sessions = len({number for number, _ in taken})
-    assert sessions == -(-len(group.order) // 3)
+    groups, _ = runner.groups([("tt_125C_1v80", HD)], cells, tmp_path, None, runner.ngspice_version(),
+                              runner.ALL_KINDS, True)
+    assert [group.batch for group in groups] == [runner.Batch(tuple(cells)), runner.Batch(tuple(cells), devices=True)]
+    sessions = 0
+    for group, kind in zip(groups, ("cells", "devices")):
+        mine = [(number, index) for number, found, index in taken if found == kind]
+        assert sorted(int(index) for _, index in mine) == sorted(group.order)
+        assert len({number for number, _ in mine}) == -(-len(group.order) // 3)
+        sessions += len({number for number, _ in mine})
     assert f"in {sessions} sessions" in capsys.readouterr().err
 
-    # The heaviest jobs are queued first
-    assert group.weights == sorted(group.weights, reverse=True)
-    assert group.weights[0] > runner.WEIGHTS["capacitance"] > group.weights[-1] == 1
+    # The heaviest jobs are queued first: capacitance transients before states, sweeps before floors
+    cells_group, devices_group = groups
+    assert cells_group.weights == sorted(cells_group.weights, reverse=True)
+    assert cells_group.weights[0] == runner.WEIGHTS["capacitance"] > cells_group.weights[-1] == 1
+    assert devices_group.weights == sorted(devices_group.weights, reverse=True)
+    assert devices_group.weights[0] > runner.WEIGHTS["capacitance"] > devices_group.weights[-1] == 1
+
+
+# BATCHES
+
+def test_cells_are_packed_in_order_by_their_device_count():
+    counts = {cell: runner.device_count(HD, cell) for cell in ("inv_8", "nand3_1", "mux2i_1", "nor3_2")}
+    assert counts == {"inv_8": 16, "nand3_1": 6, "mux2i_1": 10, "nor3_2": 12}
+    found, left_out = runner.batches(HD, list(counts), bound=22)
+    assert [batch.cells for batch in found if not batch.devices] == [("inv_8", "nand3_1"), ("mux2i_1", "nor3_2")]
+    assert found[-1] == runner.Batch(tuple(counts), devices=True) and left_out == {}
+
+    # Just past the bound a cell starts the next batch, and a cell above it is a batch of its own
+    found, _ = runner.batches(HD, list(counts), bound=21)
+    assert [batch.cells for batch in found if not batch.devices] == [("inv_8",), ("nand3_1", "mux2i_1"), ("nor3_2",)]
+    found, _ = runner.batches(HD, ["nand3_1", "inv_8"], bound=10)
+    assert [batch.cells for batch in found if not batch.devices] == [("nand3_1",), ("inv_8",)]
+
+
+def test_a_study_of_its_own_has_no_device_batch():
+    found, _ = runner.batches(HD, ["inv_8"], kinds=("loading",))
+    assert found == [runner.Batch(("inv_8",))]
+    found, _ = runner.batches(HD, ["inv_8"], kinds=("state",))
+    assert found == [runner.Batch(("inv_8",))]
+
+
+def fails_to_load(corner_name, library, batch, build, options, number, ngspice, queue, kinds):
+    """A session whose deck does not load while it holds nor3_2, and that rejects a state of mux2i_1."""
+    if not batch.devices and "nor3_2" in batch.cells:
+        return {"session": f"w{number}", "simulated": 0, "rejected": [],
+                "unloaded": "ngspice could not load the deck: a stand-in's error"}
+    found = list(runner.taken(queue))
+    rejected = [("mux2i_1", "sky130_fd_sc_hd__mux2i_1 state 101 at tt_125C_1v80: a stand-in's rejection")]
+    return {"session": f"w{number}", "simulated": len(found), "rejected": rejected if "mux2i_1" in batch.cells else []}
+
+
+def test_a_deck_that_does_not_load_is_split_and_costs_only_its_cell(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(runner, "DEVICE_BOUND", 100)
+    cells = ["nand3_1", "nor3_2", "mux2i_1", "inv_8"]
+    failures = runner.characterize([HD], cells, ["tt_125C_1v80"], tmp_path, worker=fails_to_load, jobs=2)
+    key = ("tt_125C_1v80", HD)
+    assert failures.corners == {}
+    assert failures.cells == {key: {"nor3_2": "ngspice could not load the deck: a stand-in's error",
+                                    "mux2i_1": "sky130_fd_sc_hd__mux2i_1 state 101 at tt_125C_1v80: a stand-in's "
+                                               "rejection"}}
+    said = capsys.readouterr().err
+    assert "hd tt_125C_1v80 cells nand3_1 to inv_8 (4): its deck does not load, so its cells run one by one" in said
+    assert "run: " in said and "2 cells finished, 2 left out" in said
 
 
 # A GARBLED NETLIST LINE
@@ -62,8 +119,8 @@ def test_every_job_of_a_group_runs_once_over_its_sessions(tmp_path, capsys):
 def test_garbled_cell_is_left_out_and_named(monkeypatch):
     original = netlist.subcircuit
 
-    def garbled(library, cell, view="kit"):
-        sub = original(library, cell, view)
+    def garbled(library, cell, view="kit", path=None):
+        sub = original(library, cell, view, path)
         if cell == "nand3_1":
             lines = sub.text.splitlines()
             lines[1] = lines[1].replace("l=150000u", "l=15O000u")
@@ -71,13 +128,41 @@ def test_garbled_cell_is_left_out_and_named(monkeypatch):
         return sub
 
     monkeypatch.setattr(netlist, "subcircuit", garbled)
-    benches, failures = runner.session_benches(HD, ["nand3_1", "inv_8"])
-    assert [bench.uid for bench in benches if not isinstance(bench, deck.Device)] == ["hd_inv_8", "hd_inv_8_cdl"]
-    assert {bench.role for bench in benches if isinstance(bench, deck.Device)} == {
-        "floor_zero", "floor_drawn", "sweep_w0p65_l0p15_m1", "sweep_w1_l0p15_m1"}
-    assert len(failures) == 1
-    assert "sky130_fd_sc_hd__nand3_1: l=15O000u is not a number" in failures[0]
-    assert "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt" in failures[0]
+    found, left_out = runner.batches(HD, ["nand3_1", "inv_8"])
+    assert found == [runner.Batch(("inv_8",)), runner.Batch(("inv_8",), devices=True)]
+    assert list(left_out) == ["nand3_1"]
+    assert "sky130_fd_sc_hd__nand3_1: l=15O000u is not a number" in left_out["nand3_1"]
+    assert "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt" in left_out["nand3_1"]
+
+    benches, failures = runner.session_benches(HD, runner.Batch(("nand3_1", "inv_8")))
+    assert [bench.uid for bench in benches] == ["hd_inv_8", "hd_inv_8_cdl"] and list(failures) == ["nand3_1"]
+    benches, _ = runner.session_benches(HD, found[1])
+    assert {bench.role for bench in benches} == {"floor_zero", "floor_drawn", "sweep_w0p65_l0p15_m1", "sweep_w1_l0p15_m1"}
+
+
+# PROGRESS
+
+def test_progress_counts_jobs_cells_and_time_left(monkeypatch, capsys):
+    import queue as queues
+
+    def group(cells, order, weights, left, left_out=None):
+        found = runner.Group("tt_025C_1v80", HD, runner.Batch(cells), len(order), order, weights, left_out or {})
+        found.queue = queues.Queue()
+        for index in order[len(order) - left:]:
+            found.queue.put(index)
+        return found
+
+    done = group(("nand3_1", "inv_8"), [0, 1, 2, 3], [20, 20, 1, 1], 0)
+    busy = group(("nor3_2",), [0, 1, 2], [20, 20, 2], 2)
+    busy.running = 1
+    failed = group(("mux2i_1",), [0, 1], [1, 1], 2, {"mux2i_1": "rejected"})
+    failed.stopped = True
+    monkeypatch.setattr(runner.time, "monotonic", lambda: 100.0)
+    runner.report_progress([done, busy, failed], 40.0)
+
+    # The stopped group counts for its cell only: 62 of 84 weight done in 60 s, 22 left at that rate is 21.3 s
+    line = capsys.readouterr().err.strip().split(" ", 2)[2]
+    assert line == "run: 5 of 7 jobs taken, 2 cells finished, 1 left out, about 21 s left"
 
 
 # RESULTS TABLES
@@ -101,7 +186,7 @@ def test_rejected_capacitance_writes_nothing_of_the_corner(tmp_path, monkeypatch
 
 
 def test_each_table_is_written_whole_or_not_at_all(tmp_path, monkeypatch):
-    leakage, pins = runner.result_paths(HD, "tt_025C_1v80", tmp_path)
+    leakage, pins, _ = runner.result_paths(HD, "tt_025C_1v80", tmp_path)
     leakage.parent.mkdir(parents=True)
     leakage.write_text("an earlier run's table\n")
     original = pd.DataFrame.to_csv
@@ -126,9 +211,11 @@ def test_failed_corner_loses_its_tables_and_the_others_are_written(tmp_path, mon
         for path in runner.result_paths(HD, corner, tmp_path):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text("an earlier run's table\n")
-    monkeypatch.setattr(runner, "characterize", lambda *arguments, **options: {
-        ("ss_n40C_1v44", HD): ["sky130_fd_sc_hd__inv_8 state 0 at ss_n40C_1v44: no operating point"]})
-    monkeypatch.setattr(runner, "write_results", lambda library, cells, corner, build: written.append(corner) or (None, None))
+    failures = runner.Failures()
+    failures.add(("ss_n40C_1v44", HD), "hd ss_n40C_1v44 devices of inv_8: an ngspice worker died")
+    monkeypatch.setattr(runner, "characterize", lambda *arguments, **options: failures)
+    monkeypatch.setattr(runner, "write_results", lambda library, cells, corner, build, left_out: written.append(corner)
+                        or (None, None))
     status = cli.main(["characterize", "--libraries", HD, "--cells", "inv_8", "--corners", "tt_025C_1v80",
                        "ss_n40C_1v44", "--build", str(tmp_path)])
     assert status == 1
@@ -224,7 +311,7 @@ def test_second_run_on_one_build_waits_and_takes_the_first_runs_states(tmp_path)
     simulated = [sum(int(count) for count in re.findall(r"(\d+) to simulate", output)) for output in outputs]
     assert sorted(simulated)[0] == 0 and sorted(simulated)[1] > 0
     assert re.search(r"(\d+) jobs, \1 cached, 0 to simulate", waited[0])
-    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["lock", "w0"]
+    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["lock", "w0", "w1"]
     table = pd.read_csv(runner.result_paths(HD, "tt_125C_1v80", tmp_path)[0], dtype={"state": str})
     assert sorted(table.bench + " " + table.state) == ["hd_inv_8 0", "hd_inv_8 1", "hd_inv_8_cdl 0", "hd_inv_8_cdl 1"]
     assert table.p_total.notna().all()
@@ -242,7 +329,8 @@ def test_a_changed_pin_level_misses_the_cache_of_every_cell_job(monkeypatch):
     from erleak import kit
 
     def keys():
-        _, _, jobs = runner.session_jobs("tt_125C_1v80", HD, ["nand3_1"], None, "45")
+        jobs = [job for batch in runner.batches(HD, ["nand3_1"])[0]
+                for job in runner.session_jobs("tt_125C_1v80", HD, batch, None, "45")[2]]
         return {(bench.uid, kind, str(item)): key for _, bench, kind, item, key in jobs}
 
     before = keys()
@@ -253,3 +341,42 @@ def test_a_changed_pin_level_misses_the_cache_of_every_cell_job(monkeypatch):
     kept = {job[:2] for job in before if before[job] == after[job]}
     assert {kind for _, kind in moved} == {"state", "capacitance"}
     assert {kind for _, kind in kept} == {"floor", "sweep"}
+
+
+# A CELL'S FAILURE COSTS THAT CELL ONLY
+
+def rejects_mux2i(corner_name, library, batch, build, options, number, ngspice, queue, kinds):
+    """A real session in which every state of mux2i_1 is rejected, as a state that does not converge would be."""
+    original = states.evaluate
+
+    def evaluate(bench, state, *arguments, **keywords):
+        if bench.sub.cell == "mux2i_1":
+            raise RejectedState(bench.label, state, corner_name, "a stand-in's rejection")
+        return original(bench, state, *arguments, **keywords)
+
+    states.evaluate = evaluate
+    return runner.run_session(corner_name, library, batch, build, options, number, ngspice, queue, kinds)
+
+
+@pytest.mark.slow
+def test_nand2_is_written_beside_a_refused_cell_and_a_rejected_one(tmp_path, monkeypatch, capsys):
+    import functools
+
+    from erleak import bins
+
+    corner = "tt_125C_1v80"
+    original = bins.refusals
+    monkeypatch.setattr(bins, "refusals", lambda library, cells, process: original(library, cells, process) | (
+        {"nor3_2": "sky130_fd_sc_hd__nor3_2: a stand-in's device outside its bins"} if "nor3_2" in cells else {}))
+    monkeypatch.setattr(runner, "characterize", functools.partial(runner.characterize, worker=rejects_mux2i))
+    assert cli.main(["characterize", "--libraries", HD, "--cells", "nand2_1", "nor3_2", "mux2i_1", "--corners", corner,
+                     "--build", str(tmp_path)]) == 0
+    leakage, pins, left_out = runner.result_paths(HD, corner, tmp_path)
+    table = pd.read_csv(leakage, dtype={"state": str})
+    assert set(table.cell) == {"nand2_1"} and sorted(table[table.klass == "logic"].state) == ["00", "01", "10", "11"]
+    assert set(pd.read_csv(pins).cell) == {"nand2_1"}
+    assert runner.left_out(HD, corner, tmp_path) == {
+        "nor3_2": "sky130_fd_sc_hd__nor3_2: a stand-in's device outside its bins",
+        "mux2i_1": f"sky130_fd_sc_hd__mux2i_1 state 000 at {corner}: a stand-in's rejection"}
+    said = capsys.readouterr().err
+    assert "without 2 cells" in said and f"left out sky130_fd_sc_hd__nor3_2 at {corner}" in said

@@ -157,5 +157,5 @@ def test_regress_models_reaches_the_sky130_sessions(model_copy, monkeypatch, tmp
     with pytest.raises(ErleakError, match="the regression run failed") as caught:
         regress.regress(tmp_path / "build", ("models", str(model_copy)), [HD], ["nand3_1"], [HOT])
     digest = cache.model_digest(str(model_copy), "tt")
-    assert f'hd {HOT}: SessionError: deck .lib "{model_copy}" tt, models {digest}' in str(caught.value)
+    assert f'hd {HOT} cells nand3_1: SessionError: deck .lib "{model_copy}" tt, models {digest}' in str(caught.value)
     assert kit.SKY130.override not in os.environ

@@ -19,7 +19,10 @@ TYP = "typ_1p20V_25C"
 def test_a_library_is_its_own_name_and_pickles_to_the_table():
     library = kit.library(SG)
     assert library == SG and {library: 1}[SG] == 1 and pickle.loads(pickle.dumps(library)) is library
-    assert library.cell_name("mux2i_1") == "sg13g2_mux2_1" and library.cell_of("sg13g2_einvn_2") == "einvp_1"
+    assert library.cell_name("mux2i_1") == "sg13g2_mux2_1" and library.cell_of("sg13g2_einvn_2") == "einvn_2"
+    assert library.kit_cell("mux2i_1") == library.kit_cell("sg13g2_mux2_1") == library.kit_cell("mux2_1") == "mux2_1"
+    assert kit.cells_of(["mux2i_1", "nand2_1", "sg13g2_mux2_1"], SG) == ["mux2_1", "nand2_1"]
+    assert kit.cells_of({library: ["einvn_2"]}, SG) == ["einvn_2"] and kit.cells_of({}, SG) == []
     assert library.cell_name("nand3_1") == "sg13g2_nand3_1" and kit.library("sky130_fd_sc_hd").cell_name("nand3_1") == \
         "sky130_fd_sc_hd__nand3_1"
     assert library.kit.section("ss") == "mos_ss" and library.kit.ngbehavior is None
@@ -106,16 +109,16 @@ def measured(rows):
 
 def test_a_when_that_names_the_output_is_matched_by_the_measured_level():
     table = measured([("inv_8", "0", "!A", "logic", 330e-12, 1.2), ("inv_8", "1", "A", "logic", 650e-12, 1e-7),
-                      ("einvp_1", "00", "!A&!TE_B", "logic", 190e-12, 1.2),
-                      ("einvp_1", "01", "!A&TE_B", "float", 84e-12, 1.08),
-                      ("einvp_1", "10", "A&!TE_B", "logic", 270e-12, 1e-7),
-                      ("einvp_1", "11", "A&TE_B", "float", 70e-12, 0.63)])
+                      ("einvn_2", "00", "!A&!TE_B", "logic", 190e-12, 1.2),
+                      ("einvn_2", "01", "!A&TE_B", "float", 84e-12, 1.08),
+                      ("einvn_2", "10", "A&!TE_B", "logic", 270e-12, 1e-7),
+                      ("einvn_2", "11", "A&TE_B", "float", 70e-12, 0.63)])
     gate = reference.gate(table, TYP, SG)
     compared = gate.states.set_index(["cell", "state"])
     assert compared.kit_when.to_dict() == {("inv_8", "0"): "!A&Y", ("inv_8", "1"): "A&!Y",
-                                           ("einvp_1", "00"): "!A&!TE_B&Z", ("einvp_1", "10"): "A&!TE_B&!Z"}
-    assert gate.population == 4 and gate.unshipped == ["einvp_1 01", "einvp_1 11"]
-    assert f"{SG} at {TYP}: the float states einvp_1 01, einvp_1 11 are not compared" in reference.markdown([gate], "a", [])
+                                           ("einvn_2", "00"): "!A&!TE_B&Z", ("einvn_2", "10"): "A&!TE_B&!Z"}
+    assert gate.population == 4 and gate.unshipped == ["einvn_2 01", "einvn_2 11"]
+    assert f"{SG} at {TYP}: the float states einvn_2 01, einvn_2 11 are not compared" in reference.markdown([gate], "a", [])
 
 
 def test_a_logic_state_whose_output_level_matches_no_when_fails():
@@ -228,3 +231,20 @@ def test_a_longer_sg13_lv_nmos_leaks_more_at_both_corners_of_the_fault(corner_na
     drawn at 260 nm leaks more than at 130 nm in the kit's models."""
     with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
         assert pool.submit(off_currents, corner_name, [130, 260]).result() == pytest.approx(expected, rel=0.01)
+
+
+# ONE IDENTITY: THE KIT'S CELL NAME
+
+@pytest.mark.slow
+def test_one_kit_cell_named_three_ways_is_run_and_written_once(tmp_path, monkeypatch, capsys):
+    import re
+
+    from erleak import cli
+
+    assert cli.main(["lib", "--libraries", SG, "--cells", "mux2i_1", "mux2_1", "sg13g2_mux2_1", "--corners", TYP,
+                     "--build", str(tmp_path / "build")]) == 0
+    text = (tmp_path / "build" / "lib" / f"erleak_{SG}__{TYP}.lib").read_text()
+    assert re.findall(r'cell \("(\w+)"\)', text) == ["sg13g2_mux2_1"]
+    table = pd.read_csv(tmp_path / "build" / "results" / SG / f"{TYP}.csv", dtype={"state": str})
+    assert set(table.cell) == {"mux2_1"} and set(table.bench) == {"sg13g2_mux2_1"} and len(table) == 8
+    assert "sg13g2 typ_1p20V_25C cells mux2_1: " in capsys.readouterr().err

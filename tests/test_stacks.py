@@ -283,7 +283,7 @@ def test_sg13g2_sweeps_take_the_instance_lines_as_they_are():
 
 def test_sg13g2_sessions_hold_the_sweeps_and_no_floor_devices():
     benches, failures = runner.session_benches(SG, ["inv_8"])
-    assert failures == []
+    assert failures == {}
     assert [bench.role for bench in benches if isinstance(bench, deck.Device)] == ["sweep_w5p92_l0p13_ng8_m1",
                                                                                    "sweep_w8p96_l0p13_ng8_m1"]
     hd = [bench.role for bench in runner.session_benches(HD, ["inv_8"])[0] if isinstance(bench, deck.Device)]

@@ -2,11 +2,12 @@ import math
 
 import pytest
 
-from erleak import deck, netlist, states
+from erleak import deck, netlist, runner, states
 from erleak.session import Session
 from erleak.errors import RejectedState
 
 VDD = 1.8
+HD = "sky130_fd_sc_hd"
 
 
 @pytest.fixture
@@ -45,28 +46,60 @@ def test_input_power_counts_for_a_high_input(bench):
     assert row["p_total"] == pytest.approx(VDD * (1e-13 + 5e-16))
 
 
-def test_kcl_just_inside_and_just_past(bench):
+# A, B, C, Y, VGND, VNB, VPB, VPWR and the inner nodes a_109_47# and a_193_47#
+NAND3_NODES = 10
+
+
+def test_kcl_floor_counts_every_net_of_the_cell(bench):
+    assert len({node for device in netlist.devices(bench.sub) for node in device[1:5]}) == NAND3_NODES
+
+
+@pytest.mark.parametrize("options, abstol", [(None, 1e-15), ({"abstol": 1e-14}, 1e-14)])
+def test_kcl_just_inside_and_just_past(bench, options, abstol):
     largest = 1e-12
-    limit = 1e-3 * largest + 1e-15
+    limit = 1e-3 * largest + abstol * NAND3_NODES
     inside = balanced(largest)
     inside["VNB"] = -0.99 * limit
-    states.evaluate(bench, "000", "tt", raw_of(bench, "000", inside))
+    states.evaluate(bench, "000", "tt", raw_of(bench, "000", inside), options=options)
     past = balanced(largest)
     past["VNB"] = -1.01 * limit
-    with pytest.raises(RejectedState, match="nand3_1 state 000 at tt: source currents sum"):
-        states.evaluate(bench, "000", "tt", raw_of(bench, "000", past))
+    with pytest.raises(RejectedState, match="nand3_1 state 000 at tt: source currents sum .* each of its 10 nodes"):
+        states.evaluate(bench, "000", "tt", raw_of(bench, "000", past), options=options)
+
+
+def test_kcl_floor_without_abstol_is_ngspice_default(bench):
+    currents = balanced(1e-9)
+    currents["VNB"] = -9e-12
+    states.evaluate(bench, "000", "tt", raw_of(bench, "000", currents), options={"abstol": None})
+    with pytest.raises(RejectedState, match="sum"):
+        states.evaluate(bench, "000", "tt", raw_of(bench, "000", currents))
 
 
 def test_kcl_limit_follows_the_largest_current_in_both_orders(bench):
-    # 2e-15 of imbalance is inside 1e-3 of 2 nA but past 1e-3 of 1 pA plus 1e-15
+    # 2.5e-14 of imbalance is inside 1e-3 of 2 nA but past 1e-3 of 1.1 pA plus 10 nodes of 1e-15
     for vpwr, vpb, passes in ((2e-9, 1e-12, True), (1e-12, 2e-9, True), (1e-12, 1e-13, False), (1e-13, 1e-12, False)):
         currents = balanced(vpwr, vpb)
-        currents["VNB"] = -2.5e-15
+        currents["VNB"] = -2.5e-14
         if passes:
             states.evaluate(bench, "000", "tt", raw_of(bench, "000", currents))
         else:
             with pytest.raises(RejectedState, match="sum"):
                 states.evaluate(bench, "000", "tt", raw_of(bench, "000", currents))
+
+
+@pytest.mark.slow
+def test_o311ai_4_states_pass_kcl_at_tt(tmp_path):
+    # At the fixed floor of 1e-15 A, 24 of its 32 states were rejected with sums of 1.4 to 2.2 fA; its
+    # 14 nodes give a floor of 1.4e-14 A
+    assert runner.characterize([HD], ["o311ai_4"], ["tt_025C_1v80"], tmp_path, kinds=("state",)) == {}
+    table = runner.results(HD, ["o311ai_4"], "tt_025C_1v80", tmp_path, flag_floor=False)
+    assert (table.bench == "hd_o311ai_4").sum() == 32
+    sums = [abs(sum(found["raw"][f"{bench.source(port)}#branch".lower()] for port in bench.driven))
+            for bench, _, found in runner.cached("state", HD, ["o311ai_4"], "tt_025C_1v80", tmp_path, None)
+            if bench.uid == "hd_o311ai_4"]
+    print(f"o311ai_4 at tt_025C_1v80: {sum(value > 1e-15 for value in sums)} of 32 states sum past 1e-15 A, "
+          f"the largest to {max(sums):.3g} A")
+    assert max(sums) < 14e-15
 
 
 def test_input_current_just_inside_and_just_past(bench):

@@ -173,7 +173,8 @@ def check(build, libraries, corners, jobs, cells=None):
         for library, corner_name, path in chosen:
             corner = kit.corner(corner_name)
             folder = (Path(build) / "peer" / library / corner_name).resolve()
-            arguments = (str(path.resolve()), corner, str(kit.pdk_root()), str(folder), WINDOW, cells)
+            mine = None if cells is None else kit.cells_of(cells, library)
+            arguments = (str(path.resolve()), corner, str(kit.pdk_root()), str(folder), WINDOW, mine)
             futures[pool.submit(run.run_corner, *arguments)] = (library, corner_name)
         for future in concurrent.futures.as_completed(futures):
             library, corner_name = futures[future]

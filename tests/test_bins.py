@@ -1,0 +1,197 @@
+import pytest
+
+from erleak import bins, deck, netlist, runner
+from erleak.errors import KitError
+
+HD = "sky130_fd_sc_hd"
+SG = "sg13g2_stdcell"
+NFET, SPECIAL = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"
+
+# Two bins of one length range and a subcircuit that nests the nfet, with the ss and ff sections
+# calling tt
+LIBRARY = """* erleak test model library
+.lib tt
+.option scale=1.0u
+.subckt sky130_fd_pr__nfet_01v8 d g s b mult=1
+.param l = 1 w = 1 nf = 1
+msky130_fd_pr__nfet_01v8 d g s b nshort l = {l} w = {w} nf = {nf}
+{cards}
+.ends sky130_fd_pr__nfet_01v8
+.subckt sky130_fd_pr__pfet_01v8_hvt d g s b
++ l=1 w=1
+xinner d g s b sky130_fd_pr__nfet_01v8 l={l} w={w}
+.ends
+.subckt sky130_fd_pr__special_nfet_01v8 d g s b
+.param l = 1 w = 1
+msky130_fd_pr__special_nfet_01v8 d g s b plain l = {l} w = {w}
+.model plain nmos level = 54
+.ends
+.endl tt
+.lib ss
+.lib "{name}" tt
+.endl ss
+.lib ff
+.lib {name} tt
+.endl ff
+"""
+
+
+def card(number, wmin, wmax):
+    """A bin card of the nfet at l from 0.15 to 0.5 um, w in um."""
+    return f".model nshort.{number} nmos lmin = 0.15e-6 lmax = 0.5e-6 wmin = {wmin}e-6\n+ wmax = {wmax}e-6"
+
+
+NARROW, WIDE = card(1, 0.42, 1), card(0, 1, 7)
+
+
+def written(tmp_path, monkeypatch, cards, name="models.spice"):
+    """A model library of the test in place of the kit's."""
+    path = tmp_path / name
+    path.write_text(LIBRARY.replace("{cards}", cards).replace("{name}", name))
+    monkeypatch.setenv("ERLEAK_MODEL_LIBRARY", str(path))
+    return path
+
+
+def one(model, **values):
+    return {"X0": (model, values)}
+
+
+# THE KIT'S MODELS
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_mux4_2_and_dfxtp_1_and_their_floor_devices_load(process):
+    cells = ["mux4_2", "dfxtp_1"]
+    for cell in cells:
+        devices = {name: (model, values) for name, *_, model, values in netlist.devices(netlist.subcircuit(HD, cell))}
+        assert SPECIAL in {model for model, _ in devices.values()}
+        assert bins.check(HD, process, devices) == {}
+    floors = {device.uid: (device.model, bins.values(device.values)) for device in deck.floor_devices(HD, cells)}
+    assert bins.check(HD, process, floors) == {}
+    assert bins.refusals(HD, cells, process) == {}
+
+
+def test_special_nfet_floor_is_sized_inside_its_bins_and_the_others_keep_1_um():
+    # special_nfet_01v8's bins hold w from 0.36 to 0.39 and 0.39 to 0.42 um at l 0.15 to 0.18 um
+    sizes = {device.model: device.values for device in deck.floor_devices(HD, ["mux4_2"]) if not device.drawn}
+    assert sizes == {NFET: "w=1 l=0.15", "sky130_fd_pr__pfet_01v8_hvt": "w=1 l=0.15", SPECIAL: "w=0.405 l=0.15"}
+
+
+def test_size_outside_every_bin_is_refused_with_model_and_size():
+    problems = bins.check(HD, "tt", one(SPECIAL, w="1", l="0.15"))
+    assert problems["X0"] == (f"{SPECIAL} at w=1 um l=0.15 um is in no bin of section tt of sky130.lib.spice; "
+                              "its bins at that l hold w from 0.36 to 0.42 um")
+    problems = bins.check(HD, "tt", one(SPECIAL, w="0.4", l="0.5"))
+    assert "at w=0.4 um l=0.5 um is in no bin" in problems["X0"] and "hold l from 0.15 to 0.18 um" in problems["X0"]
+
+
+@pytest.mark.parametrize("width, loads", [("360000u", True), ("0.359", False), ("0.419", True), ("0.42", False)])
+def test_special_nfet_edges_as_ngspice_takes_them(width, loads):
+    # ngspice 45 loaded w=0.36 and 0.4199999 and refused 0.42 and 0.359999999 with this model library
+    assert (bins.check(HD, "tt", one(SPECIAL, w=width, l="0.15")) == {}) is loads
+
+
+@pytest.mark.parametrize("values, loads", [({"w": "0.78", "nf": "2"}, True), ({"w": "0.78"}, False),
+                                           ({"w": "0.78", "mult": "2"}, False), ({"w": "0.39", "m": "2"}, True)])
+def test_fingers_divide_the_width_and_multipliers_do_not(values, loads):
+    assert (bins.check(HD, "tt", one(SPECIAL, l="0.15", **values)) == {}) is loads
+
+
+def test_unknown_model_is_refused():
+    problems = bins.check(HD, "tt", one("sky130_fd_pr__nfet_nokit", w="1", l="0.15"))
+    assert problems["X0"] == "sky130_fd_pr__nfet_nokit is no subcircuit or model of section tt of sky130.lib.spice"
+    assert "sg13_lv_nmos_nokit is no subcircuit" in bins.check(SG, "tt", one("sg13_lv_nmos_nokit", w="1u"))["X0"]
+
+
+def test_sg13g2_psp_devices_have_no_bins_so_only_the_name_is_checked():
+    assert bins.check(SG, "tt", one("sg13_lv_nmos", w="1000u", l="50u", ng="1")) == {}
+    assert bins.refusals(SG, ["inv_8", "nand3_1", "mux2i_1"], "tt") == {}
+
+
+def test_cell_with_a_device_outside_its_bins_is_refused(tmp_path, monkeypatch):
+    text = netlist.subcircuit(HD, "nand3_1").text
+    line = next(line for line in text.splitlines() if NFET in line)
+    changed = line.replace(line.split()[6], "w=300000u")
+    (tmp_path / "hd.spice").write_text(text.replace(line, changed))
+    monkeypatch.setenv("ERLEAK_NETLIST_HD", str(tmp_path / "hd.spice"))
+    assert bins.refusals(HD, ["nand3_1"], "tt") == {"nand3_1": (
+        f"sky130_fd_sc_hd__nand3_1: {NFET} at w=0.3 um l=0.15 um is in no bin of section tt of sky130.lib.spice; "
+        f"its bins at that l hold w from 0.42 to 1010 um (devices {line.split()[0]})")}
+
+
+def test_cell_with_an_unknown_model_or_an_instance_of_a_cell_is_refused(tmp_path, monkeypatch):
+    text = netlist.subcircuit(HD, "nand3_1").text
+    (tmp_path / "hd.spice").write_text(text.replace(NFET, "sky130_fd_pr__nfet_nokit"))
+    monkeypatch.setenv("ERLEAK_NETLIST_HD", str(tmp_path / "hd.spice"))
+    [reason] = bins.refusals(HD, ["nand3_1"], "tt").values()
+    assert reason.startswith("sky130_fd_sc_hd__nand3_1: sky130_fd_pr__nfet_nokit is no subcircuit or model")
+    monkeypatch.delenv("ERLEAK_NETLIST_HD")
+    assert bins.refusals(HD, ["macro_sparecell"], "tt") == {"macro_sparecell": (
+        "sky130_fd_sc_hd__macro_sparecell: Xsky130_fd_sc_hd__nand2_2_1 is an instance of sky130_fd_sc_hd__nand2_2 "
+        "with 7 nodes, not a transistor with four")}
+
+
+# A MODEL LIBRARY OF THE TEST
+
+@pytest.mark.parametrize("width, loads", [("0.42", True), ("0.419", False), ("1", True), ("6.99", True), ("7", False)])
+def test_bins_hold_their_lower_edge_and_not_their_upper(tmp_path, monkeypatch, width, loads):
+    written(tmp_path, monkeypatch, NARROW + "\n" + WIDE)
+    assert (bins.check(HD, "tt", one(NFET, w=width, l="0.15")) == {}) is loads
+
+
+def test_nested_subcircuit_and_unbinned_model(tmp_path, monkeypatch):
+    written(tmp_path, monkeypatch, NARROW + "\n" + WIDE)
+    assert bins.check(HD, "ss", one("sky130_fd_pr__pfet_01v8_hvt", w="2", l="0.15")) == {}
+    problems = bins.check(HD, "ff", one("sky130_fd_pr__pfet_01v8_hvt", w="8", l="0.15"))
+    assert "sky130_fd_pr__nfet_01v8 at w=8 um l=0.15 um is in no bin" in problems["X0"]
+    assert bins.check(HD, "tt", one(SPECIAL, w="100", l="100")) == {}
+
+
+def test_size_that_is_no_number_is_refused(tmp_path, monkeypatch):
+    written(tmp_path, monkeypatch, NARROW + "\n" + WIDE)
+    assert "needs l and w as numbers" in bins.check(HD, "tt", one(NFET, w="{wide*2}", l="0.15"))["X0"]
+
+
+@pytest.mark.parametrize("cards", [(card(1, 1.1, 1.2), card(0, 1.2, 7)), (card(0, 1.2, 7), card(1, 1.1, 1.2))])
+def test_floor_width_is_the_middle_of_the_widest_bin_in_either_order(tmp_path, monkeypatch, cards):
+    written(tmp_path, monkeypatch, "\n".join(cards))
+    assert bins.floor_width(HD, NFET, 0.15) == 4.1
+
+
+@pytest.mark.parametrize("cards", [(card(1, 0.2, 0.6), card(0, 0.6, 1)), (card(0, 0.6, 1), card(1, 0.2, 0.6))])
+def test_floor_width_of_two_bins_as_wide_is_the_wider_one_in_either_order(tmp_path, monkeypatch, cards):
+    written(tmp_path, monkeypatch, "\n".join(cards))
+    assert bins.floor_width(HD, NFET, 0.15) == 0.8
+
+
+def test_floor_width_stays_1_um_where_a_bin_holds_it(tmp_path, monkeypatch):
+    written(tmp_path, monkeypatch, NARROW + "\n" + WIDE)
+    assert bins.floor_width(HD, NFET, 0.15) == 1.0
+
+
+def test_floor_width_where_no_bin_holds_the_length_is_an_error(tmp_path, monkeypatch):
+    written(tmp_path, monkeypatch, NARROW + "\n" + WIDE)
+    with pytest.raises(KitError, match=f"{NFET} has no width at l=0.6 that a bin holds in every section of models"):
+        bins.floor_width(HD, NFET, 0.6)
+
+
+def test_missing_section_include_or_garbled_bin_is_an_error(tmp_path, monkeypatch):
+    written(tmp_path, monkeypatch, NARROW)
+    with pytest.raises(KitError, match="models.spice has no section 'sf'"):
+        bins.check(HD, "sf", one(NFET, w="1", l="0.15"))
+    written(tmp_path, monkeypatch, ".include nothing.spice", "missing.spice")
+    with pytest.raises(KitError, match="nothing.spice does not exist"):
+        bins.check(HD, "tt", one(NFET, w="1", l="0.15"))
+    written(tmp_path, monkeypatch, NARROW.replace("lmax = 0.5e-6", "lmax = half"), "garbled.spice")
+    with pytest.raises(KitError, match="the model nshort.1 has bin limits that are not numbers"):
+        bins.check(HD, "tt", one(NFET, w="1", l="0.15"))
+
+
+# A SESSION
+
+@pytest.mark.slow
+def test_mux4_2_floor_devices_load_in_a_session(tmp_path):
+    assert runner.characterize([HD], ["mux4_2"], ["tt_025C_1v80"], tmp_path, kinds=("floor",)) == {}
+    floors = runner.floors(HD, ["mux4_2"], "tt_025C_1v80", tmp_path).set_index(["model", "drawn"]).junction_current
+    print(f"special_nfet_01v8 floor at w=0.405 um: zero area {floors[(SPECIAL, False)]:.4g} A, "
+          f"drawn {floors[(SPECIAL, True)]:.4g} A per junction")
+    assert 0 < floors[(SPECIAL, True)] < floors[(SPECIAL, False)]

@@ -2,11 +2,11 @@
 
 erleak measures the state-dependent leakage of sky130_fd_sc_hd cells, their sky130_fd_sc_hdll twins and their twins in IHP's SG13G2 library (sg13g2_stdcell) in ngspice and writes it as Liberty. It is a regression bench for a sign-off engineer who does not take the kits' leakage_power tables on trust: every figure in the written libraries comes from erleak's own operating points, run through libngspice with each kit's own device models (sky130's combined models, SG13G2's PSP models compiled to OSDI).
 
-The cells are nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1 and inv_8 of both libraries, at tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95, tt_100C_1v80 and tt_125C_1v80. buf_1 and nand2_1 are characterised the same way, because Yosys's ABC cannot map a design onto the six cells alone. A cell is added by naming it: its output comes from the kit CDL's `*.PININFO`, and only a three-state cell's enable is named in `erleak/kit.py` (`doc/cells.rst` says why). A cell whose kit Liberty holds a storage group (ff, latch or statetable, such as sky130_fd_sc_hd__dfxtp_1 or sg13g2_dfrbpq_1) is refused with its group named before any session starts, because its leakage depends on a stored bit that a combinational state never sets. Each leakage state is one `op` with the cell's inputs at the rails. The leakage power is the power delivered by every source of the cell (VPWR, VPB and the inputs), and the parts are kept apart in the results table. A state whose operating point is suspect (a transient-op fallback, an input current above 1 fA, negative power, a missing vector) is rejected with an error that names the cell, state and corner, and nothing is stored for it.
+The cells are nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1 and inv_8 of both libraries, at tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95, tt_100C_1v80 and tt_125C_1v80. buf_1 and nand2_1 are characterised the same way, because Yosys's ABC cannot map a design onto the six cells alone. A cell is added by naming it (`doc/cells.rst`): its output comes from the kit CDL's `*.PININFO`, and the enable of a three-state output from the `three_state` attribute of the kit's Liberty. A cell is known everywhere by the kit's name, in the results tables, cache keys, fragments and baselines, so SG13G2's twins of mux2i_1 and einvp_1 are mux2_1 and einvn_2 there, and a cell named twice (`mux2i_1 mux2_1`) is run and written once. A cell whose kit Liberty holds a storage group (ff, latch or statetable, such as sky130_fd_sc_hd__dfxtp_1 or sg13g2_dfrbpq_1) is refused with its group named before any session starts, because its leakage depends on a stored bit that a combinational state never sets. Each leakage state is one `op` with the cell's inputs at the rails. The leakage power is the power delivered by every source of the cell (VPWR, VPB and the inputs), and the parts are kept apart in the results table. A state whose operating point is suspect (a transient-op fallback, an input current above 1 fA, negative power, a missing vector, source currents that do not sum to zero within 1e-3 of the largest plus abstol times the cell's node count) is rejected with an error that names the cell, state and corner, nothing is stored for it, and its cell is left out while the other cells go on.
 
 einvp_1 with TE low is the `float` class: Z is left unconnected and settles where the leakage currents balance. Pin capacitance is charge over swing, each ramp of a transient integrated on its own, the largest over every side state; einvp_1's Z is measured with the driver off.
 
-Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states of the six cells must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. buf_1 and nand2_1 are each held to the same bound on their own median, and a written corner leaves out an added cell that misses it (hd ss_n40C_1v44 leaves out buf_1 at 278.6% and nand2_1 at 140.8%). In the run of 2026-12-20 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.2%). hdll ships no tt_100C_1v80 or tt_125C_1v80 Liberty and hd none at tt_125C_1v80, so those corners have no table to compare and are written. The kit's hdll ss_n40C_1v44 Liberty ships cell_leakage_power 0 and no leakage_power group for every cell, so that corner has no states to compare either; it is written as the unshipped corners are, never counted as a pass, and the shipped zeros are listed in `reports/kit_gate.md` as a finding on the shipped library.
+Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states of the six cells must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. Every cell, the six included, is held to the same bound on its own median, and a written corner leaves out a cell that misses it. In the run of 2026-12-20 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.2%), which is written with nor3_2, mux2i_1 and inv_8 and leaves out nand3_1 (222.5%), a21oi_1 (70.4%), einvp_1 (97.4%), buf_1 (278.6%) and nand2_1 (140.8%), each standing in `signoff/pending`. hdll ships no tt_100C_1v80 or tt_125C_1v80 Liberty and hd none at tt_125C_1v80, so those corners have no table to compare and are written. The kit's hdll ss_n40C_1v44 Liberty ships cell_leakage_power 0 and no leakage_power group for every cell, so that corner has no states to compare either; it is written as the unshipped corners are, never counted as a pass, and the shipped zeros are listed in `reports/kit_gate.md` as a finding on the shipped library.
 
 `reports/kit_gate.md` gives the medians per cell, the shipped states that look wrong, and the causes of the misses as erleak measures them (run `make reports`, 2026-12-20, ngspice-45). At ff_100C_1v95 every state lies 7 to 43 times below the kit, in nearly the kit's order (rank correlation 0.97 in hd and 0.95 in hdll), and at hd tt_100C_1v80 1.3 to 96 times below. From 25 to 100 C the kit's hd table rises 272 times where erleak rises 14.6 times. At tt_025C_1v80 the bulk-carried states (GIDL and junction current) miss by a median of 76% in hd and the channel-carried ones by 26%. The kit's netlists carry no junction areas, so every junction has BSIM4's fixed floor of 1e-14 A. 23 of the 38 hd states at ss_n40C_1v44, the one corner that passes, read that floor and carry the flag `floor_limited`.
 
@@ -46,6 +46,14 @@ Both commands do all their own set-up on a fresh machine (a virtual environment 
 
 `make lib` ends with a summary that names every library corner, the file written for it or the reason it was left out. Cells, corners and libraries are chosen with make variables, for example `make lib CELLS="nand3_1 einvp_1" CORNERS=tt_125C_1v80` or `LIBRARIES=sky130_fd_sc_hd`. Library, cell and corner names are checked before any session starts or any file is removed. Each `make lib` first clears `build/liberty` and `build/lib`, so they hold the libraries of the last run only, and a run that fails says so in its summary and leaves no earlier library behind. The written corners and cells are held against the sign-off configurations and `signoff/pending` only by a run of all eight cells at every corner that a configuration names, as CI makes it; the summary of a smaller run says which lists it did not compare.
 
+## The kit's catalogue and whole libraries
+
+`.venv/bin/erleak catalogue --libraries L...` reads the kit's shipped Liberty of the library's reference corner (tt_025C_1v80 for hd and hdll, typ_1p20V_25C for SG13G2) with liberty-parser and keeps only what describes a cell: pin names and directions, functions, `three_state`, pg_pins and the storage groups. It classes every cell (combinational, tie, no signal, sequential, special), checks its pins against the netlist subcircuit's ports and the CDL's `*.PININFO`, and writes `catalogue.md` with every refused cell and its reason (`reports/catalogue.md` is the committed one). `CELLS` (`--cells`) takes the kit's names of the cells, `all` (every combinational, tie and no-signal cell that the catalogue does not refuse) or a class, such as `make lib LIBRARIES=sg13g2_stdcell CELLS=combinational CORNERS=typ_1p20V_25C`. A cell whose kit Liberty holds a storage group is refused before anything runs. The catalogue of 2026-12-20 (`erleak catalogue`) holds 428 hd cells, of which 316 are combinational, 69 sequential and 43 ties, no-signal or special cells, 324 hdll cells and 84 SG13G2 cells (58 combinational). The ten KAPWR clock buffers and inverters of hd are special, not combinational, because the kit's Liberty gives KAPWR the pg_type backup_power and their netlists power every device from KAPWR.
+
+Before any session starts, every device of every cell is checked against the kit's model library: its model must be defined in the process section and its length and width (divided by `nf`) must lie in one of the model's bins. A cell that fails is left out with the model and size named. The junction-floor device of each model is 1 um wide where the model's bins hold that width, and is placed in the middle of the widest bin otherwise (0.405 um for sky130's special_nfet_01v8, whose tt bins span 0.36 to 0.42 um).
+
+The cells of each library and corner are run in batches: a session's deck holds cells in order up to a bound of transistors (`runner.DEVICE_BOUND`), and the single devices of the junction floor and the stack model's sweeps have a batch of their own. An `op` or transient in a larger deck is slower, because every cell of the deck is in the circuit matrix, and the bound was chosen from `bench/batches.py` (`reports/benchmark.md`, "Session deck size"). A batch whose deck does not load, or whose worker dies, is split and its cells run one by one, so that the cell that fails is named. A rejected state, a cell that cannot load, or a device outside its bins leaves out that cell only: the corner's results table holds the cells that finished, `<corner>.left_out.csv` names every cell left out with its reason, and the summary of `make lib` counts both. A run prints a progress line every 30 s: the jobs taken of all, the cells finished and left out, and the time left at the rate so far. On 8 cores the whole combinational SG13G2 library at typ_1p20V_25C took 43.7 s and the whole combinational hd library at tt_025C_1v80 11 min 38 s, with 307 cells finished and the 9 cells of two outputs left out (`reports/benchmark.md`, "Whole libraries at one corner", 2026-12-20); the hd figure misses its 5-minute goal and stands in `signoff/pending`.
+
 Sessions run in parallel, one ngspice process each, as many at once as `JOBS` says (`--jobs` on the command line). It defaults to the number of cores that the process may run on (`nproc`, which a CPU affinity mask such as `taskset` narrows). Only one run at a time works in a build folder: a second run on the same `--build` waits until the first ends and then takes the first run's states from the cache.
 
 These make variables choose what a target runs on and where it writes:
@@ -61,7 +69,7 @@ These make variables choose what a target runs on and where it writes:
 | `CHANGES` | the whole fixed list | the kinds of change that `make regress` runs, such as `none` |
 | `SYSTEM_PYTHON` | `python3` | the Python 3.11 that the environment is made with |
 
-`make check`, `make map`, `make peer`, `make stack`, `make search` and `make loading` run on all three libraries, each at its own kit's corners (`CHECKED` in the Makefile). `make check` runs OpenSTA (sta 3.1.0) on every written library. `tests/cases/six_cells_<library>.v` holds one instance of each cell with every input a primary input, and eight vectors of `set_case_analysis` put state k (k modulo the cell's state count) on every cell, so all 38 states are visited. The Leakage column of `report_power`, for the design and for each instance, must lie within 5% of the results table (for einvp_1 with TE low and einvn_2 with TE_B high, the float state); a miss fails CI. In the run of 2026-12-20 (`make check`) the worst per-instance error is 3.3e-6 at hd ss_n40C_1v44, 3.9e-6 at hd tt_125C_1v80, 3.5e-6 at hdll tt_100C_1v80, 3.9e-6 at hdll tt_125C_1v80 and 3.1e-6 to 3.9e-6 at the six SG13G2 corners, the rounding of the six written digits.
+`make check`, `make map`, `make peer`, `make stack`, `make search` and `make loading` run on all three libraries, each at its own kit's corners (`CHECKED` in the Makefile). `make check` runs OpenSTA (sta 3.1.0) on every written library. Its netlist is generated for each written library and corner from the cells that the library file holds, so a cell that the kit gate leaves out of a corner is not in that corner's netlist. It goes to `build/opensta/<library>/<corner>/cells.v` and holds one instance of each written cell, named by its short name, with every input a primary input. `CELLS` narrows it to the written cells among those named, and a library that holds none of them is not checked. Vector k of `set_case_analysis` puts state k (k modulo the cell's state count) on every cell, and there are as many vectors as the largest state count among the cells, so every state of every cell is visited (eight vectors for the eight cells). The Leakage column of `report_power`, for the design and for each instance, must lie within 5% of the results table (for einvp_1 with TE low and einvn_2 with TE_B high, the float state); a miss fails CI. In the run of 2026-12-20 (`make check`, on the netlist of the six specification cells that it used then) the worst per-instance error is 3.3e-6 at hd ss_n40C_1v44, 3.9e-6 at hd tt_125C_1v80, 3.5e-6 at hdll tt_100C_1v80, 3.9e-6 at hdll tt_125C_1v80 and 3.1e-6 to 3.9e-6 at the six SG13G2 corners, the rounding of the six written digits.
 
 OpenSTA reads leakage in ways a user of these libraries must know. Each was measured with sta 3.1.0 on erleak's hd tt_125C_1v80 library (`tests/test_opensta.py` for the first three):
 
@@ -142,13 +150,13 @@ The command line is `.venv/bin/erleak` once `make` has set up the environment (`
 
 ## Results
 
-`make lib` writes two tables per library and corner to `build/results/<library>/`. A corner whose session failed gets neither, and an earlier run's tables of that corner are removed. Figures are in SI units with seven significant digits.
+`make lib` writes three tables per library and corner to `build/results/<library>/`. A corner with a failure that concerns no one cell (its device batch failed, or a session could not start) gets none, and an earlier run's tables of that corner are removed. Figures are in SI units with seven significant digits.
 
 `<corner>.csv`, one row per state:
 
 | Column | Unit | Meaning |
 |---|---|---|
-| library, cell | | the kit library and the cell's short name |
+| library, cell | | the kit library and the kit's name of the cell without the library's prefix |
 | bench | | `hd_nand3_1`; `hd_einvp_1_held` for einvp_1 with Z held by an outside source; `hd_nand3_1_cdl` for the same hd cell from the kit's CDL, with sa, sb and sd kept |
 | state | | input bits in pin order (then Z for the held bench), `101` is A = 1, B = 0, C = 1 |
 | when | | Liberty's when string of the state |
@@ -163,6 +171,8 @@ The command line is `.venv/bin/erleak` once `make` has set up the environment (`
 | floor_limited | | true where p_total is at most 3 times p_floor: the figure measures the netlist's junction floor, not its devices |
 
 `<corner>.capacitance.csv`, one row per measured pin and side state: library, cell, pin, side (the other pins' levels, `x` at the pin itself), and rise_capacitance and fall_capacitance in F.
+
+`<corner>.left_out.csv`, one row per cell that the run left out: library, cell and the reason (a rejected state with its message, a deck of that cell that did not load, a device outside the model's bins, a netlist line that cannot be read).
 
 ## Written libraries
 
@@ -189,7 +199,7 @@ InSpice 1.5 runs the peer simulation. It is the newest release that imports on P
 | Path | Contents |
 |---|---|
 | `erleak/peer/` | the independent peer: its own netlist reader, deck and InSpice driver |
-| `erleak/` | the Python package: kit paths, netlists, session, states, pin capacitance, junction floor, sweeps, stack model, cache, Liberty and its committed sample, kit gate, the kit's delay tables, MIS delay, reports, command line |
+| `erleak/` | the Python package: kit paths, the kit's catalogue, netlists, model bins, session, runner and its batches, states, pin capacitance, junction floor, sweeps, stack model, cache, Liberty and its committed sample, kit gate, the kit's delay tables, MIS delay, reports, command line |
 | `decks/` | SPICE deck templates: leakage op, device sweep, peer transient, loading bench, MIS transient |
 | `sta/`, `yosys/` | the OpenSTA leakage check and the Yosys mapping script |
 | `signoff/` | sign-off configurations, locked limits, pending list |

@@ -90,3 +90,48 @@ The figures come from `.venv/bin/python bench/peer.py` on 2026-12-20, after `mak
 | sg13g2 slow_1p08V_125C | 2288 |
 
 The figures come from `.venv/bin/python bench/mis.py --jobs 6 --build build` on 2026-12-20.
+
+## Session deck size
+
+One session loads sky130_fd_sc_hd's tt section, nand3_1 and further combinational cells in catalogue order with their held and CDL benches, then runs the leakage states 000, 011, 101, 111 of nand3_1 and its capacitance transient of A at side state x11, at tt_025C_1v80. The sessions ran in parallel, one ngspice thread each.
+
+| Cells | Transistors of the cells | Transistors in the deck | Parse and load | Per state | Per transient | Peak memory |
+|---:|---:|---:|---:|---:|---:|---:|
+| 1 | 6 | 12 | 11.4 s | 4 ms | 42 ms | 202 MB |
+| 3 | 32 | 62 | 11.7 s | 19 ms | 307 ms | 202 MB |
+| 4 | 60 | 102 | 10.8 s | 43 ms | 688 ms | 219 MB |
+| 6 | 80 | 142 | 9.9 s | 35 ms | 546 ms | 245 MB |
+| 7 | 100 | 172 | 8.9 s | 58 ms | 799 ms | 264 MB |
+| 9 | 150 | 242 | 8.9 s | 102 ms | 1010 ms | 309 MB |
+| 13 | 210 | 342 | 11.2 s | 94 ms | 1439 ms | 373 MB |
+| 27 | 422 | 670 | 13.1 s | 373 ms | 5374 ms | 586 MB |
+| 48 | 810 | 1280 | 13.5 s | 787 ms | 13298 ms | 981 MB |
+
+Estimated CPU time of the 307 combinational cells of sky130_fd_sc_hd that load, at one corner, packed in catalogue order: a parse of 11.0 s per batch, and each state and transient at the measured time of a deck of the batch's size (interpolated on log scales; the deck holds 1.73 times the cells' transistors with the held and CDL benches).
+
+| Bound (transistors) | Batches | CPU time | On 8 cores |
+|---:|---:|---:|---:|
+| 6 | 307 | 82 min | 10.3 min |
+| 25 | 240 | 73 min | 9.2 min |
+| 50 | 137 | 84 min | 10.6 min |
+| 75 | 84 | 121 min | 15.1 min |
+| 100 | 58 | 127 min | 15.9 min |
+| 200 | 28 | 234 min | 29.2 min |
+| 400 | 14 | 894 min | 111.8 min |
+
+The bound is 25 transistors (`runner.DEVICE_BOUND`). Larger decks slow every transient, and smaller ones parse the model library more often.
+
+Made by `.venv/bin/python bench/batches.py --jobs 8` on 2026-12-20, ngspice-45.
+
+## Whole libraries at one corner
+
+Two runs of the whole combinational library of a kit at its first corner, each into an empty build folder on a machine of 8 cores with nothing else running, timed with `/usr/bin/time -v`. Peak memory is the largest resident set of one session process, as each session logs it when it ends.
+
+| Run | Wall time | CPU time | Sessions | Peak memory per session | Cells finished | Left out | Per-cell kit medians |
+|---|---:|---:|---:|---:|---:|---|---|
+| `erleak lib --libraries sg13g2_stdcell --cells combinational --corners typ_1p20V_25C --jobs 8` | 43.7 s | 249 s | 24 | 114 to 124 MB | 58 | none | 1.7% to 6.5%, 58 of 58 within 50% |
+| `erleak lib --libraries sky130_fd_sc_hd --cells combinational --corners tt_025C_1v80 --jobs 8` | 11 min 38 s | 74.2 min | 241 | 156 to 206 MB | 307 | 9 cells of two outputs (fa_1, fa_2, fa_4, fah_1, fahcin_1, fahcon_1, ha_1, ha_2, ha_4), which the netlist reader refuses | 1.7% to 429%, median 66.7%, 105 of 307 within 50% |
+
+The SG13G2 corner is written with all 58 cells. The hd corner is not written, because the median over the specification's six cells is 52.4%. The goal for the hd corner, under 5 minutes on 8 cores, is missed: the model library's parse (11 s for each of the 240 batches, about 44 CPU-minutes) and the 9440 capacitance transients take most of the time, as the estimate of "Session deck size" predicts (9.2 minutes). About 100 s of the hd run's wall time went into planning the batches before any session started, because each cell's three-state enable was parsed from the kit's Liberty; that planning takes 7.6 s since the enable is parsed only where a cell's group holds `three_state` (measured after the run with `runner.groups` on the cached build).
+
+Both runs were on 2026-12-20 with ngspice-45.
