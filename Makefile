@@ -1,12 +1,17 @@
 SKY130    := sky130_fd_sc_hd sky130_fd_sc_hdll
 LIBRARIES := $(SKY130) sg13g2_stdcell
-CELLS     := nand3_1 nor3_2 a21oi_1 mux2i_1 einvp_1 inv_8 buf_1 nand2_1
+# The specification's eight cells in every library, and the whole SG13G2 library (its combinational cells,
+# ties and decaps) at one of its corners: what CI builds and signs off within its hour on 2 cores
+SPEC_CELLS := nand3_1 nor3_2 a21oi_1 mux2i_1 einvp_1 inv_8 buf_1 nand2_1
+CELLS     := $(SPEC_CELLS) sg13g2_stdcell:all
 SKY130_CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 tt_100C_1v80 tt_125C_1v80
-CORNERS   := $(SKY130_CORNERS) typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C
-# The peer, OpenSTA, Yosys, the stack model, the state search and the loading bench run on these; each
-# library at its own kit's corners
+SG13G2_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C
+CORNERS   := $(SKY130_CORNERS) slow_1p08V_125C
+# The peer, OpenSTA and Yosys run on every written library; the reports, the stack model, the state search,
+# the loading bench and the baselines on the specification's cells unless CELLS is named on the command line
 CHECKED   := $(LIBRARIES)
 CHECKED_CORNERS := $(CORNERS)
+STUDY_CELLS = $(if $(filter command line,$(origin CELLS)),$(CELLS),$(SPEC_CELLS))
 # The loading bench keeps its own corners and the MIS sweep its own cells and corners (erleak/loading.py,
 # erleak/mis.py): GIVEN passes CELLS or CORNERS on to them only where it is named on the command line
 GIVEN      = $(if $(filter command line,$(origin $(1))),--$(2) $($(1)))
@@ -20,8 +25,9 @@ REPORTS   ?= $(BUILD)/reports
 RUN        = $$(date -u +%Y-%m-%d), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)
 ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
 CHECKED_ARGS = --libraries $(CHECKED) --cells $(CELLS) --corners $(CHECKED_CORNERS) --build $(BUILD)
+STUDY_ARGS = --libraries $(CHECKED) --cells $(STUDY_CELLS) --corners $(CHECKED_CORNERS) --build $(BUILD)
 
-.PHONY: lib check map peer loading mis test setup characterize reports stack search baseline regress no-change clean
+.PHONY: lib check map peer loading mis test setup characterize studied reports stack search baseline regress no-change clean
 
 # Characterise, gate, write and merge. build/lib and build/liberty are cleared first, so that they hold
 # the libraries of this run only, and the summary says how the run ended.
@@ -45,7 +51,7 @@ peer: lib
 # The loading bench of phase 2: every cell drives three inv_1 through R, at tt_025C_1v80 and tt_125C_1v80
 # (SG13G2: typ_1p20V_25C and slow_1p08V_125C)
 loading: setup
-	$(ERLEAK) loading --libraries $(CHECKED) --cells $(CELLS) $(call GIVEN,CORNERS,corners) --build $(BUILD) \
+	$(ERLEAK) loading --libraries $(CHECKED) --cells $(STUDY_CELLS) $(call GIVEN,CORNERS,corners) --build $(BUILD) \
 	    --jobs $(JOBS) --folder $(REPORTS) --run "make loading, $(RUN)"
 
 # Delay of two or three inputs switching together against the single-input delay, swept in skew; by default
@@ -54,10 +60,13 @@ mis: setup
 	$(ERLEAK) mis --libraries $(CHECKED) $(call GIVEN,CELLS,cells) $(call GIVEN,CORNERS,corners) --build $(BUILD) \
 	    --jobs $(JOBS) --folder $(REPORTS) --run "make mis, $(RUN)"
 
-# The regression: baselines from the cached results, a check that nothing moved, and the report of
-# the fixed list of changes
-baseline: characterize
-	$(ERLEAK) baseline --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
+# The regression: baselines of the specification's cells at every corner of each kit, a check that nothing
+# moved, and the report of the fixed list of changes
+BASELINE_ARGS = --libraries $(LIBRARIES) --cells $(STUDY_CELLS) --corners $(SKY130_CORNERS) $(SG13G2_CORNERS) \
+	--build $(BUILD)
+baseline: setup
+	$(ERLEAK) characterize $(BASELINE_ARGS) --jobs $(JOBS)
+	$(ERLEAK) baseline $(BASELINE_ARGS)
 
 no-change: setup
 	$(ERLEAK) regress --libraries $(LIBRARIES) --build $(BUILD) --jobs $(JOBS)
@@ -81,14 +90,17 @@ characterize: setup
 
 # Every report names its run: the command, the date and the simulator. Reports go beside the build
 # ($(BUILD)/reports) unless REPORTS names another folder; REPORTS=reports rewrites the committed ones.
-reports: characterize
-	$(ERLEAK) report $(ARGS) --folder $(REPORTS) --run "make reports, $(RUN)"
+studied: setup
+	$(ERLEAK) characterize $(STUDY_ARGS) --jobs $(JOBS)
 
-stack: characterize
-	$(ERLEAK) stack-model $(CHECKED_ARGS) --folder $(REPORTS) --run "make stack, $(RUN)"
+reports: studied
+	$(ERLEAK) report $(STUDY_ARGS) --folder $(REPORTS) --run "make reports, $(RUN)"
 
-search: characterize
-	$(ERLEAK) search $(CHECKED_ARGS) --folder $(REPORTS) --run "make search, $(RUN)"
+stack: studied
+	$(ERLEAK) stack-model $(STUDY_ARGS) --folder $(REPORTS) --run "make stack, $(RUN)"
+
+search: studied
+	$(ERLEAK) search $(STUDY_ARGS) --folder $(REPORTS) --run "make search, $(RUN)"
 
 test: setup
 	$(PYTHON) -m pytest -q

@@ -72,8 +72,8 @@ def measure(size, folder):
 
 
 def estimate(found):
-    """The CPU time of the whole combinational library at one corner for each bound, from the measured times per
-    state and per transient, interpolated on a log scale in the transistors of the deck."""
+    """(lines, {bound: s}) of the CPU time of the whole combinational library at one corner for each bound, from the
+    measured times per state and per transient, interpolated on a log scale in the transistors of the deck."""
     in_deck = np.log([row[2] for row in found])
     per_state, per_transient = (np.log([row[index] for row in found]) for index in (4, 5))
     parse = float(np.mean([row[3] for row in found]))
@@ -92,6 +92,7 @@ def estimate(found):
         cells.append((runner.device_count(LIBRARY, cell), sum(job[2] == "state" for job in jobs),
                       sum(job[2] == "capacitance" for job in jobs)))
 
+    totals = {}
     lines = [f"Estimated CPU time of the {len(cells)} combinational cells of {LIBRARY} that load, at one corner, "
              f"packed in catalogue order: a parse of {parse:.1f} s per batch, and each state and transient at the "
              "measured time of a deck of the batch's size (interpolated on log scales; the deck holds "
@@ -108,7 +109,8 @@ def estimate(found):
                 held.append(item)
                 size += item[0]
         lines.append(f"| {bound} | {batches} | {total / 60:.0f} min | {total / 60 / 8:.1f} min |")
-    return lines
+        totals[bound] = total
+    return lines, totals
 
 
 def main():
@@ -132,10 +134,17 @@ def main():
     for cells, count, in_deck, loaded, per_state, per_transient, peak in found:
         lines.append(f"| {cells} | {count} | {in_deck} | {loaded:.1f} s | {per_state * 1e3:.0f} ms | "
                      f"{per_transient * 1e3:.0f} ms | {peak:.0f} MB |")
-    lines += ["", *estimate(found), "", f"The bound is {runner.DEVICE_BOUND} transistors (`runner.DEVICE_BOUND`). Larger "
-              "decks slow every transient, and smaller ones parse the model library more often.", "",
+    table, totals = estimate(found)
+    least = min(totals, key=totals.get)
+    chosen = runner.DEVICE_BOUND
+    why = ("the least estimate of this run" if least == chosen else
+           f"{totals[chosen] / totals[least] - 1:.0%} above the least estimate of this run, at {least} transistors; a "
+           "run of a few cells, as CI's, starts one session and one parse per batch, so the larger bound of the two "
+           "is kept")
+    lines += ["", *table, "", f"The bound is {chosen} transistors (`runner.DEVICE_BOUND`), {why}. Larger decks slow "
+              "every transient, and smaller ones parse the model library more often.", "",
               f"Made by `.venv/bin/python bench/batches.py --jobs {args.jobs}` on "
-              f"{datetime.date.today().isoformat()}, ngspice-{ngspice_version()}.", ""]
+              f"{datetime.date.today().isoformat()}, ngspice-{ngspice_version()}.", "", ""]
     text = "\n".join(lines)
     write_section(ROOT / "reports" / "benchmark.md", "## Session deck size", text)
     print(text)

@@ -28,5 +28,5 @@ the model's bins. A cell that fails is left out with its model and size named, a
 A cell whose kit Liberty holds a storage group is refused, and so is a cell that the catalogue refuses
 (``erleak catalogue`` writes the catalogue with every refusal and its reason).
 
-A cell with more than one output (a half adder, say) is refused with a message, because a leakage state
-and its truth table are read from one output.
+A cell with more than one output (a full adder, say) has one state for every input vector, and each output's
+function is read from its own column of the measured truth table.

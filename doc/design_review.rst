@@ -276,11 +276,12 @@ The second review of the plan (S1 to S5) came after the first build. Those whose
    * - S2
      - Adding buf_1 and nand2_1 to the gate's population moves hd ss_n40C_1v44 out of it (median 57.2%
        over 44 states).
-     - The gate's median is taken over the 38 states of the specification's six cells only. An added cell
-       is held to the same 50% on its own median at every shipped corner and left out of that corner's
-       library where it misses, with its row in ``signoff/pending``; no cell is chosen by its error. In the
-       run of ``make lib`` of 2026-12-20 hd ss_n40C_1v44 stays at 44.2% and leaves out buf_1 (278.6%) and nand2_1
-       (140.8%), and that library, left without the mapping cells, stands as ``erleak:yosys:...``.
+     - The gate's median is taken over the 38 states of the specification's six cells only. Every cell, the
+       six included since the whole-library step, is held to the same 50% on its own median at every shipped
+       corner and left out of that corner's library where it misses, with its row in ``signoff/pending``; no
+       cell is chosen by its error. In the run of ``make lib`` of 2026-12-20 hd ss_n40C_1v44 stays at 44.2% and
+       leaves out buf_1 (278.6%) and nand2_1 (140.9%), and nand3_1, a21oi_1 and einvp_1 with them, and that
+       library, left without the mapping cells, stands as ``erleak:yosys:...``.
      - ``configs.cell_problems`` fails ``erleak liberty`` when a left-out cell has no row or a written cell
        is not listed; ``test_library_without_the_needed_cells_needs_its_row`` for the mapping.
    * - S5
@@ -407,10 +408,14 @@ missing, its row in ``signoff/pending`` and the test planned for it.
      - The peer splits each library and corner into circuits bounded by a device count, one process each,
        logs the peak memory and names the cells of a failing circuit. A peer fault runs only the cell and
        corner that it needs, and the whole-library peer has a time budget.
-     - In part. Every peer fault of the three sign-off configurations runs ``make peer`` with the library,
-       ``CELLS`` and ``CORNERS`` that it needs. The split peer is not built and stands as
-       ``erleak:whole_libraries:peer_split``. Its planned test runs the peer on the whole SG13G2 library on
-       two cores, timed with its peak memory, and a failing circuit that names its cells.
+     - Every peer fault of the three sign-off configurations runs ``make peer`` with the library, ``CELLS``
+       and ``CORNERS`` that it needs. The peer packs a library and corner into circuits of at most 1000
+       devices (each cell's device lines times its states), one process each, and logs each process's peak
+       memory: ``test_a_bound_just_past_a_cell_starts_a_new_circuit``,
+       ``test_a_failing_circuit_names_its_cells_and_the_others_are_compared`` and
+       ``test_the_circuits_of_a_library_corner_are_gathered_into_one_outcome``. ``bench/peer.py`` measured
+       the whole SG13G2 library at one corner in 92 to 101 s on 2 cores, no process above 467 MB
+       (``reports/benchmark.md``, "Peer time").
    * - U2
      - With CLK and D low, the storing transient of hd dfxtp_1 at tt_025C_1v80 ends at Q = 0.28 uV, but an
        ``op`` of the same loaded circuit gives Q = 1.8 V (12.66 pW). With ``.nodeset`` cards in the deck it
@@ -432,9 +437,11 @@ missing, its row in ``signoff/pending`` and the test planned for it.
      - A one-state cell is gated on the shipped cell_leakage_power. Other cells without shipped states are
        listed by name, and hd's one figure for two different cells is listed as a finding on the shipped
        library.
-     - Nothing yet. The kit gate of whole libraries is not built and stands as
-       ``erleak:whole_libraries:one_state_gate``. Its planned test runs the gate on SG13G2 decap_8, tiehi
-       and tielo and on hd conb_1 and decap_8.
+     - ``test_one_state_cell_is_gated_on_its_cell_leakage_power`` (SG13G2 decap_8, tiehi and tielo, hd conb_1
+       and decap_8, each just inside and just past 50% of the shipped figure in both directions),
+       ``test_cells_without_a_shipped_figure_are_listed_as_not_compared`` and
+       ``test_hd_tie_and_decap_ship_one_figure``. In ``tests/test_classes.py`` SG13G2 decap_8 reads 802.7 pW
+       in a session at typ_1p20V_25C against the kit's 791.2 pW.
    * - U4
      - The built SG13G2 rows and baselines are keyed by erleak's names (mux2i_1, einvp_1), while ``all``
        from the kit's catalogue names the same cells mux2_1 and einvn_2. The two decks name their sources

@@ -43,6 +43,7 @@ def inside(value, low, high):
 class Subcircuit:
     name: str
     defaults: dict                  # parameter: text, from the .subckt line and its .param lines
+    ports: int = 0
     lines: list = dataclasses.field(default_factory=list)      # (kind, target, parameters) of M, N and X lines
     models: dict = dataclasses.field(default_factory=dict)     # local model cards: name, Bin or None
 
@@ -135,7 +136,7 @@ def _read(found, path, section, stack, depth=0):
         elif head in (".option", ".options") and "scale" in parameters:
             found.scale = netlist.number(parameters["scale"])
         elif head == ".subckt" and len(words) >= 2:
-            stack.append(Subcircuit(words[1], dict(parameters)))
+            stack.append(Subcircuit(words[1], dict(parameters), len(words) - 2))
             found.subcircuits.setdefault(words[1], stack[-1])
         elif head == ".ends":
             if stack:
@@ -243,17 +244,33 @@ def check(library, process, devices):
     """{key: reason} of the devices that the library's model library cannot load at a process corner.
 
     devices maps a key to (model, instance values as the netlist gives them), such as
-    ("sky130_fd_pr__nfet_01v8", {"w": "650000u", "l": "150000u"}).
+    ("sky130_fd_pr__nfet_01v8", {"w": "650000u", "l": "150000u"}), or to (model, values, node count), whose
+    model must then be a subcircuit of that many ports.
     """
     library = kit.library(library)
     found = models(library, process)
     divides = bool({"hs", "spe"} & set(compatibility(library.kit.ngbehavior)))
     problems = {}
-    for key, (model, values) in devices.items():
-        reason = _problem(found, model.lower(), {name.lower(): text for name, text in values.items()}, divides)
+    for key, (model, values, *nodes) in devices.items():
+        reason = _ports(found, model.lower(), nodes[0]) if nodes else None
+        if not reason and nodes != [2]:
+            reason = _problem(found, model.lower(), {name.lower(): text for name, text in values.items()}, divides)
         if reason:
             problems[key] = reason
     return problems
+
+
+def _ports(found, model, nodes):
+    """The reason that a line of this many nodes cannot instantiate a model, or None; a model card takes the
+    four nodes of a transistor."""
+    sub = found.subcircuits.get(model)
+    if sub is None and not _cards(found, NOWHERE, model)[1]:
+        return f"{model} is no subcircuit or model of section {found.section} of {found.path.name}"
+    ports = 4 if sub is None else sub.ports
+    if ports != nodes:
+        return (f"{model} takes {ports} nodes in section {found.section} of {found.path.name}, and the line "
+                f"gives it {nodes}")
+    return None
 
 
 def values(text):
@@ -307,33 +324,24 @@ def floor_width(library, model, length):
 
 # REFUSED CELLS
 
-def _transistor(sub, line):
-    """KitError where a device line is not a transistor of four nodes, such as a hierarchical cell's instance."""
-    words = line.split()
-    positional = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    if positional != 6:
-        raise KitError(f"{sub.name}: {words[0]} is an instance of {words[positional - 1]} with {positional - 2} "
-                       "nodes, not a transistor with four")
-
-
 def refusals(library, cells, process):
     """{cell: reason} of the cells that a session of the process corner could not load, checked before any session.
 
-    A cell is refused where its netlist cannot be read, where a device is not a transistor of four
-    nodes, names a model that the model library does not define or has a size in none of its bins,
-    or where its junction-floor device cannot be sized.
+    A cell is refused where its netlist cannot be read or holds no device, where a device names a model
+    that the model library does not define as a subcircuit of as many ports as the line has nodes, where
+    a transistor has a size in none of its model's bins, or where its junction-floor device cannot be
+    sized. A two-terminal device (sky130's res_generic_po and diode_pw2nd_05v5) is a subcircuit of two
+    ports in the model library, and only its name and ports are checked, since it has no bins.
     """
     library = kit.library(library)
     found = {}
     for cell in cells:
         try:
             sub = netlist.subcircuit(library, cell)
-            for line in sub.text.splitlines()[1:-1]:
-                _transistor(sub, line)
-            devices = {name: (model, given) for name, *_, model, given in netlist.devices(sub)}
+            devices = {name: (model, given, len(nodes)) for name, nodes, model, given in netlist.elements(sub)}
             problems = check(library, process, devices)
             if library.floor and not problems:
-                for model in sorted({model for model, _ in devices.values()}):
+                for model in sorted({device[5] for device in netlist.devices(sub)}):
                     floor_width(library, model, netlist.common_values(library, model)["l"])
         except KitError as error:
             found[cell] = str(error)

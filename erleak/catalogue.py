@@ -153,9 +153,10 @@ def enable(library, cell):
 CLASSES = ("combinational", "tie", "no signal", "sequential", "special")
 CHARACTERISED = ("combinational", "tie", "no signal")
 KEPT_GROUPS = ("cell", "pin", "pg_pin", "bus", "bundle", *STORAGE)
-# pg_type: the primary supply that it must copy
+# pg_type: the primary supply that it must copy. sky130's KAPWR is backup_power at VPWR's voltage, and
+# in the KAPWR clock cells it powers every device, so a copy of the primary supply is a plain supply.
 PLAIN_SUPPLIES = {"primary_power": "primary_power", "nwell": "primary_power", "primary_ground": "primary_ground",
-                  "pwell": "primary_ground"}
+                  "pwell": "primary_ground", "backup_power": "primary_power"}
 PININFO = {"input": "I", "output": "O", "inout": "B"}
 STATEMENT_TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|[{};]', re.S)
 COMMENT = re.compile(r"/\*.*?\*/", re.S)
@@ -286,6 +287,25 @@ def read(library):
 def catalogue(library):
     """Short name: Entry, for every cell of the library's reference Liberty."""
     return read(library).entries
+
+
+def entry(library, cell):
+    """One cell's Entry, read from its own group, so that a session never parses the whole Liberty."""
+    library = kit.library(library)
+    _, path = reference_liberty(library)
+    return _entry_of(library, library.cell_name(library.kit_cell(cell)), path, library.netlist_path(),
+                     library.cdl_path())
+
+
+@functools.cache
+def _entry_of(library, name, path, netlist_path, cdl_path):
+    text = kit.read_text(path)
+    header = CELL_HEADER.search(text)
+    if header is None:
+        raise LibertyError(f"{path} holds no cell group")
+    cell = _parsed(cell_groups(text, [name], path)[name], name, path, text)
+    return _entry(library, name, cell, voltage_map(text[:header.start()], path), netlist._blocks(netlist_path),
+                  netlist._blocks(cdl_path).get(name.lower()), netlist_path)
 
 
 @functools.cache

@@ -112,8 +112,10 @@ def view_ratio(tables):
         if library != HD:
             continue
         vdd = kit.corner(corner).vdd
-        kit_view = table[table.klass.isin(reference.COMPARED)]
-        cdl = table[table.klass == "view"]
+
+        # One-state cells (ties, decaps) are kept out, because this table splits states by the level their inputs set
+        kit_view = table[table.klass.isin(reference.COMPARED) & (table.state != reference.ONE_STATE)]
+        cdl = table[(table.klass == "view") & (table.state != reference.ONE_STATE)]
         both = kit_view.merge(cdl, on=["cell", "state"], suffixes=("", "_cdl"), validate="one_to_one")
         if len(both) != len(kit_view):
             raise ValueError(f"{library} {corner}: {len(kit_view) - len(both)} states have no CDL-view row")
@@ -152,7 +154,7 @@ def flagged(tables):
         six = rows.cell.isin(reference.specification_cells(library))
         records.append({"library": library, "corner": corner, "states": len(rows), "flagged": len(limited),
                         "six_cells": f"{int((six & rows.floor_limited.astype(bool)).sum())} of {int(six.sum())}",
-                        "which": "; ".join(f"{cell} {' '.join(group.state)}" for cell, group in limited.groupby("cell", sort=False))})
+                        "which": "; ".join(" ".join([cell, *group.state]).strip() for cell, group in limited.groupby("cell", sort=False))})
     return pd.DataFrame(records)
 
 

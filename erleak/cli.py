@@ -88,13 +88,23 @@ def check_names(args):
         raise ErleakError(f"--jobs {args.jobs}: at least one session must run")
 
 
-def resolved(args, libraries, names):
+def resolved(args, libraries, asked):
     """{library: the kit short names of the cells asked for}, each named once; all and a class (combinational, tie,
-    no signal) are read from the kit's catalogue, and the specification's names go through the twin table."""
+    no signal) are read from the kit's catalogue, and the specification's names go through the twin table. A name
+    written LIBRARY:NAME (sg13g2_stdcell:all) asks for that library only."""
     netlist, = _load("netlist")
     classes = {"all", "combinational", "tie", "no signal"}
+    qualified = [name.partition(":") for name in asked if ":" in name]
+    for library, _, _ in qualified:
+        kit.library(library)
+    if any(not name for _, _, name in qualified):
+        raise ErleakError(f"--cells {' '.join(asked)}: LIBRARY:NAME needs a name after the colon")
     found = {}
     for library in libraries:
+        names = [name for name in asked if ":" not in name]
+        names += [name for other, _, name in qualified if other == library]
+        if not names:
+            raise ErleakError(f"--cells names no cell of {library}")
         if classes & set(names):
             catalogue, = _load("catalogue")
             cells = catalogue.resolve(library, names)

@@ -9,6 +9,7 @@ from .errors import KitError
 CONFIGS = {"sky130_fd_sc_hd": "signoff/erleak_hd.toml", "sky130_fd_sc_hdll": "signoff/erleak_hdll.toml",
            "sg13g2_stdcell": "signoff/erleak_sg13g2.toml"}
 PENDING = "signoff/pending"
+NOT_BUILT = "not built in CI"
 
 
 def _read(path):
@@ -39,6 +40,8 @@ def cell_problems(decisions, cells, root=Path(".")):
     rows = pending_rows(root / PENDING)
     written = {}
     for library, corner, is_written, gate, dropped, _ in decisions:
+        if corner in not_built(library, root):
+            continue
         left_out = gate.left_out if is_written else {}
         dropped = dropped if is_written else {}
         for cell in kit.cells_of(cells, library):
@@ -88,6 +91,8 @@ def problems(decisions, root=Path(".")):
         libs = listed_libs(root / config).get(corner)
         lib = f"build/lib/{kit.library_name(library, corner)}.lib"
         row = rows.get(f"{name}:liberty:{corner}/present")
+        if row is not None and row.startswith(NOT_BUILT) and not libs:
+            continue
         if libs is None:
             found.append(f"{config} has no corner {corner}")
         elif written and libs != [lib]:
@@ -104,10 +109,21 @@ def problems(decisions, root=Path(".")):
     return found
 
 
+def not_built(library, root=Path(".")):
+    """The corners of a library's configuration that CI does not build: listed without a lib, with a pending row
+    whose reason starts with NOT_BUILT."""
+    rows = pending_rows(root / PENDING)
+    name = Path(CONFIGS[library]).stem
+    return {corner for corner, libs in listed_libs(root / CONFIGS[library]).items()
+            if not libs and rows.get(f"{name}:liberty:{corner}/present", "").startswith(NOT_BUILT)}
+
+
 def uncovered(library, cells, corners, root=Path(".")):
     """(cells, corners) of the project and of a library's configuration that a run leaves out; the written
-    corners are held against the sign-off lists only by a run that leaves out none."""
-    listed = listed_libs(root / CONFIGS[library])
+    corners are held against the sign-off lists only by a run that leaves out none. A corner that CI does not
+    build need not be run."""
+    listed = {corner: libs for corner, libs in listed_libs(root / CONFIGS[library]).items()
+              if corner not in not_built(library, root)}
     found = kit.library(library)
     return ([cell for cell in kit.CELLS if found.kit_cell(cell) not in kit.cells_of(cells, found)],
             [corner for corner in listed if corner not in corners])

@@ -38,8 +38,9 @@ class Bench:
 
     @property
     def driven(self):
-        """Ports that carry a source: every port but the output, which only the held bench drives."""
-        return tuple(port for port in self.sub.ports if port != self.sub.output or self.held)
+        """Ports that carry a source: every port but the outputs; the held bench drives its three-state output too."""
+        held = (self.sub.output,) if self.held else ()
+        return tuple(port for port in self.sub.ports if port not in self.sub.outputs or port in held)
 
     def source(self, port):
         return f"V{self.uid}_{port}"
@@ -60,7 +61,11 @@ class Bench:
 
 
 def benches(library, cells, held=True, views=True):
-    """Every bench of the cells: the cell, a three-state cell with its output held, and the library's other view."""
+    """Every bench of the cells: the cell, a three-state cell with its output held, and the library's other view.
+
+    The other view is built where the cell's devices are all transistors: the kit's CDL gives conb_1's
+    resistors no size and leaves diode_2's diode out, so it has no such view of them.
+    """
     library = kit.library(library)
     found = []
     for cell in cells:
@@ -68,7 +73,7 @@ def benches(library, cells, held=True, views=True):
         found.append(Bench(sub))
         if held and cell in library.enables:
             found.append(Bench(sub, held=True))
-        if views:
+        if views and not netlist.two_terminal(sub):
             found += [Bench(netlist.subcircuit(library, cell, view)) for view in library.views if view != "kit"]
     return found
 

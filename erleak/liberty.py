@@ -7,9 +7,9 @@ import subprocess
 from pathlib import Path
 
 import sympy
-from liberty.parser import parse_liberty
+from liberty.parser import parse_boolean_function, parse_liberty
 
-from . import cache, capacitance, kit, netlist
+from . import cache, capacitance, catalogue, kit, netlist, states
 from .errors import LibertyError
 from .options import option_string
 from .session import ngspice_version
@@ -254,26 +254,76 @@ def liberty_expression(expression):
     return text.replace("~", "!").replace(" ", "")
 
 
+def output_levels(sub, row):
+    """{output: V} of one results row: its v_outputs, or for a one-output cell whose rows lack them (the committed
+    sample's), its v_out."""
+    text = getattr(row, "v_outputs", None)
+    if isinstance(text, str) and text:
+        try:
+            found = states.output_voltages(text)
+        except ValueError as error:
+            raise LibertyError(f"{sub.name} state {row.state}: v_outputs {text!r} cannot be read, {error}") from None
+    else:
+        found = {sub.outputs[0]: row.v_out} if len(sub.outputs) == 1 else {}
+    if sorted(found) != sorted(sub.outputs):
+        raise LibertyError(f"{sub.name} state {row.state}: the measured outputs are {', '.join(found) or 'none'}, "
+                           f"the cell's {', '.join(sub.outputs) or 'none'}")
+    return found
+
+
 def function(sub, table, vdd):
-    """Sum of products of the measured truth table; float states are don't-cares."""
-    symbols = sympy.symbols(" ".join(sub.inputs), seq=True)
-    ones, cares = [], []
+    """({output: sum of products of the measured truth table}, three-state condition); float states are don't-cares,
+    and each output of a cell without inputs is the constant it measures."""
+    symbols = [sympy.Symbol(pin) for pin in sub.inputs]
+    ones, cares = {pin: [] for pin in sub.outputs}, []
     for row in table.itertuples():
         bits = [int(bit) for bit in row.state]
         if row.klass == "float":
             cares.append(bits)
             continue
-        level = logic_level(row.v_out, vdd)
-        if level is None:
-            raise LibertyError(f"{sub.name} state {row.state}: output at {row.v_out:.3g} V is not within "
-                               f"{RAIL_SHARE:.0%} of a rail")
-        if level:
-            ones.append(bits)
-    expression = liberty_expression(sympy.SOPform(symbols, ones, cares))
+        for pin, voltage in output_levels(sub, row).items():
+            level = logic_level(voltage, vdd)
+            if level is None:
+                raise LibertyError(f"{sub.name} state {row.state}: output {pin} at {voltage:.3g} V is not within "
+                                   f"{RAIL_SHARE:.0%} of a rail")
+            if level:
+                ones[pin].append(bits)
+    if sub.inputs:
+        expressions = {pin: liberty_expression(sympy.SOPform(symbols, found, cares)) for pin, found in ones.items()}
+    else:
+        expressions = {pin: "1" if found else "0" for pin, found in ones.items()}
     three_state = None
     if cares:
         three_state = liberty_expression(sympy.SOPform(symbols, cares))
-    return expression, three_state
+    return expressions, three_state
+
+
+def check_kit(sub, table, expressions, entry):
+    """An error where the cell's pins differ from the kit's Liberty, or a measured function from the kit's at a
+    logic state."""
+    for kind, ours, kits in (("inputs", sub.inputs, entry.inputs), ("outputs", sub.outputs, entry.outputs)):
+        if sorted(ours) != sorted(kits):
+            raise LibertyError(f"{sub.name}: the netlist's {kind} are {', '.join(ours) or 'none'}, the kit's Liberty's "
+                               f"{', '.join(kits) or 'none'}")
+    logic = [row.state for row in table.itertuples() if row.klass == "logic"]
+    for pin in entry.pins:
+        if pin.direction != "output":
+            continue
+        try:
+            kits = parse_boolean_function(pin.function)
+        except Exception as error:
+            raise LibertyError(f'{sub.name}: the kit\'s function "{pin.function}" of {pin.name} cannot be read '
+                               f"({str(error).splitlines()[0][:200]})") from None
+        ours = parse_boolean_function(expressions[pin.name])
+        differ = [state for state in logic
+                  if bool(kits.xreplace(levels(sub, state))) != bool(ours.xreplace(levels(sub, state)))]
+        if differ:
+            raise LibertyError(f'{sub.name}: output {pin.name} measures "{expressions[pin.name]}", the kit\'s function '
+                               f'"{pin.function}" differs at states {", ".join(differ[:4])}')
+
+
+def levels(sub, state):
+    return {sympy.Symbol(pin): sympy.true if bit == "1" else sympy.false for pin, bit in zip(sub.inputs, state)}
 
 
 def _capacitance_lines(values, unit):
@@ -281,13 +331,20 @@ def _capacitance_lines(values, unit):
 
 
 def write_cell(sub, table, corner_name, leakage_unit, capacitance, capacitance_unit):
-    """One cell group; table holds the cell's rows of one corner, capacitance the largest per pin (F)."""
+    """One cell group; table holds the cell's rows of one corner, capacitance the largest per pin (F). A cell
+    without inputs (a tie, a decap) has one state, written without a when."""
     corner = kit.corner(corner_name)
     written = table[table.klass.isin(["logic", "float"])]
     if len(written) != 2 ** len(sub.inputs):
         raise LibertyError(f"{sub.name} at {corner_name}: {len(written)} states, {2 ** len(sub.inputs)} expected")
-    expression, three_state = function(sub, written, corner.vdd)
-    pins = sub.inputs + ((sub.output,) if three_state else ())
+    functions, three_state = function(sub, written, corner.vdd)
+    entry = catalogue.entry(sub.library, sub.cell)
+    check_kit(sub, written, functions, entry)
+    if bool(three_state) != bool(entry.three_state):
+        raise LibertyError(f"{sub.name} at {corner_name}: the float states give the three-state condition "
+                           f"{three_state}, the kit's Liberty {entry.three_state or 'none'}")
+    tristated = tuple(pin for pin in sub.outputs if three_state and pin in entry.three_state)
+    pins = sub.inputs + tristated
     missing = [pin for pin in pins if pin not in capacitance]
     if missing:
         raise LibertyError(f"{sub.name} at {corner_name}: no measured capacitance of {', '.join(missing)}")
@@ -296,30 +353,41 @@ def write_cell(sub, table, corner_name, leakage_unit, capacitance, capacitance_u
              f"    area : {netlist.area(sub.library, sub.cell):g};",
              f"    cell_leakage_power : {mean:.6g};"]
     library = sub.library
-    for name, (kind, _) in library.pins.items():
+    copied = {pin: primary for pin, _, primary in sub.copies}
+    for name, (kind, _) in sub.supplies.items():
         bias = library.pin_of(BIASES.get(kind, ""))
         lines += [f'    pg_pin ("{name}") {{', f'      pg_type : "{kind}";']
         lines += [f'      related_bias_pin : "{bias}";'] if bias else []
-        lines += [f'      voltage_name : "{name}";']
+        lines += [f'      voltage_name : "{copied.get(name, name)}";']
         if kind in ("pwell", "nwell"):
             lines += ['      physical_connection : "device_layer";']
         lines += ["    }"]
-    for row in written.itertuples():
-        lines += ["    leakage_power () {", f'      when : "{row.when}";', f"      value : {row.p_total / leakage_unit:.6g};", "    }"]
+    if sub.inputs:
+        for row in written.itertuples():
+            lines += ["    leakage_power () {", f'      when : "{row.when}";', f"      value : {row.p_total / leakage_unit:.6g};",
+                      "    }"]
+    else:
+        lines += ["    leakage_power () {", f"      value : {mean:.6g};", "    }"]
     for pin in sub.inputs:
         lines += [f'    pin ("{pin}") {{', '      direction : "input";']
         lines += _capacitance_lines(capacitance[pin], capacitance_unit)
-        lines += related(library)
-    lines += [f'    pin ("{sub.output}") {{', '      direction : "output";', f'      function : "{expression}";']
-    if three_state:
-        lines += [f'      three_state : "{three_state}";']
-        lines += _capacitance_lines(capacitance[sub.output], capacitance_unit)
-    lines += related(library) + ["  }"]
-    return "\n".join(lines) + "\n"
+        lines += related(sub)
+    for pin in sub.outputs:
+        lines += [f'    pin ("{pin}") {{', '      direction : "output";', f'      function : "{functions[pin]}";']
+        if pin in tristated:
+            lines += [f'      three_state : "{three_state}";']
+            lines += _capacitance_lines(capacitance[pin], capacitance_unit)
+        lines += related(sub)
+    return "\n".join(lines + ["  }"]) + "\n"
 
 
-def related(library):
-    return [f'      related_power_pin : "{library.pin_of("primary_power")}";',
+def related(sub):
+    """A signal pin's supplies: the primary ones, or a copy of the primary power where the cell has one, since
+    the KAPWR cells power every device from KAPWR and the kit's Liberty relates their pins to it."""
+    library = sub.library
+    power = library.pin_of("primary_power")
+    power = next((pin for pin, _, primary in sub.copies if primary == power), power)
+    return [f'      related_power_pin : "{power}";',
             f'      related_ground_pin : "{library.pin_of("primary_ground")}";', "    }"]
 
 

@@ -5,7 +5,7 @@ import functools
 import re
 
 from . import kit
-from .errors import KitError
+from .errors import ErleakError, KitError
 
 KEPT = ("m", "w", "l", "mult", "sa", "sb", "sd")
 
@@ -21,19 +21,35 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
 @dataclasses.dataclass(frozen=True)
 class Subcircuit:
     library: kit.Library
-    cell: str           # erleak's name, such as nand3_1
+    cell: str           # the kit's short name, such as nand3_1
     ports: tuple
     text: str           # .subckt ... .ends, ready for ngspice
-    output: str         # the one output pin, from the CDL's *.PININFO
+    outputs: tuple      # the output pins, from the CDL's *.PININFO or, for a cell that it lacks, the catalogue
     view: str = "kit"
+    copies: tuple = ()  # (pin, pg_type, primary pin) of each further supply that the kit ties to a primary one
 
     @property
     def name(self):
         return self.library.cell_name(self.cell) + ("" if self.view == "kit" else f"__{self.view}")
 
     @property
+    def supplies(self):
+        """Power pin: (pg_type, share of VDD), the library's pins and the cell's copies of them."""
+        found = dict(self.library.pins)
+        found.update({pin: (pg_type, self.library.pins[primary][1]) for pin, pg_type, primary in self.copies})
+        return found
+
+    @property
     def inputs(self):
-        return tuple(port for port in self.ports if port not in self.library.pins and port != self.output)
+        supplies = self.supplies
+        return tuple(port for port in self.ports if port not in supplies and port not in self.outputs)
+
+    @property
+    def output(self):
+        """The one output of a cell that has one."""
+        if len(self.outputs) != 1:
+            raise KitError(f"{self.name} has the outputs {', '.join(self.outputs) or 'none'}, not one")
+        return self.outputs[0]
 
 
 @functools.cache
@@ -67,13 +83,19 @@ def _text(block):
     return [line for _, line in block]
 
 
+def _positional(words):
+    """The words of a device line before its first parameter, or None where a word without = follows one."""
+    count = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    return count if all("=" in word for word in words[count:]) else None
+
+
 def _hd(block, where):
-    """A SPICE cell's lines; every device must be a transistor, an X or M line with four nodes and a model."""
+    """A SPICE cell's lines; every device must be an X or M line with two or four nodes and a model."""
     lines = [(number, line) for number, line in block if line.strip() and not line.startswith("*")]
     for number, line in lines[1:-1]:
         words = line.split()
-        if words[0][0] not in "XxMm" or len(words) < 6 or any("=" in word for word in words[1:6]):
-            raise KitError(f"{where(number)}: {line.strip()!r} is not a transistor with four nodes and a model")
+        if words[0][0] not in "XxMm" or _positional(words) not in (4, 6):
+            raise KitError(f"{where(number)}: {line.strip()!r} is not a device with two or four nodes and a model")
     return [line for _, line in lines]
 
 
@@ -102,6 +124,10 @@ def _cdl(block, where):
                 raise KitError(f"{where(number)}: {error}") from None
         elif head.lower() in (".subckt", ".ends"):
             out.append(stripped)
+        elif head[0] in "RrDd":
+            # The CDL's resistors carry no size and its diodes name bare model cards, so neither converts
+            raise KitError(f"{where(number)}: {stripped!r} is a CDL {'resistor' if head[0] in 'Rr' else 'diode'} "
+                           "line, and erleak converts the CDL's transistor lines only")
         else:
             raise KitError(f"{where(number)}: unexpected line in a CDL cell: {stripped}")
     return out
@@ -130,31 +156,56 @@ def subcircuit(library, cell, view="kit", path=None):
         return f"{path}, line {number}, cell {name}"
 
     lines = _hd(block, where) if path.suffix == ".spice" else _cdl(block, where)
+    if len(lines) < 3:
+        raise KitError(f"{name} holds no device in {path.name}, so it has nothing to measure")
     if view != "kit":
         lines = [f".subckt {name}__{view} {' '.join(lines[0].split()[2:])}", *lines[1:-1], ".ends"]
     check_values(name, lines)
     ports = tuple(lines[0].split()[2:])
-    output = output_pin(library, cell)
-    missing = (set(library.pins) | {output}) - set(ports)
+    outputs = output_pins(library, cell)
+    copies = further_supplies(library, cell)
+    missing = [pin for pin in [*library.pins, *(pin for pin, _, _ in copies), *outputs] if pin not in ports]
     if missing:
         raise KitError(f"{name} has no port {', '.join(sorted(missing))}")
-    return Subcircuit(library, cell, ports, "\n".join(lines) + "\n", output, view)
+    return Subcircuit(library, cell, ports, "\n".join(lines) + "\n", outputs, view, copies)
 
 
-def output_pin(library, cell):
-    """The cell's one output, from the *.PININFO line of the kit's CDL."""
+def output_pins(library, cell):
+    """The cell's outputs, from the *.PININFO line of the kit's CDL, or from the catalogue where the CDL lacks
+    the cell."""
     library = kit.library(library)
     name = library.cell_name(cell)
     block = _blocks(library.cdl_path()).get(name.lower())
     if block is None:
-        raise KitError(f"{name} is not a cell of the kit's {library} CDL")
+        return _entry(library, cell).outputs
     info = [line for line in _text(block) if line.lower().startswith("*.pininfo")]
     if len(info) != 1:
         raise KitError(f"{name} has {len(info)} *.PININFO lines in the kit's CDL, so its pins are not known")
-    outputs = [word.split(":")[0] for word in info[0].split()[1:] if word.upper().endswith(":O")]
-    if len(outputs) != 1:
-        raise KitError(f"{name} has the outputs {', '.join(outputs) or 'none'}; erleak measures cells with one output")
-    return outputs[0]
+    return tuple(word.split(":")[0] for word in info[0].split()[1:] if word.upper().endswith(":O"))
+
+
+def further_supplies(library, cell):
+    """(pin, pg_type, primary pin) of each pg_pin of the kit's Liberty beyond the library's own, each of which
+    the catalogue found to be at its primary supply's voltage (sky130's KAPWR); a cell whose further supply is
+    no such copy cannot be run."""
+    from .catalogue import PLAIN_SUPPLIES
+
+    library = kit.library(library)
+    found = _entry(library, cell)
+    further = {pin: pg_type for pin, pg_type in found.pg_pins.items() if pin not in library.pins}
+    if further and found.klass == "special":
+        raise KitError(f"{found.name} has the further supplies {', '.join(further)}, which erleak cannot set: "
+                       f"{found.refused}")
+    return tuple((pin, pg_type, library.pin_of(PLAIN_SUPPLIES[pg_type])) for pin, pg_type in further.items())
+
+
+def _entry(library, cell):
+    from .catalogue import entry
+
+    try:
+        return entry(library, cell)
+    except ErleakError as error:
+        raise KitError(f"the pins of {library.cell_name(cell)} cannot be read from the kit's Liberty: {error}") from None
 
 
 def check_values(name, lines):
@@ -199,14 +250,25 @@ def number(text):
     return float(match[1]) * scale
 
 
-def devices(sub):
-    """(name, drain, gate, source, bulk, model, values) for every transistor of a subcircuit."""
+def elements(sub):
+    """(name, nodes, model, values) for every device of a subcircuit, transistors and two-terminal devices alike."""
     found = []
     for line in sub.text.splitlines()[1:-1]:
         words = line.split()
-        values = {key.lower(): value for key, value in (word.split("=", 1) for word in words[6:] if "=" in word)}
-        found.append((words[0], *words[1:5], words[5], values))
+        count = _positional(words)
+        values = {key.lower(): value for key, value in (word.split("=", 1) for word in words[count:])}
+        found.append((words[0], tuple(words[1:count - 1]), words[count - 1], values))
     return found
+
+
+def devices(sub):
+    """(name, drain, gate, source, bulk, model, values) for every transistor of a subcircuit."""
+    return [(name, *nodes, model, values) for name, nodes, model, values in elements(sub) if len(nodes) == 4]
+
+
+def two_terminal(sub):
+    """(name, first node, second node, model, values) for every resistor or diode of a subcircuit."""
+    return [(name, *nodes, model, values) for name, nodes, model, values in elements(sub) if len(nodes) == 2]
 
 
 def area(library, cell):

@@ -2,6 +2,7 @@
 
 import dataclasses
 import itertools
+import math
 import re
 from pathlib import Path
 
@@ -26,6 +27,17 @@ HATCHES = ("", "////", "xxxx")
 SPECIFICATION_CELLS = ("nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8")
 FINDING_RATIO = 10.0
 COMPARED = WRITTEN
+
+# A cell with no signal input (a tie, a decap) has one measured state, the empty string with an empty when. The
+# kit ships no leakage_power group for it, so it is gated on its cell_leakage_power, on its own and outside the
+# six cells' median.
+ONE_STATE = ""
+
+# hd prints ten decimals of nW, and its tie and decap figures part only in the sixth significant digit
+# (tt_025C_1v80: conb_1 0.0032400370, decap_8 0.0032400690), so figures within this fraction of each other
+# count as one figure
+REPEATED = 1e-4
+
 SHIPPED_CORNERS = {"sky130_fd_sc_hd": ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_100C_1v80"),
                    "sky130_fd_sc_hdll": ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"),
                    "sg13g2_stdcell": kit.SG13G2.corners}
@@ -33,6 +45,11 @@ TWINS = {"sky130_fd_sc_hd": "sky130_fd_sc_hdll", "sky130_fd_sc_hdll": "sky130_fd
 
 NO_STATES = "not compared, the kit ships no leakage states"
 NO_LIBERTY = "no kit table to compare: the kit ships no Liberty for this corner"
+NOTHING_COMPARED = "not compared, the kit ships no leakage state or cell_leakage_power for any cell of the run"
+
+# Why a cell of a compared corner is not compared
+NO_STATE = "no leakage state"
+NO_FIGURE = "neither a leakage state nor a cell_leakage_power"
 
 STATE_COLUMNS = ["cell", "state", "when", "kit_when", "p_erleak", "p_kit", "error"]
 
@@ -56,6 +73,7 @@ class ShippedCell:
     inputs: tuple
     states: tuple
     outputs: tuple = ()     # SG13G2's whens name the output level too
+    total: float | None = None      # cell_leakage_power in W, None where the cell has none
 
     def where(self, when=None):
         place = f"{self.path}: cell {self.name}"
@@ -75,6 +93,8 @@ class Gate:
     left_out: dict = dataclasses.field(default_factory=dict)   # cells over LIMIT on their own: their median
     shipped_total: dict = dataclasses.field(default_factory=dict)  # cell_leakage_power (W) of a kit with no states
     unshipped: list = dataclasses.field(default_factory=list)      # "cell state" of float states the kit lacks
+    not_compared: dict = dataclasses.field(default_factory=dict)   # cells the kit ships nothing for: why
+    repeated: list = dataclasses.field(default_factory=list)       # {cell: W} of one shipped figure over families
 
     @property
     def passed(self):
@@ -136,6 +156,25 @@ def shipped_groups(library, corner_name, cells):
     return path, header, {cell: parse_cell(cuts[name], name, path) for cell, name in names.items()}
 
 
+def number(value, where, what):
+    """A finite number of the kit's Liberty; anything else is an error that names its place."""
+    try:
+        found = float(value)
+    except (TypeError, ValueError):
+        found = None
+    if found is None or not math.isfinite(found):
+        raise LibertyError(f"{where}: {what} is {value}, not a number")
+    return found
+
+
+def read_total(group, where, unit):
+    """cell_leakage_power in W, or None where the cell has none."""
+    values = group.get_attributes("cell_leakage_power")
+    if len(values) > 1:
+        raise LibertyError(f"{where} has {len(values)} cell_leakage_power attributes")
+    return number(values[0], where, "cell_leakage_power") * unit if values else None
+
+
 def read_cell(group, name, path, unit, output_whens=False):
     where = f"{path}: cell {name}"
     inputs, outputs = (tuple(str(pin.args[0]).strip('"') for pin in group.get_groups("pin")
@@ -147,13 +186,11 @@ def read_cell(group, name, path, unit, output_whens=False):
         if len(whens) != 1 or len(values) != 1:
             raise LibertyError(f"{where}: a leakage_power group has {len(whens)} when and {len(values)} value attributes")
         when = str(whens[0]).strip('"')
-        try:
-            value = float(values[0]) * unit
-        except (TypeError, ValueError):
-            raise LibertyError(f'{where}: when "{when}" has value {values[0]}, not a number') from None
+        value = number(values[0], f'{where}: when "{when}"', "the value") * unit
         states.append(ShippedState(when, parse_when(when, inputs, f'{where}: when "{when}"',
                                                     outputs if output_whens else ()), value))
-    return ShippedCell(name, str(path), inputs, tuple(states), outputs if output_whens else ())
+    return ShippedCell(name, str(path), inputs, tuple(states), outputs if output_whens else (),
+                       read_total(group, where, unit))
 
 
 def shipped_cells(library, corner_name, cells):
@@ -168,17 +205,12 @@ def shipped_cells(library, corner_name, cells):
             for cell, group in groups.items()}
 
 
-def shipped_totals(library, corner_name, cells):
+def shipped_totals(shipped):
     """cell_leakage_power of each shipped cell in W; a cell without the attribute is an error."""
-    path, header, groups = shipped_groups(library, corner_name, cells)
-    unit = liberty.unit_value(header["leakage_power_unit"])
-    found = {}
-    for cell, group in groups.items():
-        values = group.get_attributes("cell_leakage_power")
-        if len(values) != 1:
-            raise LibertyError(f"{path}: cell {kit.library(library).cell_name(cell)} has {len(values)} cell_leakage_power attributes")
-        found[cell] = float(values[0]) * unit
-    return found
+    for cell in shipped.values():
+        if cell.total is None:
+            raise LibertyError(f"{cell.where()} has no cell_leakage_power")
+    return {name: cell.total for name, cell in shipped.items()}
 
 
 # MATCHING STATES
@@ -248,7 +280,30 @@ def compared_rows(table, library=None):
         raise ErleakError(f"the results table holds {', '.join(libraries)}; the gate takes one library at a time")
     if library and libraries != [library]:
         raise ErleakError(f"the results table holds {libraries[0]}, not {library}")
+    bad = rows[~(pd.to_numeric(rows.p_total, errors="coerce").abs() < math.inf)]
+    if len(bad):
+        row = bad.iloc[0]
+        raise ErleakError(f"{row.cell} state {row.state!r}: the measured power {row.p_total} is not a number")
     return libraries[0], rows
+
+
+def one_state_cells(rows, shipped):
+    """The cells measured in one state, after checking each against its rows and against the kit."""
+    found = []
+    for cell, cell_rows in rows.groupby("cell", sort=False):
+        if not (cell_rows.state == ONE_STATE).any():
+            continue
+        if len(cell_rows) != 1:
+            raise ErleakError(f'{cell}: the results table holds its state "" (a cell with no input) and '
+                              f"{len(cell_rows) - 1} more")
+        if cell_rows.when.iloc[0] != ONE_STATE:
+            raise ErleakError(f'{cell}: its one state "" has the when {cell_rows.when.iloc[0]!r}, where a cell with no '
+                              "input has none")
+        if shipped[cell].states:
+            raise LibertyError(f'{shipped[cell].where()} ships {len(shipped[cell].states)} leakage states, but erleak '
+                               f'measured {cell} in one state ""')
+        found.append(cell)
+    return found
 
 
 def error(measured, shipped):
@@ -269,30 +324,73 @@ def compare(rows, shipped, vdd=None):
     return pd.DataFrame(records, columns=STATE_COLUMNS)
 
 
+def compare_totals(rows, shipped):
+    """The one state of each one-state cell against its shipped cell_leakage_power."""
+    records = [{"cell": row.cell, "state": ONE_STATE, "when": ONE_STATE, "kit_when": ONE_STATE, "p_erleak": row.p_total,
+                "p_kit": shipped[row.cell].total, "error": error(row.p_total, shipped[row.cell].total)}
+               for row in rows.itertuples()]
+    return pd.DataFrame(records, columns=STATE_COLUMNS)
+
+
+def same_figure(first, second):
+    return abs(first - second) <= REPEATED * max(abs(first), abs(second))
+
+
+def repeated_figures(totals):
+    """Groups of one shipped figure (neighbours within REPEATED) over cells of more than one family, as {cell: W}."""
+    groups = []
+    for cell, value in sorted(totals.items(), key=lambda item: (item[1], item[0])):
+        if groups and same_figure(groups[-1][-1][1], value):
+            groups[-1].append((cell, value))
+        else:
+            groups.append([(cell, value)])
+    return [dict(group) for group in groups if len({family(cell) for cell, _ in group}) > 1]
+
+
 def gate(table, corner_name, library=None):
-    """The kit gate of one library and corner: the median error over every compared state against LIMIT."""
+    """The kit gate of one library and corner: the median error over the compared states against LIMIT, and
+    each cell's own median against it."""
     library, rows = compared_rows(table, library)
     cells = list(dict.fromkeys(rows.cell))
     empty = pd.DataFrame(columns=STATE_COLUMNS)
     shipped = shipped_cells(library, corner_name, cells)
     if shipped is None:
         return Gate(library, corner_name, "not compared", None, empty, {}, NO_LIBERTY)
-    if not any(cell.states for cell in shipped.values()):
+    single = one_state_cells(rows, shipped)
+    stated = [cell for cell in cells if cell not in single]
+    if stated and not any(shipped[cell].states for cell in stated):
         return Gate(library, corner_name, "not compared", None, empty, {}, NO_STATES,
-                    shipped_total=shipped_totals(library, corner_name, cells))
+                    shipped_total=shipped_totals(shipped))
 
-    states = compare(rows, shipped, kit.corner(corner_name).vdd)
+    # CELLS THE KIT SHIPS NOTHING FOR
+    not_compared = {cell: NO_STATE for cell in stated if not shipped[cell].states}
+    not_compared |= {cell: NO_FIGURE for cell in single if shipped[cell].total is None}
+    rows = rows[~rows.cell.isin(list(not_compared))]
+    single = [cell for cell in single if cell not in not_compared]
+
+    # STATES AND ONE-STATE FIGURES
+    stated_rows = rows[~rows.cell.isin(single)]
+    states = compare(stated_rows, shipped, kit.corner(corner_name).vdd)
+    totals = compare_totals(rows[rows.cell.isin(single)], shipped)
     compared = set(zip(states.cell, states.state))
-    unshipped = [f"{row.cell} {row.state}" for row in rows.itertuples() if (row.cell, row.state) not in compared]
+    unshipped = [f"{row.cell} {row.state}" for row in stated_rows.itertuples() if (row.cell, row.state) not in compared]
+
+    # The corner's median is over the specification's cells, failing those over every compared state, and over
+    # the one-state figures only where no state of a cell with inputs was compared
     population = states[states.cell.isin(specification_cells(library))]
     if population.empty:
-        population = states
+        population = states if not states.empty else totals
+    if population.empty:
+        return Gate(library, corner_name, "not compared", None, empty, {}, NOTHING_COMPARED,
+                    not_compared=not_compared)
+    everything = pd.concat([frame for frame in (states, totals) if not frame.empty], ignore_index=True)
     median = float(population.error.median())
-    medians = {cell: float(errors.median()) for cell, errors in states.groupby("cell", sort=False).error}
+    medians = {cell: float(errors.median()) for cell, errors in everything.groupby("cell", sort=False).error}
     left_out = {cell: value for cell, value in medians.items() if value > LIMIT}
     status, word = ("pass", "within") if median <= LIMIT else ("miss", "above")
-    return Gate(library, corner_name, status, median, states, medians, f"median error {median:.1%} is {word} {LIMIT:.0%}",
-                len(population), left_out, unshipped=unshipped)
+    return Gate(library, corner_name, status, median, everything, medians,
+                f"median error {median:.1%} is {word} {LIMIT:.0%}", len(population), left_out, unshipped=unshipped,
+                not_compared=not_compared, repeated=repeated_figures({cell: shipped[cell].total for cell in single}))
 
 
 # FINDINGS ON THE SHIPPED LIBRARY
@@ -312,13 +410,17 @@ def findings(table, corner_name, library=None):
     if library not in TWINS:
         return []
     shipped = shipped_cells(library, corner_name, cells)
-    twin = shipped_cells(TWINS[library], corner_name, cells)
-    if shipped is None or twin is None:
+    if shipped is None or shipped_cells(TWINS[library], corner_name, []) is None:
         return []
+
+    # The twin library lacks many cells of a whole library, and those have no twin state to compare
+    twin_library = kit.library(TWINS[library])
+    held = set(CELL_HEADER.findall(kit.read_text(twin_library.shipped_liberty_path(corner_name))))
+    twin = shipped_cells(twin_library, corner_name, [cell for cell in cells if twin_library.cell_name(cell) in held])
 
     found = []
     for cell, cell_rows in rows.groupby("cell", sort=False):
-        if not shipped[cell].states or not twin[cell].states:
+        if cell not in twin or not shipped[cell].states or not twin[cell].states:
             continue
         pairs = zip(cell_rows.itertuples(), match_states(shipped[cell], cell_rows), match_states(twin[cell], cell_rows))
         for row, state, twin_state in pairs:
@@ -345,8 +447,8 @@ def percent(value):
     return "" if value is None or pd.isna(value) else f"{value:.1%}"
 
 
-def picowatts(value):
-    return f"{value / 1e-12:.4g}"
+def picowatts(value, digits=4):
+    return f"{value / 1e-12:.{digits}g}"
 
 
 def table_row(cells):
@@ -372,6 +474,10 @@ def markdown(gates, run, found, plots=()):
              f"when holds for its inputs, and the error is |erleak - kit| / kit. A library and corner passes when the "
              f"median error over the states of the specification's six cells is at most {LIMIT:.0%}. Every cell, the six "
              f"included, is held to the same bound on its own median and left out of a written corner where it misses. "
+             f"A cell with no signal input (a tie or a decap) has one state, for which the kit ships no leakage_power "
+             f"group, so that state is compared with the cell's cell_leakage_power. It is held to the same bound on its "
+             f"own and takes no part in the six cells' median. A cell for which the shipped file holds nothing to compare "
+             f"is listed by name as not compared and never counts as a pass. "
              f"The figures come from run {run}. {shown}", "",
              table_row(["Library", "Corner", "Status", "States", "Median", *cells]),
              separator("<<<>>" + ">" * len(cells))]
@@ -394,6 +500,14 @@ def markdown(gates, run, found, plots=()):
                           f"{result.library} at {result.corner}: the float states {', '.join(result.unshipped)} are not "
                           "compared, because the kit ships no leakage state with the driver off."]
     for result in gates:
+        if result.not_compared:
+            parts = [f"{why} for {', '.join(cell for cell, found in result.not_compared.items() if found == why)}"
+                     for why in dict.fromkeys(result.not_compared.values())]
+            subject = "these cells are not compared and count" if len(result.not_compared) > 1 else \
+                "this cell is not compared and counts"
+            lines += ["", f"{result.library} at {result.corner}: the shipped file holds {', and '.join(parts)}, so "
+                          f"{subject} as no pass."]
+    for result in gates:
         if result.reason == NO_STATES:
             zeros = [cell for cell, value in result.shipped_total.items() if value == 0]
             lines += ["", f"Finding on the shipped library: {result.library} at {result.corner} has no leakage_power "
@@ -409,6 +523,13 @@ def markdown(gates, run, found, plots=()):
                   separator("<<<<>>>")]
         lines += [table_row([item.library, item.corner, item.cell, item.when, picowatts(item.p_shipped),
                              picowatts(item.p_twin), picowatts(item.p_erleak)]) for item in found]
+    repeated = [(result, group) for result in gates for group in result.repeated]
+    if repeated:
+        lines += ["", f"Finding on the shipped library: the same cell_leakage_power, to 1 part in {1 / REPEATED:.0f}, is "
+                      "shipped for one-state cells of different families:", "",
+                  table_row(["Library", "Corner", "Cells", "cell_leakage_power (pW)"]), separator("<<<>")]
+        lines += [table_row([result.library, result.corner, ", ".join(group),
+                             ", ".join(picowatts(value, 8) for value in group.values())]) for result, group in repeated]
     return "\n".join(lines) + "\n"
 
 

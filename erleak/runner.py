@@ -90,12 +90,13 @@ RAMPS = f"ramps {capacitance.START:g} {capacitance.RAMP:g} {capacitance.HOLD:g} 
 
 
 def bias(bench):
-    """(the share of VDD at each power pin,) of a cell bench's library, which the sessions apply by alter and
-    the deck text does not hold; empty for a single device, whose every terminal is a source of its own."""
+    """(the share of VDD at each power pin,) of a cell bench, its copies of the primary supply included, which
+    the sessions apply by alter and the deck text does not hold; empty for a single device, whose every terminal
+    is a source of its own."""
     if isinstance(bench, deck.Device):
         return ()
     owner = bench.driver if isinstance(bench, loading.LoadingBench) else bench.sub
-    return (sorted((pin, share) for pin, (_, share) in kit.library(owner.library).pins.items()),)
+    return (sorted((pin, share) for pin, (_, share) in owner.supplies.items()),)
 
 
 def _keys(benches, corners, options, models, ngspice, kinds=ALL_KINDS):
@@ -164,7 +165,7 @@ class Batch:
 # Transistors in one session deck. ngspice's op slows with the size of the whole circuit (on hd at
 # tt_025C_1v80 one op of nand3_1 took 14 ms in a deck of 5 cells and 45 s in one of 305), so the cells
 # of a library are run in batches; bench/batches.py measured the bound.
-DEVICE_BOUND = 25
+DEVICE_BOUND = 50
 
 
 def device_count(library, cell):

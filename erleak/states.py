@@ -10,7 +10,7 @@ from .options import KCL_RELATIVE, NEGATIVE_POWER_LIMIT, SPICE_ABSTOL, merged
 WRITTEN = ("logic", "float")     # the classes written to Liberty; held and view rows are diagnostics
 
 COLUMNS = ["library", "cell", "bench", "state", "when", "klass", "p_total", "p_vpwr", "p_vpb", "p_inputs",
-           "p_output", "i_vgnd", "i_vnb", "v_out", "convergence", "p_floor", "floor_limited"]
+           "p_output", "i_vgnd", "i_vnb", "v_out", "v_outputs", "convergence", "p_floor", "floor_limited"]
 
 
 def state_pins(bench):
@@ -19,6 +19,7 @@ def state_pins(bench):
 
 
 def states(bench):
+    """Every level of the state pins; a cell without an input (a tie, a decap) has the one state ""."""
     pins = state_pins(bench)
     found = ["".join(bits) for bits in itertools.product("01", repeat=len(pins))]
     enable = bench.sub.library.enables.get(bench.sub.cell)
@@ -38,15 +39,20 @@ def klass(bench, state):
     return "logic"
 
 
+def shown(state):
+    """A state as messages name it, the one state of a cell without inputs as ""."""
+    return state or '""'
+
+
 def when(inputs, state):
-    """Liberty's when string, every input named."""
+    """Liberty's when string, every input named; empty for a cell without an input."""
     return "&".join(pin if bit == "1" else "!" + pin for pin, bit in zip(inputs, state))
 
 
 def levels(bench, state, vdd):
     """Voltage of every source of the bench in a state."""
     values = {port: 0.0 for port in bench.driven}
-    values.update({port: share * vdd for port, (_, share) in bench.sub.library.pins.items()})
+    values.update({port: share * vdd for port, (_, share) in bench.sub.supplies.items()})
     values.update({pin: vdd if bit == "1" else 0.0 for pin, bit in zip(state_pins(bench), state)})
     return values
 
@@ -67,10 +73,10 @@ def measure(session, bench, state, vdd, corner_name):
     try:
         lines, convergence = session.op()
         if convergence == "fallback":
-            raise RejectedState(bench.label, state, corner_name,
+            raise RejectedState(bench.label, shown(state), corner_name,
                                 "ngspice fell back to a transient operating point after Newton, gmin and source stepping failed")
         if convergence == "failed":
-            raise RejectedState(bench.label, state, corner_name, "no operating point: " + " | ".join(lines[-3:]))
+            raise RejectedState(bench.label, shown(state), corner_name, "no operating point: " + " | ".join(lines[-3:]))
         raw = session.vectors(bench.owns)
     finally:
         session.clear()
@@ -82,7 +88,7 @@ def evaluate(bench, state, corner_name, raw, convergence="newton", floors=None, 
     """The results row of one state, or RejectedState under the plan's rules; floors adds the floor flag, and
     options are the run's simulator options, whose abstol sets the KCL floor."""
     def reject(reason):
-        raise RejectedState(bench.label, state, corner_name, reason)
+        raise RejectedState(bench.label, shown(state), corner_name, reason)
 
     def read(name):
         value = raw.get(name.lower())
@@ -99,21 +105,23 @@ def evaluate(bench, state, corner_name, raw, convergence="newton", floors=None, 
     power_pin, nwell, ground, pwell = map(library.pin_of, ("primary_power", "nwell", "primary_ground", "pwell"))
     vdd = voltage[power_pin]
     inputs = bench.sub.inputs
-    output = bench.sub.output
 
     limit = library.kit.input_current_limit
     for pin in inputs if limit is not None else ():
         if abs(current[pin]) > limit:
             reject(f"input {pin} carries {current[pin]:.3g} A, above {limit:g} A, so the solution has not settled")
     total = sum(power.values())
+    abstol = merged(options).get("abstol", SPICE_ABSTOL)
+    largest = max(abs(value) for value in current.values())
     if total < -NEGATIVE_POWER_LIMIT * vdd:
-        reject(f"leakage power is negative ({total:.3g} W)")
+        # sky130's decaps carry no gate current and hold every junction at zero bias, so they read this
+        below = f"; every source current is below abstol ({largest:.3g} A), so no leakage is resolved" \
+            if largest < abstol else ""
+        reject(f"leakage power is negative ({total:.3g} W){below}")
 
     # A converged op leaves each node's residual within abstol, so the floor counts every net that a
     # device of the cell touches, its ports and its inner nodes alike
-    abstol = merged(options).get("abstol", SPICE_ABSTOL)
-    nodes = len({node for device in netlist.devices(bench.sub) for node in device[1:5]})
-    largest = max(abs(value) for value in current.values())
+    nodes = len({node for _, found, _, _ in netlist.elements(bench.sub) for node in found})
     residual = sum(current.values())
     if abs(residual) > KCL_RELATIVE * largest + abstol * nodes:
         reject(f"source currents sum to {residual:.3g} A, above {KCL_RELATIVE:g} of {largest:.3g} A plus "
@@ -127,11 +135,31 @@ def evaluate(bench, state, corner_name, raw, convergence="newton", floors=None, 
             reject(f"no {error.args[0]} for the junction floor")
         limited = floor.limited(total, p_floor)
 
+    # A copy of the primary supply (KAPWR) delivers part of the primary supply's power
+    primary = power[power_pin] + sum(power[pin] for pin, _, copied in bench.sub.copies if copied == power_pin)
+    outputs = {pin: read(bench.node(pin)) for pin in bench.sub.outputs}
     return {
         "library": bench.sub.library, "cell": bench.sub.cell, "bench": bench.uid, "state": state,
         "when": when(inputs, state[:len(inputs)]), "klass": klass(bench, state),
-        "p_total": total, "p_vpwr": power[power_pin], "p_vpb": power[nwell] if nwell else 0.0,
-        "p_inputs": sum(power[pin] for pin in inputs), "p_output": power.get(output, 0.0) if bench.held else 0.0,
-        "i_vgnd": current[ground], "i_vnb": current[pwell] if pwell else 0.0, "v_out": read(bench.node(output)),
+        "p_total": total, "p_vpwr": primary, "p_vpb": power[nwell] if nwell else 0.0,
+        "p_inputs": sum(power[pin] for pin in inputs), "p_output": power.get(bench.sub.output, 0.0) if bench.held else 0.0,
+        "i_vgnd": current[ground], "i_vnb": current[pwell] if pwell else 0.0,
+        "v_out": next(iter(outputs.values()), math.nan), "v_outputs": output_text(outputs),
         "convergence": convergence, "p_floor": p_floor, "floor_limited": limited,
     }
+
+
+def output_text(outputs):
+    """The voltage of every output as the results table holds it: COUT=1.8;SUM=0."""
+    return ";".join(f"{pin}={value:.7g}" for pin, value in outputs.items())
+
+
+def output_voltages(text):
+    """{output: V} from a v_outputs entry; an entry that cannot be read is a ValueError."""
+    found = {}
+    for part in text.split(";") if text else ():
+        pin, equals, value = part.partition("=")
+        if not equals or not pin or pin in found:
+            raise ValueError(f"{part!r} is not one output's voltage")
+        found[pin] = float(value)
+    return found

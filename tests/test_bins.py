@@ -125,9 +125,56 @@ def test_cell_with_an_unknown_model_or_an_instance_of_a_cell_is_refused(tmp_path
     [reason] = bins.refusals(HD, ["nand3_1"], "tt").values()
     assert reason.startswith("sky130_fd_sc_hd__nand3_1: sky130_fd_pr__nfet_nokit is no subcircuit or model")
     monkeypatch.delenv("ERLEAK_NETLIST_HD")
-    assert bins.refusals(HD, ["macro_sparecell"], "tt") == {"macro_sparecell": (
-        "sky130_fd_sc_hd__macro_sparecell: Xsky130_fd_sc_hd__nand2_2_1 is an instance of sky130_fd_sc_hd__nand2_2 "
-        "with 7 nodes, not a transistor with four")}
+    [reason] = bins.refusals(HD, ["macro_sparecell"], "tt").values()
+    assert reason.endswith("cell sky130_fd_sc_hd__macro_sparecell: 'Xsky130_fd_sc_hd__nand2_2_1 LO LO VGND VNB VPB VPWR "
+                           "sky130_fd_sc_hd__nor2_2_1/B sky130_fd_sc_hd__nand2_2' is not a device with two or four nodes "
+                           "and a model")
+
+
+# TWO-TERMINAL DEVICES
+
+RESISTOR = "sky130_fd_pr__res_generic_po"
+
+
+def test_two_terminal_models_are_subcircuits_of_two_ports_and_have_no_bins():
+    assert bins.models(HD, "tt").subcircuits[RESISTOR].ports == 2
+    assert bins.models(HD, "tt").subcircuits["sky130_fd_pr__diode_pw2nd_05v5"].ports == 2
+    assert bins.models(HD, "tt").subcircuits[NFET].ports == 4
+    assert bins.check(HD, "tt", {"XR0": (RESISTOR, {"w": "480000u", "l": "45000u"}, 2)}) == {}
+    assert bins.refusals(HD, ["conb_1", "diode_2", "decap_8", "fa_1"], "tt") == {}
+
+
+@pytest.mark.parametrize("device, reason", [
+    ((RESISTOR, {"w": "1", "l": "1"}, 4), f"{RESISTOR} takes 2 nodes in section tt of sky130.lib.spice, and the line gives it 4"),
+    ((NFET, {"w": "1", "l": "0.15"}, 2), f"{NFET} takes 4 nodes in section tt of sky130.lib.spice, and the line gives it 2"),
+    (("sky130_fd_pr__res_nokit", {"w": "1", "l": "1"}, 2), "sky130_fd_pr__res_nokit is no subcircuit or model of section tt"),
+    ((NFET, {"w": "0.3", "l": "0.15"}, 4), f"{NFET} at w=0.3 um l=0.15 um is in no bin"),
+])
+def test_a_device_whose_nodes_or_model_the_library_does_not_take_is_refused(device, reason):
+    assert reason in bins.check(HD, "tt", {"X0": device})["X0"]
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    (RESISTOR, "sky130_fd_pr__res_generic_nokit", "sky130_fd_pr__res_generic_nokit is no subcircuit or model"),
+    ("XR0 VGND LO", "XR0 VGND LO VPWR VGND", f"{RESISTOR} takes 2 nodes in section tt of sky130.lib.spice, and the "
+                                             "line gives it 4 (devices XR0)"),
+])
+def test_a_conb_1_with_a_wrong_resistor_line_is_refused(tmp_path, monkeypatch, old, new, reason):
+    text = netlist.subcircuit(HD, "conb_1").text
+    (tmp_path / "hd.spice").write_text(text.replace(old, new, 1))
+    monkeypatch.setenv("ERLEAK_NETLIST_HD", str(tmp_path / "hd.spice"))
+    [found] = bins.refusals(HD, ["conb_1"], "tt").values()
+    assert found.startswith("sky130_fd_sc_hd__conb_1: ") and reason in found
+
+
+def test_a_cell_without_a_device_is_refused_with_its_reason():
+    assert bins.refusals(SG, ["fill_1", "tiehi"], "tt") == {
+        "fill_1": "sg13g2_fill_1 holds no device in sg13g2_stdcell.spice, so it has nothing to measure"}
+
+
+def test_sg13g2_antenna_diodes_are_not_in_the_mos_sections():
+    [reason] = bins.refusals(SG, ["antennanp"], "tt").values()
+    assert "dantenna is no subcircuit or model of section mos_tt of cornerMOSlv.lib (devices XD1)" in reason
 
 
 # A MODEL LIBRARY OF THE TEST

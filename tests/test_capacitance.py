@@ -84,3 +84,20 @@ def test_the_transient_steps_at_most_a_tenth_of_a_ramp(nand):
 def test_the_cache_key_of_a_ramp_carries_every_ramp_time_and_the_step():
     assert runner.RAMPS.split() == ["ramps"] + [f"{value:g}" for value in (capacitance.START, capacitance.RAMP,
                                                                             capacitance.HOLD, capacitance.STEP)]
+
+
+def test_pins_measured_in_every_class():
+    fa = deck.Bench(netlist.subcircuit("sky130_fd_sc_hd", "fa_1"))
+    assert capacitance.measured_pins(fa) == ("A", "B", "CIN")
+    assert capacitance.side_states(fa, "CIN") == ["00x", "01x", "10x", "11x"]
+    for library, cell in (("sky130_fd_sc_hd", "conb_1"), ("sg13g2_stdcell", "decap_8")):
+        assert capacitance.measured_pins(deck.Bench(netlist.subcircuit(library, cell))) == ()
+    kapwr = deck.Bench(netlist.subcircuit("sky130_fd_sc_hd", "lpflow_clkinvkapwr_2"))
+    assert capacitance.measured_pins(kapwr) == ("A",) and capacitance.side_states(kapwr, "A") == ["x"]
+
+
+@pytest.mark.parametrize("library, cell", [("sky130_fd_sc_hd", "ebufn_2"), ("sg13g2_stdcell", "einvn_4")])
+def test_a_three_state_output_is_measured_with_te_b_high(library, cell):
+    held = deck.Bench(netlist.subcircuit(library, cell), held=True)
+    assert capacitance.measured_pins(held) == ("Z",)
+    assert capacitance.side_states(held, "Z") == ["01x", "11x"]

@@ -107,19 +107,33 @@ def test_storage_cells_are_sequential_and_refused(library, short, group):
     ("lpflow_isobufsrc_1", "marked is_isolation_cell"),
     ("lpflow_lsbuf_lh_isowell_4", "marked is_level_shifter"),
     ("probe_p_8", "a probe cell (cell_footprint sky130_fd_sc_hd__probe)"),
-    # The kit's tt_025C_1v80 Liberty gives KAPWR pg_type backup_power, not primary_power
-    ("lpflow_clkinvkapwr_2", "KAPWR is backup_power"),
-    ("lpflow_isobufsrckapwr_16", "marked is_isolation_cell; KAPWR is backup_power"),
+    ("lpflow_isobufsrckapwr_16", "marked is_isolation_cell"),
 ])
 def test_special_cells_are_refused_with_their_reason(short, reason):
     found = entry(HD, short)
     assert (found.klass, found.refused) == ("special", reason)
 
 
+@pytest.mark.parametrize("short, klass", [("lpflow_clkinvkapwr_2", "combinational"), ("lpflow_clkbufkapwr_16", "combinational"),
+                                          ("lpflow_decapkapwr_3", "no signal")])
+def test_kapwr_is_a_copy_of_vpwr_and_no_reason_to_refuse(short, klass):
+    # The kit's tt_025C_1v80 Liberty gives KAPWR pg_type backup_power, in its voltage_map at VPWR's 1.8 V
+    found = entry(HD, short)
+    assert (found.klass, found.refused) == (klass, None)
+    assert found.pg_pins["KAPWR"] == "backup_power" and found.pg_pins["VPWR"] == "primary_power"
+
+
 def test_kapwr_cells_keep_their_pins():
     found = entry(HD, "lpflow_clkinvkapwr_2")
     assert (found.inputs, found.outputs) == (("A",), ("Y",))
-    assert found.pg_pins["KAPWR"] == "backup_power" and found.pg_pins["VPWR"] == "primary_power"
+
+
+def test_one_entry_is_the_entry_of_the_whole_catalogue():
+    for library, short in ((HD, "lpflow_clkinvkapwr_2"), (HD, "fa_1"), (SG, "tiehi"), (HD, "dfxtp_1")):
+        assert catalogue.entry(library, short) == entry(library, short)
+    assert catalogue.entry(SG, "einvp_1") == entry(SG, "einvn_2")
+    with pytest.raises(LibertyError, match="has no cell sky130_fd_sc_hd__tapvpwrvgnd_1"):
+        catalogue.entry(HD, "tapvpwrvgnd_1")
 
 
 @pytest.mark.parametrize("library, short, reason", [
@@ -139,11 +153,11 @@ def counts(library):
             len(found["wide"]), found["wide_states"], len(found["multi_output"]), len(found["three_state"]))
 
 
-# The fourth design review counted hd 326 combinational and 33 physical or special: it took the ten
-# clkbufkapwr and clkinvkapwr cells as combinational, whose KAPWR the kit's Liberty gives as backup_power
+# KAPWR, a copy of VPWR, makes the ten clkbufkapwr and clkinvkapwr cells combinational and the five decapkapwr
+# cells no-signal ones, as the fourth design review counted them
 @pytest.mark.parametrize("library, classes, refused, states, wide, wide_states, multi_output, three_state", [
-    (HD, {"combinational": 316, "tie": 2, "no signal": 7, "sequential": 69, "special": 34},
-     {"combinational": 0, "tie": 1, "no signal": 0, "sequential": 69, "special": 34}, 4448, 66, 2240, 9, 13),
+    (HD, {"combinational": 326, "tie": 2, "no signal": 12, "sequential": 69, "special": 19},
+     {"combinational": 0, "tie": 1, "no signal": 0, "sequential": 69, "special": 19}, 4468, 66, 2240, 9, 13),
     (HDLL, {"combinational": 266, "tie": 1, "no signal": 9, "sequential": 37, "special": 11},
      {"combinational": 9, "tie": 0, "no signal": 0, "sequential": 37, "special": 11}, 2788, 19, 640, 0, 12),
     (SG, {"combinational": 58, "tie": 2, "no signal": 8, "sequential": 16, "special": 0},
@@ -170,11 +184,11 @@ def test_all_is_every_characterised_cell_in_the_liberty_order():
     assert len(every) == 63 and every[:2] == ["a21o_1", "a21o_2"]
     assert {"tiehi", "decap_8", "antennanp"} <= set(every)
     assert not {"dfrbpq_1", "fill_1", "sighold"} & set(every)
-    assert len(catalogue.resolve(HD, ["all"])) == 324
+    assert len(catalogue.resolve(HD, ["all"])) == 339
 
 
 def test_combinational_is_the_class():
-    assert len(catalogue.resolve(HD, ["combinational"])) == 316
+    assert len(catalogue.resolve(HD, ["combinational"])) == 326
     assert "conb_1" not in catalogue.resolve(HD, ["combinational"])
 
 
@@ -201,9 +215,9 @@ def test_unknown_names_fail_naming_the_library(library, names, message):
 
 
 def test_a_refused_cell_named_fails_with_its_reason():
-    with pytest.raises(catalogue.RefusedCell, match=r"^erleak cannot characterise sky130_fd_sc_hd__lpflow_clkinvkapwr_2 "
-                                                    r"\(special\), KAPWR is backup_power$"):
-        catalogue.resolve(HD, ["nand3_1", "lpflow_clkinvkapwr_2"])
+    with pytest.raises(catalogue.RefusedCell, match=r"^erleak cannot characterise sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 "
+                                                    r"\(special\), marked is_isolation_cell$"):
+        catalogue.resolve(HD, ["nand3_1", "lpflow_isobufsrckapwr_16"])
     with pytest.raises(catalogue.RefusedCell, match="sequential cells"):
         catalogue.resolve(HD, ["sequential"])
 
@@ -257,6 +271,18 @@ NOKIT_LIBERTY = """library (nokit__tt_025C_1v80) {
     pg_pin ("VSS") { pg_type : "primary_ground"; voltage_name : "VSS"; }
     pin ("A") { direction : "input"; } pin ("Y") { direction : "output"; function : "!A"; }
   }
+  cell ("nokit__inv_12") {
+    pg_pin ("VDD") { pg_type : "primary_power"; voltage_name : "VDD"; }
+    pg_pin ("VDDL") { pg_type : "backup_power"; voltage_name : "VDDL"; }
+    pg_pin ("VSS") { pg_type : "primary_ground"; voltage_name : "VSS"; }
+    pin ("A") { direction : "input"; } pin ("Y") { direction : "output"; function : "!A"; }
+  }
+  cell ("nokit__inv_16") {
+    pg_pin ("VDD") { pg_type : "primary_power"; voltage_name : "VDD"; }
+    pg_pin ("VDDH") { pg_type : "backup_power"; voltage_name : "VDDH"; }
+    pg_pin ("VSS") { pg_type : "primary_ground"; voltage_name : "VSS"; }
+    pin ("A") { direction : "input"; } pin ("Y") { direction : "output"; function : "!A"; }
+  }
   cell ("nokit__fill_1") { }
   cell ("nokit__or2_1") { pin ("A") { direction : input; } pin ("B") { direction : input; }
                           pin ("X") { direction : output; function : "A|B"; } }
@@ -283,6 +309,12 @@ X0 Y A VDDH VDD pfet w=1 l=1
 .ends
 .subckt nokit__inv_8 A Y VDD VSS
 X0 Y A VDD VDD pfet w=1 l=1
+.ends
+.subckt nokit__inv_12 A Y VDD VDDL VSS
+X0 Y A VDDL VDD pfet w=1 l=1
+.ends
+.subckt nokit__inv_16 A Y VDD VDDH VSS
+X0 Y A VDDH VDD pfet w=1 l=1
 .ends
 .subckt nokit__fill_1 VDD VSS
 .ends
@@ -326,11 +358,13 @@ def test_pins_are_held_against_the_netlist_and_the_pininfo(tmp_path, monkeypatch
         "inv_2": None,
         "inv_4": "VDDH at 1.81 V, VDD at 1.8 V",
         "inv_8": "VDD's voltage VDDX is not in the voltage_map",
+        "inv_12": None,
+        "inv_16": "VDDH at 1.81 V, VDD at 1.8 V",
         "fill_1": "no device in the netlist",
         "or2_1": "not in the netlist nokit.spice",
     }
     assert {short: entry.klass for short, entry in found.entries.items() if entry.klass != "combinational"} == \
-        {"inv_4": "special", "inv_8": "special", "fill_1": "no signal"}
+        {"inv_4": "special", "inv_8": "special", "inv_16": "special", "fill_1": "no signal"}
     assert found.netlist_only == ("nokit__tap_1",)
     assert found.entries["inv_1"].pins == (catalogue.Pin("A", "input", None, None), catalogue.Pin("Y", "output", "!A", None))
     assert found.entries["inv_2"].pg_pins == {"VDD": "primary_power", "VDDL": "primary_power", "VSS": "primary_ground"}
@@ -338,7 +372,7 @@ def test_pins_are_held_against_the_netlist_and_the_pininfo(tmp_path, monkeypatch
 
 def test_resolve_in_a_made_up_kit(tmp_path, monkeypatch):
     library = made_up_kit(tmp_path, monkeypatch)
-    assert catalogue.resolve(library, ["all"]) == ["inv_1", "inv_2"]
+    assert catalogue.resolve(library, ["all"]) == ["inv_1", "inv_2", "inv_12"]
     assert catalogue.resolve(library, ["nand3_1", "inv_1"]) == ["inv_1"]
     with pytest.raises(catalogue.RefusedCell, match=r"nokit__nand2_1 \(combinational\), the pins B are not ports"):
         catalogue.resolve(library, ["nand2_1"])
@@ -392,16 +426,16 @@ def test_the_catalogue_command_prints_and_writes_the_report(tmp_path, capsys):
     assert cli.main(["catalogue", "--libraries", SG, HD, "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0].startswith(f"catalogue {SG}: 84 cells in sg13g2_stdcell_typ_1p20V_25C.lib (typ_1p20V_25C), read in ")
-    assert "  sequential 16, 16 refused" in printed and "  combinational 316, 0 refused" in printed
+    assert "  sequential 16, 16 refused" in printed and "  combinational 326, 0 refused" in printed
     text = (tmp_path / "catalogue.md").read_text()
     assert "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, of the corner " \
            "typ_1p20V_25C" in text
     tables = markdown_tables(text)
     assert tables[0][2:] == [[SG, "typ_1p20V_25C", "84", "58", "16", "10", "450", "2 (96 states)", "0", "6"],
-                             [HD, "tt_025C_1v80", "428", "316", "69", "43", "4448", "66 (2240 states)", "9", "13"]]
+                             [HD, "tt_025C_1v80", "428", "326", "69", "33", "4468", "66 (2240 states)", "9", "13"]]
     assert ["tie", "2", "0", "tiehi, tielo"] in tables[1]
     assert ["sighold", "no signal", "SH is an inout pin, which erleak neither sets nor measures"] in tables[2]
-    assert ["lpflow_clkinvkapwr_2", "special", "KAPWR is backup_power"] in tables[4]
+    assert ["lpflow_isobufsrckapwr_16", "special", "marked is_isolation_cell"] in tables[4]
 
 
 def test_the_catalogue_command_fails_cleanly_on_an_unknown_library(tmp_path, capsys):

@@ -406,3 +406,27 @@ def test_version_names_the_revision_and_ngspice(capsys):
         cli.main(["--version"])
     assert raised.value.code == 0
     assert capsys.readouterr().out == f"erleak {described}, ngspice {session.ngspice_version()}\n"
+
+
+# CELLS OF ONE LIBRARY
+
+def test_a_qualified_name_asks_for_its_library_only(monkeypatch):
+    from argparse import Namespace
+
+    monkeypatch.setattr(cli, "_load", lambda *names: [__import__(f"erleak.{name}", fromlist=["x"]) for name in names])
+    libraries = [runner.kit.library(name) for name in runner.kit.LIBRARIES]
+    found = cli.resolved(Namespace(command="lib"), libraries, ["nand3_1", "mux2i_1", "sg13g2_stdcell:nand2_1",
+                                                               "sky130_fd_sc_hd:nor3_2"])
+    assert found == {libraries[0]: ["nand3_1", "mux2i_1", "nor3_2"], libraries[1]: ["nand3_1", "mux2i_1"],
+                     libraries[2]: ["nand3_1", "mux2_1", "nand2_1"]}
+
+
+@pytest.mark.parametrize("names, message", [
+    (["nokit:nand3_1"], "unknown library 'nokit'"),
+    (["sg13g2_stdcell:"], "LIBRARY:NAME needs a name after the colon"),
+    (["sg13g2_stdcell:nand3_1"], f"--cells names no cell of {HD}"),
+])
+def test_a_qualified_name_that_cannot_be_read_fails(tmp_path, capsys, names, message):
+    assert cli.main(["characterize", "--libraries", HD, "sg13g2_stdcell", "--cells", *names, "--corners", TT,
+                     "typ_1p20V_25C", "--build", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err

@@ -147,3 +147,30 @@ def test_cell_left_out_by_the_run_needs_its_row(cell_root):
         file.write(f"erleak_hd:liberty:sky130_fd_sc_hd__nand3_1/{SS}/present  no operating point\n")
     assert configs.cell_problems([decided(HD, SS, True, CellGate(0.44, "within", {"buf_1": 2.786}), dropped), HOT],
                                  CELLS, cell_root) == []
+
+
+# CORNERS THAT CI DOES NOT BUILD
+
+@pytest.fixture
+def sg_root(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/erleak_sg13g2.toml").write_text(
+        '[[corner]]\nname = "typ_1p20V_25C"\n\n[[corner]]\nname = "slow_1p08V_125C"\n'
+        'lib = ["build/lib/erleak_sg13g2_stdcell__slow_1p08V_125C.lib"]\n\n[[corner]]\nname = "fast_1p32V_m40C"\n')
+    (tmp_path / "signoff/pending").write_text(
+        "erleak_sg13g2:liberty:typ_1p20V_25C/present  not built in CI; built outside it\n"
+        "erleak_sg13g2:liberty:fast_1p32V_m40C/present  kit gate missed: median 52.4%\n")
+    return tmp_path
+
+
+def test_a_corner_not_built_in_ci_need_not_run_and_may_be_written(sg_root):
+    sg = "sg13g2_stdcell"
+    assert configs.not_built(sg, sg_root) == {"typ_1p20V_25C"}
+    cells, corners = configs.uncovered(sg, ["nand3_1", "nor3_2", "a21oi_1", "mux2_1", "einvn_2", "inv_8", "buf_1",
+                                            "nand2_1"], ["slow_1p08V_125C"], sg_root)
+    assert cells == [] and corners == ["fast_1p32V_m40C"]
+    assert configs.problems([(sg, "typ_1p20V_25C", True, PASS), (sg, "typ_1p20V_25C", False, MISS)], sg_root) == []
+
+    # A corner left out by the gate is no corner that CI does not build
+    assert configs.problems([(sg, "fast_1p32V_m40C", True, PASS)], sg_root) == [
+        "fast_1p32V_m40C of sg13g2_stdcell is written, but signoff/erleak_sg13g2.toml lists no lib for it"]

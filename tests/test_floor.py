@@ -99,3 +99,19 @@ def test_flagged_inv_8_state_against_a_hand_calculation(cold):
     assert row.floor_limited
     assert row.p_floor == pytest.approx(hand, rel=1e-6)
     assert row.p_total == pytest.approx(hand, rel=0.02)
+
+
+def test_two_terminal_devices_carry_no_zero_area_floor():
+    # conb_1's two resistors have no junction, so its state has no floor and is never flagged
+    bench = bench_of("conb_1")
+    raw = raw_at(bench, {"HI": VDD, "VPWR": VDD, "VPB": VDD})
+    floors = floor.Floors(25.0, {NFET: 1e-14, PFET: 2e-14})
+    assert floor.junctions(bench, raw) == [] and floor.state_floor(bench, raw, floors, VDD) == 0.0
+
+
+def test_kapwr_devices_count_their_junctions_against_kapwr():
+    # With A low, Y is at KAPWR: the two nfets' junctions at Y are reverse biased, the pfets' sit at zero bias
+    bench = bench_of("lpflow_clkinvkapwr_2")
+    raw = raw_at(bench, {"Y": VDD, "KAPWR": VDD, "VPWR": VDD, "VPB": VDD})
+    floors = floor.Floors(25.0, {NFET: 1e-14, PFET: 2e-14})
+    assert floor.state_floor(bench, raw, floors, VDD) == pytest.approx(2 * 1e-14 * VDD, rel=1e-9)

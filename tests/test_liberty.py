@@ -1,4 +1,5 @@
 import contextlib
+import dataclasses
 import datetime
 import io
 import re
@@ -12,7 +13,7 @@ import pytest
 from conftest import LIBRARIES
 from liberty.parser import parse_liberty
 
-from erleak import cache, kit, liberty, netlist, options, reference, runner, session
+from erleak import cache, catalogue, kit, liberty, netlist, options, reference, runner, session, states
 from erleak.errors import LibertyError
 
 CELLS = ["nand3_1", "inv_8"]
@@ -131,13 +132,13 @@ def table_of(states, outputs, klass=None):
 def test_function_from_the_truth_table():
     sub = netlist.subcircuit("sky130_fd_sc_hd", "nand3_1")
     states = [f"{index:03b}" for index in range(8)]
-    assert liberty.function(sub, table_of(states, [1.8] * 7 + [0.0]), 1.8) == ("!A|!B|!C", None)
+    assert liberty.function(sub, table_of(states, [1.8] * 7 + [0.0]), 1.8) == ({"Y": "!A|!B|!C"}, None)
 
 
 def test_three_state_from_the_float_states():
     sub = netlist.subcircuit("sky130_fd_sc_hd", "einvp_1")
     table = table_of(["00", "01", "10", "11"], [1.2, 1.8, 0.4, 0.0], ["float", "logic", "float", "logic"])
-    assert liberty.function(sub, table, 1.8) == ("!A", "!TE")
+    assert liberty.function(sub, table, 1.8) == ({"Z": "!A"}, "!TE")
 
 
 def test_output_off_the_rails_is_an_error():
@@ -269,3 +270,123 @@ def test_capacitance_is_the_larger_of_rise_and_fall(rise, fall):
     assert float(pin["rise_capacitance"]) == pytest.approx(rise / 1e-12)
     assert float(pin["fall_capacitance"]) == pytest.approx(fall / 1e-12)
     assert float(pin["capacitance"]) == pytest.approx(max(rise, fall) / 1e-12)
+
+
+# EVERY CLASS OF CELL
+
+def rows_of(library, cell, chosen, voltages, values=None, klass=None):
+    """Results rows of a cell, one per state, with v_outputs written as the results table holds them."""
+    return pd.DataFrame({"library": library, "cell": cell, "state": chosen,
+                         "when": [states.when(netlist.subcircuit(library, cell).inputs, state) for state in chosen],
+                         "klass": klass or ["logic"] * len(chosen), "p_total": values or [1e-12] * len(chosen),
+                         "v_out": [next(iter(found.values()), float("nan")) for found in voltages],
+                         "v_outputs": [";".join(f"{pin}={value:g}" for pin, value in found.items()) for found in voltages]})
+
+
+def capacitances_of(cell, pins):
+    return pd.DataFrame([{"cell": cell, "pin": pin, "side": "x", "rise_capacitance": 1e-15, "fall_capacitance": 1e-15}
+                         for pin in pins], columns=["cell", "pin", "side", "rise_capacitance", "fall_capacitance"])
+
+
+def cell_group(library, cell, table, pins=()):
+    facts = liberty.header_facts(library, kit.library(library).kit.corners[0])
+    text = liberty.cell_text(library, cell, kit.library(library).kit.corners[0], table, capacitances_of(cell, pins), facts)
+    return parsed_quietly(f'library ("x") {{\n{text}}}\n').get_groups("cell")[0], text
+
+
+def full_adder(flipped=None):
+    """fa_1's eight states as the kit's functions give them; flipped names a state whose SUM is written wrong."""
+    voltages = []
+    for index in range(8):
+        bits = [int(bit) for bit in format(index, "03b")]
+        total = sum(bits)
+        level = total % 2 if index != flipped else 1 - total % 2
+        voltages.append({"COUT": 1.8 * (total >= 2), "SUM": 1.8 * level})
+    return rows_of(kit.LIBRARIES[0], "fa_1", [format(index, "03b") for index in range(8)], voltages)
+
+
+def test_fa_1_writes_both_functions_from_the_truth_table():
+    group, _ = cell_group(kit.LIBRARIES[0], "fa_1", full_adder(), ["A", "B", "CIN"])
+    pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+    assert list(pins) == ["A", "B", "CIN", "COUT", "SUM"]
+    assert str(pins["COUT"]["function"]).strip('"') == "(A&B)|(A&CIN)|(B&CIN)"
+    assert str(pins["SUM"]["function"]).strip('"') == "(A&B&CIN)|(A&!B&!CIN)|(B&!A&!CIN)|(CIN&!A&!B)"
+    assert len(group.get_groups("leakage_power")) == 8
+
+
+def test_a_measured_function_that_is_not_the_kit_s_is_an_error():
+    with pytest.raises(LibertyError, match='fa_1: output SUM measures ".*", the kit\'s function ".*" differs at states 101'):
+        cell_group(kit.LIBRARIES[0], "fa_1", full_adder(flipped=5), ["A", "B", "CIN"])
+
+
+def test_a_multi_output_row_without_its_voltages_is_an_error():
+    table = full_adder()
+    table["v_outputs"] = table.v_outputs.str.replace(";SUM=0", "", regex=False)
+    with pytest.raises(LibertyError, match="fa_1 state 000: the measured outputs are COUT, the cell's COUT, SUM"):
+        cell_group(kit.LIBRARIES[0], "fa_1", table, ["A", "B", "CIN"])
+    with pytest.raises(LibertyError, match="fa_1 state 000: the measured outputs are none"):
+        cell_group(kit.LIBRARIES[0], "fa_1", table.drop(columns="v_outputs"), ["A", "B", "CIN"])
+
+
+@pytest.mark.parametrize("library, cell, voltages, functions", [
+    (kit.LIBRARIES[0], "conb_1", {"HI": 1.8, "LO": 0.0}, {"HI": "1", "LO": "0"}),
+    ("sg13g2_stdcell", "tiehi", {"L_HI": 1.2}, {"L_HI": "1"}),
+    ("sg13g2_stdcell", "tielo", {"L_LO": 1.0e-8}, {"L_LO": "0"}),
+])
+def test_a_tie_is_one_state_without_a_when_and_constant_outputs(library, cell, voltages, functions):
+    group, text = cell_group(library, cell, rows_of(library, cell, [""], [voltages], [5.8e-11]))
+    [power] = group.get_groups("leakage_power")
+    assert power.get("when") is None and "when" not in text
+    assert float(power["value"]) == float(group["cell_leakage_power"]) > 0
+    pins = {str(pin.args[0]).strip('"'): str(pin["function"]).strip('"') for pin in group.get_groups("pin")}
+    assert pins == functions
+
+
+def test_a_tie_measured_at_the_wrong_rail_is_an_error():
+    with pytest.raises(LibertyError, match='conb_1: output HI measures "0", the kit\'s function "1" differs'):
+        cell_group(kit.LIBRARIES[0], "conb_1", rows_of(kit.LIBRARIES[0], "conb_1", [""], [{"HI": 0.0, "LO": 0.0}]))
+
+
+@pytest.mark.parametrize("library", ["sg13g2_stdcell", kit.LIBRARIES[0]])
+def test_a_decap_has_its_power_pins_alone(library):
+    group, _ = cell_group(library, "decap_8", rows_of(library, "decap_8", [""], [{}], [8.0e-10]))
+    assert group.get_groups("pin") == []
+    assert sorted(str(pin.args[0]).strip('"') for pin in group.get_groups("pg_pin")) == sorted(kit.library(library).pins)
+    [power] = group.get_groups("leakage_power")
+    assert power.get("when") is None
+
+
+def test_two_states_of_a_cell_without_inputs_are_an_error():
+    with pytest.raises(LibertyError, match="2 states, 1 expected"):
+        cell_group("sg13g2_stdcell", "decap_8", rows_of("sg13g2_stdcell", "decap_8", ["", ""], [{}, {}]))
+
+
+def test_kapwr_is_a_backup_supply_at_vpwr_and_the_signal_pins_relate_to_it():
+    library = kit.LIBRARIES[0]
+    group, _ = cell_group(library, "lpflow_clkinvkapwr_2",
+                          rows_of(library, "lpflow_clkinvkapwr_2", ["0", "1"], [{"Y": 1.8}, {"Y": 0.0}]), ["A"])
+    supplies = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pg_pin")}
+    assert sorted(supplies) == ["KAPWR", "VGND", "VNB", "VPB", "VPWR"]
+    assert str(supplies["KAPWR"]["pg_type"]).strip('"') == "backup_power"
+    assert str(supplies["KAPWR"]["voltage_name"]).strip('"') == "VPWR"
+    for pin in group.get_groups("pin"):
+        assert str(pin["related_power_pin"]).strip('"') == "KAPWR"
+
+
+def test_ebufn_2_writes_z_three_state_from_te_b():
+    library = kit.LIBRARIES[0]
+    table = rows_of(library, "ebufn_2", ["00", "01", "10", "11"], [{"Z": 0.0}, {"Z": 0.43}, {"Z": 1.8}, {"Z": 1.48}],
+                    klass=["logic", "float", "logic", "float"])
+    group, _ = cell_group(library, "ebufn_2", table, ["A", "TE_B", "Z"])
+    pin = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}["Z"]
+    assert (str(pin["function"]).strip('"'), str(pin["three_state"]).strip('"')) == ("A", "TE_B")
+    with pytest.raises(LibertyError, match="no measured capacitance of Z"):
+        cell_group(library, "ebufn_2", table, ["A", "TE_B"])
+
+
+def test_a_kit_function_that_cannot_be_read_is_an_error(monkeypatch):
+    found = catalogue.entry(kit.LIBRARIES[0], "inv_8")
+    garbled = catalogue.Pin("Y", "output", "(!A", None)
+    monkeypatch.setattr(catalogue, "entry", lambda library, cell: dataclasses.replace(found, pins=(found.pins[0], garbled)))
+    with pytest.raises(LibertyError, match=r'inv_8: the kit\'s function "\(!A" of Y cannot be read'):
+        cell_group(kit.LIBRARIES[0], "inv_8", rows_of(kit.LIBRARIES[0], "inv_8", ["0", "1"], [{"Y": 1.8}, {"Y": 0.0}]), ["A"])

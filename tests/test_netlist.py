@@ -49,7 +49,75 @@ def test_garbled_cdl_device_is_an_error():
 def test_ports_inputs_and_output():
     sub = netlist.subcircuit("sky130_fd_sc_hd", "nand3_1")
     assert sub.inputs == ("A", "B", "C")
-    assert sub.output == "Y"
+    assert sub.outputs == ("Y",) and sub.output == "Y"
+
+
+@pytest.mark.parametrize("library, cell, inputs, outputs", [
+    ("sky130_fd_sc_hd", "fa_1", ("A", "B", "CIN"), ("COUT", "SUM")),
+    ("sky130_fd_sc_hd", "conb_1", (), ("HI", "LO")),
+    ("sky130_fd_sc_hd", "decap_8", (), ()),
+    ("sky130_fd_sc_hd", "diode_2", ("DIODE",), ()),
+    ("sg13g2_stdcell", "tiehi", (), ("L_HI",)),
+    ("sg13g2_stdcell", "decap_8", (), ()),
+])
+def test_outputs_of_every_class_come_from_the_pininfo(library, cell, inputs, outputs):
+    sub = netlist.subcircuit(library, cell)
+    assert (sub.inputs, sub.outputs) == (inputs, outputs)
+
+
+@pytest.mark.parametrize("cell", ["fa_1", "decap_8"])
+def test_the_one_output_of_a_cell_without_one_is_an_error(cell):
+    with pytest.raises(KitError, match=f"sky130_fd_sc_hd__{cell} has the outputs .*, not one"):
+        netlist.subcircuit("sky130_fd_sc_hd", cell).output
+
+
+def test_outputs_come_from_the_catalogue_where_the_cdl_lacks_the_cell(tmp_path, monkeypatch):
+    library = kit.library("sky130_fd_sc_hd")
+    (tmp_path / "empty.cdl").write_text("* no cell\n")
+    monkeypatch.setattr(type(library), "cdl_path", lambda self: tmp_path / "empty.cdl")
+    assert netlist.subcircuit(library, "fa_1").outputs == ("COUT", "SUM")
+
+
+@pytest.mark.parametrize("cell", ["lpflow_clkinvkapwr_2", "lpflow_decapkapwr_3"])
+def test_kapwr_is_a_supply_at_vpwr_and_no_input(cell):
+    sub = netlist.subcircuit("sky130_fd_sc_hd", cell)
+    assert sub.copies == (("KAPWR", "backup_power", "VPWR"),)
+    assert sub.supplies["KAPWR"] == ("backup_power", 1.0) and "KAPWR" not in sub.inputs
+
+
+def test_a_further_supply_that_is_no_copy_is_an_error():
+    with pytest.raises(KitError, match="lpflow_lsbuf_lh_isowell_4 has the further supplies LOWLVPWR, which erleak cannot "
+                                       "set: marked is_level_shifter"):
+        netlist.subcircuit("sky130_fd_sc_hd", "lpflow_lsbuf_lh_isowell_4")
+
+
+# TWO-TERMINAL DEVICES AND CELLS WITHOUT ONE
+
+def test_resistors_and_diodes_are_read_as_two_terminal_devices():
+    conb = netlist.subcircuit("sky130_fd_sc_hd", "conb_1")
+    assert conb.text.splitlines()[1] == "XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u"
+    assert netlist.two_terminal(conb) == [
+        ("XR0", "VGND", "LO", "sky130_fd_pr__res_generic_po", {"w": "480000u", "l": "45000u"}),
+        ("XR1", "HI", "VPWR", "sky130_fd_pr__res_generic_po", {"w": "480000u", "l": "45000u"})]
+    assert netlist.devices(conb) == []
+    diode = netlist.subcircuit("sky130_fd_sc_hd", "diode_2")
+    assert [device[3] for device in netlist.two_terminal(diode)] == ["sky130_fd_pr__diode_pw2nd_05v5"]
+    fa = netlist.subcircuit("sky130_fd_sc_hd", "fa_1")
+    assert len(netlist.devices(fa)) == len(netlist.elements(fa)) == 28 and netlist.two_terminal(fa) == []
+
+
+@pytest.mark.parametrize("library, cell", [("sky130_fd_sc_hd", "tapvpwrvgnd_1"), ("sky130_fd_sc_hd", "fill_1"),
+                                           ("sg13g2_stdcell", "fill_1")])
+def test_a_cell_without_a_device_is_an_error(library, cell):
+    with pytest.raises(KitError, match=f"{cell} holds no device in .*, so it has nothing to measure"):
+        netlist.subcircuit(library, cell)
+
+
+@pytest.mark.parametrize("cell, kind", [("conb_1", "resistor"), ("diode_2", "diode")])
+def test_the_cdl_resistors_and_diodes_are_named_and_not_converted(cell, kind):
+    with pytest.raises(KitError, match=f"cell sky130_fd_sc_hdll__{cell}: '.*' is a CDL {kind} line, and erleak "
+                                       "converts the CDL's transistor lines only"):
+        netlist.subcircuit("sky130_fd_sc_hdll", cell)
 
 
 def test_area_from_lef():
@@ -100,11 +168,13 @@ def test_another_netlist_reads_as_the_kit_does(tmp_path):
 
 @pytest.mark.parametrize("library, suffix, number, old, new, words", [
     ("sky130_fd_sc_hd", "spice", 3, "X1 a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
-     "X1 a_109_47# B", "'X1 a_109_47# B' is not a transistor with four nodes and a model"),
+     "X1 a_109_47# B", "'X1 a_109_47# B' is not a device with two or four nodes and a model"),
     ("sky130_fd_sc_hd", "spice", 3, "X1 a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
-     "this is no device", "'this is no device' is not a transistor with four nodes and a model"),
+     "this is no device", "'this is no device' is not a device with two or four nodes and a model"),
     ("sky130_fd_sc_hd", "spice", 3, "X1 a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
-     "X1 a_109_47# B a_193_47# w=650000u VNB sky130_fd_pr__nfet_01v8", "is not a transistor"),
+     "X1 a_109_47# B a_193_47# w=650000u VNB sky130_fd_pr__nfet_01v8", "is not a device"),
+    ("sky130_fd_sc_hd", "spice", 3, "X1 a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
+     "X1 a_109_47# B a_193_47# sky130_fd_pr__nfet_01v8 w=650000u l=150000u", "is not a device with two or four nodes"),
     # The CDL's continuation lines count as lines of the file: MMN1 stands on line 11 of the cell, 12 of the file
     ("sky130_fd_sc_hdll", "cdl", 11, "MMN1 sndA B sndB VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265",
      "MMN1 sndA B", "unreadable CDL device line: MMN1 sndA B sb=0.265"),
@@ -120,3 +190,18 @@ def test_cut_or_garbled_device_line_names_file_line_and_cell(tmp_path, library, 
         netlist.subcircuit(library, "nand3_1", path=path)
     assert str(raised.value).startswith(f"{path}, line {number + 1}, cell {library}__nand3_1: ")
     assert words in str(raised.value)
+
+
+@pytest.mark.parametrize("new, words", [
+    ("XR0 VGND sky130_fd_pr__res_generic_po w=480000u l=45000u", "is not a device with two or four nodes and a model"),
+    ("XR0 VGND LO w=480000u sky130_fd_pr__res_generic_po l=45000u", "is not a device with two or four nodes and a model"),
+    ("RR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u", "is not a device with two or four nodes and a model"),
+    ("XR0 VGND LO sky130_fd_pr__res_generic_po w=48O000u l=45000u", "w=48O000u is not a number"),
+])
+def test_a_garbled_two_terminal_line_is_an_error(tmp_path, new, words):
+    lines = cell_block("sky130_fd_sc_hd", "conb_1")
+    assert lines[1] == "XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u"
+    path = tmp_path / "cut.spice"
+    path.write_text("\n".join([lines[0], new, *lines[2:]]) + "\n")
+    with pytest.raises(KitError, match=words):
+        netlist.subcircuit("sky130_fd_sc_hd", "conb_1", path=path)

@@ -214,6 +214,38 @@ def test_netlist_and_vectors_of_a_library_written_with_three_cells(tmp_path):
     assert [len(every_state(cell)) for cell in THREE] == [2, 8, 8]
 
 
+def test_netlist_of_cells_with_several_outputs_none_or_no_input():
+    cells = ["fa_1", "conb_1", "decap_8", "ebufn_2", "lpflow_clkinvkapwr_2"]
+    text = opensta.verilog(HD, cells)
+    assert text.splitlines()[4:-1] == [
+        "  sky130_fd_sc_hd__fa_1 fa_1 (.A(fa_1_A), .B(fa_1_B), .CIN(fa_1_CIN), .COUT(fa_1_COUT), .SUM(fa_1_SUM));",
+        "  sky130_fd_sc_hd__conb_1 conb_1 (.HI(conb_1_HI), .LO(conb_1_LO));",
+        "  sky130_fd_sc_hd__decap_8 decap_8 ();",
+        "  sky130_fd_sc_hd__ebufn_2 ebufn_2 (.A(ebufn_2_A), .TE_B(ebufn_2_TE_B), .Z(ebufn_2_Z));",
+        "  sky130_fd_sc_hd__lpflow_clkinvkapwr_2 lpflow_clkinvkapwr_2 (.A(lpflow_clkinvkapwr_2_A), "
+        ".Y(lpflow_clkinvkapwr_2_Y));"]
+    _, inputs, outputs, _ = module(text.replace("  sky130_fd_sc_hd__decap_8 decap_8 ();\n", ""))
+    assert outputs == ["fa_1_COUT", "fa_1_SUM", "conb_1_HI", "conb_1_LO", "ebufn_2_Z", "lpflow_clkinvkapwr_2_Y"]
+    assert "lpflow_clkinvkapwr_2_KAPWR" not in inputs
+
+
+def test_netlist_of_cells_without_inputs_or_without_signal_pins():
+    assert opensta.verilog("sg13g2_stdcell", ["tiehi", "decap_8"]).splitlines()[1:] == [
+        "module written_cells (tiehi_L_HI);", "  output tiehi_L_HI;", "  sg13g2_tiehi tiehi (.L_HI(tiehi_L_HI));",
+        "  sg13g2_decap_8 decap_8 ();", "endmodule"]
+    assert opensta.verilog("sg13g2_stdcell", ["decap_8"]).splitlines()[1:] == [
+        "module written_cells ();", "  sg13g2_decap_8 decap_8 ();", "endmodule"]
+
+
+def test_a_one_state_cell_has_its_state_in_every_vector():
+    chosen = opensta.vectors(HD, ["conb_1", "fa_1", "decap_8"])
+    assert list(chosen) == list(range(8))
+    assert {states["conb_1"] for states in chosen.values()} == {states["decap_8"] for states in chosen.values()} == {""}
+    assert [chosen[vector]["fa_1"] for vector in range(8)] == [format(k, "03b") for k in range(8)]
+    assert opensta.vectors(HD, ["decap_8"]) == {0: {"decap_8": ""}}
+    assert opensta.vector_lines(HD, ["conb_1", "inv_8"], {0: {"conb_1": "", "inv_8": "1"}}) == "0 inv_8_A=1\n"
+
+
 @pytest.mark.parametrize("names, message", [
     (["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nocell_1"], "holds sky130_fd_sc_hd__nocell_1, which cannot be instantiated"),
     (["sky130_fd_sc_hd__inv_8", "sg13g2_inv_8"], "holds sg13g2_inv_8, which cannot be instantiated"),
@@ -422,3 +454,9 @@ def test_check_catches_the_a21oi_when_swap(hot, tmp_path):
     assert missed == {rows.idxmax(), rows.idxmin()}
     assert not any(item.instance == "inv_8" for item in opensta.misses(agreements))
     assert any(f"instance a21oi_1 state {rows.idxmax()}" in problem for problem in problems)
+
+
+def test_a_state_measured_at_zero_agrees_only_with_zero():
+    assert Agreement(HD, HOT, 0, "conb_1", "", 0.0, 0.0).error == 0.0
+    assert Agreement(HD, HOT, 0, "conb_1", "", 1e-30, 0.0).error == float("inf")
+    assert opensta.misses([Agreement(HD, HOT, 0, "conb_1", "", 1e-30, 0.0)])

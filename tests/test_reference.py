@@ -1,3 +1,5 @@
+import itertools
+
 import numpy as np
 import pandas as pd
 import pytest
@@ -6,8 +8,9 @@ from conftest import markdown_tables
 from erleak import kit, reference, states
 from erleak.errors import ErleakError, KitError, LibertyError
 
-HD, HDLL = kit.LIBRARIES[:2]
+HD, HDLL, SG = kit.LIBRARIES
 TT = "tt_025C_1v80"
+TYP = "typ_1p20V_25C"
 NAND3 = ("A", "B", "C")
 
 # hdll nand3_1 states near what erleak measures at tt_025C_1v80, in W
@@ -39,15 +42,16 @@ def measured(library, cell, inputs, values, klass="logic"):
     return pd.DataFrame(rows, columns=states.COLUMNS)
 
 
-def small_kit(tmp_path, monkeypatch, groups):
-    """A kit whose hd tt_025C_1v80 Liberty holds nand3_1 alone, with the given (when, W) leakage_power groups."""
+def small_kit(tmp_path, monkeypatch, groups, cells=""):
+    """A kit whose hd tt_025C_1v80 Liberty holds nand3_1, with the given (when, W) leakage_power groups, and the
+    cell groups of cells after it; a value given as text is written as it stands."""
     folder = tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
     folder.mkdir(parents=True)
-    powers = "".join(f'    leakage_power () {{\n      value : {value / 1e-9:.6g};\n      when : "{when}";\n    }}\n'
-                     for when, value in groups)
+    powers = "".join(f'    leakage_power () {{\n      value : {value if isinstance(value, str) else f"{value / 1e-9:.6g}"};\n'
+                     f'      when : "{when}";\n    }}\n' for when, value in groups)
     pins = "".join(f'    pin ("{pin}") {{\n      direction : "input";\n    }}\n' for pin in NAND3)
     output = '    pin ("Y") {\n      direction : "output";\n      function : "(!A) | (!B) | (!C)";\n    }\n'
-    text = SMALL_HEADER + '  cell ("sky130_fd_sc_hd__nand3_1") {\n' + powers + pins + output + "  }\n}\n"
+    text = SMALL_HEADER + '  cell ("sky130_fd_sc_hd__nand3_1") {\n' + powers + pins + output + "  }\n" + cells + "}\n"
     path = folder / f"sky130_fd_sc_hd__{TT}.lib"
     path.write_text(text)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
@@ -205,6 +209,192 @@ def test_cell_missing_from_the_shipped_file_is_an_error(tmp_path, monkeypatch):
     with pytest.raises(LibertyError, match="has no cell sky130_fd_sc_hd__inv_8") as error:
         reference.gate(table, TT)
     assert str(path) in str(error.value)
+
+
+# ONE-STATE CELLS
+
+# cell_leakage_power of the kit's Liberty in W, the only figure that it ships for these cells
+ONE_STATE_FIGURES = [(SG, TYP, "decap_8", 791.198e-12), (SG, TYP, "tiehi", 58.0661e-12), (SG, TYP, "tielo", 57.848e-12),
+                     (HD, TT, "conb_1", 0.0032400370e-9), (HD, TT, "decap_8", 0.0032400690e-9)]
+
+
+def one_state(library, values):
+    """A results table of one-state cells (state "" and when ""), one row each, in the order of values."""
+    return pd.concat([measured(library, cell, (), {"": value}) for cell, value in values.items()], ignore_index=True)
+
+
+@pytest.mark.parametrize("factor", [0.501, 0.499, 1.499, 1.501])
+@pytest.mark.parametrize("library, corner, cell, figure", ONE_STATE_FIGURES,
+                         ids=[f"{kit.SHORT[item[0]]} {item[2]}" for item in ONE_STATE_FIGURES])
+def test_one_state_cell_is_gated_on_its_cell_leakage_power(library, corner, cell, figure, factor):
+    inside = abs(factor - 1) <= reference.LIMIT
+    result = reference.gate(one_state(library, {cell: figure * factor}), corner, library)
+    (row,) = result.states.itertuples()
+    assert (row.cell, row.state, row.when) == (cell, "", "")
+    assert row.p_kit == pytest.approx(figure, rel=1e-12)
+    assert row.error == pytest.approx(abs(factor - 1))
+    assert result.cells == {cell: pytest.approx(abs(factor - 1))}
+    assert result.left_out == ({} if inside else {cell: pytest.approx(abs(factor - 1))})
+    assert result.passed == inside and result.population == 1
+    assert result.not_compared == {} and result.repeated == [] and result.unshipped == []
+
+
+def test_one_state_cells_stay_out_of_the_corner_median():
+    nand = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["nand3_1"])["nand3_1"].states}
+    table = pd.concat([measured(HD, "nand3_1", NAND3, {state: nand[states.when(NAND3, state)] * 1.1 for state in SMALL_WHENS}),
+                       one_state(HD, {"conb_1": 0.0032400370e-9 * 3, "decap_8": 0.0032400690e-9 * 1.2})])
+    result = reference.gate(table, TT)
+    assert result.median == pytest.approx(0.1) and result.population == 8 and result.passed
+    assert result.cells == {"nand3_1": pytest.approx(0.1), "conb_1": pytest.approx(2.0), "decap_8": pytest.approx(0.2)}
+    assert result.left_out == {"conb_1": pytest.approx(2.0)}
+    assert len(result.states) == 10
+    assert f"Left out of {HD} at {TT}: conb_1 (median 200.0%)." in reference.markdown([result], "a test", [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hd_tie_and_decap_ship_one_figure(order):
+    values = dict(list({"conb_1": 3.3e-12, "decap_8": 3.1e-12}.items())[::order])
+    result = reference.gate(one_state(HD, values), TT)
+    assert result.repeated == [{"conb_1": pytest.approx(0.0032400370e-9, rel=1e-12),
+                                "decap_8": pytest.approx(0.0032400690e-9, rel=1e-12)}]
+    assert list(result.repeated[0]) == ["conb_1", "decap_8"]
+    text = reference.markdown([result], "a test", [])
+    assert "Finding on the shipped library: the same cell_leakage_power, to 1 part in 10000, is shipped" in text
+    *_, (header, _, row) = markdown_tables(text)
+    assert header == ["Library", "Corner", "Cells", "cell_leakage_power (pW)"]
+    assert row == [HD, TT, "conb_1, decap_8", "3.240037, 3.240069"]
+
+
+def test_reports_of_one_state_cells(tmp_path):
+    result = reference.gate(one_state(HD, {"conb_1": 3.3e-12, "decap_8": 9e-12}), TT)
+    written = reference.write_reports([result], "a test", tmp_path)
+    assert sorted(path.name for path in written) == ["kit_gate.csv", "kit_gate.md", "kit_gate_conb.png",
+                                                     "kit_gate_decap.png"]
+    text = (tmp_path / "kit_gate.md").read_text()
+    assert "so that state is compared with the cell's cell_leakage_power" in text
+    (gate_table, finding) = markdown_tables(text)
+    assert gate_table[2] == [HD, TT, "miss", "2", "89.8%", "1.9%", "177.8%"]
+    assert finding[2][2] == "conb_1, decap_8"
+
+
+@pytest.mark.parametrize("cells", [("tiehi", "tielo"), ("decap_8", "tiehi", "tielo")])
+def test_sg13g2_one_state_figures_differ_and_are_no_finding(cells):
+    figures = {cell: figure for library, _, cell, figure in ONE_STATE_FIGURES if library == SG}
+    result = reference.gate(one_state(SG, {cell: figures[cell] for cell in cells}), TYP, SG)
+    assert result.repeated == [] and result.passed
+    assert "Finding on the shipped library" not in reference.markdown([result], "a test", [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("apart, found", [(0.99e-4, True), (1.01e-4, False)])
+def test_repeated_figure_limit(apart, found, order):
+    totals = dict(list({"conb_1": 3e-12, "decap_8": 3e-12 * (1 + apart)}.items())[::order])
+    assert (reference.repeated_figures(totals) == [{"conb_1": 3e-12, "decap_8": 3e-12 * (1 + apart)}]) == found
+    assert (reference.repeated_figures(totals) == []) != found
+
+
+def test_repeated_figure_needs_two_families():
+    assert reference.repeated_figures({"decap_3": 3.24e-12, "decap_8": 3.24e-12, "decap_4": 3.24e-12}) == []
+    assert reference.repeated_figures({"decap_8": 0.0, "tiehi": 58e-12, "tielo": 0.0}) == [{"decap_8": 0.0, "tielo": 0.0}]
+    assert reference.repeated_figures({"tiehi": 58.0661e-12, "tielo": 57.848e-12, "decap_3": 3.24e-12,
+                                       "conb_1": 3.24e-12, "decap_8": 3.2400001e-12}) == [
+        {"conb_1": 3.24e-12, "decap_3": 3.24e-12, "decap_8": 3.2400001e-12}]
+
+
+def test_one_state_cells_are_no_twin_finding():
+    assert reference.findings(one_state(HD, {"conb_1": 1e-9, "decap_8": 1e-9}), TT) == []
+
+
+def test_a_cell_that_the_twin_lacks_is_no_twin_finding():
+    pins = ("A1", "A2", "B1", "C1", "D1")
+    table = measured(HD, "a2111o_1", pins, {"".join(bits): 1e-9 for bits in itertools.product("01", repeat=5)})
+    assert reference.findings(table, TT) == []
+
+
+# CELLS THE KIT SHIPS NOTHING FOR
+
+INV_8_NO_STATE = ('  cell ("sky130_fd_sc_hd__inv_8") {\n    cell_leakage_power : 0.02;\n'
+                  '    pin ("A") {\n      direction : "input";\n    }\n'
+                  '    pin ("Y") {\n      direction : "output";\n      function : "(!A)";\n    }\n  }\n')
+
+
+def conb(total=None):
+    """hd conb_1 as a cell group, with the cell_leakage_power text given or without one."""
+    figure = "" if total is None else f"    cell_leakage_power : {total};\n"
+    return ('  cell ("sky130_fd_sc_hd__conb_1") {\n' + figure +
+            '    pin ("HI") {\n      direction : "output";\n    }\n    pin ("LO") {\n      direction : "output";\n    }\n  }\n')
+
+
+def test_cells_without_a_shipped_figure_are_listed_as_not_compared(tmp_path, monkeypatch):
+    small_kit(tmp_path, monkeypatch, small_groups(), INV_8_NO_STATE + conb())
+    table = pd.concat([measured(HD, "nand3_1", NAND3, SMALL_VALUES), measured(HD, "inv_8", ("A",), {"0": 1e-12, "1": 2e-12}),
+                       one_state(HD, {"conb_1": 3e-12})])
+    result = reference.gate(table, TT)
+    assert result.not_compared == {"inv_8": reference.NO_STATE, "conb_1": reference.NO_FIGURE}
+    assert result.passed and result.median == pytest.approx(0, abs=1e-9)
+    assert list(result.cells) == ["nand3_1"] and result.left_out == {} and set(result.states.cell) == {"nand3_1"}
+    assert (f"{HD} at {TT}: the shipped file holds no leakage state for inv_8, and neither a leakage state nor a "
+            "cell_leakage_power for conb_1, so these cells are not compared and count as no pass.") in \
+        reference.markdown([result], "a test", [])
+
+
+def test_a_run_with_nothing_to_compare_is_no_pass(tmp_path, monkeypatch):
+    small_kit(tmp_path, monkeypatch, small_groups(), conb())
+    result = reference.gate(one_state(HD, {"conb_1": 3e-12}), TT)
+    assert result.status == "not compared" and not result.passed
+    assert result.reason == reference.NOTHING_COMPARED
+    assert result.reason not in (reference.NO_LIBERTY, reference.NO_STATES)
+    assert result.not_compared == {"conb_1": reference.NO_FIGURE}
+    assert f"{HD} at {TT}: the shipped file holds neither a leakage state nor a cell_leakage_power for conb_1, so this " \
+           "cell is not compared and counts as no pass." in reference.markdown([result], "a test", [])
+
+
+@pytest.mark.parametrize("total", ["abc", "1.2.3", "nan", "inf"])
+def test_garbled_cell_leakage_power_is_an_error(total, tmp_path, monkeypatch):
+    path = small_kit(tmp_path, monkeypatch, small_groups(), conb(total))
+    with pytest.raises(LibertyError) as error:
+        reference.gate(one_state(HD, {"conb_1": 3e-12}), TT)
+    assert str(error.value) == f"{path}: cell sky130_fd_sc_hd__conb_1: cell_leakage_power is {total}, not a number"
+
+
+def test_two_cell_leakage_powers_are_an_error(tmp_path, monkeypatch):
+    small_kit(tmp_path, monkeypatch, small_groups(), conb("3e-3;\n    cell_leakage_power : 4e-3"))
+    with pytest.raises(LibertyError, match="cell sky130_fd_sc_hd__conb_1 has 2 cell_leakage_power attributes"):
+        reference.gate(one_state(HD, {"conb_1": 3e-12}), TT)
+
+
+def test_garbled_state_value_is_an_error(tmp_path, monkeypatch):
+    groups = small_groups()
+    groups[3] = (groups[3][0], "lots")
+    small_kit(tmp_path, monkeypatch, groups)
+    with pytest.raises(LibertyError, match=r'nand3_1: when "!\(A\+!B\+!C\)": the value is lots, not a number'):
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+
+
+def test_missing_cell_leakage_power_of_a_corner_without_states_is_an_error(tmp_path, monkeypatch):
+    path = small_kit(tmp_path, monkeypatch, [])
+    with pytest.raises(LibertyError, match=f"{path}: cell sky130_fd_sc_hd__nand3_1 has no cell_leakage_power"):
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([("nand3_1", "", "")], r'sky130_fd_sc_hd__nand3_1 ships 8 leakage states, but erleak measured nand3_1 in one state ""'),
+    ([("conb_1", "", ""), ("conb_1", "1", "A")], r'conb_1: the results table holds its state "" \(a cell with no input\) and 1 more'),
+    ([("conb_1", "", "A")], r"conb_1: its one state \"\" has the when 'A', where a cell with no input has none"),
+])
+def test_one_state_rows_that_disagree_are_an_error(rows, message):
+    table = pd.DataFrame([{"library": HD, "cell": cell, "state": state, "when": when, "klass": "logic", "p_total": 1e-12}
+                          for cell, state, when in rows], columns=states.COLUMNS)
+    with pytest.raises(ErleakError, match=message):
+        reference.gate(table, TT)
+
+
+@pytest.mark.parametrize("power", [float("nan"), float("inf"), "lots"])
+def test_measured_power_that_is_not_a_number_is_an_error(power):
+    table = one_state(HD, {"conb_1": 3e-12})
+    table["p_total"] = [power]
+    with pytest.raises(ErleakError, match=f"conb_1 state '': the measured power {power} is not a number"):
+        reference.gate(table, TT)
 
 
 # REPORTS

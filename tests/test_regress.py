@@ -256,8 +256,8 @@ def test_unreadable_netlist_exits_2_before_any_session(no_session, tmp_path, cap
     earlier.write_text("an earlier run's moves\n")
     assert cli.main(["regress", "--libraries", HD, "--cells", "nand3_1", "--netlist", f"{HD}={path}",
                      "--csv", str(earlier)]) == 2
-    assert capsys.readouterr().err == (f"erleak: {path}, line 3, cell {HD}__nand3_1: {new!r} is not a transistor "
-                                       "with four nodes and a model\n")
+    assert capsys.readouterr().err == (f"erleak: {path}, line 3, cell {HD}__nand3_1: {new!r} is not a device with two "
+                                       "or four nodes and a model\n")
     assert earlier.read_text() == "an earlier run's moves\n"
 
 

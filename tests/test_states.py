@@ -194,3 +194,93 @@ def test_bench_owns_only_its_own_vectors():
     assert einvp.owns("hd_einvp_1_z") and einvp.owns("vhd_einvp_1_te#branch") and einvp.owns("xhd_einvp_1.a_27_47#")
     assert not einvp.owns("hd_einvp_1_held_z") and not einvp.owns("vhd_einvp_1_held_z#branch")
     assert held.owns("hd_einvp_1_held_z") and not held.owns("hd_einvp_1_z")
+
+
+# EVERY CLASS OF CELL
+
+def bench_of(library, cell):
+    return deck.Bench(netlist.subcircuit(library, cell))
+
+
+def class_raw(bench, state, vdd, currents, outputs):
+    """Raw vectors of any bench: each source at its level with the given current, each output at its voltage."""
+    raw = {}
+    for port, level in states.levels(bench, state, vdd).items():
+        raw[f"{bench.source(port)}#branch".lower()] = currents.get(port, 0.0)
+        raw[bench.node(port).lower()] = level
+    raw |= {bench.node(pin).lower(): value for pin, value in outputs.items()}
+    return raw
+
+
+@pytest.mark.parametrize("library, cell", [(HD, "conb_1"), (HD, "decap_8"), (HD, "lpflow_decapkapwr_3"),
+                                           ("sg13g2_stdcell", "tiehi"), ("sg13g2_stdcell", "decap_8")])
+def test_a_cell_without_inputs_has_one_state_without_a_when(library, cell):
+    bench = bench_of(library, cell)
+    assert states.states(bench) == [""]
+    assert states.klass(bench, "") == "logic" and states.when(bench.sub.inputs, "") == ""
+
+
+def test_fa_1_has_eight_states_and_every_output_in_its_row():
+    bench = bench_of(HD, "fa_1")
+    assert states.states(bench) == [format(index, "03b") for index in range(8)]
+    assert bench.driven == ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR")
+    row = states.evaluate(bench, "011", "tt", class_raw(bench, "011", VDD, balanced(1e-11), {"COUT": VDD, "SUM": 2e-9}))
+    assert (row["when"], row["v_out"], row["v_outputs"]) == ("!A&B&CIN", VDD, "COUT=1.8;SUM=2e-09")
+    assert states.output_voltages(row["v_outputs"]) == {"COUT": 1.8, "SUM": 2e-9}
+
+
+def test_a_tie_reads_both_outputs_and_a_decap_none():
+    conb = bench_of(HD, "conb_1")
+    row = states.evaluate(conb, "", "tt", class_raw(conb, "", VDD, {}, {"HI": VDD, "LO": 0.0}))
+    assert (row["state"], row["when"], row["v_outputs"], row["p_total"]) == ("", "", "HI=1.8;LO=0", 0.0)
+    decap = bench_of("sg13g2_stdcell", "decap_8")
+    row = states.evaluate(decap, "", "typ", class_raw(decap, "", 1.2, {"VDD": -6.7e-10, "VSS": 6.7e-10}, {}))
+    assert row["p_total"] == pytest.approx(1.2 * 6.7e-10) and math.isnan(row["v_out"]) and row["v_outputs"] == ""
+
+
+def test_kapwr_sits_at_vdd_and_its_power_is_the_primary_supply_s():
+    bench = bench_of(HD, "lpflow_clkinvkapwr_2")
+    assert states.states(bench) == ["0", "1"]
+    assert states.levels(bench, "0", VDD) == {"A": 0.0, "KAPWR": VDD, "VGND": 0.0, "VNB": 0.0, "VPB": VDD, "VPWR": VDD}
+    currents = {"KAPWR": -1e-13, "VPWR": -2e-15, "VPB": -3e-17}
+    currents["VGND"] = -sum(currents.values())
+    row = states.evaluate(bench, "0", "tt", class_raw(bench, "0", VDD, currents, {"Y": VDD}))
+    assert row["p_vpwr"] == pytest.approx(VDD * (1e-13 + 2e-15))
+    assert row["p_total"] == pytest.approx(VDD * (1e-13 + 2e-15 + 3e-17)) and row["p_inputs"] == 0.0
+
+
+@pytest.mark.parametrize("text", ["COUT=1.8;SUM", "COUT=1.8;COUT=0", "=1.8", "COUT=high"])
+def test_garbled_output_voltages_fail(text):
+    with pytest.raises(ValueError):
+        states.output_voltages(text)
+
+
+def test_a_missing_output_voltage_is_rejected():
+    bench = bench_of(HD, "fa_1")
+    raw = class_raw(bench, "000", VDD, balanced(1e-11), {"COUT": 0.0})
+    with pytest.raises(RejectedState, match="vector hd_fa_1_sum is missing"):
+        states.evaluate(bench, "000", "tt", raw)
+
+
+def test_three_state_float_states_come_from_the_enable_of_each_kit():
+    for library, cell, floating in ((HD, "ebufn_2", ["01", "11"]), ("sg13g2_stdcell", "einvn_4", ["01", "11"]),
+                                    (HD, "einvp_1", ["00", "10"])):
+        bench = bench_of(library, cell)
+        assert [state for state in states.states(bench) if states.klass(bench, state) == "float"] == floating
+
+
+def test_a_rejected_state_of_a_cell_without_inputs_names_it():
+    decap = bench_of(HD, "decap_8")
+    raw = class_raw(decap, "", VDD, {"VPB": 2e-17, "VGND": -2e-17}, {})
+    with pytest.raises(RejectedState, match=r'^sky130_fd_sc_hd__decap_8 state "" at tt: leakage power is negative '
+                                            r"\(-3.6e-17 W\); every source current is below abstol \(2e-17 A\)"):
+        states.evaluate(decap, "", "tt", raw)
+
+
+@pytest.mark.parametrize("current, resolved", [(0.99e-15, False), (1.01e-15, True)])
+def test_a_negative_state_says_whether_its_currents_are_below_abstol(bench, current, resolved):
+    currents = {"VPWR": current}
+    currents["VGND"] = -current
+    with pytest.raises(RejectedState, match="negative") as raised:
+        states.evaluate(bench, "000", "tt", raw_of(bench, "000", currents))
+    assert ("below abstol" in str(raised.value)) is not resolved

@@ -1,4 +1,4 @@
-"""The peer's deck of one library and corner, filled into decks/peer_transient.sp."""
+"""The peer's deck of one circuit, filled into decks/peer_transient.sp, and a library's split into circuits."""
 
 import dataclasses
 import string
@@ -15,6 +15,12 @@ OPTIONS = "gmin=1e-18 abstol=1e-15 reltol=1e-6 itl1=500 method=gear"
 RAMP = 1e-9         # s, from 0 V to every source's level
 
 
+def uid(cell, bits):
+    """The name of one cell's instance in one state; a cell without inputs has one instance, named by the cell."""
+    short = cell.split("__")[-1]
+    return f"{short}_{bits}" if bits else short
+
+
 @dataclasses.dataclass(frozen=True)
 class Instance:
     """One cell in one input state, and the level of each of its sources."""
@@ -25,7 +31,7 @@ class Instance:
 
     @property
     def uid(self):
-        return f"{self.cell.split('__')[-1]}_{self.bits}"
+        return uid(self.cell, self.bits)
 
     def node(self, port):
         return f"{self.uid}_{port}"
@@ -71,6 +77,23 @@ def deck(title, subcircuits, all_instances, temp, models_line, options=OPTIONS):
     return string.Template(TEMPLATE.read_text()).substitute(
         title=title, models=models_line, subcircuits="\n".join(subcircuits), options=options, temp=f"{temp:g}",
         instances="\n".join(instance.text() for instance in all_instances))
+
+
+def split(sizes, bound):
+    """Items in order, packed into groups of at most bound devices; an item larger than bound is a group of its own.
+
+    sizes holds (item, devices) pairs.
+    """
+    groups, group, total = [], [], 0
+    for item, devices in sizes:
+        if group and total + devices > bound:
+            groups.append(group)
+            group, total = [], 0
+        group.append(item)
+        total += devices
+    if group:
+        groups.append(group)
+    return groups
 
 
 def library_deck(written, cells, root, models, section, corner):

@@ -82,9 +82,14 @@ def _number(value, where):
 
 
 def states(inputs, leakage, scale, where):
-    """One written state for every input vector: the leakage_power group whose when holds for it, exactly one."""
-    parsed = []
+    """One written state for every input vector: the leakage_power group whose when holds for it, exactly one. A group
+    without when holds for every vector that no when covers, so a cell without inputs has one state, bits ""."""
+    parsed, default = [], []
     for group in leakage:
+        values = group.get_attributes("when")
+        if not values:
+            default.append(_number(_one(group, "value", f"{where}: a leakage_power group without when"), where) * scale)
+            continue
         when = _text(_one(group, "when", f"{where}: a leakage_power group"))
         try:
             expression = parse_boolean_function(when)
@@ -94,16 +99,21 @@ def states(inputs, leakage, scale, where):
         if unknown:
             raise LibertyError(f'{where}: when "{when}" names {", ".join(unknown)}, not an input')
         parsed.append((when, expression, _number(_one(group, "value", f'{where}: when "{when}"'), where) * scale))
+    if len(default) > 1:
+        raise LibertyError(f"{where} has {len(default)} leakage_power groups without when, not one at most")
 
     found = []
     for levels in itertools.product("01", repeat=len(inputs)):
         assignment = {sympy.Symbol(pin): sympy.true if level == "1" else sympy.false for pin, level in zip(inputs, levels)}
         holding = [(when, power) for when, expression, power in parsed if expression.xreplace(assignment) == sympy.true]
+        if not holding and default:
+            holding = [("", default[0])]
         bits = "".join(levels)
         if len(holding) != 1:
             named = ", ".join(when for when, _ in holding) or "none"
-            raise LibertyError(f"{where}: input state {bits} of {', '.join(inputs)} matches {len(holding)} leakage_power "
-                               f"groups ({named}), not one")
+            vector = (f"input state {bits} of {', '.join(inputs)}" if inputs
+                      else "the one state of a cell without inputs")
+            raise LibertyError(f"{where}: {vector} matches {len(holding)} leakage_power groups ({named}), not one")
         found.append(State(bits, *holding[0]))
     return tuple(found)
 
@@ -147,8 +157,8 @@ def read(path):
                 if power not in supplies:
                     raise LibertyError(f"{where}: pin {pin_name} names related_power_pin {power}, not a pg_pin")
                 high[pin_name] = supplies[power]
-        if not supplies or not pins["input"] or not pins["output"]:
-            raise LibertyError(f"{where} needs pg_pins, inputs and an output")
+        if not supplies:
+            raise LibertyError(f"{where} has no pg_pin")
         found = states(tuple(pins["input"]), group.get_groups("leakage_power"), scale, where)
         cells.append(Cell(cell, tuple(pins["input"]), tuple(pins["output"]), supplies, high, found))
     if not cells:

@@ -1,5 +1,6 @@
 """Cell subcircuits read from the kit's netlists by the peer's own reader."""
 
+import functools
 import gzip
 from pathlib import Path
 
@@ -32,22 +33,33 @@ def _lines(path):
     return joined
 
 
-def cell_block(path, name):
-    """The lines from .subckt to .ends of one cell, continuation lines joined; an error where it is not there once."""
-    found, block = [], None
+@functools.lru_cache(maxsize=4)
+def _blocks(path):
+    """{lower-case cell name: [its lines from .subckt to .ends]} of a whole netlist, read once."""
+    found, block = {}, None
     for line in _lines(path):
         words = line.split()
         if not words:
             continue
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+        if head == ".subckt" and len(words) > 1:
+            if block is not None:
+                found.setdefault(block[0].split()[1].lower(), []).append(None)
             block = [line]
         elif block is not None:
             block.append(line)
             if head == ".ends":
-                found.append(block)
+                found.setdefault(block[0].split()[1].lower(), []).append(block)
                 block = None
     if block is not None:
+        found.setdefault(block[0].split()[1].lower(), []).append(None)
+    return found
+
+
+def cell_block(path, name):
+    """The lines from .subckt to .ends of one cell, continuation lines joined; an error where it is not there once."""
+    found = _blocks(str(path)).get(name.lower(), [])
+    if None in found:
         raise KitError(f"{path}: the subcircuit {name} has no .ends")
     if len(found) != 1:
         raise KitError(f"{path} holds {len(found)} subcircuits named {name}, not one")
@@ -69,8 +81,8 @@ def cdl_transistor(line):
     return f"X{words[0]} {' '.join(words[1:5])} sky130_fd_pr__{words[5]} {kept}".rstrip()
 
 
-def subcircuit(path, name):
-    """(ports, text) of one cell: hd's SPICE lines as they are, CDL transistors as X instances."""
+def _body(path, name):
+    """(ports, device lines) of one cell, CDL transistors as X instances."""
     block = cell_block(path, name)
     ports = tuple(block[0].split()[2:])
     body = []
@@ -88,4 +100,15 @@ def subcircuit(path, name):
         raise KitError(f"{path}: cell {name} has no ports or no devices")
     if len(set(ports)) != len(ports):
         raise KitError(f"{path}: cell {name} names a port twice")
+    return ports, body
+
+
+def subcircuit(path, name):
+    """(ports, text) of one cell: hd's SPICE lines as they are, CDL transistors as X instances."""
+    ports, body = _body(path, name)
     return ports, "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]) + "\n"
+
+
+def device_count(path, name):
+    """The device lines of one cell's subcircuit, each placed once per instance."""
+    return len(_body(path, name)[1])

@@ -1,9 +1,11 @@
-"""One library and corner in a process of its own: the op first, then the transient, through InSpice."""
+"""One circuit in a process of its own: the op first, then the transient, through InSpice."""
 
 import dataclasses
 import math
 import os
 import re
+import resource
+import signal
 import time
 from pathlib import Path
 
@@ -128,27 +130,56 @@ def chosen_cells(written, cells):
     return found
 
 
-def run_corner(path, corner, root, folder, window, cells=None):
-    """Every state of the chosen cells of one written library in a fresh process: (cells, {uid: powers}, vdd,
-    wall time in s).
+def written_library(path, corner, cells=None):
+    """The written library at path with the chosen cells only; an error where it is written for another corner."""
+    from . import library
+
+    written = library.read(path)
+    if abs(written.temperature - corner.temp) > 1e-9 or abs(written.voltage - corner.vdd) > 1e-9:
+        raise PeerError(f"{path} is written for {written.temperature:g} C and {written.voltage:g} V, the corner "
+                        f"{corner.name} is {corner.temp:g} C and {corner.vdd:g} V")
+    return dataclasses.replace(written, cells=tuple(chosen_cells(written, cells)))
+
+
+def run_circuit(written, corner, root, folder, window):
+    """Every state of every cell of written, one circuit in this process: {uid: powers}.
 
     The supplies' levels and the simulator's mode are read from the kit's own Liberty, LEF and start-up
     file, never from erleak's library table or the library under test. The model library and its
     section are the kit's files that the table names.
     """
-    from . import circuit, library, shipped
+    from . import circuit, shipped
 
-    start = time.perf_counter()
-    written = library.read(path)
-    if abs(written.temperature - corner.temp) > 1e-9 or abs(written.voltage - corner.vdd) > 1e-9:
-        raise PeerError(f"{path} is written for {written.temperature:g} C and {written.voltage:g} V, the corner "
-                        f"{corner.name} is {corner.temp:g} C and {corner.vdd:g} V")
-    chosen = chosen_cells(written, cells)
     found_kit = written.family.kit
-    text, instances, sources = circuit.library_deck(written, chosen, root, Path(root) / found_kit.models,
+    text, instances, sources = circuit.library_deck(written, written.cells, root, Path(root) / found_kit.models,
                                                     found_kit.section(corner.process), corner)
     start_up = shipped.init(found_kit.name, root)
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "levels.txt").write_text(f"levels: {', '.join(sources)}\nstart-up: {start_up.path}\n")
-    powers = simulate(text, instances, window, folder, list(start_up.commands), start_up.mode)
-    return dataclasses.replace(written, cells=tuple(chosen)), powers, corner.vdd, time.perf_counter() - start
+    return simulate(text, instances, window, folder, list(start_up.commands), start_up.mode)
+
+
+def run_corner(path, corner, root, folder, window, cells=None):
+    """Every state of the chosen cells of one written library as one circuit in this process: (cells, {uid: powers},
+    vdd, wall time in s)."""
+    start = time.perf_counter()
+    written = written_library(path, corner, cells)
+    powers = run_circuit(written, corner, root, folder, window)
+    return written, powers, corner.vdd, time.perf_counter() - start
+
+
+def peak_memory():
+    """The largest resident size of this process so far, in bytes (Linux gives ru_maxrss in kB)."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss * 1024
+
+
+def process(connection, function, arguments):
+    """One circuit's process: sends (result, None, peak memory) or (None, error, peak memory) and ends."""
+    # Ctrl-C reaches every process of the terminal's group; the main process stops the circuits
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        found = (function(*arguments), None)
+    except Exception as error:
+        found = (None, f"{type(error).__name__}: {error}")
+    connection.send((*found, peak_memory()))
+    connection.close()

@@ -1,6 +1,7 @@
 """The levels of a cell's supplies and the simulator's mode, as the kit's own files give them."""
 
 import dataclasses
+import functools
 import re
 from pathlib import Path
 
@@ -73,16 +74,19 @@ def init(kit_name, root):
 
 # THE KIT'S LIBERTY
 
-def _groups(text, kind, name=None):
-    """The text of every group of a kind (of one name, where given), from its head to its closing brace."""
-    head = rf'^\s*{kind}\s*\(\s*"?{re.escape(name) if name else "[^)]*?"}"?\s*\)\s*\{{'
-    found = []
-    for match in re.finditer(head, text, re.M):
+@functools.lru_cache(maxsize=4)
+def _cell_groups(text):
+    """{cell name: [the text of each cell group of that name, from its head to its closing brace]} of a whole
+    Liberty, found in one pass; a group that does not close before the next cell's head is left out."""
+    heads = list(re.finditer(r'^\s*cell\s*\(\s*"?([^")]*?)"?\s*\)\s*\{', text, re.M))
+    found = {}
+    for number, head in enumerate(heads):
+        stop = heads[number + 1].start() if number + 1 < len(heads) else len(text)
         depth = 0
-        for brace in re.finditer(r"[{}]", text[match.end() - 1:]):
+        for brace in re.finditer(r"[{}]", text[head.end() - 1:stop]):
             depth += 1 if brace[0] == "{" else -1
             if depth == 0:
-                found.append(text[match.start():match.end() - 1 + brace.end()])
+                found.setdefault(head[1], []).append(text[head.start():head.end() - 1 + brace.end()])
                 break
     return found
 
@@ -131,7 +135,7 @@ def supplies(pattern, lef, cell, vdd, corner_name):
     text = kits.read_text(path)
     voltages, nominal = _header(text, str(path))
     scale = vdd / nominal if scaled else 1.0
-    found = _groups(text, "cell", cell)
+    found = _cell_groups(text).get(cell, [])
     if len(found) != 1:
         raise KitError(f"{path} holds {len(found)} cells named {cell}, not one")
     try:

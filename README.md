@@ -6,7 +6,7 @@ The cells are nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1 and inv_8 of both libra
 
 einvp_1 with TE low is the `float` class: Z is left unconnected and settles where the leakage currents balance. Pin capacitance is charge over swing, each ramp of a transient integrated on its own, the largest over every side state; einvp_1's Z is measured with the driver off.
 
-Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states of the six cells must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. Every cell, the six included, is held to the same bound on its own median, and a written corner leaves out a cell that misses it. In the run of 2026-12-20 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.2%), which is written with nor3_2, mux2i_1 and inv_8 and leaves out nand3_1 (222.5%), a21oi_1 (70.4%), einvp_1 (97.4%), buf_1 (278.6%) and nand2_1 (140.8%), each standing in `signoff/pending`. hdll ships no tt_100C_1v80 or tt_125C_1v80 Liberty and hd none at tt_125C_1v80, so those corners have no table to compare and are written. The kit's hdll ss_n40C_1v44 Liberty ships cell_leakage_power 0 and no leakage_power group for every cell, so that corner has no states to compare either; it is written as the unshipped corners are, never counted as a pass, and the shipped zeros are listed in `reports/kit_gate.md` as a finding on the shipped library.
+Before a library corner is written, every measured state is compared with the kit's shipped leakage_power table of the same corner (the kit gate): the median of |erleak - kit| / kit over the 38 states of the six cells must be at most 50%. A corner that misses is left out and stands in `signoff/pending` with its median. Every cell, the six included, is held to the same bound on its own median, and a written corner leaves out a cell that misses it. A cell with one state (a tie or a decap) has no leakage_power group in either kit, so its measured state is compared with the shipped cell_leakage_power (SG13G2 typ_1p20V_25C: decap_8 791.2 pW, tiehi 58.07 pW, tielo 57.85 pW), held to the same bound on its own and kept out of the six cells' median. Any other cell for which the shipped file holds no leakage state, and a one-state cell without a cell_leakage_power, is listed by name in `reports/kit_gate.md` as not compared and never counts as a pass. hd ships one cell_leakage_power, to 1 part in 10000, for conb_1 and decap_8 (0.0032400370 and 0.0032400690 nW at tt_025C_1v80), which the report lists as a finding on the shipped library when a run holds both. In the run of 2026-12-20 (`make lib`, ngspice-45) the gate holds only at hd ss_n40C_1v44 (44.2%), which is written with nor3_2, mux2i_1 and inv_8 and leaves out nand3_1 (222.5%), a21oi_1 (70.3%), einvp_1 (97.5%), buf_1 (278.6%) and nand2_1 (140.9%), each standing in `signoff/pending`. hdll ships no tt_100C_1v80 or tt_125C_1v80 Liberty and hd none at tt_125C_1v80, so those corners have no table to compare and are written. The kit's hdll ss_n40C_1v44 Liberty ships cell_leakage_power 0 and no leakage_power group for each of the eight cells (34 of its 324 cells have states), so that corner has no states to compare either; it is written as the unshipped corners are, never counted as a pass, and the shipped zeros are listed in `reports/kit_gate.md` as a finding on the shipped library.
 
 `reports/kit_gate.md` gives the medians per cell, the shipped states that look wrong, and the causes of the misses as erleak measures them (run `make reports`, 2026-12-20, ngspice-45). At ff_100C_1v95 every state lies 7 to 43 times below the kit, in nearly the kit's order (rank correlation 0.97 in hd and 0.95 in hdll), and at hd tt_100C_1v80 1.3 to 96 times below. From 25 to 100 C the kit's hd table rises 272 times where erleak rises 14.6 times. At tt_025C_1v80 the bulk-carried states (GIDL and junction current) miss by a median of 76% in hd and the channel-carried ones by 26%. The kit's netlists carry no junction areas, so every junction has BSIM4's fixed floor of 1e-14 A. 23 of the 38 hd states at ss_n40C_1v44, the one corner that passes, read that floor and carry the flag `floor_limited`.
 
@@ -24,7 +24,7 @@ The corners are the six of the kit's Liberty: typ_1p20V_25C, slow_1p08V_125C, fa
 
 The PSP models carry gate current (18 to 20 pA per input at 1.2 V), so the inputs deliver part of every state's power, and sky130's rule that rejects an input current above 1 fA does not apply; these states are checked by KCL, gate current included. The regression judges every state, on both kits, on its total leakage power over VDD and keeps the supply current beside it: with the mos_tt oxide thickness moved from 1.0000 to 1.0040, sg13g2 a21oi_1 state 111 moves -9.7% in power but -0.30 pA in supply current (`test_thicker_oxide_moves_a21oi_111_on_power_and_hardly_on_supply`).
 
-The kit's leakage whens name the output too (inv_8: `A&!Y`), so a state is matched by its inputs and its measured output level. The kit ships no state of einvn_2 with the driver off, so its float states are not compared. In the run of 2026-12-20 (`make lib`, ngspice-45) the gate holds at every corner, with medians of 0.9 to 4.6% over the 36 compared states of the six cells, and all six corners are written. The written libraries have pg_pin VDD (primary_power) and VSS (primary_ground), a voltage_map, and the kit's units (leakage_power_unit 1pW).
+The kit's leakage whens name the output too (inv_8: `A&!Y`), so a state is matched by its inputs and its measured output level. The kit ships no state of einvn_2 with the driver off, so its float states are not compared. In the run of 2026-12-20 (`make lib CORNERS=...` at the six corners, ngspice-45) the gate holds at every corner, with medians of 0.9 to 4.6% over the 36 compared states of the six cells, and all six corners are written. The written libraries have pg_pin VDD (primary_power) and VSS (primary_ground), a voltage_map, and the kit's units (leakage_power_unit 1pW).
 
 ## Requirements
 
@@ -48,11 +48,13 @@ Both commands do all their own set-up on a fresh machine (a virtual environment 
 
 ## The kit's catalogue and whole libraries
 
-`.venv/bin/erleak catalogue --libraries L...` reads the kit's shipped Liberty of the library's reference corner (tt_025C_1v80 for hd and hdll, typ_1p20V_25C for SG13G2) with liberty-parser and keeps only what describes a cell: pin names and directions, functions, `three_state`, pg_pins and the storage groups. It classes every cell (combinational, tie, no signal, sequential, special), checks its pins against the netlist subcircuit's ports and the CDL's `*.PININFO`, and writes `catalogue.md` with every refused cell and its reason (`reports/catalogue.md` is the committed one). `CELLS` (`--cells`) takes the kit's names of the cells, `all` (every combinational, tie and no-signal cell that the catalogue does not refuse) or a class, such as `make lib LIBRARIES=sg13g2_stdcell CELLS=combinational CORNERS=typ_1p20V_25C`. A cell whose kit Liberty holds a storage group is refused before anything runs. The catalogue of 2026-12-20 (`erleak catalogue`) holds 428 hd cells, of which 316 are combinational, 69 sequential and 43 ties, no-signal or special cells, 324 hdll cells and 84 SG13G2 cells (58 combinational). The ten KAPWR clock buffers and inverters of hd are special, not combinational, because the kit's Liberty gives KAPWR the pg_type backup_power and their netlists power every device from KAPWR.
+`.venv/bin/erleak catalogue --libraries L...` reads the kit's shipped Liberty of the library's reference corner (tt_025C_1v80 for hd and hdll, typ_1p20V_25C for SG13G2) with liberty-parser and keeps only what describes a cell: pin names and directions, functions, `three_state`, pg_pins and the storage groups. It classes every cell (combinational, tie, no signal, sequential, special), checks its pins against the netlist subcircuit's ports and the CDL's `*.PININFO`, and writes `catalogue.md` with every refused cell and its reason (`reports/catalogue.md` is the committed one). `CELLS` (`--cells`) takes the kit's names of the cells, `all` (every combinational, tie and no-signal cell that the catalogue does not refuse) or a class, such as `make lib LIBRARIES=sg13g2_stdcell CELLS=combinational CORNERS=typ_1p20V_25C`. A cell whose kit Liberty holds a storage group is refused before anything runs. The catalogue of 2026-12-20 (`erleak catalogue`) holds 428 hd cells, of which 326 are combinational, 69 sequential and 33 ties, no-signal or special cells, 324 hdll cells and 84 SG13G2 cells (58 combinational). A second power pin at the primary supply's voltage (hd's KAPWR, which the kit's Liberty gives the pg_type backup_power) is a copy of the primary supply: it sits at VDD in every state, and its power is counted in `p_vpwr`.
+
+Every class that a block needs is measured and written. A combinational cell has a state for every input vector and every output's function, a tie (conb_1, tiehi, tielo) or a decap one state, written as cell_leakage_power and one leakage_power group without `when`, and each output of a tie its constant function. A three-state output's states with the driver off are the float class, from the output's `three_state` attribute, and the output's capacitance is measured with the driver off. A cell whose netlist holds no device (tap, fill) is left out and listed, never written as 0. The kit's netlists hold resistor and diode lines in some cells (hd conb_1, diode_2); a model that the model library defines as a subcircuit of two ports is taken as a two-terminal device. Every written function is checked against the kit's Liberty at each measured state before the cell is written.
 
 Before any session starts, every device of every cell is checked against the kit's model library: its model must be defined in the process section and its length and width (divided by `nf`) must lie in one of the model's bins. A cell that fails is left out with the model and size named. The junction-floor device of each model is 1 um wide where the model's bins hold that width, and is placed in the middle of the widest bin otherwise (0.405 um for sky130's special_nfet_01v8, whose tt bins span 0.36 to 0.42 um).
 
-The cells of each library and corner are run in batches: a session's deck holds cells in order up to a bound of transistors (`runner.DEVICE_BOUND`), and the single devices of the junction floor and the stack model's sweeps have a batch of their own. An `op` or transient in a larger deck is slower, because every cell of the deck is in the circuit matrix, and the bound was chosen from `bench/batches.py` (`reports/benchmark.md`, "Session deck size"). A batch whose deck does not load, or whose worker dies, is split and its cells run one by one, so that the cell that fails is named. A rejected state, a cell that cannot load, or a device outside its bins leaves out that cell only: the corner's results table holds the cells that finished, `<corner>.left_out.csv` names every cell left out with its reason, and the summary of `make lib` counts both. A run prints a progress line every 30 s: the jobs taken of all, the cells finished and left out, and the time left at the rate so far. On 8 cores the whole combinational SG13G2 library at typ_1p20V_25C took 43.7 s and the whole combinational hd library at tt_025C_1v80 11 min 38 s, with 307 cells finished and the 9 cells of two outputs left out (`reports/benchmark.md`, "Whole libraries at one corner", 2026-12-20); the hd figure misses its 5-minute goal and stands in `signoff/pending`.
+The cells of each library and corner are run in batches: a session's deck holds cells in order up to a bound of transistors (`runner.DEVICE_BOUND`), and the single devices of the junction floor and the stack model's sweeps have a batch of their own. An `op` or transient in a larger deck is slower, because every cell of the deck is in the circuit matrix, and the bound was chosen from `bench/batches.py` (`reports/benchmark.md`, "Session deck size"). A batch whose deck does not load, or whose worker dies, is split and its cells run one by one, so that the cell that fails is named. A rejected state, a cell that cannot load, or a device outside its bins leaves out that cell only: the corner's results table holds the cells that finished, `<corner>.left_out.csv` names every cell left out with its reason, and the summary of `make lib` counts both. A run prints a progress line every 30 s: the jobs taken of all, the cells finished and left out, and the time left at the rate so far. On 8 cores, with the bound at 25 transistors, the whole combinational SG13G2 library at typ_1p20V_25C took 43.7 s and the whole combinational hd library at tt_025C_1v80 11 min 38 s, with 307 cells finished and the 9 cells of two outputs left out (`reports/benchmark.md`, "Whole libraries at one corner", 2026-12-20); the hd figure misses its 5-minute goal and stands in `signoff/pending`. The whole SG13G2 library at its six corners (`bench/whole_sg13g2.py`, 2026-12-20) writes 62 cells at every corner, all within the kit gate (per-cell medians up to 10%, by family in `reports/benchmark.md`, "Whole SG13G2 library"), with sg13g2_antennanp left out because its diode models are not in the sections that the sessions load; its peer takes 77 to 97 s a corner on 2 cores, no process above 469 MB, and misses nothing.
 
 Sessions run in parallel, one ngspice process each, as many at once as `JOBS` says (`--jobs` on the command line). It defaults to the number of cores that the process may run on (`nproc`, which a CPU affinity mask such as `taskset` narrows). Only one run at a time works in a build folder: a second run on the same `--build` waits until the first ends and then takes the first run's states from the cache.
 
@@ -61,15 +63,15 @@ These make variables choose what a target runs on and where it writes:
 | Variable | Default | Meaning |
 |---|---|---|
 | `LIBRARIES` | sky130_fd_sc_hd, sky130_fd_sc_hdll and sg13g2_stdcell | the libraries that every target runs on |
-| `CELLS` | the eight cells | the cells that every target runs on; `make mis` keeps its four MIS cells unless `CELLS` is named on the command line, and refuses any other cell |
-| `CORNERS` | every corner of the three kits | the corners, each library at those of its own kit; `make loading` and `make mis` keep their own corners unless `CORNERS` is named on the command line, and the loading bench refuses a corner other than tt_025C_1v80, tt_125C_1v80, typ_1p20V_25C and slow_1p08V_125C |
+| `CELLS` | the eight cells of every library, and `sg13g2_stdcell:all` | the cells that `make lib`, `check`, `map` and `peer` run on; a name written `LIBRARY:NAME` asks for that library only. `make reports`, `stack`, `search`, `loading` and `baseline` run on the eight cells (`SPEC_CELLS`) unless `CELLS` is named on the command line, and `make mis` on its four MIS cells, refusing any other |
+| `CORNERS` | the five sky130 corners and slow_1p08V_125C | the corners, each library at those of its own kit (`SG13G2_CORNERS` names all six of SG13G2); `make baseline` runs at every corner of each kit, and `make loading` and `make mis` keep their own corners unless `CORNERS` is named on the command line; the loading bench refuses a corner other than tt_025C_1v80, tt_125C_1v80, typ_1p20V_25C and slow_1p08V_125C |
 | `JOBS` | the cores that the process may run on | sessions at once |
 | `BUILD` | `build` | the folder of the cache, results, libraries and reports |
 | `REPORTS` | `$(BUILD)/reports` | where every target writes its reports; `REPORTS=reports` rewrites the committed ones |
 | `CHANGES` | the whole fixed list | the kinds of change that `make regress` runs, such as `none` |
 | `SYSTEM_PYTHON` | `python3` | the Python 3.11 that the environment is made with |
 
-`make check`, `make map`, `make peer`, `make stack`, `make search` and `make loading` run on all three libraries, each at its own kit's corners (`CHECKED` in the Makefile). `make check` runs OpenSTA (sta 3.1.0) on every written library. Its netlist is generated for each written library and corner from the cells that the library file holds, so a cell that the kit gate leaves out of a corner is not in that corner's netlist. It goes to `build/opensta/<library>/<corner>/cells.v` and holds one instance of each written cell, named by its short name, with every input a primary input. `CELLS` narrows it to the written cells among those named, and a library that holds none of them is not checked. Vector k of `set_case_analysis` puts state k (k modulo the cell's state count) on every cell, and there are as many vectors as the largest state count among the cells, so every state of every cell is visited (eight vectors for the eight cells). The Leakage column of `report_power`, for the design and for each instance, must lie within 5% of the results table (for einvp_1 with TE low and einvn_2 with TE_B high, the float state); a miss fails CI. In the run of 2026-12-20 (`make check`, on the netlist of the six specification cells that it used then) the worst per-instance error is 3.3e-6 at hd ss_n40C_1v44, 3.9e-6 at hd tt_125C_1v80, 3.5e-6 at hdll tt_100C_1v80, 3.9e-6 at hdll tt_125C_1v80 and 3.1e-6 to 3.9e-6 at the six SG13G2 corners, the rounding of the six written digits.
+`make check`, `make map`, `make peer`, `make stack`, `make search` and `make loading` run on all three libraries, each at its own kit's corners (`CHECKED` in the Makefile). CI builds and signs off the eight cells of hd and hdll at their five corners and the whole SG13G2 library (its combinational cells, ties and decaps, 62 written cells) at slow_1p08V_125C, where the planted SG13G2 faults are caught: the whole library at SG13G2's six corners does not fit in CI's hour on 2 cores, so the other five SG13G2 corners are not built in CI, `signoff/erleak_sg13g2.toml` lists exactly what CI builds, and those corners stand in `signoff/pending`. `make lib LIBRARIES=sg13g2_stdcell CORNERS="typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C"` builds them (the committed SG13G2 baselines hold the eight cells at all six, and `make no-change` runs them). CI runs the loading bench on nand3_1 and einvp_1 and the MIS sweep on hd nand2_1 and nor3_2 at tt_025C_1v80; `make loading` and `bench/mis.py` run them whole. `make check` runs OpenSTA (sta 3.1.0) on every written library. Its netlist is generated for each written library and corner from the cells that the library file holds, so a cell that the kit gate leaves out of a corner is not in that corner's netlist. It goes to `build/opensta/<library>/<corner>/cells.v` and holds one instance of each written cell, named by its short name, with every input a primary input. `CELLS` narrows it to the written cells among those named, and a library that holds none of them is not checked. Vector k of `set_case_analysis` puts state k (k modulo the cell's state count) on every cell, and there are as many vectors as the largest state count among the cells, so every state of every cell is visited (eight vectors for the eight cells). The Leakage column of `report_power`, for the design and for each instance, must lie within 5% of the results table (for einvp_1 with TE low and einvn_2 with TE_B high, the float state); a miss fails CI. In the run of 2026-12-20 (`make check`, on the netlist of the six specification cells that it used then) the worst per-instance error is 3.3e-6 at hd ss_n40C_1v44, 3.9e-6 at hd tt_125C_1v80, 3.5e-6 at hdll tt_100C_1v80, 3.9e-6 at hdll tt_125C_1v80 and 3.1e-6 to 3.9e-6 at the six SG13G2 corners, the rounding of the six written digits.
 
 OpenSTA reads leakage in ways a user of these libraries must know. Each was measured with sta 3.1.0 on erleak's hd tt_125C_1v80 library (`tests/test_opensta.py` for the first three):
 
@@ -80,7 +82,7 @@ OpenSTA reads leakage in ways a user of these libraries must know. Each was meas
 
 `make map` maps `tests/cases/adder_mux.v` (a 4-bit adder and a 4:1 mux) onto every written library with Yosys (`read_liberty -lib`, `synth -flatten`, `abc -liberty`, `stat -liberty`) and proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. The cells are modelled by the kit's own Verilog functional models, which erleak extracts from the kit's file because Yosys cannot read SG13G2's `sg13g2_stdcell.v` as it is shipped. The extraction drops the specify blocks, names every unnamed instance of a table primitive (the `ihp_mux2` of mux2_1) and writes each `notif0` as an assignment, since Yosys 0.69 reads `notif0` as `notif1`. The combinational table primitives that the models use (sky130's `primitives.v`, SG13G2's `sg13g2_udp.v`) become Verilog modules with the same truth tables, sequential ones are left out, and a table row that cannot be read is an error. In the run of 2026-12-20 (`make map`) the design maps onto 43 cells at hd tt_125C_1v80, hdll tt_100C_1v80 and hdll tt_125C_1v80 alike: 19 nand2_1, 13 inv_8, 7 nand3_1, 3 mux2i_1 and 1 a21oi_1. `erleak map` on the six SG13G2 corners (2026-12-20) gives the same 43 cells, with mux2_1 in place of mux2i_1. hd ss_n40C_1v44 lacks buf_1 and nand2_1 and stands in `signoff/pending`. ABC skips einvp_1 (SG13G2's einvn_2) as a three-state cell, and a design's `en ? ~a : 1'bz` is folded into plain logic (one inv_8).
 
-`make peer` checks every written library against an independent simulation. The peer (`erleak/peer/`) shares nothing with the characterisation but the kit's files and the corner table: it reads the kit's netlists with its own reader, fills its own deck (`decks/peer_transient.sp`, one instance of every written cell per state, each on sources of its own), drives libngspice through InSpice's NgSpiceShared, and reads the figures it checks from the merged Liberty with liberty-parser. It takes the level of every power pin and input from the kit's shipped Liberty of the library (each pg_pin's voltage_name in the voltage_map, or for SG13G2, whose Liberty has no pg_pin, the LEF's power and ground pins at nom_voltage and 0 V; scaled to the corner's VDD where the kit ships no Liberty for the corner), and the ngspice settings from the kit's own start-up file (sky130A's `libs.tech/ngspice/spinit`, SG13G2's `.spiceinit`, whose osdi lines it loads). It never reads them from erleak's library table or from the library under test, so a wrong level or mode in the characterisation shows as a miss: the planted faults `vpb_at_0p9` (VPB at 0.9 of VDD in erleak's pin table) and `hsa_dropped` (ngbehavior=hsa dropped from erleak's sky130 settings) are each caught by the peer, on hd nand3_1 state 111 (-65.3%) and hdll inv_8 state 1 (+8.45%) at tt_125C_1v80 (`make peer` with the fault's `CELLS` and `CORNERS`, on a copy with each patch applied, 2026-12-20, ngspice-45). Each library and corner runs in a process of its own, and `CELLS` narrows the peer to some of the written cells, as the planted faults do. Ctrl-C stops every process at once and exits 130. The process first solves an `op`, and every written state below 40 pW must agree with it within 5% or 1e-16 A times VDD. A transient follows in which every source ramps from 0 V in 1 ns (each is written `DC V PWL(0 0 1n V)`, so the `op` solves at V), with a window of 1 s, the maximum step a thousandth of it, and the gear method. The power of every source of a cell, supplies and inputs, is averaged over the second half of the window and must agree with the written leakage_power within 5% or 2 pW, whichever is larger. The last two quarters of the window must agree within 1%, or the state is unsettled and fails. A miss fails CI. In the run of 2026-12-20 (`make peer REPORTS=reports`, ngspice-45, `reports/peer.md`) every state of the eleven written library corners (five of sky130, six of SG13G2) lies inside its bounds. The largest relative error of the transient is +1.43%, on hdll nand3_1 state 000 at ss_n40C_1v44 (0.01463 pW against 0.01442 pW written, inside the 2 pW floor), and of the fresh op -0.51%, on hdll nand2_1 state 00 at ss_n40C_1v44. The SG13G2 states, inputs' power included, agree within 0.0005%. The window was measured at the SG13G2 corners before it was kept at 1 s for every kit (`bench/peer_window.py`, `reports/peer_window.md`, 2026-12-20): at 1 us, 9 to 22 of the 44 states of a corner are unsettled and 6 to 26 miss; at 1 ms and at 1 s none is unsettled and none misses.
+`make peer` checks every written library against an independent simulation. The peer (`erleak/peer/`) shares nothing with the characterisation but the kit's files and the corner table: it reads the kit's netlists with its own reader, fills its own deck (`decks/peer_transient.sp`, one instance of every written cell per state, each on sources of its own), drives libngspice through InSpice's NgSpiceShared, and reads the figures it checks from the merged Liberty with liberty-parser. It takes the level of every power pin and input from the kit's shipped Liberty of the library (each pg_pin's voltage_name in the voltage_map, or for SG13G2, whose Liberty has no pg_pin, the LEF's power and ground pins at nom_voltage and 0 V; scaled to the corner's VDD where the kit ships no Liberty for the corner), and the ngspice settings from the kit's own start-up file (sky130A's `libs.tech/ngspice/spinit`, SG13G2's `.spiceinit`, whose osdi lines it loads). It never reads them from erleak's library table or from the library under test, so a wrong level or mode in the characterisation shows as a miss: the planted faults `vpb_at_0p9` (VPB at 0.9 of VDD in erleak's pin table) and `hsa_dropped` (ngbehavior=hsa dropped from erleak's sky130 settings) are each caught by the peer, on hd nand3_1 state 111 (-65.3%) and hdll inv_8 state 1 (+8.45%) at tt_125C_1v80 (`make peer` with the fault's `CELLS` and `CORNERS`, on a copy with each patch applied, 2026-12-20, ngspice-45). A tie or a decap is written with one leakage_power group without `when`, which the peer reads as the cell's one state, and a KAPWR cell's KAPWR pin and the inputs related to it take the KAPWR voltage of the kit's voltage_map. Each library and corner is split into circuits of at most 1000 devices, counting the device lines of each cell's kit subcircuit once per state, in the written library's order; a cell with more is a circuit of its own. Each circuit runs in a process of its own, at most `JOBS` at once, and each process's wall time and peak memory are logged and written to `peer_circuits.csv` beside `peer.md`. A circuit that fails, or whose process ends without a result, fails the peer with its cells named, and the other circuits are still compared. The bound was chosen with `bench/peer.py` (the Benchmarks report, section Peer time, 2026-12-20): on hd at tt_125C_1v80 a circuit of 1000 devices took 42 s and 0.96 GB in its process, one of 2000 took 105 s and 1.76 GB and one of 4000 took 3.4 GB, and hd's largest cell, mux4_4 with 2048 devices, took 83 s and 1.6 GB as a circuit of its own. The whole SG13G2 library at slow_1p08V_125C (62 cells, 454 states, five circuits) took 92 s on two cores, its largest process 465 MB, against a budget of 2 minutes and 2 GB a process; as one circuit, its 58 combinational cells took 5 min 16 s and 1.2 GB at typ_1p20V_25C. The time of a library and corner in the report is the sum of its circuits' process times, and its memory the largest peak among them. `CELLS` narrows the peer to some of the written cells, as the planted faults do. Ctrl-C stops every process at once and exits 130. Each process first solves an `op`, and every written state below 40 pW must agree with it within 5% or 1e-16 A times VDD. A transient follows in which every source ramps from 0 V in 1 ns (each is written `DC V PWL(0 0 1n V)`, so the `op` solves at V), with a window of 1 s, the maximum step a thousandth of it, and the gear method. The power of every source of a cell, supplies and inputs, is averaged over the second half of the window and must agree with the written leakage_power within 5% or 2 pW, whichever is larger. The last two quarters of the window must agree within 1%, or the state is unsettled and fails. A miss fails CI. In the run of 2026-12-20 (`make peer REPORTS=reports`, ngspice-45, `reports/peer.md`) every state of the eleven written library corners (five of sky130, six of SG13G2) lies inside its bounds. The largest relative error of the transient is +1.43%, on hdll nand3_1 state 000 at ss_n40C_1v44 (0.01463 pW against 0.01442 pW written, inside the 2 pW floor), and of the fresh op -0.51%, on hdll nand2_1 state 00 at ss_n40C_1v44. The SG13G2 states, inputs' power included, agree within 0.0005%. The window was measured at the SG13G2 corners before it was kept at 1 s for every kit (`bench/peer_window.py`, `reports/peer_window.md`, 2026-12-20): at 1 us, 9 to 22 of the 44 states of a corner are unsettled and 6 to 26 miss; at 1 ms and at 1 s none is unsettled and none misses.
 
 `make loading` runs the loading bench of "Routing Resistance Influence in Loading Effect on Leakage Analysis" (its Figure 4): every cell drives three inv_1 of its own library through one resistor R of 10 ohm to 10 kohm, in every input state, at tt_025C_1v80 and tt_125C_1v80 (SG13G2: typ_1p20V_25C and slow_1p08V_125C), beside an isolated copy of the driver and of a load in the same state (`decks/loading.sp`). It writes `reports/loading.md`, and every row to `reports/loading.csv`, which is not committed. sky130's 1.8 V devices model no gate current, so in every logic state I(R) stays under abstol, V(N0) - V(N1) under R times abstol and the loaded total within abstol times VDD per source of the isolated sum: no loading effect above the floor (`make loading`, 2026-12-20, ngspice-45). SG13G2's PSP models carry gate current, and in the same run every one of its 840 logic rows lies above a floor: the three loads draw up to 64 pA through R (inv_8 with its output high, typ_1p20V_25C), V(N0) - V(N1) reaches 0.64 uV at 10 kohm, and the loaded total differs from the isolated sum by at most 2.9e-5 of itself (32 rows above its floor, all at slow_1p08V_125C), so the effect is resolved and still negligible. `test_gate_current_of_the_sg13g2_loads_drops_r_times_i_across_r` checks one such row against a hand calculation: V(N0) - V(N1) is R times I(R), and I(R) the sum of the loads' input currents. The one large effect is a floating input: with its enable off (TE low on einvp_1, TE_B high on einvn_2) the driver leaves its output floating, the loads' inputs sit between the rails, and each load leaks up to 6.5e4 times its leakage at a clean level in sky130 and 1.7e5 times in SG13G2 (typ_1p20V_25C, inputs at 0.65 V of 1.2 V). Those rows come from a 10 s transient averaged over its second half, because Newton cannot solve the loaded float node, and the report gives how far they move between the last two quarters of the window.
 
@@ -105,7 +107,7 @@ The regression holds every later change of model, option or corner against commi
 | supply | `--vdd` | above 0 V, the same supply at every corner |
 | supply scale | `--vdd-scale` | above 0, each corner's own supply times the factor |
 | model library | `--models PATH` | a readable file with a closed `.lib` section for the process of every corner that runs |
-| netlist | `--netlist sky130_fd_sc_hd=PATH` | a readable file that holds every cell asked for, each device a transistor line with four nodes and a model |
+| netlist | `--netlist sky130_fd_sc_hd=PATH` | a readable file that holds every cell asked for, each device a line with two or four nodes and a model |
 | simulator option | `--gmin`, `--abstol` | above 0 |
 | | `--reltol` | above 0 and below 1 |
 | | `--ngbehavior MODE` | ngspice's flags hs, ps, xs, lt, ki, ll, s3, eg, spe and a, joined (`hsa`, `ltpsa`, `all`), or `default` to leave it unset |
@@ -165,7 +167,8 @@ The command line is `.venv/bin/erleak` once `make` has set up the environment (`
 | p_vpwr, p_vpb, p_inputs | W | the parts delivered by VPWR (VDD for SG13G2), by VPB (0 for SG13G2, which has no bulk pins) and by the input pins together |
 | p_output | W | power of the source that holds Z, held bench only |
 | i_vgnd, i_vnb | A | branch currents of the VGND (VSS) and VNB sources, positive where current returns from the cell |
-| v_out | V | output voltage |
+| v_out | V | voltage of the first output (NaN for a cell with no output) |
+| v_outputs | | every output's voltage, such as `COUT=1.8;SUM=2.1e-09` |
 | convergence | | `newton`, or `stepping` where gmin or source stepping completed |
 | p_floor | W | the power that the state's reverse-biased junctions carry at the zero-area floor alone |
 | floor_limited | | true where p_total is at most 3 times p_floor: the figure measures the netlist's junction floor, not its devices |
@@ -188,7 +191,7 @@ Ctrl-C stops every session at once and exits with status 130. A state is stored 
 
 ## Sign-off
 
-The project needs the `signoff` command. Its configurations are `signoff/erleak_hd.toml` and `signoff/erleak_hdll.toml`, which include the locked limits files. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the plan that is not built yet.
+The project needs the `signoff` command. Its configurations are `signoff/erleak_hd.toml`, `signoff/erleak_hdll.toml` and `signoff/erleak_sg13g2.toml`, which include the locked limits files. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the plan that is not built yet.
 
 ## Package versions
 

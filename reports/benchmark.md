@@ -58,23 +58,38 @@ The figures come from `.venv/bin/python bench/regression.py` on 2026-12-20, afte
 
 ## Peer time
 
-`taskset -c 0,1 erleak peer --jobs 2` checked the 11 written library corners of `build/lib`, each in a process of its own that parses the model library, solves the fresh `op` and runs the 1 s transient, two processes at a time on two cores. It took 116 s of wall time against a budget of 300 s.
+### Circuit size
 
-| Library | Corner | Process wall time |
-|---|---|---:|
-| sky130_fd_sc_hd | ss_n40C_1v44 | 34 s |
-| sky130_fd_sc_hd | tt_125C_1v80 | 42 s |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | 23 s |
-| sky130_fd_sc_hdll | tt_100C_1v80 | 19 s |
-| sky130_fd_sc_hdll | tt_125C_1v80 | 15 s |
-| sg13g2_stdcell | typ_1p20V_25C | 10 s |
-| sg13g2_stdcell | slow_1p08V_125C | 10 s |
-| sg13g2_stdcell | fast_1p32V_m40C | 9 s |
-| sg13g2_stdcell | typ_1p50V_25C | 12 s |
-| sg13g2_stdcell | slow_1p35V_125C | 12 s |
-| sg13g2_stdcell | fast_1p65V_m40C | 10 s |
+Each row but the last of a library is the fullest circuit that the peer cuts, with its bound set to the size swept, from every combinational cell of the kit's catalogue in its order (every state at a stand-in 0 W); the last is the library's largest cell alone, which is a circuit of its own under any bound below its size. Each ran alone in a process of its own on core 0: the model parse, the fresh `op` and the 1 s transient. Time is the process's wall time and memory its peak resident size.
 
-The figures come from `.venv/bin/python bench/peer.py` on 2026-12-20, after `make lib`.
+| Library | Corner | Bound | Devices | Cells | States | Time | Time per device | Peak memory |
+|---|---|---:|---:|---|---:|---:|---:|---:|
+| sg13g2_stdcell | typ_1p20V_25C | 20 | 20 | 5 | 10 | 2.1 s | 107 ms | 134 MB |
+| sg13g2_stdcell | typ_1p20V_25C | 100 | 96 | 2 | 16 | 3.5 s | 36 ms | 151 MB |
+| sg13g2_stdcell | typ_1p20V_25C | 250 | 248 | 9 | 32 | 8.3 s | 34 ms | 185 MB |
+| sg13g2_stdcell | typ_1p20V_25C | 500 | 496 | 4 | 56 | 15.0 s | 30 ms | 243 MB |
+| sg13g2_stdcell | typ_1p20V_25C | 1000 | 976 | 20 | 144 | 39.5 s | 40 ms | 360 MB |
+| sg13g2_stdcell | typ_1p20V_25C | 2000 | 2000 | 9 | 116 | 90.2 s | 45 ms | 552 MB |
+| sg13g2_stdcell | typ_1p20V_25C | 4000 | 3924 | 48 | 362 | 204.8 s | 52 ms | 1060 MB |
+| sg13g2_stdcell | typ_1p20V_25C | largest cell | 1664 | sg13g2_mux4_1 | 64 | 68.4 s | 41 ms | 467 MB |
+| sky130_fd_sc_hd | tt_125C_1v80 | 20 | 20 | 1 | 2 | 8.3 s | 416 ms | 221 MB |
+| sky130_fd_sc_hd | tt_125C_1v80 | 100 | 100 | 2 | 4 | 10.1 s | 101 ms | 246 MB |
+| sky130_fd_sc_hd | tt_125C_1v80 | 250 | 248 | 5 | 10 | 12.8 s | 52 ms | 360 MB |
+| sky130_fd_sc_hd | tt_125C_1v80 | 500 | 500 | 10 | 20 | 20.6 s | 41 ms | 556 MB |
+| sky130_fd_sc_hd | tt_125C_1v80 | 1000 | 1000 | 20 | 52 | 44.0 s | 44 ms | 957 MB |
+| sky130_fd_sc_hd | tt_125C_1v80 | 2000 | 2000 | 5 | 76 | 84.0 s | 42 ms | 1756 MB |
+| sky130_fd_sc_hd | tt_125C_1v80 | 4000 | 3984 | 14 | 204 | 235.6 s | 59 ms | 3366 MB |
+| sky130_fd_sc_hd | tt_125C_1v80 | largest cell | 2048 | mux4_4 | 64 | 112.9 s | 55 ms | 1595 MB |
+
+### A whole library on two cores
+
+The peer checked each written library below in circuits of at most 1000 devices, each in a process of its own, two processes at a time on cores 0,1. Wall time is that of the whole library, reading and splitting included, against a budget of 120 s; process time is the sum of its circuits' process wall times. No process may go over 2 GB.
+
+| Library | Corner | Cells | States | Circuits | Devices | Largest circuit | Wall time | Process time | Largest peak memory | Misses |
+|---|---|---:|---:|---:|---:|---|---:|---:|---:|---:|
+| sg13g2_stdcell | slow_1p08V_125C | 62 | 454 | 5 | 4688 | 1664 (sg13g2_mux4_1) | 126 s | 243 s | 465 MB | 0 |
+
+The figures come from `.venv/bin/python bench/peer.py` on 2026-12-20.
 
 ## MIS sweep time
 
@@ -97,41 +112,108 @@ One session loads sky130_fd_sc_hd's tt section, nand3_1 and further combinationa
 
 | Cells | Transistors of the cells | Transistors in the deck | Parse and load | Per state | Per transient | Peak memory |
 |---:|---:|---:|---:|---:|---:|---:|
-| 1 | 6 | 12 | 11.4 s | 4 ms | 42 ms | 202 MB |
-| 3 | 32 | 62 | 11.7 s | 19 ms | 307 ms | 202 MB |
-| 4 | 60 | 102 | 10.8 s | 43 ms | 688 ms | 219 MB |
-| 6 | 80 | 142 | 9.9 s | 35 ms | 546 ms | 245 MB |
-| 7 | 100 | 172 | 8.9 s | 58 ms | 799 ms | 264 MB |
-| 9 | 150 | 242 | 8.9 s | 102 ms | 1010 ms | 309 MB |
-| 13 | 210 | 342 | 11.2 s | 94 ms | 1439 ms | 373 MB |
-| 27 | 422 | 670 | 13.1 s | 373 ms | 5374 ms | 586 MB |
-| 48 | 810 | 1280 | 13.5 s | 787 ms | 13298 ms | 981 MB |
+| 1 | 6 | 12 | 9.7 s | 5 ms | 71 ms | 202 MB |
+| 3 | 32 | 62 | 9.0 s | 21 ms | 168 ms | 203 MB |
+| 4 | 60 | 102 | 7.9 s | 21 ms | 250 ms | 219 MB |
+| 6 | 80 | 142 | 7.5 s | 28 ms | 395 ms | 245 MB |
+| 7 | 100 | 172 | 8.4 s | 56 ms | 524 ms | 264 MB |
+| 9 | 150 | 242 | 10.3 s | 93 ms | 796 ms | 309 MB |
+| 13 | 210 | 342 | 9.8 s | 116 ms | 1303 ms | 374 MB |
+| 27 | 422 | 670 | 9.2 s | 272 ms | 4096 ms | 587 MB |
+| 48 | 810 | 1280 | 10.9 s | 768 ms | 8869 ms | 981 MB |
 
-Estimated CPU time of the 307 combinational cells of sky130_fd_sc_hd that load, at one corner, packed in catalogue order: a parse of 11.0 s per batch, and each state and transient at the measured time of a deck of the batch's size (interpolated on log scales; the deck holds 1.73 times the cells' transistors with the held and CDL benches).
+Estimated CPU time of the 326 combinational cells of sky130_fd_sc_hd that load, at one corner, packed in catalogue order: a parse of 9.2 s per batch, and each state and transient at the measured time of a deck of the batch's size (interpolated on log scales; the deck holds 1.73 times the cells' transistors with the held and CDL benches).
 
 | Bound (transistors) | Batches | CPU time | On 8 cores |
 |---:|---:|---:|---:|
-| 6 | 307 | 82 min | 10.3 min |
-| 25 | 240 | 73 min | 9.2 min |
-| 50 | 137 | 84 min | 10.6 min |
-| 75 | 84 | 121 min | 15.1 min |
-| 100 | 58 | 127 min | 15.9 min |
-| 200 | 28 | 234 min | 29.2 min |
-| 400 | 14 | 894 min | 111.8 min |
+| 6 | 326 | 71 min | 8.8 min |
+| 25 | 255 | 61 min | 7.7 min |
+| 50 | 149 | 54 min | 6.8 min |
+| 75 | 91 | 61 min | 7.7 min |
+| 100 | 63 | 90 min | 11.2 min |
+| 200 | 31 | 212 min | 26.6 min |
+| 400 | 15 | 691 min | 86.4 min |
 
-The bound is 25 transistors (`runner.DEVICE_BOUND`). Larger decks slow every transient, and smaller ones parse the model library more often.
+The bound is 50 transistors (`runner.DEVICE_BOUND`), the least estimate of this run. Larger decks slow every transient, and smaller ones parse the model library more often.
 
-Made by `.venv/bin/python bench/batches.py --jobs 8` on 2026-12-20, ngspice-45.
+Made by `.venv/bin/python bench/batches.py --jobs 6` on 2026-12-20, ngspice-45.
 
 ## Whole libraries at one corner
 
-Two runs of the whole combinational library of a kit at its first corner, each into an empty build folder on a machine of 8 cores with nothing else running, timed with `/usr/bin/time -v`. Peak memory is the largest resident set of one session process, as each session logs it when it ends.
+Two runs of the whole combinational library of a kit at its first corner, each into an empty build folder on a machine of 8 cores with nothing else running, timed with `/usr/bin/time -v`. Both ran with the batch bound at 25 transistors, before it was set to 50. Peak memory is the largest resident set of one session process, as each session logs it when it ends.
 
 | Run | Wall time | CPU time | Sessions | Peak memory per session | Cells finished | Left out | Per-cell kit medians |
 |---|---:|---:|---:|---:|---:|---|---|
 | `erleak lib --libraries sg13g2_stdcell --cells combinational --corners typ_1p20V_25C --jobs 8` | 43.7 s | 249 s | 24 | 114 to 124 MB | 58 | none | 1.7% to 6.5%, 58 of 58 within 50% |
 | `erleak lib --libraries sky130_fd_sc_hd --cells combinational --corners tt_025C_1v80 --jobs 8` | 11 min 38 s | 74.2 min | 241 | 156 to 206 MB | 307 | 9 cells of two outputs (fa_1, fa_2, fa_4, fah_1, fahcin_1, fahcon_1, ha_1, ha_2, ha_4), which the netlist reader refuses | 1.7% to 429%, median 66.7%, 105 of 307 within 50% |
 
-The SG13G2 corner is written with all 58 cells. The hd corner is not written, because the median over the specification's six cells is 52.4%. The goal for the hd corner, under 5 minutes on 8 cores, is missed: the model library's parse (11 s for each of the 240 batches, about 44 CPU-minutes) and the 9440 capacitance transients take most of the time, as the estimate of "Session deck size" predicts (9.2 minutes). About 100 s of the hd run's wall time went into planning the batches before any session started, because each cell's three-state enable was parsed from the kit's Liberty; that planning takes 7.6 s since the enable is parsed only where a cell's group holds `three_state` (measured after the run with `runner.groups` on the cached build).
+The SG13G2 corner is written with all 58 cells. The hd corner is not written, because the median over the specification's six cells is 52.4%. The goal for the hd corner, under 5 minutes on 8 cores, is missed: the model library's parse (11 s for each of the 240 batches, about 44 CPU-minutes) and the 9440 capacitance transients take most of the time, as the estimate of "Session deck size" predicts for that bound. About 100 s of the hd run's wall time went into planning the batches before any session started, because each cell's three-state enable was parsed from the kit's Liberty; that planning takes 7.6 s since the enable is parsed only where a cell's group holds `three_state` (measured after the run with `runner.groups` on the cached build).
 
 Both runs were on 2026-12-20 with ngspice-45.
+
+## Whole SG13G2 library
+
+`erleak lib --libraries sg13g2_stdcell --cells all --corners typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C --jobs 6` into an empty build folder took 329 s of wall time and 29.9 min of CPU time, the sessions peaking at 123 to 139 MB.
+
+| Corner | Cells written | Left out by the kit gate | Left out by the run | Median of the six cells |
+|---|---:|---:|---|---:|
+| typ_1p20V_25C | 62 | 0 | antennanp (dantenna is no subcircuit or model of section mos_tt of cornerMOSlv.lib (devices XD1)) | 4.6% |
+| slow_1p08V_125C | 62 | 0 | antennanp (dantenna is no subcircuit or model of section mos_ss of cornerMOSlv.lib (devices XD1)) | 0.9% |
+| fast_1p32V_m40C | 62 | 0 | antennanp (dantenna is no subcircuit or model of section mos_ff of cornerMOSlv.lib (devices XD1)) | 2.3% |
+| typ_1p50V_25C | 62 | 0 | antennanp (dantenna is no subcircuit or model of section mos_tt of cornerMOSlv.lib (devices XD1)) | 2.3% |
+| slow_1p35V_125C | 62 | 0 | antennanp (dantenna is no subcircuit or model of section mos_ss of cornerMOSlv.lib (devices XD1)) | 0.9% |
+| fast_1p65V_m40C | 62 | 0 | antennanp (dantenna is no subcircuit or model of section mos_ff of cornerMOSlv.lib (devices XD1)) | 0.9% |
+
+Per-cell kit medians over the six corners, counted by cell family (a one-state cell's median is its error against the shipped cell_leakage_power):
+
+| Family | Cell corners | 0% to 1% | 1% to 2% | 2% to 5% | 5% to 10% | 10% to 50% | above 50% |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| a21o | 12 | 6 | 0 | 6 | 0 | 0 | 0 |
+| a21oi | 12 | 6 | 4 | 2 | 0 | 0 | 0 |
+| a221oi | 6 | 3 | 3 | 0 | 0 | 0 | 0 |
+| a22oi | 6 | 1 | 2 | 3 | 0 | 0 | 0 |
+| and2 | 12 | 5 | 2 | 5 | 0 | 0 | 0 |
+| and3 | 12 | 5 | 2 | 5 | 0 | 0 | 0 |
+| and4 | 12 | 5 | 3 | 4 | 0 | 0 | 0 |
+| buf | 30 | 10 | 5 | 14 | 1 | 0 | 0 |
+| decap | 12 | 6 | 6 | 0 | 0 | 0 | 0 |
+| dlygate4sd1 | 6 | 0 | 3 | 2 | 1 | 0 | 0 |
+| dlygate4sd2 | 6 | 1 | 2 | 2 | 1 | 0 | 0 |
+| dlygate4sd3 | 6 | 3 | 2 | 1 | 0 | 0 | 0 |
+| ebufn | 18 | 2 | 7 | 9 | 0 | 0 | 0 |
+| einvn | 18 | 8 | 7 | 3 | 0 | 0 | 0 |
+| inv | 30 | 0 | 11 | 14 | 5 | 0 | 0 |
+| mux2 | 12 | 5 | 1 | 6 | 0 | 0 | 0 |
+| mux4 | 6 | 2 | 1 | 2 | 1 | 0 | 0 |
+| nand2 | 12 | 1 | 2 | 9 | 0 | 0 | 0 |
+| nand2b | 12 | 2 | 4 | 5 | 1 | 0 | 0 |
+| nand3 | 6 | 1 | 0 | 5 | 0 | 0 | 0 |
+| nand3b | 6 | 2 | 1 | 3 | 0 | 0 | 0 |
+| nand4 | 6 | 0 | 1 | 5 | 0 | 0 | 0 |
+| nor2 | 12 | 6 | 1 | 5 | 0 | 0 | 0 |
+| nor2b | 12 | 5 | 1 | 5 | 1 | 0 | 0 |
+| nor3 | 12 | 6 | 2 | 4 | 0 | 0 | 0 |
+| nor4 | 12 | 7 | 3 | 2 | 0 | 0 | 0 |
+| o21ai | 6 | 3 | 2 | 1 | 0 | 0 | 0 |
+| or2 | 12 | 0 | 6 | 4 | 2 | 0 | 0 |
+| or3 | 12 | 0 | 6 | 4 | 2 | 0 | 0 |
+| or4 | 12 | 0 | 6 | 4 | 2 | 0 | 0 |
+| tiehi | 6 | 6 | 0 | 0 | 0 | 0 | 0 |
+| tielo | 6 | 6 | 0 | 0 | 0 | 0 | 0 |
+| xnor2 | 6 | 2 | 1 | 3 | 0 | 0 | 0 |
+| xor2 | 6 | 1 | 2 | 2 | 1 | 0 | 0 |
+
+The peer on the written library of each corner, split as `erleak peer` splits it and run two processes at a time on cores 0,1:
+
+| Corner | Comparisons | Circuits | Wall time | Largest process | Misses |
+|---|---:|---:|---:|---:|---:|
+| typ_1p20V_25C | 457 | 5 | 77 s | 467 MB | 0 |
+| slow_1p08V_125C | 461 | 5 | 80 s | 465 MB | 0 |
+| fast_1p32V_m40C | 454 | 5 | 89 s | 468 MB | 0 |
+| typ_1p50V_25C | 454 | 5 | 97 s | 468 MB | 0 |
+| slow_1p35V_125C | 454 | 5 | 87 s | 467 MB | 0 |
+| fast_1p65V_m40C | 454 | 5 | 83 s | 469 MB | 0 |
+
+Over 2734 comparisons the largest relative error is -0.0006%, sg13g2_a221oi_1 state 11001 at typ_1p20V_25C (transient); no peer process went above 469 MB.
+
+Made by `.venv/bin/python bench/whole_sg13g2.py --jobs 6` on 2026-12-20, ngspice-45.

@@ -4,7 +4,7 @@ Each library's cells, pins and classes are read from the kit's shipped Liberty o
 
 | Library | Corner | Cells | Combinational | Sequential | Physical or special | Leakage states | More than 4 inputs | Multi-output | Three-state |
 |---|---|---:|---:|---:|---:|---:|---|---:|---:|
-| sky130_fd_sc_hd | tt_025C_1v80 | 428 | 316 | 69 | 43 | 4448 | 66 (2240 states) | 9 | 13 |
+| sky130_fd_sc_hd | tt_025C_1v80 | 428 | 326 | 69 | 33 | 4468 | 66 (2240 states) | 9 | 13 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | 324 | 266 | 37 | 21 | 2788 | 19 (640 states) | 0 | 12 |
 | sg13g2_stdcell | typ_1p20V_25C | 84 | 58 | 16 | 10 | 450 | 2 (96 states) | 0 | 6 |
 
@@ -14,11 +14,11 @@ The Liberty read is $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_
 
 | Class | Cells | Refused | Members |
 |---|---:|---:|---|
-| combinational | 316 | 0 | not listed |
+| combinational | 326 | 0 | not listed |
 | tie | 2 | 1 | conb_1, macro_sparecell |
-| no signal | 7 | 0 | decap_12, decap_3, decap_4, decap_6, decap_8, diode_2, lpflow_bleeder_1 |
+| no signal | 12 | 0 | decap_12, decap_3, decap_4, decap_6, decap_8, diode_2, lpflow_bleeder_1, lpflow_decapkapwr_12, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8 |
 | sequential | 69 | 69 | dfbbn_1, dfbbn_2, dfbbp_1, dfrbp_1, dfrbp_2, dfrtn_1, dfrtp_1, dfrtp_2, dfrtp_4, dfsbp_1, dfsbp_2, dfstp_1, dfstp_2, dfstp_4, dfxbp_1, dfxbp_2, dfxtp_1, dfxtp_2, dfxtp_4, dlclkp_1, dlclkp_2, dlclkp_4, dlrbn_1, dlrbn_2, dlrbp_1, dlrbp_2, dlrtn_1, dlrtn_2, dlrtn_4, dlrtp_1, dlrtp_2, dlrtp_4, dlxbn_1, dlxbn_2, dlxbp_1, dlxtn_1, dlxtn_2, dlxtn_4, dlxtp_1, edfxbp_1, edfxtp_1, lpflow_inputisolatch_1, sdfbbn_1, sdfbbn_2, sdfbbp_1, sdfrbp_1, sdfrbp_2, sdfrtn_1, sdfrtp_1, sdfrtp_2, sdfrtp_4, sdfsbp_1, sdfsbp_2, sdfstp_1, sdfstp_2, sdfstp_4, sdfxbp_1, sdfxbp_2, sdfxtp_1, sdfxtp_2, sdfxtp_4, sdlclkp_1, sdlclkp_2, sdlclkp_4, sedfxbp_1, sedfxbp_2, sedfxtp_1, sedfxtp_2, sedfxtp_4 |
-| special | 34 | 34 | lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_16, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_decapkapwr_12, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_inputiso1p_1, lpflow_isobufsrc_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_4, lpflow_isobufsrc_8, lpflow_isobufsrckapwr_16, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, probe_p_8, probec_p_8 |
+| special | 19 | 19 | lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_inputiso1p_1, lpflow_isobufsrc_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_4, lpflow_isobufsrc_8, lpflow_isobufsrckapwr_16, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, probe_p_8, probec_p_8 |
 
 Multi-output cells: fa_1, fa_2, fa_4, fah_1, fahcin_1, fahcon_1, ha_1, ha_2, ha_4.
 
@@ -67,21 +67,6 @@ Three-state cells: ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_0, einvn_1, einvn_2
 | dlxtp_1 | sequential | latch group; erleak does not characterise sequential cells yet |
 | edfxbp_1 | sequential | ff group; erleak does not characterise sequential cells yet |
 | edfxtp_1 | sequential | ff group; erleak does not characterise sequential cells yet |
-| lpflow_clkbufkapwr_1 | special | KAPWR is backup_power |
-| lpflow_clkbufkapwr_16 | special | KAPWR is backup_power |
-| lpflow_clkbufkapwr_2 | special | KAPWR is backup_power |
-| lpflow_clkbufkapwr_4 | special | KAPWR is backup_power |
-| lpflow_clkbufkapwr_8 | special | KAPWR is backup_power |
-| lpflow_clkinvkapwr_1 | special | KAPWR is backup_power |
-| lpflow_clkinvkapwr_16 | special | KAPWR is backup_power |
-| lpflow_clkinvkapwr_2 | special | KAPWR is backup_power |
-| lpflow_clkinvkapwr_4 | special | KAPWR is backup_power |
-| lpflow_clkinvkapwr_8 | special | KAPWR is backup_power |
-| lpflow_decapkapwr_12 | special | KAPWR is backup_power |
-| lpflow_decapkapwr_3 | special | KAPWR is backup_power |
-| lpflow_decapkapwr_4 | special | KAPWR is backup_power |
-| lpflow_decapkapwr_6 | special | KAPWR is backup_power |
-| lpflow_decapkapwr_8 | special | KAPWR is backup_power |
 | lpflow_inputiso0n_1 | special | marked is_isolation_cell |
 | lpflow_inputiso0p_1 | special | marked is_isolation_cell |
 | lpflow_inputiso1n_1 | special | marked is_isolation_cell |
@@ -92,7 +77,7 @@ Three-state cells: ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_0, einvn_1, einvn_2
 | lpflow_isobufsrc_2 | special | marked is_isolation_cell |
 | lpflow_isobufsrc_4 | special | marked is_isolation_cell |
 | lpflow_isobufsrc_8 | special | marked is_isolation_cell |
-| lpflow_isobufsrckapwr_16 | special | marked is_isolation_cell; KAPWR is backup_power |
+| lpflow_isobufsrckapwr_16 | special | marked is_isolation_cell |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | special | marked is_level_shifter |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | special | marked is_level_shifter |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | special | marked is_level_shifter |
