@@ -38,7 +38,7 @@ def cell_problems(decisions, cells, root=Path(".")):
     left_out cells."""
     found = []
     rows = pending_rows(root / PENDING)
-    written = {}
+    written, listed_out = {}, {}
     for library, corner, is_written, gate, dropped, _ in decisions:
         if corner in not_built(library, root):
             continue
@@ -62,12 +62,23 @@ def cell_problems(decisions, cells, root=Path(".")):
             written.setdefault(library, set()).update(kit.library(library).cell_name(cell)
                                                       for cell in kit.cells_of(cells, library)
                                                       if cell not in left_out and cell not in dropped)
+            listed_out.setdefault(library, set()).update(kit.library(library).cell_name(cell)
+                                                         for cell in kit.cells_of(cells, library)
+                                                         if (cell in left_out or cell in dropped)
+                                                         and cell_key(library, cell, corner) in rows)
+
+    # A cell that a written corner leaves out stays listed, so that the sign-off judges it and finds its row
     for library, names in written.items():
         listed = set(listed_cells(root / CONFIGS[library]))
         if names - listed:
             found.append(f"{CONFIGS[library]} does not list the written cells {', '.join(sorted(names - listed))}")
-        if listed >= {kit.library(library).cell_name(cell) for cell in kit.cells_of(cells, library)} and listed - names:
-            found.append(f"{CONFIGS[library]} lists {', '.join(sorted(listed - names))}, written at no corner")
+        unlisted = listed_out[library] - listed
+        if unlisted:
+            found.append(f"{CONFIGS[library]} does not list {', '.join(sorted(unlisted))}, which it must judge to find "
+                         f"their rows in {PENDING}")
+        extra = listed - names - listed_out[library]
+        if listed >= {kit.library(library).cell_name(cell) for cell in kit.cells_of(cells, library)} and extra:
+            found.append(f"{CONFIGS[library]} lists {', '.join(sorted(extra))}, written at no corner")
     return found
 
 

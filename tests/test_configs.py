@@ -174,3 +174,18 @@ def test_a_corner_not_built_in_ci_need_not_run_and_may_be_written(sg_root):
     # A corner left out by the gate is no corner that CI does not build
     assert configs.problems([(sg, "fast_1p32V_m40C", True, PASS)], sg_root) == [
         "fast_1p32V_m40C of sg13g2_stdcell is written, but signoff/erleak_sg13g2.toml lists no lib for it"]
+
+
+def test_a_cell_left_out_at_every_corner_stays_listed(cell_root):
+    dropped = {"buf_1": "sky130_fd_sc_hd__buf_1: a model outside its bins"}
+    (cell_root / "signoff/pending").write_text(f"erleak_hd:liberty:sky130_fd_sc_hd__buf_1/{SS}/present  outside its bins\n")
+    decisions = [decided(HD, SS, True, CellGate(0.44, "within", {}), dropped)]
+    assert configs.cell_problems(decisions, CELLS, cell_root) == []
+
+    # Unlisted, the sign-off would never judge it and find its row
+    (cell_root / "signoff/erleak_hd.toml").write_text(
+        f'[[corner]]\nname = "{SS}"\nlib = ["build/lib/erleak_sky130_fd_sc_hd__{SS}.lib"]\n\n'
+        '[library]\ncells = ["sky130_fd_sc_hd__nand3_1"]\n')
+    assert configs.cell_problems(decisions, CELLS, cell_root) == [
+        "signoff/erleak_hd.toml does not list sky130_fd_sc_hd__buf_1, which it must judge to find their rows in "
+        "signoff/pending"]

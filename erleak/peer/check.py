@@ -36,10 +36,6 @@ DEVICE_BOUND = 1000
 WINDOW = 1.0        # s
 
 
-class PeerMiss(ErleakError):
-    pass
-
-
 @dataclasses.dataclass(frozen=True)
 class Comparison:
     library: str
