@@ -12,8 +12,8 @@ CORNERS   := $(SKY130_CORNERS) slow_1p08V_125C
 CHECKED   := $(LIBRARIES)
 CHECKED_CORNERS := $(CORNERS)
 STUDY_CELLS = $(if $(filter command line,$(origin CELLS)),$(CELLS),$(SPEC_CELLS))
-# The loading bench keeps its own corners and the MIS sweep its own cells and corners (erleak/loading.py,
-# erleak/mis.py): GIVEN passes CELLS or CORNERS on to them only where it is named on the command line
+# The loading bench keeps its own corners and the MIS sweep its own cells and corners (erleak/study/loading.py,
+# erleak/study/mis.py): GIVEN passes CELLS or CORNERS on to them only where it is named on the command line
 GIVEN      = $(if $(filter command line,$(origin $(1))),--$(2) $($(1)))
 VENV      := .venv
 SYSTEM_PYTHON ?= python3

@@ -16,10 +16,14 @@ from pathlib import Path
 import numpy as np
 
 from characterize import write_section
-from erleak import capacitance, catalogue, deck, kit, runner, states
+from erleak.measure import capacitance, states
+from erleak.kit import catalogue
+from erleak.sim import deck, runner
+from erleak import kit
 from erleak.errors import ErleakError
-from erleak.options import set_commands
-from erleak.session import Session, ngspice_version
+from erleak.sim.options import set_commands
+from erleak.sim.session import Session, ngspice_version
+from erleak.sim import cache
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = kit.library("sky130_fd_sc_hd")
@@ -88,9 +92,9 @@ def estimate(found):
             benches = deck.benches(LIBRARY, [cell])
         except ErleakError:
             continue
-        jobs = [job for job in runner._keys(benches, [CORNER], "", "", "") if job[2] in ("state", "capacitance")]
-        cells.append((runner.device_count(LIBRARY, cell), sum(job[2] == "state" for job in jobs),
-                      sum(job[2] == "capacitance" for job in jobs)))
+        jobs = list(cache.jobs(benches, [CORNER], "", "", "", kinds=(states.KIND, capacitance.KIND)))
+        cells.append((runner.device_count(LIBRARY, cell), sum(job[2] is states.KIND for job in jobs),
+                      sum(job[2] is capacitance.KIND for job in jobs)))
 
     totals = {}
     lines = [f"Estimated CPU time of the {len(cells)} combinational cells of {LIBRARY} that load, at one corner, "

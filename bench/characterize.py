@@ -8,8 +8,11 @@ import tempfile
 import time
 from pathlib import Path
 
-from erleak import capacitance, deck, kit, runner, states
-from erleak.options import spice_options
+from erleak.measure import capacitance, states
+from erleak.sim import deck, runner
+from erleak import kit
+from erleak.sim.options import spice_options
+from erleak.measure import tables
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = kit.LIBRARIES
@@ -104,7 +107,7 @@ def erleak_row(build, bench, suffix, match):
 def total_jobs():
     """Every job of every session: states, transients, and the floor and sweep devices."""
     version = runner.ngspice_version()
-    return sum(len(runner.session_jobs(corner, library, CELLS, None, version)[2])
+    return sum(len(runner.session_jobs(corner, library, CELLS, None, version, kinds=tables.KINDS)[2])
                for library, corner in kit.pairs(LIBRARIES, CORNERS))
 
 

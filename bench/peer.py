@@ -9,7 +9,8 @@ from pathlib import Path
 import pandas as pd
 
 from characterize import write_section
-from erleak import catalogue, kit
+from erleak.kit import catalogue
+from erleak import kit
 from erleak.peer import check, library, run, shipped
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -38,10 +38,10 @@ def main():
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     args = parser.parse_args()
     library = kit.library(args.library)
-    chosen = check.written_libraries(args.build, [library], list(library.kit.corners), ROOT)
+    chosen = check.written_libraries(args.build, [library], [kit.corner(name) for name in library.kit.corners], ROOT)
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(2, mp_context=context, max_tasks_per_child=1) as pool:
-        futures = {(corner, window): pool.submit(trial, str(path.resolve()), kit.corner(corner), window)
+        futures = {(corner.name, window): pool.submit(trial, str(path.resolve()), corner, window)
                    for _, corner, path in chosen for window in WINDOWS}
         found = {key: future.result() for key, future in futures.items()}
     rows = "\n".join(f"| {corner} | {window:g} s | {item['states']} | {item['unsettled']} | {item['missed']} | "

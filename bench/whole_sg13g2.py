@@ -18,8 +18,11 @@ import pandas as pd
 
 import peer as peer_bench
 from characterize import write_section
-from erleak import kit, reference, runner
-from erleak.session import ngspice_version
+from erleak import kit
+from erleak.liberty import reference
+from erleak.sim import runner
+from erleak.sim.session import ngspice_version
+from erleak.measure import tables
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = kit.library("sg13g2_stdcell")
@@ -70,12 +73,12 @@ def main():
 
         written, records = [], []
         for corner in CORNERS:
-            dropped = runner.left_out(LIBRARY, corner, build)
-            finished = pd.read_csv(runner.result_paths(LIBRARY, corner, build)[0], dtype={"state": str},
+            dropped = tables.left_out(LIBRARY, corner, build)
+            finished = pd.read_csv(tables.result_paths(LIBRARY, corner, build)[0], dtype={"state": str},
                                    keep_default_na=False)
             cells = list(dict.fromkeys(finished.cell))
-            table = runner.results(LIBRARY, cells, corner, build)
-            gate = reference.gate(table, corner, LIBRARY)
+            table = tables.results(LIBRARY, cells, kit.corner(corner), build)
+            gate = reference.gate(table, kit.corner(corner), LIBRARY)
             written.append((corner, len(cells) - len(gate.left_out), len(gate.left_out), dropped, gate))
             records += [{"corner": corner, "cell": cell, "family": reference.family(cell), "median": value}
                         for cell, value in gate.cells.items()]

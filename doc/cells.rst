@@ -7,9 +7,9 @@ characterises) or a class such as ``combinational``. erleak reads the rest from 
 
 - the cell's identity, the kit's name of the cell: a cell is named by the kit's short name (mux2_1), its
   full name (sg13g2_mux2_1), or the specification's name where the kit's differs (mux2i_1 and einvp_1 of
-  SG13G2 resolve to mux2_1 and einvn_2 through the twin table of ``erleak/kit.py``), and a cell named
+  SG13G2 resolve to mux2_1 and einvn_2 through the twin table of ``erleak/kit/__init__.py``), and a cell named
   twice is run and written once;
-- the subcircuit from the hd or SG13G2 SPICE netlist or the hdll CDL, converted as ``erleak/netlist.py`` does;
+- the subcircuit from the hd or SG13G2 SPICE netlist or the hdll CDL, converted as ``erleak/sim/netlist.py`` does;
 - the output pin from the ``*.PININFO`` line of the library's CDL, where it is marked ``:O``, and the inputs
   as every other port but the library's power pins;
 - the enable of a three-state output from the ``three_state`` attribute of the kit's Liberty of the

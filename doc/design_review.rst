@@ -19,7 +19,7 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
      - nand3_1 at abstol 1e-18: Newton, gmin and source stepping fail and ngspice silently falls back to a
        transient operating point that reads 128 nW for a 56 fW state.
      - high
-     - abstol 1e-15 in ``erleak/options.py``. A "Transient op" line in the output of an ``op`` rejects the
+     - abstol 1e-15 in ``erleak/sim/options.py``. A "Transient op" line in the output of an ``op`` rejects the
        state, as do an input current above 1e-15 A, power below -1e-17 A times VDD, NaN and a missing vector.
      - ``test_every_state_converges_without_fallback`` (every state of the six cells of both libraries at
        tt_025C_1v80), and ``make lib``, which fails on any rejected state at the four corners;
@@ -46,7 +46,7 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
    * - R4
      - hdll ss_n40C_1v44 ships no leakage states; hdll nand3_1 !A&!B&!C ships 65.1 pW.
      - high
-     - ``erleak/reference.py`` reports such a corner as "not compared, the kit ships no leakage states", which
+     - ``erleak/liberty/reference.py`` reports such a corner as "not compared, the kit ships no leakage states", which
        is never a pass. hdll ss_n40C_1v44 is written as the corners without a shipped Liberty are, and
        ``reports/kit_gate.md`` lists the shipped zeros (cell_leakage_power 0 and no leakage_power group for
        every cell) as a finding on the shipped library. Shipped states more than 10x off both their twin
@@ -68,7 +68,7 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
      - The integer programme is unbounded for the worst state, and watts lie below HiGHS's zero.
      - medium
      - The worst state bounds E by the chosen value from above (E <= sum e_i x_i, maximise E), and the values
-       are divided by the cell's largest state before ``scipy.optimize.milp`` (``erleak/search.py``). A status
+       are divided by the cell's largest state before ``scipy.optimize.milp`` (``erleak/study/search.py``). A status
        other than optimal, or an E more than 1e-9 from the chosen state's scaled value, is an error.
      - ``test_least_and_greatest_in_both_orders`` (the nand3_1 table in watts, ascending and descending, for
        least and greatest), ``test_values_under_the_solver_zero_still_pick_the_right_state`` and
@@ -88,7 +88,7 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
      - The sweeps run Vgs from -0.3 V to 0, so n is determined by the slope in Vgs and not by a start value;
        the fit is linear least squares in log current once ln(1 - exp(-Vds/vT)) is moved across. Points under
        3 vT of Vds, with no positive channel current, or with under ten times the bulk current are dropped,
-       and the bulk current is subtracted from the drain current (``erleak/stack_model.py``).
+       and the bulk current is subtracted from the drain current (``erleak/study/stack_model.py``).
      - ``test_stack_model.py``: synthetic currents with a junction part fitted back within 1% (and missed by
        more than 1% without the subtraction), start values of n of 1.05 and 3.5 giving the same parameters,
        the 3 vT and ten-times rules just either side, zero and negative points dropped.
@@ -123,7 +123,7 @@ A finding whose part is not built yet says so and stands on ``signoff/pending``.
      - tt_125C_1v80 has no shipped header, yet the plan compared with one.
      - medium
      - Units from the library's tt_025C_1v80 header, conditions from the corner table, compared with the
-       shipped header only where one exists (``erleak/liberty.py``). Both libraries are written at
+       shipped header only where one exists (``erleak/liberty/__init__.py``). Both libraries are written at
        tt_125C_1v80, and its kit gate reads "no kit table to compare".
      - ``test_unshipped_corner_takes_tt_units_and_its_own_conditions``, and ``erleak check-header`` on every
        merged library in ``make lib``.

@@ -8,8 +8,11 @@ from pathlib import Path
 
 import importlib
 
-from . import kit, loading, mis, runner
+from . import kit
 from .errors import ErleakError
+from .measure import tables
+from .sim import runner
+from .study import loading, mis
 
 
 def _load(*names):
@@ -70,7 +73,7 @@ def _report(parser):
 
 def check_names(args):
     """Library, cell and corner names, and the job count, before any session starts or any file is removed."""
-    netlist, = _load("netlist")
+    netlist, = _load("sim.netlist")
     for option in ("libraries", "cells", "corners"):
         names = getattr(args, option, None) or []
         repeated = sorted({name for name in names if names.count(name) > 1})
@@ -78,10 +81,12 @@ def check_names(args):
             raise ErleakError(f"--{option} names {', '.join(repeated)} more than once")
     if getattr(args, "libraries", None):
         args.libraries = [kit.library(library) for library in args.libraries]
-    for corner in getattr(args, "corners", None) or []:
-        kit.corner(corner)
+    # Each corner is resolved here, once, into the Corner that every stage receives
+    if getattr(args, "corners", None):
+        args.corners = [kit.corner(corner) for corner in args.corners]
     if getattr(args, "libraries", None) and getattr(args, "corners", None) and not kit.pairs(args.libraries, args.corners):
-        raise ErleakError(f"no library of {', '.join(args.libraries)} runs at {', '.join(args.corners)}")
+        raise ErleakError(f"no library of {', '.join(args.libraries)} runs at "
+                          f"{', '.join(corner.name for corner in args.corners)}")
     if getattr(args, "cells", None):
         args.cells = resolved(args, args.libraries or kit.LIBRARIES, args.cells)
     if getattr(args, "jobs", 1) < 1:
@@ -92,7 +97,7 @@ def resolved(args, libraries, asked):
     """{library: the kit short names of the cells asked for}, each named once; all and a class (combinational, tie,
     no signal) are read from the kit's catalogue, and the specification's names go through the twin table. A name
     written LIBRARY:NAME (sg13g2_stdcell:all) asks for that library only."""
-    netlist, = _load("netlist")
+    netlist, = _load("sim.netlist")
     classes = {"all", "combinational", "tie", "no signal"}
     qualified = [name.partition(":") for name in asked if ":" in name]
     for library, _, _ in qualified:
@@ -106,7 +111,7 @@ def resolved(args, libraries, asked):
         if not names:
             raise ErleakError(f"--cells names no cell of {library}")
         if classes & set(names):
-            catalogue, = _load("catalogue")
+            catalogue, = _load("kit.catalogue")
             cells = catalogue.resolve(library, names)
         else:
             cells = kit.cells_of(names, library)
@@ -116,7 +121,7 @@ def resolved(args, libraries, asked):
                               f"{library.netlist_path().name} has no {', '.join(map(library.cell_name, unknown))}")
         found[library] = cells
     if args.command not in ("peer", "regress"):
-        catalogue, = _load("catalogue")
+        catalogue, = _load("kit.catalogue")
         for library, cells in found.items():
             catalogue.refuse_storage([library], cells)
     return found
@@ -126,18 +131,18 @@ def characterize(args):
     """Every corner that finished gets its tables of the cells that finished and of those left out; a corner that
     failed gets none, old or new."""
     failures = runner.characterize(args.libraries, args.cells, args.corners, args.build,
-                                   use_cache=not args.no_cache, jobs=args.jobs)
+                                   use_cache=not args.no_cache, jobs=args.jobs, kinds=tables.KINDS)
     for library, corner in kit.pairs(args.libraries, args.corners):
         key = (corner.name, library)
         if key in failures.corners:
-            for path in runner.remove_results(library, corner.name, args.build):
+            for path in tables.remove_results(library, corner.name, args.build):
                 runner.progress(f"removed {path}, an earlier run's table of a corner that failed now")
             continue
         dropped = failures.cells.get(key, {})
-        path, _ = runner.write_results(library, kit.cells_of(args.cells, library), corner.name, args.build,
+        path, _ = tables.write_results(library, kit.cells_of(args.cells, library), corner, args.build,
                                        left_out=dropped)
         runner.progress(f"wrote {path}" + (f" without {len(dropped)} cells, named with their reasons in "
-                                           f"{runner.result_paths(library, corner.name, args.build)[2]}" if dropped else ""))
+                                           f"{tables.result_paths(library, corner.name, args.build)[2]}" if dropped else ""))
         for cell, reason in dropped.items():
             runner.progress(f"left out {library.cell_name(cell)} at {corner.name}: {reason}")
     if failures.corners:
@@ -149,7 +154,7 @@ def characterize(args):
 def written(gate):
     """A corner is written where the kit gate holds, and where the kit ships no Liberty or no leakage states to
     compare; the gate never counts those as a pass."""
-    reference, = _load("reference")
+    reference, = _load("liberty.reference")
     return gate.passed or gate.reason in (reference.NO_LIBERTY, reference.NO_STATES)
 
 
@@ -181,31 +186,30 @@ def merge(folder, path, library, corner):
 
 def write_libraries(args, decisions, merged):
     """Fragments and the merged library of every corner that is written; decisions and merged fill as it goes."""
-    configs, liberty, reference = _load("configs", "liberty", "reference")
+    configs, liberty, reference = _load("check.configs", "liberty", "liberty.reference")
     (args.build / "lib").mkdir(parents=True, exist_ok=True)
     for library, corner in kit.pairs(args.libraries, args.corners):
-        corner = corner.name
-        dropped = runner.left_out(library, corner, args.build)
+        dropped = tables.left_out(library, corner.name, args.build)
         cells = [cell for cell in kit.cells_of(args.cells, library) if cell not in dropped]
-        table = runner.results(library, cells, corner, args.build)
+        table = tables.results(library, cells, corner, args.build)
         gate = reference.gate(table, corner, library)
-        decisions.append((library, corner, written(gate), gate, dropped, cells))
+        decisions.append((library, corner.name, written(gate), gate, dropped, cells))
         if not written(gate):
-            runner.progress(f"left out {library} {corner}: {gate.reason}")
+            runner.progress(f"left out {library} {corner.name}: {gate.reason}")
             continue
-        folder = args.build / "liberty" / library / corner
+        folder = args.build / "liberty" / library / corner.name
         facts = liberty.header_facts(library, corner)
-        pins = runner.capacitances(library, cells, corner, args.build)
+        pins = tables.capacitances(library, cells, corner, args.build)
         (folder / "cells").mkdir(parents=True)
         made = liberty.provenance(corner, library=library)
         (folder / "header.lib").write_text(liberty.write_header(library, corner, facts, made))
         for cell in cells:
             if cell in gate.left_out:
-                runner.progress(f"left out {library.cell_name(cell)} at {corner}: median error {gate.left_out[cell]:.1%}")
+                runner.progress(f"left out {library.cell_name(cell)} at {corner.name}: median error {gate.left_out[cell]:.1%}")
                 continue
             (folder / "cells" / f"{cell}.lib").write_text(liberty.cell_text(library, cell, corner, table, pins, facts))
-        path = args.build / "lib" / f"{kit.library_name(library, corner)}.lib"
-        merged[(library, corner)] = merge(folder, path, library, corner)
+        path = args.build / "lib" / f"{kit.library_name(library, corner.name)}.lib"
+        merged[(library, corner.name)] = merge(folder, path, library, corner)
         runner.progress(f"wrote {path} ({gate.reason})")
 
     covered = [library for library in args.libraries
@@ -223,7 +227,7 @@ def make_libraries(args, first=None):
     build/lib and build/liberty are cleared before anything runs, and the summary says how the run
     ended, so that a failed run leaves no library that it did not write.
     """
-    configs, = _load("configs")
+    configs, = _load("check.configs")
     with runner.build_lock(args.build):
         clear_written(args.build)
         decisions, merged, failure = [], {}, None
@@ -258,7 +262,7 @@ def summary(decisions, merged, build, failure=None, unchecked=None, compared=())
     unchecked holds, per library whose sign-off lists were not compared, the cells and corners of
     its configuration that the run did not cover; compared names the libraries whose lists agree.
     """
-    configs, = _load("configs")
+    configs, = _load("check.configs")
     unchecked = unchecked or {}
     count = len(merged)
     if failure is None:
@@ -290,7 +294,7 @@ def summary(decisions, merged, build, failure=None, unchecked=None, compared=())
 
 def check_header(args):
     liberty, = _load("liberty")
-    problems = liberty.check_header(args.lib, args.library, args.corner)
+    problems = liberty.check_header(args.lib, args.library, kit.corner(args.corner))
     if problems:
         raise ErleakError(f"{args.lib}: the header disagrees with the kit or the corner table:\n  " + "\n  ".join(problems))
     print(f"{args.lib}: units agree with the kit's {args.library} {liberty.unit_corner(args.library)} header, "
@@ -300,7 +304,7 @@ def check_header(args):
 def write_reports(args):
     """Every short report and the Liberty sample, whose provenance is taken before any report is rewritten,
     so that the reports of this run do not mark the checkout as changed."""
-    liberty, report, sample = _load("liberty", "report", "sample")
+    liberty, report, sample = _load("liberty", "report", "liberty.sample")
     folder = args.folder or args.build / "reports"
     wanted = (sample.LIBRARY in args.libraries and sample.CORNER in args.corners
               and set(sample.CELLS) <= set(kit.cells_of(args.cells, sample.LIBRARY)))
@@ -310,7 +314,7 @@ def write_reports(args):
         paths += sample.write(args.build, folder, made)
     else:
         skipped.append(f"{sample.LIBRARY_FILE} not written: it holds {', '.join(sample.CELLS)} of {sample.LIBRARY} "
-                       f"at {sample.CORNER}, which this run leaves out")
+                       f"at {sample.CORNER.name}, which this run leaves out")
     for path in paths:
         runner.progress(f"wrote {path}")
     for reason in skipped:
@@ -318,14 +322,14 @@ def write_reports(args):
 
 
 def stack_model(args):
-    stacks, = _load("stacks")
+    stacks, = _load("study.stacks")
     for path in stacks.write(args.build, args.libraries, args.cells, args.corners, args.run,
                              args.folder or args.build / "reports"):
         runner.progress(f"wrote {path}")
 
 
 def search_states(args):
-    search, = _load("search")
+    search, = _load("study.search")
     paths, found = search.write(args.build, args.libraries, args.cells, args.corners, args.run,
                                 args.folder or args.build / "reports")
     for path in paths:
@@ -333,7 +337,7 @@ def search_states(args):
 
 
 def opensta_check(args):
-    opensta, = _load("opensta")
+    opensta, = _load("check.opensta")
     agreements, problems = opensta.check(args.build, args.libraries, args.cells, args.corners)
     if not agreements:
         raise ErleakError("no written library to check among the requested corners")
@@ -350,7 +354,7 @@ def opensta_check(args):
 
 
 def map_design(args):
-    mapping, = _load("mapping")
+    mapping, = _load("check.mapping")
     mappings, problems = mapping.check(args.build, args.libraries, args.corners)
     for item in mappings:
         counts = ", ".join(f"{count} {cell.split('__')[-1]}" for cell, count in sorted(item.cells.items()))
@@ -364,7 +368,7 @@ def map_design(args):
 
 def peer_check(args):
     check, = _load("peer.check")
-    outcomes, failures = check.check(args.build, args.libraries, args.corners or list(kit.CORNERS), args.jobs,
+    outcomes, failures = check.check(args.build, args.libraries, args.corners or list(kit.CORNERS.values()), args.jobs,
                                      args.cells)
     for item in outcomes:
         transient = check.worst([comparison for comparison in item.comparisons if comparison.kind == "transient"])
@@ -381,8 +385,8 @@ def peer_check(args):
 
 
 def loading_bench(args):
-    corners = args.corners or list(loading.CORNERS)
-    outside = [corner for corner in corners if corner not in loading.CORNERS]
+    corners = args.corners or [kit.corner(name) for name in loading.CORNERS]
+    outside = [corner.name for corner in corners if corner.name not in loading.CORNERS]
     if outside:
         raise ErleakError(f"the loading bench does not run at {', '.join(outside)}; it runs at {', '.join(loading.CORNERS)}")
     kit_gmin = {"gmin": loading.KIT_GMIN}
@@ -396,18 +400,18 @@ def loading_bench(args):
     for options, cells in ((None, steady), (None, floating), (kit_gmin, floating)):
         if any(cells.values()):
             for key, found in runner.characterize(args.libraries, cells, corners, args.build, options, jobs=args.jobs,
-                                                  kinds=("loading",)).items():
+                                                  kinds=(loading.KIND,)).items():
                 failures.setdefault(key, []).extend(found)
     if failures:
         raise ErleakError("the loading bench failed:\n  " + "\n  ".join(line for found in failures.values() for line in found))
 
-    vdd = {corner: kit.corner(corner).vdd for corner in corners}
+    vdd = {corner.name: corner.vdd for corner in corners}
     rows, kit_rows = [], []
     for library, corner in kit.pairs(args.libraries, corners):
-        rows += loading.measured_rows(args.build, library, steady[library], corner.name, None)
-        rows += loading.measured_rows(args.build, library, floating[library], corner.name, None)
+        rows += loading.measured_rows(args.build, library, steady[library], corner, None)
+        rows += loading.measured_rows(args.build, library, floating[library], corner, None)
         if floating[library]:
-            kit_rows += loading.measured_rows(args.build, library, floating[library], corner.name, kit_gmin)
+            kit_rows += loading.measured_rows(args.build, library, floating[library], corner, kit_gmin)
     found = loading.table(rows, vdd)
     floats = loading.floating(found, loading.table(kit_rows, vdd) if kit_rows else found.iloc[:0])
     for path in loading.write(found, floats, args.run, args.folder or args.build / "reports"):
@@ -420,19 +424,19 @@ def mis_delay(args):
     if outside:
         raise ErleakError(f"{', '.join(outside)} {'is not an MIS cell' if len(outside) == 1 else 'are not MIS cells'}; "
                           f"the MIS cells are {', '.join(mis.CELLS)}")
-    corners = args.corners or list(mis.CORNERS)
-    failures = runner.characterize(args.libraries, cells, corners, args.build, None, jobs=args.jobs, kinds=("mis",))
+    corners = args.corners or [kit.corner(name) for name in mis.CORNERS]
+    failures = runner.characterize(args.libraries, cells, corners, args.build, None, jobs=args.jobs, kinds=(mis.KIND,))
     if failures:
         raise ErleakError("the MIS sweep failed:\n  " + "\n  ".join(line for found in failures.values() for line in found))
     rows = []
     for library, corner in kit.pairs(args.libraries, corners):
-        rows += mis.measured_rows(args.build, library, kit.cells_of(cells, library), corner.name)
+        rows += mis.measured_rows(args.build, library, kit.cells_of(cells, library), corner)
     for path in mis.write(rows, args.run, args.folder or args.build / "reports"):
         runner.progress(f"wrote {path}")
 
 
 def write_baselines(args):
-    regress, = _load("regress")
+    regress, = _load("check.regress")
     for path in regress.write_baselines(args.build, args.libraries, args.cells, args.corners):
         runner.progress(f"wrote {path}")
 
@@ -463,7 +467,7 @@ class Moved(ErleakError):
 
 def regression(args):
     """One change against the baselines; regress checks both, and the CSV's path, before any session starts."""
-    regress, = _load("regress")
+    regress, = _load("check.regress")
     change = change_of(args)
     if args.csv:
         liberty, = _load("liberty")
@@ -480,7 +484,7 @@ def regression(args):
 
 
 def regression_report(args):
-    regress, = _load("regress")
+    regress, = _load("check.regress")
     folder = args.folder or args.build / "reports"
     runner.progress(f"wrote {regress.write_report(args.build, args.run, args.libraries, folder, args.jobs, args.changes)}")
 
@@ -504,7 +508,7 @@ class Version(argparse.Action):
         super().__init__(option_strings, dest, nargs=0, default=argparse.SUPPRESS, **keywords)
 
     def __call__(self, parser, namespace, values, option_string=None):
-        liberty, session = _load("liberty", "session")
+        liberty, session = _load("liberty", "sim.session")
         try:
             print(f"erleak {liberty.revision()}, ngspice {session.ngspice_version()}")
         except ErleakError as error:
@@ -514,7 +518,7 @@ class Version(argparse.Action):
 
 def write_catalogue(args):
     """Every library's classes from its reference Liberty, printed and written to catalogue.md."""
-    catalogue, = _load("catalogue")
+    catalogue, = _load("kit.catalogue")
     for library in args.libraries:
         for line in catalogue.lines(library):
             print(line)

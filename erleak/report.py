@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import capacitance, causes, kit, liberty, reference, runner
+from . import kit, liberty
+from .liberty import causes, reference
+from .measure import capacitance, tables as measured
 
 PARTS = ("p_vpwr", "p_vpb", "p_inputs")
 HD, HDLL = kit.library("sky130_fd_sc_hd"), kit.library("sky130_fd_sc_hdll")
@@ -103,7 +105,7 @@ def capacitance_table(build, libraries, cells, corners):
     rows = []
     for library, corner in kit.pairs(libraries, corners):
         mine = kit.cells_of(cells, library)
-        pins = runner.capacitances(library, mine, corner.name, build)
+        pins = measured.capacitances(library, mine, corner, build)
         shipped = shipped_capacitance(library, corner.name, mine)
         for cell in mine:
             for pin, values in capacitance.largest(pins[pins.cell == cell].to_dict("records")).items():
@@ -140,15 +142,16 @@ def write(build, libraries, cells, corners, run, folder):
 
     # KIT GATE AND ITS CAUSES
     pairs = sorted(kit.pairs(libraries, corners), key=lambda pair: kit.LIBRARIES.index(pair[0]))
-    tables = {(library, corner.name): runner.results(library, kit.cells_of(cells, library), corner.name, build)
+    tables = {(library, corner.name): measured.results(library, kit.cells_of(cells, library), corner, build)
               for library, corner in pairs}
-    gates = [reference.gate(table, corner, library) for (library, corner), table in tables.items()]
-    found = [item for (library, corner), table in tables.items() for item in reference.findings(table, corner, library)]
+    gates = [reference.gate(tables[(library, corner.name)], corner, library) for library, corner in pairs]
+    found = [item for library, corner in pairs
+             for item in reference.findings(tables[(library, corner.name)], corner, library)]
 
     # The causes of the misses are sky130's, with its junction floor
     sky130 = {key: table for key, table in tables.items() if key[0].floor}
-    floors = {(library, corner): runner.floors(library, kit.cells_of(cells, library), corner, build)
-              for library, corner in sky130}
+    floors = {(library, corner.name): measured.floors(library, kit.cells_of(cells, library), corner, build)
+              for library, corner in pairs if library.floor}
     gates_sky130 = [gate for gate in gates if kit.library(gate.library).floor]
     text = causes.markdown(gates_sky130, sky130, floors, run) if sky130 else ""
     written += reference.write_reports(gates, run, folder, found, text)

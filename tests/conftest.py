@@ -4,7 +4,9 @@ import subprocess
 
 import pytest
 
-from erleak import runner
+from erleak.sim import runner
+from erleak.measure import tables
+from erleak import kit
 
 LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
 CELLS = ["nand3_1", "nor3_2", "a21oi_1", "mux2i_1", "einvp_1", "inv_8"]
@@ -15,7 +17,7 @@ MAPPED = CELLS + ["buf_1", "nand2_1"]
 def hot(tmp_path_factory):
     """The eight hd cells measured once at tt_125C_1v80, where the stack states lie at 1 to 100 pA."""
     build = tmp_path_factory.mktemp("hot")
-    assert runner.characterize(["sky130_fd_sc_hd"], MAPPED, ["tt_125C_1v80"], build) == {}
+    assert runner.characterize(["sky130_fd_sc_hd"], MAPPED, [kit.corner("tt_125C_1v80")], build, kinds=tables.KINDS) == {}
     return build
 
 
@@ -24,7 +26,7 @@ def characterized(tmp_path_factory):
     """The eight cells of both libraries measured once at tt_025C_1v80, into a build folder of the tests, in
     the same session decks as make lib's."""
     build = tmp_path_factory.mktemp("build")
-    failures = runner.characterize(LIBRARIES, MAPPED, ["tt_025C_1v80"], build)
+    failures = runner.characterize(LIBRARIES, MAPPED, [kit.corner("tt_025C_1v80")], build, kinds=tables.KINDS)
     assert failures == {}
     return build
 

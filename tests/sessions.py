@@ -8,10 +8,12 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from erleak import deck, kit, states
+from erleak.sim import deck
+from erleak import kit
+from erleak.measure import states
 from erleak.errors import RejectedState, SessionError
-from erleak.options import set_commands
-from erleak.session import Session
+from erleak.sim.options import set_commands
+from erleak.sim.session import Session
 
 CASES = Path(__file__).parent / "cases"
 FAILED = re.compile(r"\berror\b|aborted|no convergence|singular matrix|timestep too small", re.I)

@@ -1,7 +1,11 @@
 import pytest
 
-from erleak import bins, deck, netlist, runner
+from erleak.kit import bins
+from erleak.sim import deck, netlist, runner
 from erleak.errors import KitError
+from erleak.measure import tables
+from erleak import kit
+from erleak.measure import floor
 
 HD = "sky130_fd_sc_hd"
 SG = "sg13g2_stdcell"
@@ -237,8 +241,8 @@ def test_missing_section_include_or_garbled_bin_is_an_error(tmp_path, monkeypatc
 
 @pytest.mark.slow
 def test_mux4_2_floor_devices_load_in_a_session(tmp_path):
-    assert runner.characterize([HD], ["mux4_2"], ["tt_025C_1v80"], tmp_path, kinds=("floor",)) == {}
-    floors = runner.floors(HD, ["mux4_2"], "tt_025C_1v80", tmp_path).set_index(["model", "drawn"]).junction_current
+    assert runner.characterize([HD], ["mux4_2"], [kit.corner("tt_025C_1v80")], tmp_path, kinds=(floor.KIND,)) == {}
+    floors = tables.floors(HD, ["mux4_2"], kit.corner("tt_025C_1v80"), tmp_path).set_index(["model", "drawn"]).junction_current
     print(f"special_nfet_01v8 floor at w=0.405 um: zero area {floors[(SPECIAL, False)]:.4g} A, "
           f"drawn {floors[(SPECIAL, True)]:.4g} A per junction")
     assert 0 < floors[(SPECIAL, True)] < floors[(SPECIAL, False)]

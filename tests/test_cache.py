@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from conftest import unprivileged
-from erleak import cache
+from erleak.sim import cache
 from erleak.errors import CacheError
 
 BASE = {"deck_text": "X1 a b c nand3\n", "corner": ("tt", 25, 1.8), "state": "000",

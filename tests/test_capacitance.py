@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from erleak import capacitance, deck, netlist, runner
+from erleak.measure import capacitance
+from erleak.sim import deck, netlist, runner
 from erleak.errors import RejectedState
 
 
@@ -82,7 +83,7 @@ def test_the_transient_steps_at_most_a_tenth_of_a_ramp(nand):
 
 
 def test_the_cache_key_of_a_ramp_carries_every_ramp_time_and_the_step():
-    assert runner.RAMPS.split() == ["ramps"] + [f"{value:g}" for value in (capacitance.START, capacitance.RAMP,
+    assert capacitance.RAMPS.split() == ["ramps"] + [f"{value:g}" for value in (capacitance.START, capacitance.RAMP,
                                                                             capacitance.HOLD, capacitance.STEP)]
 
 

@@ -1,6 +1,7 @@
 import pytest
 
-from erleak import catalogue, cli, kit
+from erleak.kit import catalogue
+from erleak import cli, kit
 from erleak.errors import ErleakError, LibertyError
 
 HD = "sky130_fd_sc_hd"

@@ -4,7 +4,9 @@ import pandas as pd
 import pytest
 
 from conftest import markdown_tables
-from erleak import causes, reference, states
+from erleak import kit
+from erleak.liberty import causes, reference
+from erleak.measure import states
 
 HD = "sky130_fd_sc_hd"
 VDD = 1.8
@@ -26,7 +28,8 @@ def gate(corner, rows):
                            "kit_when": states.when(PINS[cell], state), "p_erleak": erleak,
                            "p_kit": shipped, "error": reference.error(erleak, shipped)}
                           for cell, state, erleak, shipped in rows], columns=reference.STATE_COLUMNS)
-    return reference.Gate(HD, corner, "miss", float(frame.error.median()), frame, {}, "test")
+    return reference.Gate(HD, corner, "miss", float(frame.error.median()), frame, {}, "test",
+                          conditions=kit.corner(corner))
 
 
 @pytest.mark.parametrize("vpwr, vgnd", [(2.0e-13, 1.0e-13), (1.0e-13, 2.0e-13)])
@@ -64,11 +67,11 @@ def test_temperature_rise_is_the_median_of_hot_over_cold():
 def test_view_ratio_by_off_network_and_a_missing_view_row():
     rows = [("inv_8", "0", "logic", 2e-12, 0, 0, 0, 0, VDD, False), ("inv_8", "0", "view", 1e-12, 0, 0, 0, 0, VDD, False),
             ("inv_8", "1", "logic", 2e-12, 0, 0, 0, 0, 0.0, False), ("inv_8", "1", "view", 6e-12, 0, 0, 0, 0, 0.0, False)]
-    found = causes.view_ratio({(HD, "tt_025C_1v80"): table(rows)}).set_index("off")
+    found = causes.view_ratio({(HD, "tt_025C_1v80"): table(rows)}, {(HD, "tt_025C_1v80"): kit.corner("tt_025C_1v80")}).set_index("off")
     assert found.loc["nfet network off", "median_ratio"] == pytest.approx(0.5)
     assert found.loc["pfet network off", "median_ratio"] == pytest.approx(3.0)
     with pytest.raises(ValueError, match="1 states have no CDL-view row"):
-        causes.view_ratio({(HD, "tt_025C_1v80"): table(rows[:3])})
+        causes.view_ratio({(HD, "tt_025C_1v80"): table(rows[:3])}, {(HD, "tt_025C_1v80"): kit.corner("tt_025C_1v80")})
 
 
 def test_flagged_states_and_a_missing_flag():

@@ -5,7 +5,12 @@ import pytest
 import sympy
 from liberty.parser import parse_boolean_function, parse_liberty
 
-from erleak import kit, liberty, opensta, runner, states
+from erleak import kit, liberty
+from erleak.check import opensta
+from erleak.sim import runner
+from erleak.measure import states
+from erleak.measure import tables
+from erleak.sim import cache
 
 HD, SG = "sky130_fd_sc_hd", "sg13g2_stdcell"
 HD_CORNER, SG_CORNER = "tt_025C_1v80", "typ_1p20V_25C"
@@ -17,10 +22,11 @@ NO_DEVICE = {HD: "tapvpwrvgnd_1", SG: "fill_1"}
 def characterised(factory, library, cells, corner):
     """A build of the cells, its failures, its results and capacitance tables and its written library."""
     build = factory.mktemp(library)
-    failures = runner.characterize([library], cells, [corner], build)
+    failures = runner.characterize([library], cells, [kit.corner(corner)], build, kinds=tables.KINDS)
     finished = [cell for cell in cells if cell not in failures.cells.get((corner, library), {})]
-    table = runner.results(library, finished, corner, build)
-    pins = runner.capacitances(library, finished, corner, build)
+    corner = kit.corner(corner)
+    table = tables.results(library, finished, corner, build)
+    pins = tables.capacitances(library, finished, corner, build)
     text = liberty.library_text(library, corner, finished, table, pins)
     return {"build": build, "failures": failures, "finished": finished, "table": table, "pins": pins, "text": text,
             "cells": {str(cell.args[0]).strip('"'): cell for cell in parse_liberty(text).get_groups("cell")}}
@@ -105,7 +111,7 @@ def test_clkinvkapwr_2_has_kapwr_at_vdd_and_its_power_in_vpwr(hd):
     print("lpflow_clkinvkapwr_2 at tt_025C_1v80: " + ", ".join(f"{row.state} {row.p_total / 1e-12:.4g} pW"
                                                               for row in found.itertuples()))
     assert list(found.state) == ["0", "1"] and (found.p_total > 0).all()
-    stored = {item: raw["raw"] for bench, item, raw in runner.cached("state", HD, ["lpflow_clkinvkapwr_2"], HD_CORNER,
+    stored = {item: raw["raw"] for bench, item, raw in cache.cached(states.KIND, HD, ["lpflow_clkinvkapwr_2"], kit.corner(HD_CORNER),
                                                                       hd["build"], None)
               if bench.uid == "hd_lpflow_clkinvkapwr_2"}
     for row in found.itertuples():
@@ -151,10 +157,10 @@ def test_a_cell_without_a_device_is_left_out_and_written_nowhere(hd, sg, library
     name = kit.library(library).cell_name(cell)
     assert left == {cell: f"{name} holds no device in {library}.spice, so it has nothing to measure"}
     assert not found["failures"].corners
-    path, _ = runner.write_results(library, found["finished"] + [cell], corner, found["build"], left_out=left)
+    path, _ = tables.write_results(library, found["finished"] + [cell], kit.corner(corner), found["build"], left_out=left)
     written = pd.read_csv(path, dtype={"state": str}, keep_default_na=False)
     assert cell not in set(written.cell) and "v_outputs" in written.columns
-    assert runner.left_out(library, corner, found["build"]) == left
+    assert tables.left_out(library, corner, found["build"]) == left
     assert f'"{name}"' not in found["text"] and cell not in found["finished"]
 
 

@@ -10,8 +10,12 @@ import pandas as pd
 import pytest
 
 from conftest import unprivileged
-from erleak import cache, cli, kit, runner, states
+from erleak.sim import cache, runner
+from erleak import cli, kit
+from erleak.measure import states
 from erleak.errors import ErleakError
+from erleak.measure import tables
+from erleak.study import loading
 
 ROOT = Path(__file__).resolve().parent.parent
 HD = "sky130_fd_sc_hd"
@@ -19,7 +23,7 @@ SS, TT = "ss_n40C_1v44", "tt_125C_1v80"
 
 
 def test_clean_removes_the_cache(tmp_path, capsys):
-    cache.Cache(runner.cache_path(tmp_path)).close()
+    cache.Cache(cache.path_of(tmp_path)).close()
     assert cli.main(["clean", "--build", str(tmp_path)]) == 0
     assert not (tmp_path / "cache").exists()
     assert "removed" in capsys.readouterr().out
@@ -45,7 +49,7 @@ def test_clean_that_removes_nothing_fails_and_says_what(tmp_path):
 
 
 def gates():
-    from erleak import reference
+    from erleak.liberty import reference
 
     written = reference.Gate(HD, SS, "pass", 0.44, None, {}, "median error 44.0% is within 50%", 38, {"buf_1": 2.786})
     missed = reference.Gate(HD, TT, "miss", 0.524, None, {}, "median error 52.4% is above 50%")
@@ -82,7 +86,7 @@ def test_summary_of_a_failed_or_subset_run_claims_no_listing(tmp_path):
 
 def earlier_run(build):
     """An earlier run's results table and library, which a refused command must leave as they are."""
-    table = runner.result_paths(HD, TT, build)[0]
+    table = tables.result_paths(HD, TT, build)[0]
     table.parent.mkdir(parents=True)
     table.write_text("an earlier run's table\n")
     library = build / "lib" / f"erleak_{HD}__{TT}.lib"
@@ -125,7 +129,7 @@ def test_storage_cells_are_refused_before_anything_runs(tmp_path, monkeypatch, c
 def test_jobs_default_to_the_cores_of_this_process(tmp_path, monkeypatch):
     asked = []
     monkeypatch.setattr(runner, "characterize", lambda *arguments, jobs, **options: asked.append(jobs) or runner.Failures())
-    monkeypatch.setattr(runner, "write_results", lambda *arguments, **options: (tmp_path / "table.csv", None))
+    monkeypatch.setattr(tables, "write_results", lambda *arguments, **options: (tmp_path / "table.csv", None))
     assert cli.main(["characterize", "--cells", "inv_8", "--corners", TT, "--build", str(tmp_path)]) == 0
     assert asked == [len(os.sched_getaffinity(0))]
     assert cli.main(["characterize", "--cells", "inv_8", "--corners", TT, "--build", str(tmp_path), "--jobs", "0"]) == 1
@@ -180,11 +184,11 @@ def fake_results(monkeypatch):
                               "floor_limited": False} for state, when, klass, power, level in rows],
                             columns=states.COLUMNS)
 
-    monkeypatch.setattr(runner, "results", results)
-    monkeypatch.setattr(runner, "floors", lambda library, *rest, **options: pd.DataFrame(
+    monkeypatch.setattr(tables, "results", results)
+    monkeypatch.setattr(tables, "floors", lambda library, *rest, **options: pd.DataFrame(
         [{"library": library, "model": "sky130_fd_pr__nfet_01v8", "drawn": drawn, "junction_current": current}
          for drawn, current in ((False, 1e-14), (True, 1e-18))]))
-    monkeypatch.setattr(runner, "capacitances", lambda library, *rest, **options: pd.DataFrame(
+    monkeypatch.setattr(tables, "capacitances", lambda library, *rest, **options: pd.DataFrame(
         [{"library": library, "cell": "inv_8", "pin": "A", "side": "x", "rise_capacitance": 2e-15,
           "fall_capacitance": 2.1e-15}]))
     return asked
@@ -218,11 +222,11 @@ def test_report_of_both_libraries_writes_the_ratio_where_asked(tmp_path, monkeyp
     assert not (tmp_path / "reports").exists()
 
 
-@pytest.mark.parametrize("command, module", [("report", "report"), ("stack-model", "stacks"), ("search", "search")])
+@pytest.mark.parametrize("command, module", [("report", "report"), ("stack-model", "study.stacks"), ("search", "study.search")])
 @pytest.mark.parametrize("folder", [None, "chosen"])
 def test_reports_go_to_the_build_folder_unless_told(tmp_path, monkeypatch, command, module, folder):
     written = []
-    returned = {"report": ([], []), "stacks": [], "search": ([], None)}[module]
+    returned = {"report": ([], []), "study.stacks": [], "study.search": ([], None)}[module]
     monkeypatch.setattr(importlib.import_module(f"erleak.{module}"), "write",
                         lambda *arguments: written.append(arguments[-1]) or returned)
     arguments = [command, "--cells", "inv_8", "--corners", TT, "--build", str(tmp_path / "build"), "--run", "a test"]
@@ -348,7 +352,8 @@ def test_check_header_names_the_corner_of_the_units(tmp_path, capsys, library, c
     made = {"revision": "v0.1-3-g0123abc", "ngspice": "45", "models": "0" * 64, "options": "gmin=1e-18",
             "date": "2000-01-01"}
     path = tmp_path / "merged.lib"
-    path.write_text(liberty.write_header(library, corner, liberty.header_facts(library, corner), made) + "}\n")
+    path.write_text(liberty.write_header(library, kit.corner(corner), liberty.header_facts(library, kit.corner(corner)), made)
+                    + "}\n")
     assert cli.main(["check-header", str(path), "--library", library, "--corner", corner]) == 0
     assert capsys.readouterr().out == (f"{path}: units agree with the kit's {library} {units} header, "
                                        f"conditions with {corner}\n")
@@ -396,7 +401,7 @@ def test_help_gives_each_subcommands_own_defaults(capsys, command, words):
 
 
 def test_version_names_the_revision_and_ngspice(capsys):
-    from erleak import session
+    from erleak.sim import session
 
     described = "not a git checkout"
     if (ROOT / ".git").exists():

@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from erleak import cli, configs
+from erleak import cli
+from erleak.check import configs
+from erleak import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -167,7 +169,7 @@ def test_a_corner_not_built_in_ci_need_not_run_and_may_be_written(sg_root):
     sg = "sg13g2_stdcell"
     assert configs.not_built(sg, sg_root) == {"typ_1p20V_25C"}
     cells, corners = configs.uncovered(sg, ["nand3_1", "nor3_2", "a21oi_1", "mux2_1", "einvn_2", "inv_8", "buf_1",
-                                            "nand2_1"], ["slow_1p08V_125C"], sg_root)
+                                            "nand2_1"], [kit.corner("slow_1p08V_125C")], sg_root)
     assert cells == [] and corners == ["fast_1p32V_m40C"]
     assert configs.problems([(sg, "typ_1p20V_25C", True, PASS), (sg, "typ_1p20V_25C", False, MISS)], sg_root) == []
 

@@ -2,8 +2,11 @@ import math
 
 import pytest
 
-from erleak import deck, floor, netlist, runner, states
+from erleak.sim import deck, netlist, runner
+from erleak.measure import floor, states
 from erleak.errors import RejectedState
+from erleak.measure import tables
+from erleak import kit
 
 HD = "sky130_fd_sc_hd"
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
@@ -80,8 +83,8 @@ def test_drawn_device_has_the_diffusion_of_the_cdl():
 @pytest.fixture(scope="module")
 def cold(tmp_path_factory):
     build = tmp_path_factory.mktemp("cold")
-    assert runner.characterize([HD], ["inv_8"], ["ss_n40C_1v44"], build) == {}
-    return runner.results(HD, ["inv_8"], "ss_n40C_1v44", build), runner.floors(HD, ["inv_8"], "ss_n40C_1v44", build)
+    assert runner.characterize([HD], ["inv_8"], [kit.corner("ss_n40C_1v44")], build, kinds=tables.KINDS) == {}
+    return tables.results(HD, ["inv_8"], kit.corner("ss_n40C_1v44"), build), tables.floors(HD, ["inv_8"], kit.corner("ss_n40C_1v44"), build)
 
 
 @pytest.mark.slow

@@ -13,8 +13,13 @@ import pytest
 from conftest import LIBRARIES
 from liberty.parser import parse_liberty
 
-from erleak import cache, catalogue, kit, liberty, netlist, options, reference, runner, session, states
+from erleak.sim import cache, netlist, options, runner, session
+from erleak.kit import catalogue
+from erleak import kit, liberty
+from erleak.liberty import reference
+from erleak.measure import states
 from erleak.errors import LibertyError
+from erleak.measure import tables
 
 CELLS = ["nand3_1", "inv_8"]
 MADE = {"revision": "v0.1-3-g0123abc", "ngspice": "45", "models": "0" * 64,
@@ -22,8 +27,9 @@ MADE = {"revision": "v0.1-3-g0123abc", "ngspice": "45", "models": "0" * 64,
 
 
 def merged(build, library, corner="tt_025C_1v80", cells=CELLS):
-    return liberty.library_text(library, corner, cells, runner.results(library, cells, corner, build),
-                                runner.capacitances(library, cells, corner, build))
+    corner = kit.corner(corner)
+    return liberty.library_text(library, corner, cells, tables.results(library, cells, corner, build),
+                                tables.capacitances(library, cells, corner, build))
 
 
 @pytest.mark.slow
@@ -36,9 +42,9 @@ def test_merged_library_reads_back(library, characterized, tmp_path):
     assert len(cells[f"{library}__inv_8"].get_groups("leakage_power")) == 2
     path = tmp_path / "merged.lib"
     path.write_text(text)
-    assert liberty.check_header(path, library, "tt_025C_1v80") == []
+    assert liberty.check_header(path, library, kit.corner("tt_025C_1v80")) == []
 
-    table = runner.results(library, CELLS, "tt_025C_1v80", characterized)
+    table = tables.results(library, CELLS, kit.corner("tt_025C_1v80"), characterized)
     nand = table[table.bench == f"{kit.SHORT[library]}_nand3_1"]
     values = {str(power["when"]).strip('"'): float(power["value"]) for power in cells[f"{library}__nand3_1"].get_groups("leakage_power")}
     assert values["A&B&C"] == pytest.approx(nand[nand.state == "111"].p_total.item() / 1e-9, rel=1e-5)
@@ -64,7 +70,7 @@ def test_missing_pin_capacitance_is_an_error():
     table = pd.DataFrame({"state": ["0", "1"], "when": ["!A", "A"], "v_out": [1.8, 0.0], "klass": ["logic"] * 2,
                           "p_total": [1e-12, 2e-12]})
     with pytest.raises(LibertyError, match="no measured capacitance of A"):
-        liberty.write_cell(sub, table, "tt_025C_1v80", 1e-9, {}, 1e-12)
+        liberty.write_cell(sub, table, kit.corner("tt_025C_1v80"), 1e-9, {}, 1e-12)
 
 
 @pytest.mark.slow
@@ -73,29 +79,29 @@ def test_unit_1000_times_off_fails_the_header_check(unit, characterized, tmp_pat
     text = merged(characterized, "sky130_fd_sc_hd")
     path = tmp_path / "merged.lib"
     path.write_text(re.sub(r'leakage_power_unit : "1nW"', f"leakage_power_unit : {unit}", text))
-    problems = liberty.check_header(path, "sky130_fd_sc_hd", "tt_025C_1v80")
+    problems = liberty.check_header(path, "sky130_fd_sc_hd", kit.corner("tt_025C_1v80"))
     assert len(problems) == 1 and problems[0].startswith("leakage_power_unit")
 
 
 def test_wrong_conditions_fail_the_header_check(tmp_path):
-    facts = liberty.header_facts("sky130_fd_sc_hd", "tt_025C_1v80")
+    facts = liberty.header_facts("sky130_fd_sc_hd", kit.corner("tt_025C_1v80"))
     facts["nom_temperature"] = 26.0
     path = tmp_path / "merged.lib"
-    path.write_text(liberty.write_header("sky130_fd_sc_hd", "tt_025C_1v80", facts, MADE) + "}\n")
-    assert liberty.check_header(path, "sky130_fd_sc_hd", "tt_025C_1v80") == \
+    path.write_text(liberty.write_header("sky130_fd_sc_hd", kit.corner("tt_025C_1v80"), facts, MADE) + "}\n")
+    assert liberty.check_header(path, "sky130_fd_sc_hd", kit.corner("tt_025C_1v80")) == \
         ["nom_temperature is 26, the corner table has 25", "nom_temperature is 26, the kit's tt_025C_1v80 header has 25"]
 
 
 @pytest.mark.parametrize("library", LIBRARIES)
 def test_unshipped_corner_takes_tt_units_and_its_own_conditions(library, tmp_path):
-    facts = liberty.header_facts(library, "tt_125C_1v80")
+    facts = liberty.header_facts(library, kit.corner("tt_125C_1v80"))
     assert facts["leakage_power_unit"] == "1nW" and facts["capacitive_load_unit"] == "1pf"
     assert facts["nom_temperature"] == 125 and facts["operating_conditions"]["temperature"] == 125
     path = tmp_path / "merged.lib"
-    path.write_text(liberty.write_header(library, "tt_125C_1v80", facts, MADE) + "}\n")
-    assert liberty.check_header(path, library, "tt_125C_1v80") == []
-    path.write_text(liberty.write_header(library, "tt_125C_1v80", facts | {"nom_temperature": 25.0}, MADE) + "}\n")
-    assert liberty.check_header(path, library, "tt_125C_1v80") == ["nom_temperature is 25, the corner table has 125"]
+    path.write_text(liberty.write_header(library, kit.corner("tt_125C_1v80"), facts, MADE) + "}\n")
+    assert liberty.check_header(path, library, kit.corner("tt_125C_1v80")) == []
+    path.write_text(liberty.write_header(library, kit.corner("tt_125C_1v80"), facts | {"nom_temperature": 25.0}, MADE) + "}\n")
+    assert liberty.check_header(path, library, kit.corner("tt_125C_1v80")) == ["nom_temperature is 25, the corner table has 125"]
 
 
 def test_garbled_header_is_an_error():
@@ -115,7 +121,7 @@ def test_garbled_shipped_header_is_an_error(monkeypatch, tmp_path):
         'library ("sky130_fd_sc_hd__tt_025C_1v80") {\n  leakage_power_unit : "1nW"\n  capacitive_load_unit(1.0 "pf");\n')
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(LibertyError, match="sky130_fd_sc_hd__tt_025C_1v80.lib"):
-        liberty.header_facts("sky130_fd_sc_hd", "tt_025C_1v80")
+        liberty.header_facts("sky130_fd_sc_hd", kit.corner("tt_025C_1v80"))
 
 
 def test_unit_values():
@@ -160,10 +166,10 @@ def test_a_level_exactly_on_a_band_edge_belongs_to_the_rail(vdd):
 
 
 def test_voltage_map_missing_or_wrong_fails_the_header_check(tmp_path):
-    facts = liberty.header_facts("sky130_fd_sc_hd", "ss_n40C_1v44")
+    facts = liberty.header_facts("sky130_fd_sc_hd", kit.corner("ss_n40C_1v44"))
     path = tmp_path / "merged.lib"
-    path.write_text(liberty.write_header("sky130_fd_sc_hd", "ss_n40C_1v44", facts | {"voltage_map": {"VPWR": 1.8, "VGND": 0.0}}, MADE) + "}\n")
-    assert liberty.check_header(path, "sky130_fd_sc_hd", "ss_n40C_1v44") == [
+    path.write_text(liberty.write_header("sky130_fd_sc_hd", kit.corner("ss_n40C_1v44"), facts | {"voltage_map": {"VPWR": 1.8, "VGND": 0.0}}, MADE) + "}\n")
+    assert liberty.check_header(path, "sky130_fd_sc_hd", kit.corner("ss_n40C_1v44")) == [
         "voltage_map of VPWR is not 1.44", "voltage_map of VNB is not 0", "voltage_map of VPB is not 1.44"]
 
 
@@ -181,18 +187,18 @@ def parsed_quietly(text):
 
 def test_provenance_reads_back_from_the_header(tmp_path):
     path = tmp_path / "merged.lib"
-    path.write_text(liberty.write_header("sky130_fd_sc_hd", "tt_125C_1v80",
-                                         liberty.header_facts("sky130_fd_sc_hd", "tt_125C_1v80"), MADE) + "}\n")
+    path.write_text(liberty.write_header("sky130_fd_sc_hd", kit.corner("tt_125C_1v80"),
+                                         liberty.header_facts("sky130_fd_sc_hd", kit.corner("tt_125C_1v80")), MADE) + "}\n")
     group = parsed_quietly(path.read_text())
     assert str(group["revision"]).strip('"') == MADE["revision"] and str(group["date"]).strip('"') == MADE["date"]
     assert liberty.read_provenance(path.read_text(), "merged.lib") == MADE
-    assert liberty.check_header(path, "sky130_fd_sc_hd", "tt_125C_1v80") == []
+    assert liberty.check_header(path, "sky130_fd_sc_hd", kit.corner("tt_125C_1v80")) == []
 
 
 def test_provenance_of_this_checkout():
     described = subprocess.run(["git", "-C", str(liberty.ROOT), "describe", "--always", "--dirty"],
                                capture_output=True, text=True, check=True)
-    made = liberty.provenance("ss_n40C_1v44")
+    made = liberty.provenance(kit.corner("ss_n40C_1v44"))
     assert made["revision"] == described.stdout.strip()
     assert made["ngspice"] == session.ngspice_version()
     assert made["models"] == cache.model_digest(str(kit.model_library()), "ss")
@@ -224,8 +230,8 @@ def test_a_failing_git_is_an_error(tmp_path):
     ('revision : "v0.1-3-g0123abc"', 'revision : "v0.1-4-g4567def"', "names revision v0.1-3-g0123abc, the revision"),
 ])
 def test_unreadable_provenance_is_an_error(old, new, message):
-    text = liberty.write_header("sky130_fd_sc_hd", "tt_125C_1v80",
-                                liberty.header_facts("sky130_fd_sc_hd", "tt_125C_1v80"), MADE) + "}\n"
+    text = liberty.write_header("sky130_fd_sc_hd", kit.corner("tt_125C_1v80"),
+                                liberty.header_facts("sky130_fd_sc_hd", kit.corner("tt_125C_1v80")), MADE) + "}\n"
     assert old in text
     with pytest.raises(LibertyError, match=message):
         liberty.read_provenance(text.replace(old, new, 1), "merged.lib")
@@ -242,8 +248,8 @@ def inv_8_text(pins):
     """inv_8 at tt_025C_1v80 from a made-up truth table and the capacitance rows of pins."""
     table = pd.DataFrame({"library": kit.LIBRARIES[0], "cell": "inv_8", "state": ["0", "1"], "when": ["!A", "A"],
                           "v_out": [1.8, 0.0], "klass": ["logic"] * 2, "p_total": [1e-12, 2e-12]})
-    facts = liberty.header_facts(kit.LIBRARIES[0], "tt_025C_1v80")
-    return liberty.cell_text(kit.LIBRARIES[0], "inv_8", "tt_025C_1v80", table, pd.DataFrame(pins), facts)
+    facts = liberty.header_facts(kit.LIBRARIES[0], kit.corner("tt_025C_1v80"))
+    return liberty.cell_text(kit.LIBRARIES[0], "inv_8", kit.corner("tt_025C_1v80"), table, pd.DataFrame(pins), facts)
 
 
 def test_power_pins_name_their_bias_pins_as_the_kit_does():
@@ -289,8 +295,8 @@ def capacitances_of(cell, pins):
 
 
 def cell_group(library, cell, table, pins=()):
-    facts = liberty.header_facts(library, kit.library(library).kit.corners[0])
-    text = liberty.cell_text(library, cell, kit.library(library).kit.corners[0], table, capacitances_of(cell, pins), facts)
+    facts = liberty.header_facts(library, kit.corner(kit.library(library).kit.corners[0]))
+    text = liberty.cell_text(library, cell, kit.corner(kit.library(library).kit.corners[0]), table, capacitances_of(cell, pins), facts)
     return parsed_quietly(f'library ("x") {{\n{text}}}\n').get_groups("cell")[0], text
 
 

@@ -8,7 +8,9 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from erleak import deck, kit, loading, netlist
+from erleak.sim import deck, netlist
+from erleak import kit
+from erleak.study import loading
 from erleak.errors import ErleakError, RejectedState
 from sessions import CASES, batch
 
@@ -119,8 +121,8 @@ def test_report_of_one_row():
 
 def bench_row(driver, state, resistance, loads, extra, library=HD, corner_name=TT):
     """One row of the loading bench in a session of its own process."""
-    from erleak.options import set_commands
-    from erleak.session import Session
+    from erleak.sim.options import set_commands
+    from erleak.sim.session import Session
 
     library = kit.library(library)
     bench = loading.LoadingBench(netlist.subcircuit(library, driver), netlist.subcircuit(library, loading.LOAD_CELL),

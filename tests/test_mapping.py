@@ -6,8 +6,11 @@ import subprocess
 import pytest
 
 from conftest import MAPPED
-from erleak import kit, liberty, mapping, runner
-from erleak.mapping import MappingError
+from erleak import kit, liberty
+from erleak.check import mapping
+from erleak.sim import runner
+from erleak.check.mapping import MappingError
+from erleak.measure import tables
 
 HD = "sky130_fd_sc_hd"
 HOT = "tt_125C_1v80"
@@ -196,24 +199,24 @@ def write_lib(root, cells):
 def test_library_without_the_needed_cells_needs_its_row(root):
     write_lib(root, ["nand3_1", "buf_1"])
     (root / "signoff/pending").write_text("")
-    _, problems = mapping.check(root / "build", [HD], [HOT], root)
+    _, problems = mapping.check(root / "build", [HD], [kit.corner(HOT)], root)
     assert len(problems) == 1 and "lacks nand2_1" in problems[0] and "has no row erleak:yosys:sky130_fd_sc_hd" in problems[0]
     (root / "signoff/pending").write_text(f"erleak:yosys:{HD}/{HOT}  buf_1 and nand2_1 are left out\n")
-    assert mapping.check(root / "build", [HD], [HOT], root) == ([], [])
+    assert mapping.check(root / "build", [HD], [kit.corner(HOT)], root) == ([], [])
 
 
 def test_row_for_a_library_that_maps_is_a_problem(root, monkeypatch):
     monkeypatch.setattr(mapping, "map_library", lambda *arguments: mapping.Mapping(HD, HOT, {"x": 1}))
     write_lib(root, ["nand3_1", "buf_1", "nand2_1"])
     (root / "signoff/pending").write_text(f"erleak:yosys:{HD}/{HOT}  stale\n")
-    _, problems = mapping.check(root / "build", [HD], [HOT], root)
+    _, problems = mapping.check(root / "build", [HD], [kit.corner(HOT)], root)
     assert problems == [f"{HD} {HOT} maps, but signoff/pending still holds erleak:yosys:{HD}/{HOT}"]
 
 
 def test_each_library_is_mapped_at_its_own_kits_corners(root, monkeypatch):
     monkeypatch.setattr(mapping, "map_library", lambda path, library, corner: mapping.Mapping(library, corner, {"x": 1}))
     (root / "signoff/pending").write_text("")
-    mappings, problems = mapping.check(root / "build", [HD, SG], [HOT, TYP], root)
+    mappings, problems = mapping.check(root / "build", [HD, SG], [kit.corner(HOT), kit.corner(TYP)], root)
     assert problems == [] and [(item.library, item.corner) for item in mappings] == [(HD, HOT), (SG, TYP)]
 
 
@@ -222,7 +225,7 @@ def test_each_library_is_mapped_at_its_own_kits_corners(root, monkeypatch):
 @pytest.fixture(scope="module")
 def written(hot, tmp_path_factory):
     folder = tmp_path_factory.mktemp("mapped")
-    text = liberty.library_text(HD, HOT, MAPPED, runner.results(HD, MAPPED, HOT, hot), runner.capacitances(HD, MAPPED, HOT, hot))
+    text = liberty.library_text(HD, kit.corner(HOT), MAPPED, tables.results(HD, MAPPED, kit.corner(HOT), hot), tables.capacitances(HD, MAPPED, kit.corner(HOT), hot))
     return folder, text
 
 
@@ -257,8 +260,8 @@ def test_nand2_written_as_or_is_not_equivalent(written):
 @pytest.fixture(scope="module")
 def written_sg13g2(tmp_path_factory):
     build = tmp_path_factory.mktemp("sg13g2")
-    assert runner.characterize([SG], MAPPED, [TYP], build) == {}
-    text = liberty.library_text(SG, TYP, MAPPED, runner.results(SG, MAPPED, TYP, build), runner.capacitances(SG, MAPPED, TYP, build))
+    assert runner.characterize([SG], MAPPED, [kit.corner(TYP)], build, kinds=tables.KINDS) == {}
+    text = liberty.library_text(SG, kit.corner(TYP), MAPPED, tables.results(SG, MAPPED, kit.corner(TYP), build), tables.capacitances(SG, MAPPED, kit.corner(TYP), build))
     return build, text
 
 

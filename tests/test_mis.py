@@ -7,7 +7,9 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from erleak import kit, mis, timing
+from erleak import kit
+from erleak.study import mis
+from erleak.liberty import timing
 from erleak.errors import ErleakError, RejectedState
 from sessions import CASES, batch
 
@@ -243,9 +245,9 @@ def test_report_of_one_sweep():
 # ONE SINGLE-INPUT AND ONE ZERO-SKEW POINT AGAINST A BATCH DECK WITH .meas
 
 def session_rows(cases):
-    from erleak import deck
-    from erleak.options import set_commands
-    from erleak.session import Session
+    from erleak.sim import deck
+    from erleak.sim.options import set_commands
+    from erleak.sim.session import Session
 
     bench = mis.benches(HD, ["nand2_1"])[0]
     corner = kit.corner(TT)

@@ -4,7 +4,8 @@ import pytest
 
 from conftest import LIBRARIES
 
-from erleak import kit, netlist
+from erleak import kit
+from erleak.sim import netlist
 from erleak.errors import KitError
 
 CASES = Path(__file__).parent / "cases"

@@ -7,9 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from erleak import cli, kit, liberty, runner
+from erleak import cli, kit, liberty
+from erleak.sim import runner
 from erleak.errors import ErleakError, LibertyError
 from erleak.peer import check, circuit, library, run, shipped
+from erleak.measure import tables
 
 ROOT = Path(__file__).resolve().parent.parent
 HD = "sky130_fd_sc_hd"
@@ -144,11 +146,11 @@ def test_a_missing_library_fails(tmp_path):
 
 
 def test_every_library_the_configurations_list_is_checked(tmp_path):
-    found = check.written_libraries(tmp_path, [HD], ["tt_025C_1v80", "ss_n40C_1v44", HOT], ROOT)
-    assert [(corner, path.name) for _, corner, path in found] == [
+    found = check.written_libraries(tmp_path, [HD], [kit.corner("tt_025C_1v80"), kit.corner("ss_n40C_1v44"), kit.corner(HOT)], ROOT)
+    assert [(corner.name, path.name) for _, corner, path in found] == [
         ("ss_n40C_1v44", f"erleak_{HD}__ss_n40C_1v44.lib"), (HOT, f"erleak_{HD}__{HOT}.lib")]
     with pytest.raises(ErleakError, match="no written library"):
-        check.written_libraries(tmp_path, [HD], ["tt_025C_1v80"], ROOT)
+        check.written_libraries(tmp_path, [HD], [kit.corner("tt_025C_1v80")], ROOT)
 
 
 def test_a_listed_library_that_is_missing_fails_the_command(tmp_path, capsys):
@@ -160,12 +162,14 @@ def test_a_listed_library_that_is_missing_fails_the_command(tmp_path, capsys):
 # INDEPENDENCE
 
 def test_the_peer_imports_nothing_of_the_characterisation_path():
-    allowed = {"errors", "kit", "configs"}
+    # From erleak: the library and corner tables, the errors and the sign-off configurations, and no stage's module
+    allowed = {None: {"kit"}, "errors": None, "check": {"configs"}}
     for path in (ROOT / "erleak" / "peer").glob("*.py"):
         for node in ast.walk(ast.parse(path.read_text())):
             if isinstance(node, ast.ImportFrom) and node.level == 2:
-                names = [node.module] if node.module else [alias.name for alias in node.names]
-                assert set(names) <= allowed, f"{path.name} imports {names} from erleak"
+                names = {alias.name for alias in node.names}
+                assert node.module in allowed and (allowed[node.module] is None or names <= allowed[node.module]), \
+                    f"{path.name} imports {', '.join(sorted(names))} from erleak.{node.module or ''}"
             elif isinstance(node, ast.ImportFrom) and node.level == 0:
                 assert not (node.module or "").startswith("erleak"), f"{path.name} imports {node.module}"
             elif isinstance(node, ast.Import):
@@ -382,7 +386,7 @@ def sample_build(tmp_path):
 
 
 def test_the_circuits_of_a_library_corner_are_gathered_into_one_outcome(tmp_path, capsys):
-    (outcome,), failures = check.check(sample_build(tmp_path), [HD], [HOT], 2, bound=50, function=written_powers)
+    (outcome,), failures = check.check(sample_build(tmp_path), [HD], [kit.corner(HOT)], 2, bound=50, function=written_powers)
     assert failures == [] and outcome.failed == []
     assert [item.circuit.cells for item in outcome.circuits] == ["nand3_1", "einvp_1", "inv_8"]
     assert len([item for item in outcome.comparisons if item.kind == "transient"]) == 14 and not outcome.misses
@@ -395,21 +399,21 @@ def test_the_circuits_of_a_library_corner_are_gathered_into_one_outcome(tmp_path
 
 
 def test_a_failing_circuit_names_its_cells_and_the_others_are_compared(tmp_path):
-    (outcome,), failures = check.check(sample_build(tmp_path), [HD], [HOT], 2, bound=71, function=failing_powers)
+    (outcome,), failures = check.check(sample_build(tmp_path), [HD], [kit.corner(HOT)], 2, bound=71, function=failing_powers)
     assert failures == [f"{HD} {HOT} circuit 2 of 2 (einvp_1, inv_8): PeerError: ngspice could not load the peer deck"]
     assert outcome.failed == failures and len(outcome.circuits) == 2
     assert {item.cell.split("__")[-1] for item in outcome.comparisons} == {"nand3_1"}
 
 
 def test_a_process_that_ends_without_a_result_fails_its_circuit_only(tmp_path):
-    (outcome,), failures = check.check(sample_build(tmp_path), [HD], [HOT], 1, bound=50, function=ending_powers)
+    (outcome,), failures = check.check(sample_build(tmp_path), [HD], [kit.corner(HOT)], 1, bound=50, function=ending_powers)
     assert failures == [f"{HD} {HOT} circuit 3 of 3 (inv_8): its process ended with exit code 9 and no result"]
     assert outcome.circuits[2].memory is None and outcome.memory == outcome.circuits[0].memory
     assert {item.cell.split("__")[-1] for item in outcome.comparisons} == {"nand3_1", "einvp_1"}
 
 
 def test_a_library_corner_whose_every_circuit_fails_has_no_outcome(tmp_path):
-    outcomes, failures = check.check(sample_build(tmp_path), [HD], [HOT], 1, bound=1000, function=failing_powers)
+    outcomes, failures = check.check(sample_build(tmp_path), [HD], [kit.corner(HOT)], 1, bound=1000, function=failing_powers)
     assert outcomes == [] and failures == [
         f"{HD} {HOT} circuit 1 of 1 (nand3_1, einvp_1, inv_8): PeerError: ngspice could not load the peer deck"]
 
@@ -643,11 +647,10 @@ def test_mean_over_interpolates_both_ends():
 def test_peer_agrees_with_a_library_of_the_hot_build(hot, tmp_path):
     cells = ["nand3_1", "einvp_1"]
     (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / f"erleak_{HD}__{HOT}.lib").write_text(liberty.library_text(
-        HD, HOT, cells, runner.results(HD, cells, HOT, hot), runner.capacitances(HD, cells, HOT, hot)))
+    (tmp_path / "lib" / f"erleak_{HD}__{HOT}.lib").write_text(liberty.library_text(HD, kit.corner(HOT), cells, tables.results(HD, cells, kit.corner(HOT), hot), tables.capacitances(HD, cells, kit.corner(HOT), hot)))
 
     # nand3_1 places 48 devices and einvp_1 24, so a bound of 50 gives each a circuit and a process
-    (outcome,), failures = check.check(tmp_path, [HD], [HOT], 2, bound=50)
+    (outcome,), failures = check.check(tmp_path, [HD], [kit.corner(HOT)], 2, bound=50)
     assert failures == [] and outcome.unsettled == []
     assert [item.circuit.cells for item in outcome.circuits] == ["nand3_1", "einvp_1"]
     assert outcome.seconds == pytest.approx(sum(item.seconds for item in outcome.circuits))
@@ -729,8 +732,7 @@ def test_ctrl_c_stops_the_peer_at_once(hot, tmp_path):
 
     cells = ["nand3_1", "einvp_1"]
     (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / f"erleak_{HD}__{HOT}.lib").write_text(liberty.library_text(
-        HD, HOT, cells, runner.results(HD, cells, HOT, hot), runner.capacitances(HD, cells, HOT, hot)))
+    (tmp_path / "lib" / f"erleak_{HD}__{HOT}.lib").write_text(liberty.library_text(HD, kit.corner(HOT), cells, tables.results(HD, cells, kit.corner(HOT), hot), tables.capacitances(HD, cells, kit.corner(HOT), hot)))
     command = [sys.executable, "-m", "erleak.cli", "peer", "--libraries", HD, "--corners", HOT, "--build", str(tmp_path),
                "--jobs", "1", "--run", "a test"]
     run_process = subprocess.Popen(command, stderr=subprocess.PIPE, text=True, start_new_session=True, cwd=ROOT,

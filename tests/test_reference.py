@@ -5,7 +5,9 @@ import pandas as pd
 import pytest
 
 from conftest import markdown_tables
-from erleak import kit, reference, states
+from erleak import kit
+from erleak.liberty import reference
+from erleak.measure import states
 from erleak.errors import ErleakError, KitError, LibertyError
 
 HD, HDLL, SG = kit.LIBRARIES
@@ -66,11 +68,11 @@ def small_groups(**changed):
 
 def test_hdll_ss_n40C_1v44_is_not_compared():
     table = pd.concat([measured(HDLL, "nand3_1", NAND3, HDLL_NAND3), measured(HDLL, "inv_8", ("A",), {"0": 1e-13, "1": 4e-13})])
-    result = reference.gate(table, "ss_n40C_1v44")
+    result = reference.gate(table, kit.corner("ss_n40C_1v44"))
     assert result.status == "not compared" and not result.passed
     assert result.reason == reference.NO_STATES == "not compared, the kit ships no leakage states"
     assert result.median is None and result.states.empty
-    assert reference.findings(table, "ss_n40C_1v44") == []
+    assert reference.findings(table, kit.corner("ss_n40C_1v44")) == []
     assert result.shipped_total == {"nand3_1": 0.0, "inv_8": 0.0}
     text = reference.markdown([result], "a test", [])
     assert (f"Finding on the shipped library: {HDLL} at ss_n40C_1v44 has no leakage_power group for any of the 2 cells "
@@ -84,13 +86,13 @@ def test_shipped_zeros_of_some_cells_are_named():
 
 
 def test_unshipped_corner_is_not_compared():
-    result = reference.gate(measured(HD, "nand3_1", NAND3, HDLL_NAND3), "tt_125C_1v80")
+    result = reference.gate(measured(HD, "nand3_1", NAND3, HDLL_NAND3), kit.corner("tt_125C_1v80"))
     assert result.status == "not compared" and not result.passed
     assert result.reason == "no kit table to compare: the kit ships no Liberty for this corner"
 
 
 def test_hdll_nand3_all_low_is_a_finding():
-    found = reference.findings(measured(HDLL, "nand3_1", NAND3, HDLL_NAND3), TT)
+    found = reference.findings(measured(HDLL, "nand3_1", NAND3, HDLL_NAND3), kit.corner(TT))
     named = {item.when: item for item in found}
     assert "!A&!B&!C" in named
     item = named["!A&!B&!C"]
@@ -104,7 +106,7 @@ def test_hdll_nand3_all_low_is_a_finding():
 def test_hd_nand3_all_low_is_no_finding():
     # hd ships 0.0226 pW, within 10x of erleak's state though 2875x off its hdll twin
     hd = dict(HDLL_NAND3, **{"000": 5.58e-14})
-    found = reference.findings(measured(HD, "nand3_1", NAND3, hd), TT)
+    found = reference.findings(measured(HD, "nand3_1", NAND3, hd), kit.corner(TT))
     assert "!A&!B&!C" not in {item.when for item in found}
 
 
@@ -114,7 +116,7 @@ def test_gate_limit_on_the_median(middle, status):
     errors = dict(zip(SMALL_WHENS, [0.01, 0.2, 0.3, middle, middle, 0.8, 2.0, 5.0]))
     table = measured(HD, "nand3_1", NAND3, {state: shipped[states.when(NAND3, state)] * (1 + error)
                                             for state, error in errors.items()})
-    result = reference.gate(table, TT)
+    result = reference.gate(table, kit.corner(TT))
     assert result.status == status and result.passed == (status == "pass")
     assert result.median == pytest.approx(middle)
     assert result.cells == {"nand3_1": pytest.approx(middle)}
@@ -127,7 +129,7 @@ def test_gate_passes_a_median_of_exactly_half():
     factors = dict(zip(SMALL_WHENS, [1.01, 1.2, 1.3, 0.5, 0.5, 1.8, 3.0, 6.0]))
     table = measured(HD, "nand3_1", NAND3, {state: shipped[states.when(NAND3, state)] * factor
                                             for state, factor in factors.items()})
-    result = reference.gate(table, TT)
+    result = reference.gate(table, kit.corner(TT))
     assert result.median == 0.5
     assert result.status == "pass"
 
@@ -139,7 +141,7 @@ def test_einvp_float_states_are_compared_and_held_states_are_not():
     table = pd.concat([measured(HD, "einvp_1", pins, {state: values[state] for state in ("01", "11")}),
                        measured(HD, "einvp_1", pins, {state: values[state] for state in ("00", "10")}, "float"),
                        measured(HD, "einvp_1", pins, {"000": 1.0, "101": 1.0}, "held")])
-    result = reference.gate(table, TT)
+    result = reference.gate(table, kit.corner(TT))
     assert sorted(result.states.state) == ["00", "01", "10", "11"]
     assert result.states.error.tolist() == pytest.approx([0.2] * 4)
     assert result.status == "pass"
@@ -151,7 +153,7 @@ def test_einvp_float_states_are_compared_and_held_states_are_not():
 def test_each_value_goes_to_its_own_state(order, tmp_path, monkeypatch):
     small_kit(tmp_path, monkeypatch, small_groups())
     values = {state: SMALL_VALUES[state] for state in list(SMALL_VALUES)[::order]}
-    result = reference.gate(measured(HD, "nand3_1", NAND3, values), TT)
+    result = reference.gate(measured(HD, "nand3_1", NAND3, values), kit.corner(TT))
     assert result.states.state.tolist() == list(values)
     for row in result.states.itertuples():
         assert row.kit_when == SMALL_WHENS[row.state]
@@ -159,7 +161,7 @@ def test_each_value_goes_to_its_own_state(order, tmp_path, monkeypatch):
         assert row.error == pytest.approx(0, abs=1e-9)
 
     swapped = dict(values, **{"000": values["111"], "111": values["000"]})
-    errors = reference.gate(measured(HD, "nand3_1", NAND3, swapped), TT).states.set_index("state").error
+    errors = reference.gate(measured(HD, "nand3_1", NAND3, swapped), kit.corner(TT)).states.set_index("state").error
     assert errors["000"] == pytest.approx(7.0) and errors["111"] == pytest.approx(0.875)
     assert errors.drop(["000", "111"]).max() == pytest.approx(0, abs=1e-9)
 
@@ -173,7 +175,7 @@ def test_each_value_goes_to_its_own_state(order, tmp_path, monkeypatch):
 def test_bad_when_is_an_error(when, message, tmp_path, monkeypatch):
     path = small_kit(tmp_path, monkeypatch, small_groups(s111=when))
     with pytest.raises(LibertyError, match=message) as error:
-        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), kit.corner(TT))
     assert str(path) in str(error.value) and "sky130_fd_sc_hd__nand3_1" in str(error.value)
     assert f'when "{when}"' in str(error.value)
 
@@ -181,13 +183,13 @@ def test_bad_when_is_an_error(when, message, tmp_path, monkeypatch):
 def test_state_under_two_whens_is_an_error(tmp_path, monkeypatch):
     small_kit(tmp_path, monkeypatch, small_groups() + [("A&B", 1e-12)])
     with pytest.raises(LibertyError, match=r'state 110 \(A&B&!C\) matches 2 .*"\(A&B\)&!C", "A&B"'):
-        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), kit.corner(TT))
 
 
 def test_state_under_no_when_is_an_error(tmp_path, monkeypatch):
     small_kit(tmp_path, monkeypatch, small_groups()[:-1])
     with pytest.raises(LibertyError, match=r"sky130_fd_sc_hd__nand3_1: state 111 \(A&B&C\) matches 0"):
-        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), kit.corner(TT))
 
 
 # MISSING KIT DATA
@@ -197,17 +199,17 @@ def test_missing_file_of_a_shipped_corner_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     table = measured(HD, "nand3_1", NAND3, SMALL_VALUES)
     with pytest.raises(KitError, match="no sky130_fd_sc_hd Liberty for tt_025C_1v80"):
-        reference.gate(table, TT)
+        reference.gate(table, kit.corner(TT))
     with pytest.raises(KitError, match="no sky130_fd_sc_hd Liberty for ss_n40C_1v44"):
-        reference.findings(table, "ss_n40C_1v44")
-    assert reference.gate(table, "tt_125C_1v80").reason == reference.NO_LIBERTY
+        reference.findings(table, kit.corner("ss_n40C_1v44"))
+    assert reference.gate(table, kit.corner("tt_125C_1v80")).reason == reference.NO_LIBERTY
 
 
 def test_cell_missing_from_the_shipped_file_is_an_error(tmp_path, monkeypatch):
     path = small_kit(tmp_path, monkeypatch, small_groups())
     table = pd.concat([measured(HD, "nand3_1", NAND3, SMALL_VALUES), measured(HD, "inv_8", ("A",), {"0": 1e-12, "1": 2e-12})])
     with pytest.raises(LibertyError, match="has no cell sky130_fd_sc_hd__inv_8") as error:
-        reference.gate(table, TT)
+        reference.gate(table, kit.corner(TT))
     assert str(path) in str(error.value)
 
 
@@ -228,7 +230,7 @@ def one_state(library, values):
                          ids=[f"{kit.SHORT[item[0]]} {item[2]}" for item in ONE_STATE_FIGURES])
 def test_one_state_cell_is_gated_on_its_cell_leakage_power(library, corner, cell, figure, factor):
     inside = abs(factor - 1) <= reference.LIMIT
-    result = reference.gate(one_state(library, {cell: figure * factor}), corner, library)
+    result = reference.gate(one_state(library, {cell: figure * factor}), kit.corner(corner), library)
     (row,) = result.states.itertuples()
     assert (row.cell, row.state, row.when) == (cell, "", "")
     assert row.p_kit == pytest.approx(figure, rel=1e-12)
@@ -243,7 +245,7 @@ def test_one_state_cells_stay_out_of_the_corner_median():
     nand = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["nand3_1"])["nand3_1"].states}
     table = pd.concat([measured(HD, "nand3_1", NAND3, {state: nand[states.when(NAND3, state)] * 1.1 for state in SMALL_WHENS}),
                        one_state(HD, {"conb_1": 0.0032400370e-9 * 3, "decap_8": 0.0032400690e-9 * 1.2})])
-    result = reference.gate(table, TT)
+    result = reference.gate(table, kit.corner(TT))
     assert result.median == pytest.approx(0.1) and result.population == 8 and result.passed
     assert result.cells == {"nand3_1": pytest.approx(0.1), "conb_1": pytest.approx(2.0), "decap_8": pytest.approx(0.2)}
     assert result.left_out == {"conb_1": pytest.approx(2.0)}
@@ -254,7 +256,7 @@ def test_one_state_cells_stay_out_of_the_corner_median():
 @pytest.mark.parametrize("order", [1, -1])
 def test_hd_tie_and_decap_ship_one_figure(order):
     values = dict(list({"conb_1": 3.3e-12, "decap_8": 3.1e-12}.items())[::order])
-    result = reference.gate(one_state(HD, values), TT)
+    result = reference.gate(one_state(HD, values), kit.corner(TT))
     assert result.repeated == [{"conb_1": pytest.approx(0.0032400370e-9, rel=1e-12),
                                 "decap_8": pytest.approx(0.0032400690e-9, rel=1e-12)}]
     assert list(result.repeated[0]) == ["conb_1", "decap_8"]
@@ -266,7 +268,7 @@ def test_hd_tie_and_decap_ship_one_figure(order):
 
 
 def test_reports_of_one_state_cells(tmp_path):
-    result = reference.gate(one_state(HD, {"conb_1": 3.3e-12, "decap_8": 9e-12}), TT)
+    result = reference.gate(one_state(HD, {"conb_1": 3.3e-12, "decap_8": 9e-12}), kit.corner(TT))
     written = reference.write_reports([result], "a test", tmp_path)
     assert sorted(path.name for path in written) == ["kit_gate.csv", "kit_gate.md", "kit_gate_conb.png",
                                                      "kit_gate_decap.png"]
@@ -280,7 +282,7 @@ def test_reports_of_one_state_cells(tmp_path):
 @pytest.mark.parametrize("cells", [("tiehi", "tielo"), ("decap_8", "tiehi", "tielo")])
 def test_sg13g2_one_state_figures_differ_and_are_no_finding(cells):
     figures = {cell: figure for library, _, cell, figure in ONE_STATE_FIGURES if library == SG}
-    result = reference.gate(one_state(SG, {cell: figures[cell] for cell in cells}), TYP, SG)
+    result = reference.gate(one_state(SG, {cell: figures[cell] for cell in cells}), kit.corner(TYP), SG)
     assert result.repeated == [] and result.passed
     assert "Finding on the shipped library" not in reference.markdown([result], "a test", [])
 
@@ -302,13 +304,13 @@ def test_repeated_figure_needs_two_families():
 
 
 def test_one_state_cells_are_no_twin_finding():
-    assert reference.findings(one_state(HD, {"conb_1": 1e-9, "decap_8": 1e-9}), TT) == []
+    assert reference.findings(one_state(HD, {"conb_1": 1e-9, "decap_8": 1e-9}), kit.corner(TT)) == []
 
 
 def test_a_cell_that_the_twin_lacks_is_no_twin_finding():
     pins = ("A1", "A2", "B1", "C1", "D1")
     table = measured(HD, "a2111o_1", pins, {"".join(bits): 1e-9 for bits in itertools.product("01", repeat=5)})
-    assert reference.findings(table, TT) == []
+    assert reference.findings(table, kit.corner(TT)) == []
 
 
 # CELLS THE KIT SHIPS NOTHING FOR
@@ -329,7 +331,7 @@ def test_cells_without_a_shipped_figure_are_listed_as_not_compared(tmp_path, mon
     small_kit(tmp_path, monkeypatch, small_groups(), INV_8_NO_STATE + conb())
     table = pd.concat([measured(HD, "nand3_1", NAND3, SMALL_VALUES), measured(HD, "inv_8", ("A",), {"0": 1e-12, "1": 2e-12}),
                        one_state(HD, {"conb_1": 3e-12})])
-    result = reference.gate(table, TT)
+    result = reference.gate(table, kit.corner(TT))
     assert result.not_compared == {"inv_8": reference.NO_STATE, "conb_1": reference.NO_FIGURE}
     assert result.passed and result.median == pytest.approx(0, abs=1e-9)
     assert list(result.cells) == ["nand3_1"] and result.left_out == {} and set(result.states.cell) == {"nand3_1"}
@@ -340,7 +342,7 @@ def test_cells_without_a_shipped_figure_are_listed_as_not_compared(tmp_path, mon
 
 def test_a_run_with_nothing_to_compare_is_no_pass(tmp_path, monkeypatch):
     small_kit(tmp_path, monkeypatch, small_groups(), conb())
-    result = reference.gate(one_state(HD, {"conb_1": 3e-12}), TT)
+    result = reference.gate(one_state(HD, {"conb_1": 3e-12}), kit.corner(TT))
     assert result.status == "not compared" and not result.passed
     assert result.reason == reference.NOTHING_COMPARED
     assert result.reason not in (reference.NO_LIBERTY, reference.NO_STATES)
@@ -353,14 +355,14 @@ def test_a_run_with_nothing_to_compare_is_no_pass(tmp_path, monkeypatch):
 def test_garbled_cell_leakage_power_is_an_error(total, tmp_path, monkeypatch):
     path = small_kit(tmp_path, monkeypatch, small_groups(), conb(total))
     with pytest.raises(LibertyError) as error:
-        reference.gate(one_state(HD, {"conb_1": 3e-12}), TT)
+        reference.gate(one_state(HD, {"conb_1": 3e-12}), kit.corner(TT))
     assert str(error.value) == f"{path}: cell sky130_fd_sc_hd__conb_1: cell_leakage_power is {total}, not a number"
 
 
 def test_two_cell_leakage_powers_are_an_error(tmp_path, monkeypatch):
     small_kit(tmp_path, monkeypatch, small_groups(), conb("3e-3;\n    cell_leakage_power : 4e-3"))
     with pytest.raises(LibertyError, match="cell sky130_fd_sc_hd__conb_1 has 2 cell_leakage_power attributes"):
-        reference.gate(one_state(HD, {"conb_1": 3e-12}), TT)
+        reference.gate(one_state(HD, {"conb_1": 3e-12}), kit.corner(TT))
 
 
 def test_garbled_state_value_is_an_error(tmp_path, monkeypatch):
@@ -368,13 +370,13 @@ def test_garbled_state_value_is_an_error(tmp_path, monkeypatch):
     groups[3] = (groups[3][0], "lots")
     small_kit(tmp_path, monkeypatch, groups)
     with pytest.raises(LibertyError, match=r'nand3_1: when "!\(A\+!B\+!C\)": the value is lots, not a number'):
-        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), kit.corner(TT))
 
 
 def test_missing_cell_leakage_power_of_a_corner_without_states_is_an_error(tmp_path, monkeypatch):
     path = small_kit(tmp_path, monkeypatch, [])
     with pytest.raises(LibertyError, match=f"{path}: cell sky130_fd_sc_hd__nand3_1 has no cell_leakage_power"):
-        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), TT)
+        reference.gate(measured(HD, "nand3_1", NAND3, SMALL_VALUES), kit.corner(TT))
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -386,7 +388,7 @@ def test_one_state_rows_that_disagree_are_an_error(rows, message):
     table = pd.DataFrame([{"library": HD, "cell": cell, "state": state, "when": when, "klass": "logic", "p_total": 1e-12}
                           for cell, state, when in rows], columns=states.COLUMNS)
     with pytest.raises(ErleakError, match=message):
-        reference.gate(table, TT)
+        reference.gate(table, kit.corner(TT))
 
 
 @pytest.mark.parametrize("power", [float("nan"), float("inf"), "lots"])
@@ -394,7 +396,7 @@ def test_measured_power_that_is_not_a_number_is_an_error(power):
     table = one_state(HD, {"conb_1": 3e-12})
     table["p_total"] = [power]
     with pytest.raises(ErleakError, match=f"conb_1 state '': the measured power {power} is not a number"):
-        reference.gate(table, TT)
+        reference.gate(table, kit.corner(TT))
 
 
 # REPORTS
@@ -434,7 +436,7 @@ def test_added_cell_on_its_own_median_leaves_the_population_alone(factor, left_o
     buf = {state.when: state.value for state in reference.shipped_cells(HD, TT, ["buf_1"])["buf_1"].states}
     table = pd.concat([measured(HD, "nand3_1", NAND3, {state: nand[states.when(NAND3, state)] * 1.1 for state in SMALL_WHENS}),
                        measured(HD, "buf_1", ("A",), {state: buf[states.when(("A",), state)] * (1 + factor) for state in "01"})])
-    result = reference.gate(table, TT)
+    result = reference.gate(table, kit.corner(TT))
     assert result.median == pytest.approx(0.1) and result.population == 8 and result.passed
     assert result.cells["buf_1"] == pytest.approx(factor)
     assert (result.left_out == {"buf_1": pytest.approx(factor)}) == left_out

@@ -10,9 +10,12 @@ import pandas as pd
 import pytest
 
 from conftest import markdown_tables, unprivileged
-from erleak import cache, cli, kit, options, regress, runner, session, states
+from erleak.sim import cache, options, runner, session
+from erleak import cli, kit
+from erleak.check import regress
+from erleak.measure import states, tables
 from erleak.errors import CacheError, ErleakError, OptionError, SessionError
-from erleak.regress import Baseline, BaselineError, Move, Outcome
+from erleak.check.regress import Baseline, BaselineError, Move, Outcome
 
 HD = "sky130_fd_sc_hd"
 HOT = "tt_125C_1v80"
@@ -330,10 +333,10 @@ def test_baselines_go_into_new_folders_and_read_back(tmp_path, monkeypatch):
             for state, when, klass, vpwr, vpb in (("0", "!A", "logic", 1.8e-11, 1.8e-15),
                                                   ("1", "A", "logic", 3.6e-12, 0.9e-15),
                                                   ("0", "!A", "view", 1.0, 1.0))]
-    monkeypatch.setattr(runner, "results", lambda *arguments, **keywords: pd.DataFrame(rows, columns=states.COLUMNS))
+    monkeypatch.setattr(tables, "results", lambda *arguments, **keywords: pd.DataFrame(rows, columns=states.COLUMNS))
     monkeypatch.setattr(regress, "ngspice_version", lambda: "ngspice-45")
     folder = tmp_path / "new" / "baselines"
-    written = regress.write_baselines(tmp_path, [HD], ["inv_8"], [HOT], folder)
+    written = regress.write_baselines(tmp_path, [HD], ["inv_8"], [kit.corner(HOT)], folder)
     assert written == [folder / HD / "inv_8" / f"{HOT}.csv"]
 
     found = regress.read_baseline(written[0])
@@ -574,7 +577,7 @@ def test_model_complaint_names_the_model_library(fake_session):
 PROBE = """
 import pathlib, sys
 from erleak.errors import SessionError
-from erleak.session import Session
+from erleak.sim.session import Session
 folder, mode, switched = sys.argv[1:]
 started = Session(pathlib.Path(folder), [f"set ngbehavior={mode}"] if mode else [])
 if switched:
@@ -617,7 +620,7 @@ def long_a_netlist(tmp_path):
 @pytest.mark.slow
 def test_long_nfet_delta_against_a_fresh_batch_deck(hot, tmp_path):
     netlist = long_a_netlist(tmp_path)
-    outcome = regress.regress(hot, ("netlist", (HD, str(netlist))), [HD], ["nand3_1"], [HOT])
+    outcome = regress.regress(hot, ("netlist", (HD, str(netlist))), [HD], ["nand3_1"], [kit.corner(HOT)])
     move = next(move for move in outcome.moves if move.state == "011")
     assert move.flagged and move.relative == pytest.approx(-0.194, abs=0.01)
     assert [(item[1], item[4]) for item in outcome.differences] == [("netlist", True)]
@@ -636,7 +639,7 @@ def test_long_nfet_delta_against_a_fresh_batch_deck(hot, tmp_path):
 @pytest.mark.parametrize("name", ["ss_n40C_1v44", "ff_100C_1v95"])
 def test_supply_scale_follows_each_corners_own_supply(name):
     corner = kit.corner(name)
-    scaled = regress.changed_corner(name, ("vdd_scale", 1.1))
+    scaled = regress.changed_corner(kit.corner(name), ("vdd_scale", 1.1))
     assert scaled.vdd == pytest.approx(corner.vdd * 1.1) and scaled.temp == corner.temp
     assert scaled.process == corner.process and scaled.name == f"{name}+vdd={corner.vdd * 1.1:.6g}"
 

@@ -6,8 +6,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from erleak import liberty, sample
+from erleak import liberty
+from erleak.liberty import sample
 from erleak.errors import LibertyError
+from erleak import kit
 
 REPORTS = Path(__file__).resolve().parent.parent / "reports"
 COMMITTED = REPORTS / sample.LIBRARY_FILE
@@ -32,7 +34,7 @@ def test_committed_sample_reads_clean():
     assert printed.getvalue() == ""
     assert [str(cell.args[0]).strip('"') for cell in group.get_groups("cell")] == \
         [f"{sample.LIBRARY}__{cell}" for cell in sample.CELLS]
-    assert liberty.check_header(COMMITTED, sample.LIBRARY, sample.CORNER) == []
+    assert liberty.check_header(COMMITTED, sample.LIBRARY, kit.corner(sample.CORNER)) == []
 
 
 @pytest.mark.slow

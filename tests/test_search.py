@@ -6,8 +6,11 @@ import pandas as pd
 import pytest
 
 from conftest import markdown_tables
-from erleak import runner, search
+from erleak.sim import runner
+from erleak.study import search
 from erleak.errors import ErleakError
+from erleak.measure import tables
+from erleak import kit
 
 VDD = 1.8
 NAND3 = ["000", "001", "010", "011", "100", "101", "110", "111"]
@@ -107,8 +110,8 @@ def test_solver_answer_is_checked_against_the_chosen_state(monkeypatch):
 def two_gmins(tmp_path_factory):
     build = tmp_path_factory.mktemp("gmin")
     for options in (None, {"gmin": 1e-21}):
-        assert runner.characterize(["sky130_fd_sc_hd"], ["nand3_1"], ["ss_n40C_1v44"], build, options=options) == {}
-    return [runner.results("sky130_fd_sc_hd", ["nand3_1"], "ss_n40C_1v44", build, options) for options in (None, {"gmin": 1e-21})]
+        assert runner.characterize(["sky130_fd_sc_hd"], ["nand3_1"], [kit.corner("ss_n40C_1v44")], build, options=options, kinds=tables.KINDS) == {}
+    return [tables.results("sky130_fd_sc_hd", ["nand3_1"], kit.corner("ss_n40C_1v44"), build, options) for options in (None, {"gmin": 1e-21})]
 
 
 @pytest.mark.slow
@@ -175,7 +178,7 @@ def test_off_devices_of_both_kits_by_gate_level(monkeypatch):
 def test_search_write_puts_both_files_in_the_folder_asked_for(tmp_path, monkeypatch):
     monkeypatch.setattr(search, "search", lambda *arguments: pd.DataFrame([PICKS]))
     folder = tmp_path / "new" / "reports"
-    written, found = search.write(tmp_path, [HD], ["nand3_1"], [SS], "a test", folder)
+    written, found = search.write(tmp_path, [HD], ["nand3_1"], [kit.corner(SS)], "a test", folder)
     assert written == [folder / "state_search.md", folder / "state_search.csv"]
     assert "| sky130_fd_sc_hd | ss_n40C_1v44 | nand3_1 | 001 | 001 | 000 |" in written[0].read_text()
     table = pd.read_csv(written[1], dtype=str)

@@ -1,6 +1,8 @@
 import pytest
 
-from erleak import runner
+from erleak.sim import runner
+from erleak.measure import tables
+from erleak import kit
 from sessions import batch
 
 pytestmark = pytest.mark.slow
@@ -14,9 +16,9 @@ CORNER = "tt_025C_1v80"
 def figures(tmp_path_factory):
     """erleak's leakage and capacitance tables of the three cells, measured once."""
     build = tmp_path_factory.mktemp("second_simulation")
-    failures = runner.characterize([HD], CELLS, [CORNER], build)
+    failures = runner.characterize([HD], CELLS, [kit.corner(CORNER)], build, kinds=tables.KINDS)
     assert failures == {}
-    return runner.results(HD, CELLS, CORNER, build), runner.capacitances(HD, CELLS, CORNER, build)
+    return tables.results(HD, CELLS, kit.corner(CORNER), build), tables.capacitances(HD, CELLS, kit.corner(CORNER), build)
 
 
 def leakage(table, bench, state):

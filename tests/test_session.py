@@ -8,8 +8,11 @@ import shutil
 import pytest
 
 from conftest import LIBRARIES, MAPPED
-from erleak import cache, deck, kit, options, regress, runner
+from erleak.sim import cache, deck, options, runner
+from erleak import kit
+from erleak.check import regress
 from erleak.errors import ErleakError, SessionError
+from erleak.measure import tables
 from sessions import batch, load_error, measure
 
 HD = "sky130_fd_sc_hd"
@@ -44,7 +47,7 @@ def runs():
 @pytest.mark.slow
 def test_every_state_converges_without_fallback(characterized):
     for library in LIBRARIES:
-        table = runner.results(library, MAPPED, "tt_025C_1v80", characterized)
+        table = tables.results(library, MAPPED, kit.corner("tt_025C_1v80"), characterized)
         counts = [("nand3_1", 8), ("nor3_2", 8), ("a21oi_1", 8), ("mux2i_1", 8), ("einvp_1", 4), ("inv_8", 2),
                   ("buf_1", 2), ("nand2_1", 4)]
         expected = {f"{kit.SHORT[library]}_{cell}": count for cell, count in counts + [("einvp_1_held", 4)]}
@@ -57,7 +60,7 @@ def test_every_state_converges_without_fallback(characterized):
 @pytest.mark.slow
 @pytest.mark.parametrize("library", LIBRARIES)
 def test_float_state_settles_between_the_rails_and_differs_from_held_z(library, characterized):
-    table = runner.results(library, ["einvp_1"], "tt_025C_1v80", characterized)
+    table = tables.results(library, ["einvp_1"], kit.corner("tt_025C_1v80"), characterized)
     for row in table[table.klass == "float"].itertuples():
         assert 0.01 < row.v_out < 1.79
         for level in "01":
@@ -103,7 +106,7 @@ def test_temperature_changed_in_session_equals_a_fresh_deck(runs):
 @pytest.mark.slow
 @pytest.mark.parametrize("state", ["000", "111"])
 def test_leakage_against_a_batch_run(state, characterized, tmp_path):
-    table = runner.results(HD, ["nand3_1"], "tt_025C_1v80", characterized)
+    table = tables.results(HD, ["nand3_1"], kit.corner("tt_025C_1v80"), characterized)
     measured = table[(table.bench == "hd_nand3_1") & (table.state == state)].p_total.item()
     assert measured == pytest.approx(batch(f"hd_nand3_1_state_{state}.sp", tmp_path, "p")["p"], rel=0.02)
 
@@ -128,23 +131,22 @@ def model_copy(tmp_path):
 @pytest.mark.parametrize("library", LIBRARIES)
 def test_the_model_override_reaches_the_sky130_deck_and_every_key(library, model_copy, monkeypatch):
     monkeypatch.delenv(kit.SKY130.override, raising=False)
-    _, _, kept = runner.session_jobs(HOT, library, ["nand3_1"], None, "45")
+    _, _, kept = runner.session_jobs(kit.corner(HOT), library, ["nand3_1"], None, "45", kinds=tables.KINDS)
     kept_digest = cache.kit_digest(kit.SKY130, "tt")
 
     monkeypatch.setenv(kit.SKY130.override, str(model_copy))
-    benches, _, jobs = runner.session_jobs(HOT, library, ["nand3_1"], None, "45")
+    benches, _, jobs = runner.session_jobs(kit.corner(HOT), library, ["nand3_1"], None, "45", kinds=tables.KINDS)
     digest = cache.model_digest(str(model_copy), "tt")
     assert f'.lib "{model_copy}" tt' in deck.session_deck(benches, "tt", 125).splitlines()
     assert cache.kit_digest(kit.SKY130, "tt") == digest != kept_digest
-    expected = runner._keys(benches, [kit.corner(HOT)], options.option_string(None, kit.SKY130), digest, "45")
+    expected = cache.jobs(benches, [kit.corner(HOT)], options.option_string(None, kit.SKY130), digest, "45", kinds=tables.KINDS)
     assert [job[-1] for job in jobs] == [job[-1] for job in expected]
     assert not {job[-1] for job in jobs} & {job[-1] for job in kept}
 
 
-def model_probe(corner_name, library, cells, build, options, number, ngspice, queue, kinds):
+def model_probe(corner, library, cells, build, options, number, ngspice, queue, kinds):
     """A session that stops at once, naming the model library line of the deck it would load and the model
     digest of its keys."""
-    corner = kit.corner(corner_name)
     benches, _, _ = runner.session_jobs(corner, library, cells, options, ngspice, kinds)
     text = deck.session_deck(benches, corner.process, corner.temp, options)
     line = next(line for line in text.splitlines() if line.startswith(".lib "))
@@ -155,7 +157,7 @@ def test_regress_models_reaches_the_sky130_sessions(model_copy, monkeypatch, tmp
     monkeypatch.delenv(kit.SKY130.override, raising=False)
     monkeypatch.setattr(runner, "characterize", functools.partial(runner.characterize, worker=model_probe))
     with pytest.raises(ErleakError, match="the regression run failed") as caught:
-        regress.regress(tmp_path / "build", ("models", str(model_copy)), [HD], ["nand3_1"], [HOT])
+        regress.regress(tmp_path / "build", ("models", str(model_copy)), [HD], ["nand3_1"], [kit.corner(HOT)])
     digest = cache.model_digest(str(model_copy), "tt")
     assert f'hd {HOT} cells nand3_1: SessionError: deck .lib "{model_copy}" tt, models {digest}' in str(caught.value)
     assert kit.SKY130.override not in os.environ

@@ -8,7 +8,12 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from erleak import cli, deck, kit, liberty, netlist, options, reference, regress, runner, states
+from erleak import cli, kit, liberty
+from erleak.sim import deck, netlist, options, runner
+from erleak.liberty import reference
+from erleak.check import regress
+from erleak.measure import states
+from erleak.measure import tables
 
 SG = "sg13g2_stdcell"
 TYP = "typ_1p20V_25C"
@@ -86,7 +91,7 @@ def kit_copy(tmp_path, monkeypatch):
 def test_a_changed_compiled_model_misses_the_cache_and_names_models(kit_copy, monkeypatch):
     monkeypatch.setattr(regress, "ngspice_version", lambda: "45")
     (baseline,) = regress.find_baselines([SG], ["nand3_1"], [TYP])
-    fields = regress.header(SG, "nand3_1", TYP)
+    fields = regress.header(SG, "nand3_1", kit.corner(TYP))
     assert fields["options"] == baseline.header["options"] and fields["netlist"] == baseline.header["netlist"]
     assert fields["models"] != baseline.header["models"]
     outcome = regress.compare([baseline], {(SG, "nand3_1", TYP): baseline.table}, {(SG, "nand3_1", TYP): fields}, None)
@@ -94,9 +99,9 @@ def test_a_changed_compiled_model_misses_the_cache_and_names_models(kit_copy, mo
     assert outcome.failed and regress.summary(outcome, None)[0].startswith("header models: ")
 
     # Every job key under the changed kit differs from the kit's own
-    changed = {job[4] for job in runner.session_jobs(TYP, SG, ["nand3_1"], None, "45")[2]}
+    changed = {job[4] for job in runner.session_jobs(kit.corner(TYP), SG, ["nand3_1"], None, "45", kinds=tables.KINDS)[2]}
     monkeypatch.undo()
-    assert not changed & {job[4] for job in runner.session_jobs(TYP, SG, ["nand3_1"], None, "45")[2]}
+    assert not changed & {job[4] for job in runner.session_jobs(kit.corner(TYP), SG, ["nand3_1"], None, "45", kinds=tables.KINDS)[2]}
 
 
 # THE KIT'S WHENS NAME THE OUTPUT LEVEL
@@ -113,7 +118,7 @@ def test_a_when_that_names_the_output_is_matched_by_the_measured_level():
                       ("einvn_2", "01", "!A&TE_B", "float", 84e-12, 1.08),
                       ("einvn_2", "10", "A&!TE_B", "logic", 270e-12, 1e-7),
                       ("einvn_2", "11", "A&TE_B", "float", 70e-12, 0.63)])
-    gate = reference.gate(table, TYP, SG)
+    gate = reference.gate(table, kit.corner(TYP), SG)
     compared = gate.states.set_index(["cell", "state"])
     assert compared.kit_when.to_dict() == {("inv_8", "0"): "!A&Y", ("inv_8", "1"): "A&!Y",
                                            ("einvn_2", "00"): "!A&!TE_B&Z", ("einvn_2", "10"): "A&!TE_B&!Z"}
@@ -124,7 +129,7 @@ def test_a_when_that_names_the_output_is_matched_by_the_measured_level():
 def test_a_logic_state_whose_output_level_matches_no_when_fails():
     table = measured([("inv_8", "0", "!A", "logic", 330e-12, 0.0), ("inv_8", "1", "A", "logic", 650e-12, 1e-7)])
     with pytest.raises(Exception, match=r"state 0 \(!A\) matches 0 shipped leakage_power groups"):
-        reference.gate(table, TYP, SG)
+        reference.gate(table, kit.corner(TYP), SG)
 
 
 def test_a_header_that_ends_in_a_group_of_its_own_is_closed_once():
@@ -134,7 +139,7 @@ def test_a_header_that_ends_in_a_group_of_its_own_is_closed_once():
 
 
 def test_the_sg13g2_header_has_the_kits_units_and_both_power_pins():
-    facts = liberty.header_facts(SG, "slow_1p08V_125C")
+    facts = liberty.header_facts(SG, kit.corner("slow_1p08V_125C"))
     assert facts["leakage_power_unit"] == "1pW" and facts["voltage_map"] == {"VDD": 1.08, "VSS": 0.0}
     assert facts["nom_voltage"] == 1.08 and facts["nom_temperature"] == 125
 
@@ -163,7 +168,7 @@ def test_thicker_oxide_moves_a21oi_111_on_power_and_hardly_on_supply(tmp_path):
     for device in ("nmos", "pmos"):
         section = section.replace(f"sg13g2_lv_{device}_toxo   = 1.0000", f"sg13g2_lv_{device}_toxo   = 1.0040")
     library.write_text(text[:start] + section + text[end:])
-    outcome = regress.regress(tmp_path / "build", ("models", str(library)), [SG], ["a21oi_1"], [TYP])
+    outcome = regress.regress(tmp_path / "build", ("models", str(library)), [SG], ["a21oi_1"], [kit.corner(TYP)])
     move = next(move for move in outcome.moves if move.state == "111")
     assert move.flagged and move.relative == pytest.approx(-0.097, abs=0.005)
     assert move.supply[1] - move.supply[0] == pytest.approx(-0.30e-12, abs=0.05e-12)
@@ -182,7 +187,7 @@ def test_models_of_two_kits_cannot_change_at_once(monkeypatch, capsys):
 
 def modes_in_turn(first, second):
     """The compatibility note of a deck of each kit, loaded in turn in one libngspice."""
-    from erleak.session import Session
+    from erleak.sim.session import Session
 
     session = Session(Path(tempfile.mkdtemp(prefix="erleak-test-")), options.set_commands(None, first))
     notes = []
@@ -210,7 +215,7 @@ def test_a_session_of_each_kit_after_one_of_the_other(first, second):
 
 def off_currents(corner_name, lengths):
     """Drain current of one off sg13_lv_nmos (W 740 nm, VDS at VDD) at each length, in a session of its own."""
-    from erleak.session import Session
+    from erleak.sim.session import Session
 
     corner = kit.corner(corner_name)
     session = Session(Path(tempfile.mkdtemp(prefix="erleak-test-")), options.set_commands(None, kit.SG13G2))

@@ -4,9 +4,9 @@ import re
 import numpy as np
 import pytest
 
-from erleak import stack_model
+from erleak.study import stack_model
 from erleak.errors import ErleakError
-from erleak.stack_model import Element, FitError, OutOfScope, Parameters, SolveError
+from erleak.study.stack_model import Element, FitError, OutOfScope, Parameters, SolveError
 
 WHERE = "sky130_fd_pr__nfet_01v8 at 125C"
 VT = stack_model.thermal_voltage(125.0)

@@ -7,9 +7,14 @@ import pandas as pd
 import pytest
 
 from conftest import markdown_tables
-from erleak import deck, kit, netlist, runner, stack_model, stacks, sweep
+from erleak.sim import deck, netlist, runner
+from erleak import kit
+from erleak.measure import floor, states, sweep
+from erleak.study import stack_model, stacks
 from erleak.errors import ErleakError, KitError, RejectedState
-from erleak.options import option_string
+from erleak.sim.options import option_string
+from erleak.measure import tables
+from erleak.sim import cache
 
 HD = "sky130_fd_sc_hd"
 VDD = 1.8
@@ -144,7 +149,8 @@ def test_stack_report_of_one_state():
     states = stacks.state_table({(HD, HOT): [item]})
     parameters = stacks.parameter_table({(HD, HOT): {SWEPT: fit}})
     medians = stacks.cell_medians(states)
-    text = stacks.markdown(states, stacks.by_depth(states), parameters, medians, "a test", {(HD, HOT): table})
+    text = stacks.markdown(states, stacks.by_depth(states), parameters, medians, "a test", {(HD, HOT): table},
+                           {HOT: kit.corner(HOT).vdd})
     assert text.startswith("# Stack model\n") and "Figures from run a test." in text
     depth, scope, reasons, cells, order = markdown_tables(text)
     assert depth[0][:3] == ["Library", "Corner", "Depth"]
@@ -161,7 +167,7 @@ def test_stack_report_without_nand3_or_nor3_compares_no_order():
     item, fit, table = one_state("a21oi_1", "!A1&A2&B1")
     states = stacks.state_table({(HD, HOT): [item]})
     text = stacks.markdown(states, stacks.by_depth(states), stacks.parameter_table({(HD, HOT): {SWEPT: fit}}),
-                           stacks.cell_medians(states), "a test", {(HD, HOT): table})
+                           stacks.cell_medians(states), "a test", {(HD, HOT): table}, {HOT: kit.corner(HOT).vdd})
     assert len(markdown_tables(text)) == 4
     assert text.endswith("The run holds neither nand3_1 nor nor3_2 of hd, so no measured order is compared.\n")
     assert "agrees with the document's everywhere" not in text
@@ -170,11 +176,11 @@ def test_stack_report_without_nand3_or_nor3_compares_no_order():
 def test_stack_write_puts_both_files_in_the_folder_asked_for(tmp_path, monkeypatch):
     item, fit, table = one_state()
     monkeypatch.setattr(stacks, "predictions", lambda *arguments: ([item], {SWEPT: fit}))
-    monkeypatch.setattr(runner, "results", lambda *arguments, **options: table)
+    monkeypatch.setattr(tables, "results", lambda *arguments, **options: table)
     pending = tmp_path / "pending"
     pending.write_text("# nothing pending\n")
     folder = tmp_path / "new" / "reports"
-    written = stacks.write(tmp_path, [HD], ["nand3_1"], [HOT], "a test", folder, pending)
+    written = stacks.write(tmp_path, [HD], ["nand3_1"], [kit.corner(HOT)], "a test", folder, pending)
     assert written == [folder / "stack_model.csv", folder / "stack_model.md"]
     assert "| sky130_fd_sc_hd | tt_125C_1v80 | 1 | 1 | 10.0% | 10.0% | nand3_1 !A&B&C |" in written[1].read_text()
     parameters = pd.read_csv(written[0])
@@ -185,7 +191,7 @@ def test_stack_write_puts_both_files_in_the_folder_asked_for(tmp_path, monkeypat
 
 @pytest.mark.slow
 def test_nand3_state_000_against_a_fresh_three_device_stack(hot, tmp_path):
-    rows, found = stacks.predictions(HD, ["nand3_1"], "tt_125C_1v80", hot)
+    rows, found = stacks.predictions(HD, ["nand3_1"], kit.corner("tt_125C_1v80"), hot)
     state = next(row for row in rows if row.state == "000")
     assert state.depth == 3 and state.scope == "in"
 
@@ -282,11 +288,11 @@ def test_sg13g2_sweeps_take_the_instance_lines_as_they_are():
 
 
 def test_sg13g2_sessions_hold_the_sweeps_and_no_floor_devices():
-    benches, failures = runner.session_benches(SG, ["inv_8"])
+    benches, failures = runner.session_benches(SG, ["inv_8"], kinds=tables.KINDS)
     assert failures == {}
     assert [bench.role for bench in benches if isinstance(bench, deck.Device)] == ["sweep_w5p92_l0p13_ng8_m1",
                                                                                    "sweep_w8p96_l0p13_ng8_m1"]
-    hd = [bench.role for bench in runner.session_benches(HD, ["inv_8"])[0] if isinstance(bench, deck.Device)]
+    hd = [bench.role for bench in runner.session_benches(HD, ["inv_8"], kinds=tables.KINDS)[0] if isinstance(bench, deck.Device)]
     assert hd[:4] == ["floor_zero", "floor_drawn", "floor_zero", "floor_drawn"] and len(hd) == 6
 
 
@@ -345,19 +351,24 @@ SKY130_DEVICE_KEYS = {
 }
 
 
+def single_devices(library, cells):
+    """The single devices of the cells: the junction floor's, then the sweeps'."""
+    return floor.KIND.benches(library, cells) + sweep.KIND.benches(library, cells)
+
+
 def test_sky130_devices_keep_their_deck_text_and_cache_key():
     uid = "hd_sweep_w0p65_l0p15_m1_nfet_01v8"
     text = ("* sweep_w0p65_l0p15_m1 sky130_fd_sc_hd nfet_01v8 w=650000u l=150000u\n"
             "* One transistor at the size of a cell's own device line, each terminal on a source of its own.\n"
             f"X{uid} {uid}_D {uid}_G {uid}_S {uid}_B sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
             + "".join(f"V{uid}_{port} {uid}_{port} 0 dc 0 pwl(0 0 1 0)\n" for port in "DGSB"))
-    devices = {device.uid: device for device in runner.devices(HD, ["nand3_1"])}
+    devices = {device.uid: device for device in single_devices(HD, ["nand3_1"])}
     assert deck.cell_deck_text(devices[uid]) == text
 
     options = option_string(None, kit.SKY130)
     for (library, cell, uid), key in SKY130_DEVICE_KEYS.items():
-        device = next(device for device in runner.devices(library, [cell]) if device.uid == uid)
-        [job] = runner._keys([device], [kit.corner(HOT)], options, "models", "45")
+        device = next(device for device in single_devices(library, [cell]) if device.uid == uid)
+        [job] = cache.jobs([device], [kit.corner(HOT)], options, "models", "45", kinds=tables.KINDS)
         assert job[4] == key, uid
 
 
@@ -365,11 +376,11 @@ def test_sky130_devices_keep_their_deck_text_and_cache_key():
 def test_sg13g2_inv_8_from_its_own_sweeps(tmp_path):
     # At 125 C the nmos channel carries ten times its gate and bulk current up to Vds = VDD, while the
     # pmos channel carries at most about 11 times its drain junction current, so the pmos is out of scope
-    assert runner.characterize([SG], ["inv_8"], [SLOW], tmp_path, kinds=("state", "sweep")) == {}
-    arrays = {device.polarity: found for device, found in runner.sweeps(SG, ["inv_8"], SLOW, tmp_path).items()}
+    assert runner.characterize([SG], ["inv_8"], [kit.corner(SLOW)], tmp_path, kinds=(states.KIND, sweep.KIND)) == {}
+    arrays = {device.polarity: found for device, found in tables.sweeps(SG, ["inv_8"], kit.corner(SLOW), tmp_path).items()}
     assert (arrays["n"]["i_gate"] > 0).all() and (arrays["p"]["i_gate"] > 0).all()
 
-    rows, fits = stacks.predictions(SG, ["inv_8"], SLOW, tmp_path)
+    rows, fits = stacks.predictions(SG, ["inv_8"], kit.corner(SLOW), tmp_path)
     nmos, pmos = (fits[device.uid] for device in sorted(deck.sweep_devices(SG, ["inv_8"]), key=lambda item: item.polarity))
     assert isinstance(pmos, stack_model.OutOfScope) and pmos.limit == "bulk"
     assert nmos.vds_kept == pytest.approx(1.08)

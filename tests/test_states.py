@@ -2,9 +2,13 @@ import math
 
 import pytest
 
-from erleak import deck, netlist, runner, states
-from erleak.session import Session
+from erleak.sim import deck, netlist, runner
+from erleak.measure import states
+from erleak.sim.session import Session
 from erleak.errors import RejectedState
+from erleak.measure import tables
+from erleak.sim import cache
+from erleak import kit
 
 VDD = 1.8
 HD = "sky130_fd_sc_hd"
@@ -91,11 +95,11 @@ def test_kcl_limit_follows_the_largest_current_in_both_orders(bench):
 def test_o311ai_4_states_pass_kcl_at_tt(tmp_path):
     # At the fixed floor of 1e-15 A, 24 of its 32 states were rejected with sums of 1.4 to 2.2 fA; its
     # 14 nodes give a floor of 1.4e-14 A
-    assert runner.characterize([HD], ["o311ai_4"], ["tt_025C_1v80"], tmp_path, kinds=("state",)) == {}
-    table = runner.results(HD, ["o311ai_4"], "tt_025C_1v80", tmp_path, flag_floor=False)
+    assert runner.characterize([HD], ["o311ai_4"], [kit.corner("tt_025C_1v80")], tmp_path, kinds=(states.KIND,)) == {}
+    table = tables.results(HD, ["o311ai_4"], kit.corner("tt_025C_1v80"), tmp_path, flag_floor=False)
     assert (table.bench == "hd_o311ai_4").sum() == 32
     sums = [abs(sum(found["raw"][f"{bench.source(port)}#branch".lower()] for port in bench.driven))
-            for bench, _, found in runner.cached("state", HD, ["o311ai_4"], "tt_025C_1v80", tmp_path, None)
+            for bench, _, found in cache.cached(states.KIND, HD, ["o311ai_4"], kit.corner("tt_025C_1v80"), tmp_path, None)
             if bench.uid == "hd_o311ai_4"]
     print(f"o311ai_4 at tt_025C_1v80: {sum(value > 1e-15 for value in sums)} of 32 states sum past 1e-15 A, "
           f"the largest to {max(sums):.3g} A")

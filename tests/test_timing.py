@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from erleak import kit, timing
+from erleak import kit
+from erleak.liberty import timing
 from erleak.errors import ErleakError, KitError, LibertyError
 from sessions import CASES
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pandas as pd
 
-from .. import configs, kit
+from ..check import configs
+from .. import kit
 from ..errors import ErleakError
 from . import circuit, netlist, run
 
@@ -127,13 +128,13 @@ def compare(written, powers, corner_name, vdd):
 
 
 def written_libraries(build, libraries, corners, root=Path(".")):
-    """(library, corner, path) of every library that the sign-off configurations list as written."""
+    """(library, Corner, path) of every library that the sign-off configurations list as written."""
     found = []
     for library in libraries:
         listed = configs.listed_libs(root / configs.CONFIGS[library])
         for corner in corners:
-            if listed.get(corner):
-                found.append((library, corner, Path(build) / "lib" / f"{kit.library_name(library, corner)}.lib"))
+            if listed.get(corner.name):
+                found.append((library, corner, Path(build) / "lib" / f"{kit.library_name(library, corner.name)}.lib"))
     if not found:
         raise ErleakError("no written library among the libraries and corners asked for")
     return found
@@ -299,8 +300,8 @@ def check(build, libraries, corners, jobs, cells=None, bound=DEVICE_BOUND, funct
     chosen = written_libraries(build, libraries, corners)
     root = kit.pdk_root()
     planned, failures = [], []
-    for library_name, corner_name, path in chosen:
-        corner = kit.corner(corner_name)
+    for library_name, corner, path in chosen:
+        corner_name = corner.name
         folder = (Path(build) / "peer" / library_name / corner_name).resolve()
         mine = None if cells is None else kit.cells_of(cells, library_name)
         try:
@@ -311,14 +312,15 @@ def check(build, libraries, corners, jobs, cells=None, bound=DEVICE_BOUND, funct
         except (ErleakError, run.PeerError) as error:
             failures.append(f"{library_name} {corner_name}: {type(error).__name__}: {error}")
 
+    resolved = {corner.name: corner for _, corner, _ in chosen}
     finished = run_circuits(planned, jobs, function,
-                            lambda item: (item.written, kit.corner(item.corner), str(root), item.folder, WINDOW))
+                            lambda item: (item.written, resolved[item.corner], str(root), item.folder, WINDOW))
     outcomes = []
-    for library_name, corner_name, _ in chosen:
-        mine = [item for item in finished if (item.circuit.library, item.circuit.corner) == (library_name, corner_name)]
+    for library_name, corner, _ in chosen:
+        mine = [item for item in finished if (item.circuit.library, item.circuit.corner) == (library_name, corner.name)]
         if not mine:
             continue
-        outcome, failed = gather(mine, WINDOW, kit.corner(corner_name).vdd)
+        outcome, failed = gather(mine, WINDOW, corner.vdd)
         failures += failed
         if outcome is not None:
             outcomes.append(outcome)

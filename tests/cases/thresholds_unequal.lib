@@ -1,4 +1,4 @@
-/* A library header for erleak.timing whose rise and fall thresholds all differ */
+/* A library header for erleak.liberty.timing whose rise and fall thresholds all differ */
 library (thresholds_unequal) {
   time_unit : "1ns";
   input_threshold_pct_rise : 40;

@@ -1,4 +1,4 @@
-/* Two small cells for erleak.timing: a template with the load as variable_1, and overlapping conditional arcs */
+/* Two small cells for erleak.liberty.timing: a template with the load as variable_1, and overlapping conditional arcs */
 library (timing_load_first) {
   delay_model : table_lookup;
   time_unit : "1ns";

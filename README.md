@@ -12,7 +12,7 @@ Before a library corner is written, every measured state is compared with the ki
 
 ## The SG13G2 twins
 
-Each library is described once, in the library table of `erleak/kit.py`: its kit (model library and the section of each process corner, the ngspice settings and compiled models loaded before a deck, the corners it runs at, whether its inputs carry gate current), its netlist, CDL, LEF, Liberty and Verilog, its power pins, the kit's name of each erleak cell and the enable of each three-state cell. Every stage takes that object, so the SG13G2 twins run through the same decks, sessions, cache, gate, Liberty writer and regression as hd and hdll.
+Each library is described once, in the library table of `erleak/kit/__init__.py`: its kit (model library and the section of each process corner, the ngspice settings and compiled models loaded before a deck, the corners it runs at, whether its inputs carry gate current), its netlist, CDL, LEF, Liberty and Verilog, its power pins, the kit's name of each erleak cell and the enable of each three-state cell. Every stage takes that object, so the SG13G2 twins run through the same decks, sessions, cache, gate, Liberty writer and regression as hd and hdll.
 
 | erleak cell | SG13G2 cell | Difference |
 |---|---|---|
@@ -86,7 +86,7 @@ OpenSTA reads leakage in ways a user of these libraries must know. Each was meas
 
 `make loading` runs the loading bench of "Routing Resistance Influence in Loading Effect on Leakage Analysis" (its Figure 4): every cell drives three inv_1 of its own library through one resistor R of 10 ohm to 10 kohm, in every input state, at tt_025C_1v80 and tt_125C_1v80 (SG13G2: typ_1p20V_25C and slow_1p08V_125C), beside an isolated copy of the driver and of a load in the same state (`decks/loading.sp`). It writes `reports/loading.md`, and every row to `reports/loading.csv`, which is not committed. sky130's 1.8 V devices model no gate current, so in every logic state I(R) stays under abstol, V(N0) - V(N1) under R times abstol and the loaded total within abstol times VDD per source of the isolated sum: no loading effect above the floor (`make loading`, 2026-12-20, ngspice-45). SG13G2's PSP models carry gate current, and in the same run every one of its 840 logic rows lies above a floor: the three loads draw up to 64 pA through R (inv_8 with its output high, typ_1p20V_25C), V(N0) - V(N1) reaches 0.64 uV at 10 kohm, and the loaded total differs from the isolated sum by at most 2.9e-5 of itself (32 rows above its floor, all at slow_1p08V_125C), so the effect is resolved and still negligible. `test_gate_current_of_the_sg13g2_loads_drops_r_times_i_across_r` checks one such row against a hand calculation: V(N0) - V(N1) is R times I(R), and I(R) the sum of the loads' input currents. The one large effect is a floating input: with its enable off (TE low on einvp_1, TE_B high on einvn_2) the driver leaves its output floating, the loads' inputs sit between the rails, and each load leaks up to 6.5e4 times its leakage at a clean level in sky130 and 1.7e5 times in SG13G2 (typ_1p20V_25C, inputs at 0.65 V of 1.2 V). Those rows come from a 10 s transient averaged over its second half, because Newton cannot solve the loaded float node, and the report gives how far they move between the last two quarters of the window.
 
-`make mis` measures multiple-input-switching delay on the cells whose inputs steer one output edge through parallel or series devices of one stage: nand2_1, nand3_1, nor3_2 and a21oi_1 of hd, hdll and SG13G2, at tt_025C_1v80 and ss_n40C_1v44 (SG13G2: typ_1p20V_25C and slow_1p08V_125C). mux2i_1 and einvp_1 have no such pair of inputs and are left out. Every set of two or three inputs that moves in one direction at side levels where each of them can decide the output is swept: input k arrives at k times the skew, over plus and minus two input slews in 21 steps, at the kit's index_1 slews nearest 0.05 and 0.5 ns and at 2 and 20 fF. The inputs are linear ramps (`decks/mis_transient.sp`, in sessions of their own beside the leakage decks and cached like them), and every threshold comes from the kit's Liberty header (`erleak/timing.py`, which also reads the kit's delay tables; hdll's slew_derate_from_library is 0.75). The delay is timed from the input whose arrival first changes the kit's function of the cell, so a21oi_1 with A1, A2 and B1 rising in that order is timed from A2, and each point is compared with the single-input delay of that input with the others at the levels they hold when it arrives. `reports/mis_delay.md` gives, per cell, input set, slew and load, the single-input delay, the delay at zero skew, their ratio and the skew range over which they differ by more than 5%, with a plot of delay against skew per cell and output edge; nothing is written to Liberty. In the run of 2026-12-20 (`make mis`, ngspice-45) all 13728 transients of the six library corners completed. At zero skew and 20 fF, a switch through parallel devices takes down to 0.347 times the single-input delay (hd nor3_2 A+B+C rising at tt_025C_1v80, 650.7 ps: 64.3 ps against 185.1 ps) and a series stack up to 1.47 times (hd nand3_1 A+B+C rising, same corner and slew: 461.9 ps against 314.1 ps); at 2 fF the ratios run from 0.05 to 1.95. The study reproduces the point measured while it was planned: hd nor3_2 A+B rising at ss_n40C_1v44, 28.17 ps, 20 fF takes 47.4 ps at zero skew against 78.9 ps single-input. With 0.65 ns input slews and 2 fF, the output of parallel devices can cross before the reference input reaches its threshold, so three zero-skew delays of hd nor3_2 at tt_025C_1v80 are negative (down to -0.305 times the single-input delay for A+B+C). The 5% range reaches an end of the sweep in 20 to 41 of the 104 sweeps of a library corner, marked clipped. The single-input delays, against the kit's own cell_rise and cell_fall tables interpolated bilinearly at the same slew and load, have a median error per cell of -8.6% to +0.6% at hd tt_025C_1v80, -21.3% to -13.9% at hd ss_n40C_1v44, -11.5% to -2.3% and -23.8% to -15.6% at the same hdll corners, and -4.3% to +1.5% at both SG13G2 corners; the kit's tables come from extracted layouts. `test_one_single_input_and_one_zero_skew_delay_against_a_batch_deck` holds one single-input and one zero-skew delay of hd nand2_1 (tt_025C_1v80, 53.13 ps, 20 fF: 186.1 and 108.4 ps) against `tests/cases/hd_mis_nand2_1_tt.sp`, measured by `.meas`, within 0.5%. CI runs nand2_1 and nor3_2 of hd at tt_025C_1v80; `bench/mis.py` times the full sweep.
+`make mis` measures multiple-input-switching delay on the cells whose inputs steer one output edge through parallel or series devices of one stage: nand2_1, nand3_1, nor3_2 and a21oi_1 of hd, hdll and SG13G2, at tt_025C_1v80 and ss_n40C_1v44 (SG13G2: typ_1p20V_25C and slow_1p08V_125C). mux2i_1 and einvp_1 have no such pair of inputs and are left out. Every set of two or three inputs that moves in one direction at side levels where each of them can decide the output is swept: input k arrives at k times the skew, over plus and minus two input slews in 21 steps, at the kit's index_1 slews nearest 0.05 and 0.5 ns and at 2 and 20 fF. The inputs are linear ramps (`decks/mis_transient.sp`, in sessions of their own beside the leakage decks and cached like them), and every threshold comes from the kit's Liberty header (`erleak/liberty/timing.py`, which also reads the kit's delay tables; hdll's slew_derate_from_library is 0.75). The delay is timed from the input whose arrival first changes the kit's function of the cell, so a21oi_1 with A1, A2 and B1 rising in that order is timed from A2, and each point is compared with the single-input delay of that input with the others at the levels they hold when it arrives. `reports/mis_delay.md` gives, per cell, input set, slew and load, the single-input delay, the delay at zero skew, their ratio and the skew range over which they differ by more than 5%, with a plot of delay against skew per cell and output edge; nothing is written to Liberty. In the run of 2026-12-20 (`make mis`, ngspice-45) all 13728 transients of the six library corners completed. At zero skew and 20 fF, a switch through parallel devices takes down to 0.347 times the single-input delay (hd nor3_2 A+B+C rising at tt_025C_1v80, 650.7 ps: 64.3 ps against 185.1 ps) and a series stack up to 1.47 times (hd nand3_1 A+B+C rising, same corner and slew: 461.9 ps against 314.1 ps); at 2 fF the ratios run from 0.05 to 1.95. The study reproduces the point measured while it was planned: hd nor3_2 A+B rising at ss_n40C_1v44, 28.17 ps, 20 fF takes 47.4 ps at zero skew against 78.9 ps single-input. With 0.65 ns input slews and 2 fF, the output of parallel devices can cross before the reference input reaches its threshold, so three zero-skew delays of hd nor3_2 at tt_025C_1v80 are negative (down to -0.305 times the single-input delay for A+B+C). The 5% range reaches an end of the sweep in 20 to 41 of the 104 sweeps of a library corner, marked clipped. The single-input delays, against the kit's own cell_rise and cell_fall tables interpolated bilinearly at the same slew and load, have a median error per cell of -8.6% to +0.6% at hd tt_025C_1v80, -21.3% to -13.9% at hd ss_n40C_1v44, -11.5% to -2.3% and -23.8% to -15.6% at the same hdll corners, and -4.3% to +1.5% at both SG13G2 corners; the kit's tables come from extracted layouts. `test_one_single_input_and_one_zero_skew_delay_against_a_batch_deck` holds one single-input and one zero-skew delay of hd nand2_1 (tt_025C_1v80, 53.13 ps, 20 fF: 186.1 and 108.4 ps) against `tests/cases/hd_mis_nand2_1_tt.sp`, measured by `.meas`, within 0.5%. CI runs nand2_1 and nor3_2 of hd at tt_025C_1v80; `bench/mis.py` times the full sweep.
 
 `make stack` fits the closed-form stack model of "Leakage Power Estimation and Minimization in VLSI Circuits" (section 2) to single-device sweeps at each cell's own device sizes, predicts every state from the netlist, and writes `reports/stack_model.md` and `reports/stack_model.csv`. In the run of 2026-12-20 (`make stack`, ngspice-45) the median error at tt_125C_1v80 is 23.3%, 4.4% and 3.5% at stack depths 1, 2 and 3 in hd (33, 9 and 2 states of the eight cells) and 14.5%, 6.6% and 6.6% in hdll. At tt_025C_1v80 and ss_n40C_1v44 no device keeps enough points where its channel carries ten times its bulk current, so the model is out of scope there. The model gates nothing; a cell whose median error exceeds 50% at a corner must stand in `signoff/pending`, and `make stack` fails when the list disagrees.
 
@@ -199,10 +199,18 @@ InSpice 1.5 runs the peer simulation. It is the newest release that imports on P
 
 ## Layout
 
+The package is split by stage, in the order a corner flows through it. The runner knows no bench kind: each bench module offers a kind of job (`erleak/sim/kind.py`: its benches, its jobs with the text of their cache keys, a job's cost, its measurement and evaluation), and the command line hands the kinds of a run to the runner, the leakage states, pin capacitance, junction floor and sweeps for a written library (`erleak.measure.tables.KINDS`), the loading bench or the MIS transients alone. The cache module holds the jobs' keys and the lookup of stored results, below every bench, so no bench imports the runner. A corner is resolved once, by the command line, into the Corner that every stage receives.
+
 | Path | Contents |
 |---|---|
-| `erleak/peer/` | the independent peer: its own netlist reader, deck and InSpice driver |
-| `erleak/` | the Python package: kit paths, the kit's catalogue, netlists, model bins, session, runner and its batches, states, pin capacitance, junction floor, sweeps, stack model, cache, Liberty and its committed sample, kit gate, the kit's delay tables, MIS delay, reports, command line |
+| `erleak/kit/` | the library table and the corner table, the kit's catalogue read from its Liberty, the model bins check |
+| `erleak/sim/` | netlist reader, deck filling, libngspice session, options, cache and the jobs' keys, the interface of a bench kind, the runner (batches and workers) |
+| `erleak/measure/` | the benches of a written library: leakage states, pin capacitance, junction floor, device sweeps, and the results tables evaluated from the cache |
+| `erleak/liberty/` | the Liberty writer and header check, the kit gate and its causes, the kit's delay tables, the committed sample |
+| `erleak/study/` | stack model, state search, loading bench, MIS delay |
+| `erleak/check/` | OpenSTA check, Yosys mapping, regression, and the comparison of the written corners with the sign-off lists |
+| `erleak/peer/` | the independent peer: its own netlist reader, deck and InSpice driver; from erleak it imports only the library and corner tables, the errors and the sign-off lists |
+| `erleak/cli.py`, `erleak/report.py` | the command line and the short reports |
 | `decks/` | SPICE deck templates: leakage op, device sweep, peer transient, loading bench, MIS transient |
 | `sta/`, `yosys/` | the OpenSTA leakage check and the Yosys mapping script |
 | `signoff/` | sign-off configurations, locked limits, pending list |
