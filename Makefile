@@ -27,7 +27,8 @@ ARGS       = --libraries $(LIBRARIES) --cells $(CELLS) --corners $(CORNERS) --bu
 CHECKED_ARGS = --libraries $(CHECKED) --cells $(CELLS) --corners $(CHECKED_CORNERS) --build $(BUILD)
 STUDY_ARGS = --libraries $(CHECKED) --cells $(STUDY_CELLS) --corners $(CHECKED_CORNERS) --build $(BUILD)
 
-.PHONY: lib check map peer loading mis test setup characterize studied reports stack search baseline regress no-change clean
+.PHONY: lib check map peer loading mis test setup characterize studied reports stack search baseline regress no-change clean \
+	pending signoff-all audit
 
 # Characterise, gate, write and merge. build/lib and build/liberty are cleared first, so that they hold
 # the libraries of this run only, and the summary says how the run ended.
@@ -67,6 +68,22 @@ BASELINE_ARGS = --libraries $(LIBRARIES) --cells $(STUDY_CELLS) --corners $(SKY1
 baseline: setup
 	$(ERLEAK) characterize $(BASELINE_ARGS) --jobs $(JOBS)
 	$(ERLEAK) baseline $(BASELINE_ARGS)
+
+# The whole hd and hdll libraries are built outside CI by make lib LIBRARIES="$(SKY130)" CELLS=all. make pending
+# writes their sign-off configurations and their generated rows of signoff/pending from that build's tables, and
+# make signoff-all signs them off.
+pending: setup
+	$(ERLEAK) pending --libraries $(SKY130) --cells all --corners $(SKY130_CORNERS) --build $(BUILD) \
+	    --run "make lib LIBRARIES=\"$(SKY130)\" CELLS=all, $(RUN)"
+
+# The kit audit of the whole hd and hdll libraries, from the same build's tables
+audit: setup
+	$(ERLEAK) audit --libraries $(SKY130) --cells all --corners $(SKY130_CORNERS) --build $(BUILD) --folder $(REPORTS) \
+	    --run "make audit, $(RUN), on the tables of make lib LIBRARIES=\"$(SKY130)\" CELLS=all"
+
+signoff-all: pending
+	signoff run signoff/erleak_hd_all.toml
+	signoff run signoff/erleak_hdll_all.toml
 
 no-change: setup
 	$(ERLEAK) regress --libraries $(LIBRARIES) --build $(BUILD) --jobs $(JOBS)

@@ -30,9 +30,9 @@ CELL_NAMES = (f"a cell by its short name in the kit, such as nand3_1 for {kit.LI
               f"{kit.LIBRARIES[-1].cell_name('nand3_1')}")
 
 
-def _libraries(parser):
-    parser.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES), metavar="LIBRARY",
-                        help=f"{LIBRARY_NAMES}; default: all three")
+def _libraries(parser, described="all three"):
+    parser.add_argument("--libraries", nargs="+", default=list(kit.LIBRARIES) if described == "all three" else None,
+                        metavar="LIBRARY", help=f"{LIBRARY_NAMES}; default: {described}")
 
 
 def _cells(parser, described=None, **keywords):
@@ -184,16 +184,25 @@ def merge(folder, path, library, corner):
     return path
 
 
+def decide(library, corner, cells, build):
+    """(decision, results table) of one library and Corner from the build's tables: the decision is (library,
+    corner name, written, gate, {cell: reason} left out by the run, cells that finished)."""
+    reference, = _load("liberty.reference")
+    dropped = tables.left_out(library, corner.name, build)
+    finished = [cell for cell in kit.cells_of(cells, library) if cell not in dropped]
+    table = tables.results(library, finished, corner, build)
+    gate = reference.gate(table, corner, library)
+    return (library, corner.name, written(gate), gate, dropped, finished), table
+
+
 def write_libraries(args, decisions, merged):
     """Fragments and the merged library of every corner that is written; decisions and merged fill as it goes."""
-    configs, liberty, reference = _load("check.configs", "liberty", "liberty.reference")
+    configs, liberty = _load("check.configs", "liberty")
     (args.build / "lib").mkdir(parents=True, exist_ok=True)
     for library, corner in kit.pairs(args.libraries, args.corners):
-        dropped = tables.left_out(library, corner.name, args.build)
-        cells = [cell for cell in kit.cells_of(args.cells, library) if cell not in dropped]
-        table = tables.results(library, cells, corner, args.build)
-        gate = reference.gate(table, corner, library)
-        decisions.append((library, corner.name, written(gate), gate, dropped, cells))
+        decision, table = decide(library, corner, args.cells, args.build)
+        _, _, _, gate, dropped, cells = decision
+        decisions.append(decision)
         if not written(gate):
             runner.progress(f"left out {library} {corner.name}: {gate.reason}")
             continue
@@ -213,7 +222,8 @@ def write_libraries(args, decisions, merged):
         runner.progress(f"wrote {path} ({gate.reason})")
 
     covered = [library for library in args.libraries
-               if not any(configs.uncovered(library, kit.cells_of(args.cells, library), args.corners))]
+               if not any(configs.uncovered(library, kit.cells_of(args.cells, library), args.corners))
+               and not configs.unlisted(library, kit.cells_of(args.cells, library))]
     chosen = [decision for decision in decisions if decision[0] in covered]
     problems = configs.problems(chosen) + configs.cell_problems(chosen, args.cells)
     if problems:
@@ -242,7 +252,9 @@ def make_libraries(args, first=None):
             text = summary(decisions, merged, args.build, failure,
                            {library: configs.uncovered(library, kit.cells_of(args.cells, library), args.corners)
                             for library in args.libraries
-                            if library not in covered}, covered)
+                            if library not in covered}, covered,
+                           {library: configs.unlisted(library, kit.cells_of(args.cells, library))
+                            for library in args.libraries})
             (args.build / "liberty").mkdir(parents=True, exist_ok=True)
             (args.build / "liberty" / "summary.txt").write_text(text)
             print(text, end="", flush=True)
@@ -256,11 +268,12 @@ def make_lib(args):
     make_libraries(args, characterize)
 
 
-def summary(decisions, merged, build, failure=None, unchecked=None, compared=()):
+def summary(decisions, merged, build, failure=None, unchecked=None, compared=(), extra=None):
     """What the run wrote and left out, a line per library and corner, and how it ended.
 
     unchecked holds, per library whose sign-off lists were not compared, the cells and corners of
-    its configuration that the run did not cover; compared names the libraries whose lists agree.
+    its configuration that the run did not cover; compared names the libraries whose lists agree;
+    extra holds, per library, the cells of the run that its configuration does not list.
     """
     configs, = _load("check.configs")
     unchecked = unchecked or {}
@@ -284,7 +297,14 @@ def summary(decisions, merged, build, failure=None, unchecked=None, compared=())
             lines.append(f"  left out  {library} {corner}: {gate.reason}{listed}")
     for library in compared:
         lines.append(f"  sign-off lists of {library} agree: {configs.CONFIGS[library]} and {configs.PENDING}")
+    for library, cells in (extra or {}).items():
+        if cells:
+            lines.append(f"  sign-off lists of {library} not compared: the run asks for {len(cells)} cells that "
+                         f"{configs.CONFIGS[library]} does not list; make pending writes the whole-library "
+                         "configuration from this run")
     for library, (cells, corners) in unchecked.items():
+        if (extra or {}).get(library):
+            continue
         if cells or corners:
             lines.append(f"  sign-off lists of {library} not compared: the run leaves out "
                          + " and ".join(part for part in (", ".join(cells), ", ".join(corners)) if part)
@@ -437,7 +457,8 @@ def mis_delay(args):
 
 def write_baselines(args):
     regress, = _load("check.regress")
-    for path in regress.write_baselines(args.build, args.libraries, args.cells, args.corners):
+    for path in regress.write_baselines(args.build, args.libraries, args.cells, args.corners,
+                                        args.folder or regress.BASELINES):
         runner.progress(f"wrote {path}")
 
 
@@ -473,7 +494,8 @@ def regression(args):
         liberty, = _load("liberty")
         regress.writable(args.csv, "--csv")
         revision = liberty.revision()
-    outcome = regress.regress(args.build, change, args.libraries, args.cells, args.corners, jobs=args.jobs)
+    outcome = regress.regress(args.build, change, args.libraries, args.cells, args.corners,
+                              folder=args.baselines or regress.BASELINES, jobs=args.jobs, own=bool(args.baselines))
     for line in regress.summary(outcome, change):
         print(line)
     if args.csv:
@@ -514,6 +536,29 @@ class Version(argparse.Action):
         except ErleakError as error:
             parser.exit(1, f"erleak: {error}\n")
         parser.exit()
+
+
+def write_audit(args):
+    audit, = _load("liberty.audit")
+    for path in audit.write(args.build, args.libraries, args.cells, args.corners, args.run,
+                            args.folder or args.build / "reports"):
+        runner.progress(f"wrote {path}")
+
+
+def write_pending(args):
+    """The whole-library configuration of each library asked for and its generated rows of signoff/pending, from
+    the kit gate of the build's tables."""
+    configs, = _load("check.configs")
+    unknown = [str(library) for library in args.libraries if library not in configs.WHOLE]
+    if unknown:
+        raise ErleakError(f"{', '.join(unknown)} has no whole-library configuration; make pending writes those of "
+                          f"{', '.join(configs.WHOLE)}")
+    for library in args.libraries:
+        decisions = [decide(library, corner, args.cells, args.build)[0] for corner in args.corners
+                     if (library, corner) in kit.pairs([library], [corner])]
+        command = f"make pending (erleak pending, from {args.build}, run {args.run})"
+        for path in configs.write_whole(library, decisions, {corner.name: corner for corner in args.corners}, command):
+            runner.progress(f"wrote {path}")
 
 
 def write_catalogue(args):
@@ -607,12 +652,16 @@ def main(argv=None):
 
     command = commands.add_parser("baseline", help="write the regression baselines from the cached results")
     _common(command)
+    command.add_argument("--folder", type=Path, help="where the baselines are written, for any cells and corners; "
+                         "default: the committed baselines of the eight cells, ./baselines")
     command.set_defaults(handler=write_baselines)
 
     command = commands.add_parser("regress", help="re-run the baselines' states with at most one change and compare")
-    _libraries(command)
-    _cells(command, f"the eight of the baselines, {', '.join(kit.CELLS)}")
-    _corners(command, "every corner of each library's kit")
+    _libraries(command, "all three, or every library of --baselines")
+    _cells(command, f"the eight of the committed baselines, {', '.join(kit.CELLS)}, or every cell of --baselines")
+    _corners(command, "every corner of each library's kit, or every corner of --baselines")
+    command.add_argument("--baselines", type=Path, help="a folder of baselines written by erleak baseline --folder; "
+                         "default: the committed baselines, ./baselines")
     _build(command)
     _jobs(command)
     command.add_argument("--process", help="tt, ss, ff, sf or fs in place of the baseline's")
@@ -644,6 +693,18 @@ def main(argv=None):
     _build(command)
     command.add_argument("--folder", type=Path, help="where catalogue.md is written; default BUILD/reports")
     command.set_defaults(handler=write_catalogue)
+
+    command = commands.add_parser("audit", help="the kit audit: every cell's kit-gate median by family, what carries "
+                                  "each miss, shipped states off their twin and ngspice, hd over hdll per cell")
+    _common(command)
+    _report(command)
+    command.set_defaults(handler=write_audit)
+
+    command = commands.add_parser("pending", help="write the whole-library sign-off configuration of hd and hdll and "
+                                  "its generated rows of signoff/pending from the build's tables")
+    _common(command)
+    command.add_argument("--run", required=True, help="how the tables were made, named in the generated files")
+    command.set_defaults(handler=write_pending)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     _build(command)

@@ -392,7 +392,7 @@ def test_help_lists_the_names_and_defaults(capsys, command):
     ("mis", ["default: nand2_1, nand3_1, nor3_2, a21oi_1, the only MIS cells",
              "default: tt_025C_1v80, ss_n40C_1v44, typ_1p20V_25C, slow_1p08V_125C"]),
     ("loading", ["default: tt_025C_1v80, tt_125C_1v80, typ_1p20V_25C, slow_1p08V_125C, the only corners"]),
-    ("regress", ["default: the eight of the baselines, nand3_1, nor3_2", "default: every corner of each library's kit"]),
+    ("regress", ["default: the eight of the committed baselines, nand3_1, nor3_2", "default: every corner of each library's kit"]),
     ("peer", ["default: every written cell of each library"]),
 ])
 def test_help_gives_each_subcommands_own_defaults(capsys, command, words):

@@ -659,3 +659,85 @@ def test_report_of_chosen_kinds_and_no_change(monkeypatch, tmp_path):
     assert "\n## none\n" in text and f"| no change | {HD} | 4 | 2 |" in text and "| gmin=1e-12 |" in text
     with pytest.raises(ErleakError, match="unknown change kind vdd; the fixed list holds none, process"):
         regress.write_report(tmp_path, "a test", folder=tmp_path, kinds=["vdd"])
+
+
+# THE USER'S OWN BASELINES
+
+def inv_rows(cell, vpwr=1.8e-11):
+    return pd.DataFrame([{"library": HD, "cell": cell, "bench": f"hd_{cell}", "state": state, "when": when,
+                          "klass": "logic", "p_total": power + 1e-15, "p_vpwr": power, "p_vpb": 1e-15, "p_inputs": 0.0}
+                         for state, when, power in (("0", "!A", vpwr), ("1", "A", 3.6e-12))], columns=states.COLUMNS)
+
+
+@pytest.fixture
+def own(tmp_path, monkeypatch):
+    """A folder of the user's own holding hd inv_2 and inv_4, cells outside the committed eight, at tt_125C_1v80."""
+    monkeypatch.setattr(tables, "results", lambda library, cells, *arguments, **keywords:
+                        pd.concat([inv_rows(cell) for cell in cells], ignore_index=True))
+    monkeypatch.setattr(regress, "ngspice_version", lambda: "ngspice-45")
+    folder = tmp_path / "mine"
+    assert cli.main(["baseline", "--libraries", HD, "--cells", "inv_2", "inv_4", "--corners", HOT,
+                     "--build", str(tmp_path), "--folder", str(folder)]) == 0
+    return folder
+
+
+def test_own_baselines_of_any_cell_are_written_and_read_whole(own):
+    found = regress.find_baselines(folder=own, own=True)
+    assert sorted((item.library, item.cell, item.corner) for item in found) == [(HD, "inv_2", HOT), (HD, "inv_4", HOT)]
+    assert [item.cell for item in regress.find_baselines([HD], {kit.library(HD): ["inv_4"]}, [HOT], own, own=True)] == \
+        ["inv_4"]
+    # The committed folder is not touched, and is still judged by its own rules
+    assert not (regress.BASELINES / HD / "inv_2").exists()
+
+
+@pytest.mark.parametrize("asked, message", [
+    ({"cells": ["inv_8"]}, "no baselines of sky130_fd_sc_hd__inv_8"),
+    ({"corners": ["tt_025C_1v80"]}, f"inv_2/tt_025C_1v80.csv: the baseline is missing"),
+    ({"libraries": ["sky130_fd_sc_hdll"]}, "no baselines of sky130_fd_sc_hdll")])
+def test_own_baselines_asked_for_and_missing_fail(own, asked, message):
+    with pytest.raises(BaselineError, match=re.escape(message)):
+        regress.find_baselines(folder=own, own=True, **asked)
+
+
+@pytest.mark.parametrize("name", ["notes.txt", f"{HD}/inv_2/tt_050C_1v80.csv", f"nokit/inv_2/{HOT}.csv",
+                                  f"{HD}/{HOT}.csv"])
+def test_a_stray_file_in_own_baselines_is_named(own, name):
+    stray = own / name
+    stray.parent.mkdir(parents=True, exist_ok=True)
+    stray.write_text("a stray file\n")
+    with pytest.raises(BaselineError, match=re.escape(f"{stray}: not a baseline of a library of the table")):
+        regress.find_baselines(folder=own, own=True)
+
+
+def test_own_baselines_with_a_repeated_or_garbled_row_fail(own):
+    path = regress.path_of(HD, "inv_2", HOT, own)
+    edited(path, lambda lines: lines[:3] + lines[2:])
+    with pytest.raises(BaselineError, match=re.escape(f"{path}, line 4, state 0: a second row of the state")):
+        regress.find_baselines(folder=own, own=True)
+    edited(path, lambda lines: lines[:2] + [lines[2].replace("e-11", "x-11", 1)] + lines[4:])
+    with pytest.raises(BaselineError, match=re.escape(f"{path}, line 3, state 0: p_total")):
+        regress.find_baselines(folder=own, own=True)
+
+
+def test_an_empty_or_missing_folder_of_own_baselines_fails(tmp_path):
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(BaselineError, match="empty: no baselines"):
+        regress.find_baselines(folder=tmp_path / "empty", own=True)
+    with pytest.raises(BaselineError, match="the baseline folder .*none does not exist"):
+        regress.find_baselines(folder=tmp_path / "none", own=True)
+
+
+def test_regress_on_own_baselines_exits_0_1_and_2(own, monkeypatch, capsys):
+    monkeypatch.setattr(runner, "characterize", lambda *arguments, **keywords: {})
+    arguments = ["regress", "--baselines", str(own), "--build", str(own.parent)]
+    assert cli.main(arguments) == 0
+    assert "4 states compared against 2 baselines (no change): 0 flagged" in capsys.readouterr().out
+    # State 0 of both cells moves by +11%, past the 3% bound
+    monkeypatch.setattr(tables, "results", lambda library, cells, *rest, **keywords:
+                        pd.concat([inv_rows(cell, vpwr=2.0e-11) for cell in cells], ignore_index=True))
+    assert cli.main(arguments) == 1
+    printed = capsys.readouterr().out
+    assert "flagged sky130_fd_sc_hd__inv_2 state 0 at tt_125C_1v80" in printed and ": 2 flagged" in printed
+    (own / "notes.txt").write_text("a stray file\n")
+    assert cli.main(arguments) == 2
+    assert "not a baseline of a library of the table" in capsys.readouterr().err

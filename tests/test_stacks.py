@@ -388,3 +388,25 @@ def test_sg13g2_inv_8_from_its_own_sweeps(tmp_path):
     assert high.scope.startswith("device XP0") and low.depth == 1
     print(f"inv_8 A=0 at {SLOW}: measured {low.measured:.4g} A, gate {low.gate:.3g} A, model {low.predicted:.4g} A")
     assert low.error < 0.2
+
+
+def test_device_lines_that_differ_only_in_how_a_number_is_written_are_one_sweep():
+    # hdll writes w=1.0 in a211o_1 and w=1 in clkmux2_1 for the same pfet; either order gives the one device
+    # whose text is the least
+    hdll = "sky130_fd_sc_hdll"
+    for cells in (["a211o_1", "clkmux2_1"], ["clkmux2_1", "a211o_1"]):
+        found = [device for device in deck.sweep_devices(hdll, cells) if device.uid.endswith("w1_l0p18_m1_pfet_01v8_hvt")]
+        assert [device.values for device in found] == ["m=1 w=1 l=0.18 mult=1 sa=0.265 sb=0.265 sd=0.28"]
+
+
+def test_device_lines_of_other_values_under_one_sweep_name_are_an_error(monkeypatch):
+    one = deck.Device("sky130_fd_sc_hdll", "sky130_fd_pr__pfet_01v8_hvt", "m=1 w=1 l=0.18 sa=0.265", "sweep_w1_l0p18_m1")
+    other = deck.Device("sky130_fd_sc_hdll", "sky130_fd_pr__pfet_01v8_hvt", "m=1 w=1.0 l=0.18 sa=0.27", "sweep_w1_l0p18_m1")
+    assert deck.same_values(one, deck.Device(one.library, one.model, "m=1 w=1.0 l=0.18 sa=0.265", one.role))
+    assert not deck.same_values(one, other) and not deck.same_values(other, one)
+    lines = {"a": [("X0", "D", "G", "S", "B", one.model, {"m": "1", "w": "1", "l": "0.18", "sa": "0.265"})],
+             "b": [("X0", "D", "G", "S", "B", other.model, {"m": "1", "w": "1.0", "l": "0.18", "sa": "0.27"})]}
+    monkeypatch.setattr(netlist, "subcircuit", lambda library, cell: cell)
+    monkeypatch.setattr(netlist, "devices", lambda cell: lines[cell])
+    with pytest.raises(KitError, match="would share the sweep hdll_sweep_w1_l0p18_m1_pfet_01v8_hvt"):
+        deck.sweep_devices("sky130_fd_sc_hdll", ["a", "b"])

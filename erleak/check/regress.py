@@ -10,7 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from .. import kit
-from ..errors import CacheError, ErleakError, OptionError
+from ..errors import CacheError, ErleakError, KitError, OptionError
 from ..measure import states, tables
 from ..sim import cache, netlist, options, runner
 from ..sim.options import option_string
@@ -240,12 +240,15 @@ def read_baseline(path):
     return Baseline(library, cell, fields["corner"], fields, pd.DataFrame(rows, columns=COLUMNS))
 
 
-def find_baselines(libraries=None, cells=None, corners=None, folder=BASELINES):
+def find_baselines(libraries=None, cells=None, corners=None, folder=BASELINES, own=False):
     """Every baseline asked for, by default every library of the table, the eight cells and every corner of each
-    library's kit.
+    library's kit; in a folder of the user's own (own, written by erleak baseline --folder), by default every
+    baseline that it holds.
 
     A baseline that is missing or cannot be read fails, and so does any other file in the folder.
     """
+    if own:
+        return own_baselines(libraries, cells, corners, Path(folder))
     libraries = [kit.library(library) for library in dict.fromkeys(libraries or kit.LIBRARIES)]
     cells = cells or kit.CELLS
     kept = [corner for library in libraries for corner in baseline_corners(library)]
@@ -283,6 +286,50 @@ def find_baselines(libraries=None, cells=None, corners=None, folder=BASELINES):
                 found.append(read_baseline(path))
             except BaselineError as error:
                 problems.append(str(error))
+    if problems:
+        raise BaselineError(f"the baselines in {folder} are incomplete or wrong:\n  " + "\n  ".join(problems))
+    return found
+
+
+def own_baselines(libraries, cells, corners, folder):
+    """The baselines of a folder of the user's own, with every check of the committed ones: each file is a
+    library of the table, a cell of its kit and a corner that its kit runs, read whole; the libraries, cells
+    and corners asked for must each be there, and where none is asked for every file of the folder is taken."""
+    if not folder.is_dir():
+        raise BaselineError(f"the baseline folder {folder} does not exist")
+    problems, held = [], {}
+    for path in sorted(folder.rglob("*")):
+        if path.is_dir():
+            continue
+        parts = path.relative_to(folder).parts
+        library = next((found for found in kit.LIBRARIES if len(parts) == 3 and found == parts[0]), None)
+        if library is None or path.suffix != ".csv" or path.stem not in baseline_corners(library):
+            problems.append(f"{path}: not a baseline of a library of the table and a corner of its kit "
+                            "(LIBRARY/CELL/CORNER.csv)")
+            continue
+        held.setdefault(library, {}).setdefault(parts[1], []).append(path.stem)
+    asked = [kit.library(library) for library in dict.fromkeys(libraries or held)]
+    if not asked:
+        problems.append(f"{folder}: no baselines")
+    found = []
+    for library in asked:
+        if library not in held:
+            problems.append(f"{folder / str(library)}: no baselines of {library}")
+            continue
+        names = kit.cells_of(cells, library) if cells else list(held[library])
+        for cell in names:
+            if cell not in held[library]:
+                problems.append(f"{folder / str(library) / cell}: no baselines of {library.cell_name(cell)}")
+                continue
+            for corner in (corners or held[library][cell]):
+                path = path_of(str(library), cell, corner, folder)
+                if not path.exists():
+                    problems.append(f"{path}: the baseline is missing")
+                    continue
+                try:
+                    found.append(read_baseline(path))
+                except (BaselineError, KitError) as error:
+                    problems.append(str(error))
     if problems:
         raise BaselineError(f"the baselines in {folder} are incomplete or wrong:\n  " + "\n  ".join(problems))
     return found
@@ -409,10 +456,10 @@ def compare(baselines, runs, headers, change):
     return Outcome(moves, differences)
 
 
-def regress(build, change=None, libraries=None, cells=None, corners=None, folder=BASELINES, jobs=None):
+def regress(build, change=None, libraries=None, cells=None, corners=None, folder=BASELINES, jobs=None, own=False):
     """Re-run the states of the baselines with at most one change and hold them against the baselines."""
     check_change(change, corners, libraries, cells)
-    baselines = find_baselines(libraries, cells, [corner.name for corner in corners] if corners else None, folder)
+    baselines = find_baselines(libraries, cells, [corner.name for corner in corners] if corners else None, folder, own)
     options = options_of(change)
     environment = {}
     if change and change[0] == "models":

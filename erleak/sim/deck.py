@@ -198,8 +198,19 @@ def sweep_uid(library, model, values):
     return Device(library, model, "", sweep_role(library, values)).uid
 
 
+def same_values(one, other):
+    """Whether two device lines give the same parameters by value (hdll writes w=1 in one cell and w=1.0 in
+    another)."""
+    def parsed(device):
+        return dict((key, netlist.number(value)) for key, _, value in
+                    (word.partition("=") for word in device.values.split()))
+    return one.model == other.model and parsed(one) == parsed(other)
+
+
 def sweep_devices(library, cells):
-    """One device for each distinct model and instance line among the cells, with that line's values as they are."""
+    """One device for each distinct model and instance line among the cells, with that line's values as they are.
+    Lines that differ only in how a number is written are one device, whose text is the least of theirs, so that
+    its deck text and cache key do not follow the order of the cells."""
     found = {}
     for cell in cells:
         for _, _, _, _, _, model, values in netlist.devices(netlist.subcircuit(library, cell)):
@@ -207,7 +218,9 @@ def sweep_devices(library, cells):
                             sweep_role(library, values))
             other = found.setdefault(device.uid, device)
             if other != device:
-                raise KitError(f"{device.label} and {other.label} would share the sweep {device.uid}")
+                if not same_values(device, other):
+                    raise KitError(f"{device.label} and {other.label} would share the sweep {device.uid}")
+                found[device.uid] = min(device, other, key=lambda item: item.values)
     return list(found.values())
 
 

@@ -142,6 +142,8 @@ The exit status tells the outcomes apart:
 
 With nothing changed it simulates nothing, since every job is looked up in the cache before any session starts. `bench/regression.py` measured 1.17 to 1.35 s for that on 2026-12-20, and 9.8 s for a changed gmin at one corner, which starts one session per library (`reports/benchmark.md`). CI runs `make no-change`, the regression with no change, on the libraries it has just built.
 
+The committed baselines are those of the eight cells. For any other cells, such as a whole library, the baselines are the user's own: `.venv/bin/erleak baseline --folder DIR --libraries L --cells all --corners C` writes them from the cached results into DIR (the same `LIBRARY/CELL/CORNER.csv` files and headers), and `.venv/bin/erleak regress --baselines DIR` reads them with every check of the committed ones: a file that is not a baseline of a library of the table and a corner of its kit, a cell, corner or library asked for that the folder lacks, a missing, repeated or unreadable row, each fails with exit status 2, and a flagged state exits 1. Without `--libraries`, `--cells` or `--corners` it takes every baseline that DIR holds.
+
 `make regress` runs a fixed list of changes (every process corner, the three temperatures, each corner's VDD plus and minus 10%, gmin 1e-12, abstol 1e-12, reltol 1e-3, ngbehavior left at its default and the older model set in libs.tech/ngspice) and writes `regression.md` into the reports folder. Per change and library it gives the states compared, the flagged states, the largest move in current and the largest relative move with their states, and the header fields that differ unrequested.
 
 `make reports` writes the short reports (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit, and the Liberty sample) from the cached results into `build/reports`, and `make reports REPORTS=reports` rewrites the committed ones in `reports/`. `CHANGES` limits `make regress` to some kinds of its fixed list (`none` is the run with nothing changed, which simulates nothing), and CI runs `make reports stack search regress loading REPORTS=build/reports CHANGES=none`.
@@ -192,6 +194,8 @@ Ctrl-C stops every session at once and exits with status 130. A state is stored 
 ## Sign-off
 
 The project needs the `signoff` command. Its configurations are `signoff/erleak_hd.toml`, `signoff/erleak_hdll.toml` and `signoff/erleak_sg13g2.toml`, which include the locked limits files. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the plan that is not built yet.
+
+The whole hd and hdll libraries are built outside CI: `make lib LIBRARIES="sky130_fd_sc_hd sky130_fd_sc_hdll" CELLS=all` characterises every combinational cell, tie and decap that the catalogue does not refuse at the five sky130 corners, writes each corner whose six specification cells pass the kit gate with the cells that pass on their own, and leaves the others out with their medians. Its summary says that the sign-off lists of CI were not compared, because the run asks for cells that they do not list. `make pending` then writes, from the same build's tables, the whole-library configurations `signoff/erleak_hd_all.toml` and `signoff/erleak_hdll_all.toml` (every corner of the run, with its lib where it is written, and every cell asked for; each includes its library's locked limits) and, for each, a generated block of `signoff/pending` between `# GENERATED FOR erleak_hd_all by make pending ...` and `# END OF GENERATED ROWS FOR erleak_hd_all`, with a row for every corner left out and every cell left out of a written corner, with its median or the run's reason. Each run of `make pending` rewrites its blocks in place; the hand-written rows above them and the other blocks stay. `make signoff-all` runs `make pending` and signs off both whole-library configurations, and `make audit` writes the kit audit (`reports/kit_audit.md`) from the same tables.
 
 ## Package versions
 
