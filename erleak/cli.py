@@ -9,7 +9,7 @@ from pathlib import Path
 import importlib
 
 from . import kit
-from .errors import ErleakError
+from .errors import ErleakError, LibertyError
 from .measure import tables
 from .sim import runner
 from .study import loading, mis
@@ -216,7 +216,15 @@ def write_libraries(args, decisions, merged):
             if cell in gate.left_out:
                 runner.progress(f"left out {library.cell_name(cell)} at {corner.name}: median error {gate.left_out[cell]:.1%}")
                 continue
-            (folder / "cells" / f"{cell}.lib").write_text(liberty.cell_text(library, cell, corner, table, pins, facts))
+            # A cell whose group cannot be written costs that cell only: it is left out with its reason, as the run
+            # leaves out a cell, and stands in signoff/pending by the same rule
+            try:
+                text = liberty.cell_text(library, cell, corner, table, pins, facts)
+            except LibertyError as error:
+                dropped[cell] = f"its Liberty group cannot be written: {error}"
+                runner.progress(f"left out {library.cell_name(cell)} at {corner.name}: {dropped[cell]}")
+                continue
+            (folder / "cells" / f"{cell}.lib").write_text(text)
         path = args.build / "lib" / f"{kit.library_name(library, corner.name)}.lib"
         merged[(library, corner.name)] = merge(folder, path, library, corner)
         runner.progress(f"wrote {path} ({gate.reason})")
@@ -287,7 +295,8 @@ def summary(decisions, merged, build, failure=None, unchecked=None, compared=(),
         listed = "" if failure or library in unchecked else "; listed in signoff/pending"
         if (library, corner) in merged:
             lines.append(f"  written   {library} {corner}: {merged[(library, corner)]} ({gate.reason}); "
-                         f"{len(finished) - len(gate.left_out)} cells written, {len(gate.left_out)} left out by the "
+                         f"{len([cell for cell in finished if cell not in gate.left_out and cell not in dropped])} "
+                         f"cells written, {len(gate.left_out)} left out by the "
                          f"kit gate, {len(dropped)} by the run")
             lines += [f"    without {cell} (its own median {value:.1%}){listed}" for cell, value in gate.left_out.items()]
             lines += [f"    without {cell}, left out by the run: {reason}{listed}" for cell, reason in dropped.items()]

@@ -72,7 +72,7 @@ def test_file_that_is_no_database_is_an_error(tmp_path):
         cache.Cache(path)
 
 
-OPEN = "import sys\nfrom erleak import cache\ntry:\n    cache.Cache(sys.argv[1])\nexcept Exception as error:\n    sys.exit(str(error))"
+OPEN = "import sys\nfrom erleak.sim import cache\ntry:\n    cache.Cache(sys.argv[1])\nexcept Exception as error:\n    sys.exit(str(error))"
 
 
 @pytest.mark.parametrize("existing", [False, True])

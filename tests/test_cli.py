@@ -435,3 +435,27 @@ def test_a_qualified_name_that_cannot_be_read_fails(tmp_path, capsys, names, mes
     assert cli.main(["characterize", "--libraries", HD, "sg13g2_stdcell", "--cells", *names, "--corners", TT,
                      "typ_1p20V_25C", "--build", str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.slow
+def test_a_cell_whose_group_cannot_be_written_costs_that_cell_only(hot, monkeypatch, capsys):
+    from erleak import liberty
+    from erleak.errors import LibertyError
+
+    monkeypatch.chdir(ROOT)
+    written = liberty.cell_text
+
+    def refuses_nand3(library, cell, *arguments):
+        if cell == "nand3_1":
+            raise LibertyError("a stand-in's refusal")
+        return written(library, cell, *arguments)
+
+    monkeypatch.setattr(liberty, "cell_text", refuses_nand3)
+    assert cli.main(["liberty", "--libraries", HD, "--cells", "nand3_1", "inv_8", "--corners", "tt_125C_1v80",
+                     "--build", str(hot)]) == 0
+    text = (hot / "lib" / f"erleak_{HD}__tt_125C_1v80.lib").read_text()
+    assert f"{HD}__inv_8" in text and f"{HD}__nand3_1" not in text
+    summary = (hot / "liberty" / "summary.txt").read_text()
+    assert ("1 cells written, 0 left out by the kit gate, 1 by the run" in summary
+            and "without nand3_1, left out by the run: its Liberty group cannot be written: a stand-in's refusal"
+            in summary)

@@ -82,7 +82,7 @@ OpenSTA reads leakage in ways a user of these libraries must know. Each was meas
 
 `make map` maps `tests/cases/adder_mux.v` (a 4-bit adder and a 4:1 mux) onto every written library with Yosys (`read_liberty -lib`, `synth -flatten`, `abc -liberty`, `stat -liberty`) and proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. The cells are modelled by the kit's own Verilog functional models, which erleak extracts from the kit's file because Yosys cannot read SG13G2's `sg13g2_stdcell.v` as it is shipped. The extraction drops the specify blocks, names every unnamed instance of a table primitive (the `ihp_mux2` of mux2_1) and writes each `notif0` as an assignment, since Yosys 0.69 reads `notif0` as `notif1`. The combinational table primitives that the models use (sky130's `primitives.v`, SG13G2's `sg13g2_udp.v`) become Verilog modules with the same truth tables, sequential ones are left out, and a table row that cannot be read is an error. In the run of 2026-12-20 (`make map`) the design maps onto 43 cells at hd tt_125C_1v80, hdll tt_100C_1v80 and hdll tt_125C_1v80 alike: 19 nand2_1, 13 inv_8, 7 nand3_1, 3 mux2i_1 and 1 a21oi_1. `erleak map` on the six SG13G2 corners (2026-12-20) gives the same 43 cells, with mux2_1 in place of mux2i_1. hd ss_n40C_1v44 lacks buf_1 and nand2_1 and stands in `signoff/pending`. ABC skips einvp_1 (SG13G2's einvn_2) as a three-state cell, and a design's `en ? ~a : 1'bz` is folded into plain logic (one inv_8).
 
-`make peer` checks every written library against an independent simulation. The peer (`erleak/peer/`) shares nothing with the characterisation but the kit's files and the corner table: it reads the kit's netlists with its own reader, fills its own deck (`decks/peer_transient.sp`, one instance of every written cell per state, each on sources of its own), drives libngspice through InSpice's NgSpiceShared, and reads the figures it checks from the merged Liberty with liberty-parser. It takes the level of every power pin and input from the kit's shipped Liberty of the library (each pg_pin's voltage_name in the voltage_map, or for SG13G2, whose Liberty has no pg_pin, the LEF's power and ground pins at nom_voltage and 0 V; scaled to the corner's VDD where the kit ships no Liberty for the corner), and the ngspice settings from the kit's own start-up file (sky130A's `libs.tech/ngspice/spinit`, SG13G2's `.spiceinit`, whose osdi lines it loads). It never reads them from erleak's library table or from the library under test, so a wrong level or mode in the characterisation shows as a miss: the planted faults `vpb_at_0p9` (VPB at 0.9 of VDD in erleak's pin table) and `hsa_dropped` (ngbehavior=hsa dropped from erleak's sky130 settings) are each caught by the peer, on hd nand3_1 state 111 (-65.3%) and hdll inv_8 state 1 (+8.45%) at tt_125C_1v80 (`make peer` with the fault's `CELLS` and `CORNERS`, on a copy with each patch applied, 2026-12-20, ngspice-45). A tie or a decap is written with one leakage_power group without `when`, which the peer reads as the cell's one state, and a KAPWR cell's KAPWR pin and the inputs related to it take the KAPWR voltage of the kit's voltage_map. Each library and corner is split into circuits of at most 1000 devices, counting the device lines of each cell's kit subcircuit once per state, in the written library's order; a cell with more is a circuit of its own. Each circuit runs in a process of its own, at most `JOBS` at once, and each process's wall time and peak memory are logged and written to `peer_circuits.csv` beside `peer.md`. A circuit that fails, or whose process ends without a result, fails the peer with its cells named, and the other circuits are still compared. The bound was chosen with `bench/peer.py` (the Benchmarks report, section Peer time, 2026-12-20): on hd at tt_125C_1v80 a circuit of 1000 devices took 42 s and 0.96 GB in its process, one of 2000 took 105 s and 1.76 GB and one of 4000 took 3.4 GB, and hd's largest cell, mux4_4 with 2048 devices, took 83 s and 1.6 GB as a circuit of its own. The whole SG13G2 library at slow_1p08V_125C (62 cells, 454 states, five circuits) took 92 s on two cores, its largest process 465 MB, against a budget of 2 minutes and 2 GB a process; as one circuit, its 58 combinational cells took 5 min 16 s and 1.2 GB at typ_1p20V_25C. The time of a library and corner in the report is the sum of its circuits' process times, and its memory the largest peak among them. `CELLS` narrows the peer to some of the written cells, as the planted faults do. Ctrl-C stops every process at once and exits 130. Each process first solves an `op`, and every written state below 40 pW must agree with it within 5% or 1e-16 A times VDD. A transient follows in which every source ramps from 0 V in 1 ns (each is written `DC V PWL(0 0 1n V)`, so the `op` solves at V), with a window of 1 s, the maximum step a thousandth of it, and the gear method. The power of every source of a cell, supplies and inputs, is averaged over the second half of the window and must agree with the written leakage_power within 5% or 2 pW, whichever is larger. The last two quarters of the window must agree within 1%, or the state is unsettled and fails. A miss fails CI. In the run of 2026-12-20 (`make peer REPORTS=reports`, ngspice-45, `reports/peer.md`) every state of the eleven written library corners (five of sky130, six of SG13G2) lies inside its bounds. The largest relative error of the transient is +1.43%, on hdll nand3_1 state 000 at ss_n40C_1v44 (0.01463 pW against 0.01442 pW written, inside the 2 pW floor), and of the fresh op -0.51%, on hdll nand2_1 state 00 at ss_n40C_1v44. The SG13G2 states, inputs' power included, agree within 0.0005%. The window was measured at the SG13G2 corners before it was kept at 1 s for every kit (`bench/peer_window.py`, `reports/peer_window.md`, 2026-12-20): at 1 us, 9 to 22 of the 44 states of a corner are unsettled and 6 to 26 miss; at 1 ms and at 1 s none is unsettled and none misses.
+`make peer` checks every written library against an independent simulation. The peer (`erleak/peer/`) shares nothing with the characterisation but the kit's files and the corner table: it reads the kit's netlists with its own reader, fills its own deck (`decks/peer_transient.sp`, one instance of every written cell per state, each on sources of its own), drives libngspice through InSpice's NgSpiceShared, and reads the figures it checks from the merged Liberty with liberty-parser. It takes the level of every power pin and input from the kit's shipped Liberty of the library (each pg_pin's voltage_name in the voltage_map, or for SG13G2, whose Liberty has no pg_pin, the LEF's power and ground pins at nom_voltage and 0 V; scaled to the corner's VDD where the kit ships no Liberty for the corner), and the ngspice settings from the kit's own start-up file (sky130A's `libs.tech/ngspice/spinit`, SG13G2's `.spiceinit`, whose osdi lines it loads). It never reads them from erleak's library table or from the library under test, so a wrong level or mode in the characterisation shows as a miss: the planted faults `vpb_at_0p9` (VPB at 0.9 of VDD in erleak's pin table) and `hsa_dropped` (ngbehavior=hsa dropped from erleak's sky130 settings) are each caught by the peer, on hd nand3_1 state 111 (-65.3%) and hdll inv_8 state 1 (+8.45%) at tt_125C_1v80 (`make peer` with the fault's `CELLS` and `CORNERS`, on a copy with each patch applied, 2026-12-20, ngspice-45). A tie or a decap is written with one leakage_power group without `when`, which the peer reads as the cell's one state, and a KAPWR cell's KAPWR pin and the inputs related to it take the KAPWR voltage of the kit's voltage_map. Each library and corner is split into circuits of at most 1000 devices, counting the device lines of each cell's kit subcircuit once per state, in the written library's order; a cell with more is a circuit of its own. Each circuit runs in a process of its own, at most `JOBS` at once, and each process's wall time and peak memory are logged and written to `peer_circuits.csv` beside `peer.md`. A circuit that fails, or whose process ends without a result, fails the peer with its cells named, and the other circuits are still compared. The bound was chosen with `bench/peer.py` (`reports/benchmark.md`, section Peer time, 2026-12-20, measured while other work ran on the machine's other cores): on hd at tt_125C_1v80 a circuit of 1000 devices took 44 s and 957 MB in its process, one of 2000 took 84 s and 1756 MB and one of 4000 took 3366 MB, and hd's largest cell, mux4_4 with 2048 devices, took 113 s and 1595 MB as a circuit of its own. In the same run the whole SG13G2 library at slow_1p08V_125C (62 cells, 454 states, five circuits) took 126 s of wall time on two cores, its largest process 465 MB, over the budget of 2 minutes (2 GB a process is met); that miss stands in `signoff/pending`. `bench/whole_sg13g2.py` on the same day measured the peer of the whole library at each of the six SG13G2 corners at 77 to 97 s on two cores, no process above 469 MB (`reports/benchmark.md`, "Whole SG13G2 library"). The time of a library and corner in the report is the sum of its circuits' process times, and its memory the largest peak among them. `CELLS` narrows the peer to some of the written cells, as the planted faults do. Ctrl-C stops every process at once and exits 130. Each process first solves an `op`, and every written state below 40 pW must agree with it within 5% or 1e-16 A times VDD. A transient follows in which every source ramps from 0 V in 1 ns (each is written `DC V PWL(0 0 1n V)`, so the `op` solves at V), with a window of 1 s, the maximum step a thousandth of it, and the gear method. The power of every source of a cell, supplies and inputs, is averaged over the second half of the window and must agree with the written leakage_power within 5% or 2 pW, whichever is larger. The last two quarters of the window must agree within 1%, or the state is unsettled and fails. A miss fails CI. In the run of 2026-12-20 (`make peer REPORTS=reports`, ngspice-45, `reports/peer.md`) every state of the eleven written library corners (five of sky130, six of SG13G2) lies inside its bounds. The largest relative error of the transient is +1.43%, on hdll nand3_1 state 000 at ss_n40C_1v44 (0.01463 pW against 0.01442 pW written, inside the 2 pW floor), and of the fresh op -0.51%, on hdll nand2_1 state 00 at ss_n40C_1v44. The SG13G2 states, inputs' power included, agree within 0.0005%. The window was measured at the SG13G2 corners before it was kept at 1 s for every kit (`bench/peer_window.py`, `reports/peer_window.md`, 2026-12-20): at 1 us, 9 to 22 of the 44 states of a corner are unsettled and 6 to 26 miss; at 1 ms and at 1 s none is unsettled and none misses.
 
 `make loading` runs the loading bench of "Routing Resistance Influence in Loading Effect on Leakage Analysis" (its Figure 4): every cell drives three inv_1 of its own library through one resistor R of 10 ohm to 10 kohm, in every input state, at tt_025C_1v80 and tt_125C_1v80 (SG13G2: typ_1p20V_25C and slow_1p08V_125C), beside an isolated copy of the driver and of a load in the same state (`decks/loading.sp`). It writes `reports/loading.md`, and every row to `reports/loading.csv`, which is not committed. sky130's 1.8 V devices model no gate current, so in every logic state I(R) stays under abstol, V(N0) - V(N1) under R times abstol and the loaded total within abstol times VDD per source of the isolated sum: no loading effect above the floor (`make loading`, 2026-12-20, ngspice-45). SG13G2's PSP models carry gate current, and in the same run every one of its 840 logic rows lies above a floor: the three loads draw up to 64 pA through R (inv_8 with its output high, typ_1p20V_25C), V(N0) - V(N1) reaches 0.64 uV at 10 kohm, and the loaded total differs from the isolated sum by at most 2.9e-5 of itself (32 rows above its floor, all at slow_1p08V_125C), so the effect is resolved and still negligible. `test_gate_current_of_the_sg13g2_loads_drops_r_times_i_across_r` checks one such row against a hand calculation: V(N0) - V(N1) is R times I(R), and I(R) the sum of the loads' input currents. The one large effect is a floating input: with its enable off (TE low on einvp_1, TE_B high on einvn_2) the driver leaves its output floating, the loads' inputs sit between the rails, and each load leaks up to 6.5e4 times its leakage at a clean level in sky130 and 1.7e5 times in SG13G2 (typ_1p20V_25C, inputs at 0.65 V of 1.2 V). Those rows come from a 10 s transient averaged over its second half, because Newton cannot solve the loaded float node, and the report gives how far they move between the last two quarters of the window.
 
