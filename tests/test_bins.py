@@ -1,6 +1,6 @@
 import pytest
 
-from erleak.kit import bins
+from erleak.sim import bins
 from erleak.sim import deck, netlist, runner
 from erleak.errors import KitError
 from erleak.measure import tables

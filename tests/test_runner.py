@@ -370,7 +370,7 @@ def rejects_mux2i(corner, library, batch, build, options, number, ngspice, queue
 def test_nand2_is_written_beside_a_refused_cell_and_a_rejected_one(tmp_path, monkeypatch, capsys):
     import functools
 
-    from erleak.kit import bins
+    from erleak.sim import bins
 
     corner = "tt_125C_1v80"
     original = bins.refusals
@@ -419,7 +419,7 @@ def test_no_bench_imports_the_runner():
 # kit.corner resolves a name into a Corner; besides the command line, only these may call it, each on a name that
 # no caller has resolved: the kit's own corner list, a baseline file's corner, the sample's fixed corner, and the
 # check of a shipped file's name
-RESOLVERS = {"cli.py", "kit/__init__.py", "kit/bins.py", "check/regress.py", "liberty/sample.py",
+RESOLVERS = {"cli.py", "kit/__init__.py", "sim/bins.py", "check/regress.py", "liberty/sample.py",
              "liberty/reference.py"}
 
 

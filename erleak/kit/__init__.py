@@ -288,3 +288,32 @@ def read_text(path):
         with gzip.open(path, "rt", errors="replace") as file:
             return file.read()
     return path.read_text(errors="replace")
+
+
+# THE KIT'S NETLIST FILES
+
+@functools.cache
+def subckt_blocks(path):
+    """Every .subckt block of a netlist file, by lower-case name, continuation lines joined, each line with the
+    number of the file line where it starts."""
+    lines = read_text(path).splitlines()
+    joined = []
+    for number, line in enumerate(lines, 1):
+        if line.startswith("+") and joined:
+            joined[-1][1] += " " + line[1:].strip()
+        else:
+            joined.append([number, line.rstrip()])
+    blocks, current = {}, None
+    for number, line in joined:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = [(number, line)]
+            blocks[words[1].lower()] = current
+        elif current is not None:
+            current.append((number, line))
+            if head == ".ends":
+                current = None
+    return blocks

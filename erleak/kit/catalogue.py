@@ -10,7 +10,6 @@ import sympy
 from liberty.parser import parse_boolean_function, parse_liberty
 
 from .. import kit
-from ..sim import netlist
 from ..errors import ErleakError, LibertyError
 
 CELL_HEADER = re.compile(r'^[ \t]*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', re.M)
@@ -305,8 +304,8 @@ def _entry_of(library, name, path, netlist_path, cdl_path):
     if header is None:
         raise LibertyError(f"{path} holds no cell group")
     cell = _parsed(cell_groups(text, [name], path)[name], name, path, text)
-    return _entry(library, name, cell, voltage_map(text[:header.start()], path), netlist._blocks(netlist_path),
-                  netlist._blocks(cdl_path).get(name.lower()), netlist_path)
+    return _entry(library, name, cell, voltage_map(text[:header.start()], path), kit.subckt_blocks(netlist_path),
+                  kit.subckt_blocks(cdl_path).get(name.lower()), netlist_path)
 
 
 @functools.cache
@@ -318,7 +317,7 @@ def _read(library, corner, path, netlist_path, cdl_path):
         raise LibertyError(f"{path} holds no cell group")
     voltages = voltage_map(text[:CELL_HEADER.search(text).start()], path)
     groups = cell_groups(text, names, path)
-    blocks, cdl = netlist._blocks(netlist_path), netlist._blocks(cdl_path)
+    blocks, cdl = kit.subckt_blocks(netlist_path), kit.subckt_blocks(cdl_path)
     entries = {}
     for name in names:
         if not name.startswith(library.prefix):

@@ -5,7 +5,7 @@ import re
 import string
 from pathlib import Path
 
-from ..kit import bins
+from . import bins
 from .. import kit
 from . import netlist
 from ..errors import KitError

@@ -52,33 +52,6 @@ class Subcircuit:
         return self.outputs[0]
 
 
-@functools.cache
-def _blocks(path):
-    """Every .subckt block of a netlist file, by lower-case name, continuation lines joined, each line with the
-    number of the file line where it starts."""
-    lines = kit.read_text(path).splitlines()
-    joined = []
-    for number, line in enumerate(lines, 1):
-        if line.startswith("+") and joined:
-            joined[-1][1] += " " + line[1:].strip()
-        else:
-            joined.append([number, line.rstrip()])
-    blocks, current = {}, None
-    for number, line in joined:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = [(number, line)]
-            blocks[words[1].lower()] = current
-        elif current is not None:
-            current.append((number, line))
-            if head == ".ends":
-                current = None
-    return blocks
-
-
 def _text(block):
     return [line for _, line in block]
 
@@ -136,7 +109,7 @@ def _cdl(block, where):
 def has_cell(library, cell):
     """Whether the netlist that erleak characterises holds the cell, garbled or not."""
     library = kit.library(library)
-    return library.cell_name(cell).lower() in _blocks(library.netlist_path())
+    return library.cell_name(cell).lower() in kit.subckt_blocks(library.netlist_path())
 
 
 def subcircuit(library, cell, view="kit", path=None):
@@ -148,7 +121,7 @@ def subcircuit(library, cell, view="kit", path=None):
         raise KitError(f"no {view!r} view of {library}: its views are {', '.join(library.views)}")
     path = path or (library.cdl_path() if view == "cdl" else library.netlist_path())
     name = library.cell_name(cell)
-    block = _blocks(path).get(name.lower())
+    block = kit.subckt_blocks(path).get(name.lower())
     if block is None:
         raise KitError(f"{name} is not a cell of the {library} netlist {path}")
 
@@ -175,7 +148,7 @@ def output_pins(library, cell):
     the cell."""
     library = kit.library(library)
     name = library.cell_name(cell)
-    block = _blocks(library.cdl_path()).get(name.lower())
+    block = kit.subckt_blocks(library.cdl_path()).get(name.lower())
     if block is None:
         return _entry(library, cell).outputs
     info = [line for line in _text(block) if line.lower().startswith("*.pininfo")]
@@ -225,7 +198,7 @@ def common_values(library, model):
     These size the junction-floor devices, which must not follow the cells of a run.
     """
     counts = {"l": {}, "sa": {}}
-    for block in _blocks(kit.library(library).cdl_path()).values():
+    for block in kit.subckt_blocks(kit.library(library).cdl_path()).values():
         for line in _text(block):
             words = line.split()
             if len(words) > 6 and words[0][0] in "Mm" and f"sky130_fd_pr__{words[5]}" == model:

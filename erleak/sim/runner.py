@@ -21,7 +21,7 @@ from queue import Empty
 
 from .. import kit
 from ..errors import ErleakError, KitError, RejectedState, SessionError
-from ..kit import bins
+from . import bins
 from . import cache, deck, netlist
 from .kind import combined, owner, subject
 from .options import option_string, set_commands

@@ -6,9 +6,9 @@ import re
 from pathlib import Path
 
 from .. import kit
-from ..sim import netlist
+from . import netlist
 from ..errors import KitError
-from ..sim.options import compatibility
+from .options import compatibility
 
 # ngspice 45 takes a bin when lmin <= l < lmax and wmin <= w < wmax, with w per finger where the
 # compatibility mode is hs or spe and the line gives nf; m and mult do not change the bin. Run with

@@ -207,8 +207,8 @@ The package is split by stage, in the order a corner flows through it. The runne
 
 | Path | Contents |
 |---|---|
-| `erleak/kit/` | the library table and the corner table, the kit's catalogue read from its Liberty, the model bins check |
-| `erleak/sim/` | netlist reader, deck filling, libngspice session, options, cache and the jobs' keys, the interface of a bench kind, the runner (batches and workers) |
+| `erleak/kit/` | the library table and the corner table, the kit's catalogue read from its Liberty, the subcircuit blocks of its netlist files |
+| `erleak/sim/` | netlist reader, the model bins check, deck filling, libngspice session, options, cache and the jobs' keys, the interface of a bench kind, the runner (batches and workers) |
 | `erleak/measure/` | the benches of a written library: leakage states, pin capacitance, junction floor, device sweeps, and the results tables evaluated from the cache |
 | `erleak/liberty/` | the Liberty writer and header check, the kit gate and its causes, the kit's delay tables, the committed sample |
 | `erleak/study/` | stack model, state search, loading bench, MIS delay |
