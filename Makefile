@@ -28,7 +28,7 @@ CHECKED_ARGS = --libraries $(CHECKED) --cells $(CELLS) --corners $(CHECKED_CORNE
 STUDY_ARGS = --libraries $(CHECKED) --cells $(STUDY_CELLS) --corners $(CHECKED_CORNERS) --build $(BUILD)
 
 .PHONY: lib check map peer loading mis test setup characterize studied reports stack search baseline regress no-change clean \
-	pending signoff-all audit
+	pending signoff-all audit block
 
 # Characterise, gate, write and merge. build/lib and build/liberty are cleared first, so that they hold
 # the libraries of this run only, and the summary says how the run ended.
@@ -84,6 +84,15 @@ audit: setup
 signoff-all: pending
 	signoff run signoff/erleak_hd_all.toml
 	signoff run signoff/erleak_hdll_all.toml
+
+# The block report of a gate-level netlist: make block DESIGN=netlist.v TOP=name [DEF=placed.def], one library
+# (LIBRARY, default hd) at the corners of CORNERS where the kit ships a Liberty (default tt_025C_1v80)
+LIBRARY   ?= sky130_fd_sc_hd
+BLOCK_CORNERS = $(if $(filter command line,$(origin CORNERS)),$(CORNERS),tt_025C_1v80)
+block: setup
+	$(if $(and $(DESIGN),$(TOP)),,$(error make block needs DESIGN=<gate-level Verilog> and TOP=<its top module>))
+	$(ERLEAK) block $(DESIGN) --top $(TOP) --library $(LIBRARY) --corners $(BLOCK_CORNERS) $(if $(DEF),--def $(DEF)) \
+	    --build $(BUILD) --jobs $(JOBS) --folder $(REPORTS) --run "make block DESIGN=$(DESIGN) TOP=$(TOP), $(RUN)"
 
 no-change: setup
 	$(ERLEAK) regress --libraries $(LIBRARIES) --build $(BUILD) --jobs $(JOBS)

@@ -1,6 +1,7 @@
 """The erleak command."""
 
 import argparse
+import datetime
 import os
 import shutil
 import sys
@@ -570,6 +571,50 @@ def write_pending(args):
             runner.progress(f"wrote {path}")
 
 
+def block_leakage(args):
+    """The block's types from its netlist (and DEF), every type that erleak can measure characterised at every
+    corner (the specification's six cells too, so that the kit gate decides the corner as make lib does), then
+    the report and the second computation, which fails the command where it disagrees."""
+    block, reference, session = _load("study.block", "liberty.reference", "sim.session")
+    library = args.libraries[0]
+    corners = [corner for _, corner in kit.pairs([library], args.corners)]
+    outside = [corner.name for corner in args.corners if corner not in corners]
+    if outside:
+        raise ErleakError(f"{library} does not run at {', '.join(outside)}; its corners are "
+                          f"{', '.join(library.kit.corners)}")
+    for corner in corners:
+        block.shipped_path(library, corner)
+    design = block.read_design(library, corners[0], args.netlist, args.top, args.placed)
+    runner.progress(f"{args.top}: {sum(found.count for found in design.types.values())} instances of "
+                    f"{len(design.types)} cell types, {len(design.measured)} of them measured by erleak")
+
+    cells = list(dict.fromkeys(design.measured + reference.specification_cells(library)))
+    failures = runner.characterize([library], {library: cells}, corners, args.build, jobs=args.jobs, kinds=tables.KINDS)
+    results = []
+    for corner in corners:
+        if (corner.name, library) in failures.corners:
+            raise ErleakError(f"{library} {corner.name} did not finish, so the block has no measured figures there:\n  "
+                              + "\n  ".join(failures.corners[(corner.name, library)]))
+        dropped = failures.cells.get((corner.name, library), {})
+        path, _ = tables.write_results(library, cells, corner, args.build, left_out=dropped)
+        runner.progress(f"wrote {path}")
+        results.append(block.evaluate(design, corner, args.build, dropped, args.build / "block" / args.top))
+
+    run = args.run or (f"erleak block {args.netlist.name} --top {args.top} --library {library} --corners "
+                       f"{' '.join(corner.name for corner in corners)}"
+                       + (f" --def {args.placed.name}" if args.placed else "")
+                       + f", {datetime.datetime.now(datetime.timezone.utc).date().isoformat()}, "
+                       f"ngspice-{session.ngspice_version()}")
+    path = block.write(design, results, run, args.folder or args.build / "reports")
+    runner.progress(f"wrote {path}")
+    for result in results:
+        shipped, study = result.shipped.total, result.study.total
+        print(f"block {args.top} {result.corner.name}: kit {block.picowatts(shipped)} pW, erleak "
+              f"{block.picowatts(study)} pW; {len(result.measured)} of {len(design.types)} types measured; second computation "
+              + ("agrees" if result.agrees else "disagrees"))
+    block.check(results)
+
+
 def write_catalogue(args):
     """Every library's classes from its reference Liberty, printed and written to catalogue.md."""
     catalogue, = _load("kit.catalogue")
@@ -714,6 +759,21 @@ def main(argv=None):
     _common(command)
     command.add_argument("--run", required=True, help="how the tables were made, named in the generated files")
     command.set_defaults(handler=write_pending)
+
+    command = commands.add_parser("block", help="a gate-level netlist's leakage from the kit's Liberty and from "
+                                  "erleak's measured figures, per corner, in block_<top>.md")
+    command.add_argument("netlist", type=Path, help="the gate-level Verilog netlist")
+    command.add_argument("--top", required=True, help="the netlist's top module")
+    command.add_argument("--library", dest="libraries", nargs=1, required=True, metavar="LIBRARY", help=LIBRARY_NAMES)
+    _corners(command)
+    command.add_argument("--def", dest="placed", type=Path, metavar="FILE",
+                         help="the placed design, whose COMPONENTS add the physical cells that the netlist lacks")
+    _build(command)
+    _jobs(command)
+    command.add_argument("--folder", type=Path, help="where block_<top>.md is written; default BUILD/reports")
+    command.add_argument("--run", help="how the figures were made, named in the report; default: the command, the "
+                         "date and the ngspice version")
+    command.set_defaults(handler=block_leakage)
 
     command = commands.add_parser("clean", help="remove the results cache, BUILD/cache (default ./build/cache)")
     _build(command)

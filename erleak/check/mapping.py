@@ -172,8 +172,9 @@ def read_stat(text, library, where):
     return found
 
 
-def map_library(lib, library, corner, design=DESIGN, top=TOP):
-    """Map the design onto one written library with ABC and prove it equal to the RTL."""
+def map_library(lib, library, corner, design=DESIGN, top=TOP, mapped=None):
+    """Map the design onto one written library with ABC and prove it equal to the RTL; mapped names a file that
+    receives the mapped netlist."""
     where = f"{library} {corner} ({lib})"
     if not Path(lib).is_file():
         raise MappingError(f"{where}: the library does not exist; run 'make lib'")
@@ -205,6 +206,8 @@ def map_library(lib, library, corner, design=DESIGN, top=TOP):
         stat = Path(folder) / "stat.txt"
         if not stat.is_file():
             raise MappingError(f"{where}: Yosys wrote no statistics")
+        if mapped is not None:
+            shutil.copyfile(Path(folder) / "mapped.v", mapped)
         return Mapping(library, corner, read_stat(stat.read_text(), cells, where))
 
 

@@ -94,6 +94,26 @@ On the SG13G2 twins the sweeps take single sg13_lv_nmos and sg13_lv_pmos devices
 
 `make search` finds the best and worst state of every cell and corner three ways on the measured tables (exhaustive search, the integer programme of section 4 of the same document, and its two-state heuristic of section 5) and writes `reports/state_search.md`. States within max(0.5%, 1e-17 A times VDD) of the extreme are tied. In the run of 2026-12-20 (`make search`, ngspice-45) the integer programme agrees with the exhaustive search everywhere, and the heuristic's pick lies outside the tie band in 22 of the 80 cell corners, for 7 of the 16 cells at one corner or more of hd and hdll, and in 31 of the 48 SG13G2 cell corners, for 6 of its 8 cells. SG13G2's nand3_1 has 110 as its least state, not the document's 000, at typ_1p20V_25C, typ_1p50V_25C and both fast corners, and agrees at both slow corners: its inputs at 1 draw gate current (63.6 pA with all three high at typ_1p20V_25C) of the size of the states' channel leakage, which the document's ranking by subthreshold current leaves out. `off_devices` takes each device's polarity from its model name (nfet or nmos, pfet or pmos), so the report names the off devices of either kit.
 
+## Block leakage
+
+`.venv/bin/erleak block NETLIST --top NAME --library L --corners C...` (or `make block DESIGN=NETLIST TOP=NAME`, at tt_025C_1v80 in hd unless `LIBRARY` and `CORNERS` name others) gives the leakage of a block from its gate-level Verilog netlist. OpenSTA reads the netlist with the kit's Liberty and lists every leaf instance with its cell, and each cell type is classed from the kit's catalogue. Every combinational cell, tie and decap among them that the catalogue does not refuse is characterised at every corner asked for, from the cache where it can, together with the specification's six cells, so that the kit gate decides a corner as `make lib` does. The results tables of the build are then rewritten with these cells, as `erleak characterize` writes them. The report, `block_<top>.md`, goes to the reports folder of the build unless `--folder` names another, and it names its run (`--run`, or by default the command, the date and the ngspice version).
+
+At each corner OpenSTA's `report_power` runs twice on the block, with every activity at zero and no case analysis, and the Leakage column is read. The first run uses the kit's Liberty. The second uses a study library, `build/block/<top>/<library>__<corner>.lib`, which is the kit's Liberty of the corner with erleak's own group (from the Liberty writer) in place of the kit's for every type that erleak measured. The study library is never a written library, and a cell that misses the kit gate says so in a comment above its group. Per measured type the report gives the count, class, shipped and measured leakage per instance and in total, the type's share of the block's shipped leakage, its kit-gate median and whether `make lib` writes it at that corner. It then gives the share of the block's shipped leakage that erleak measured, and every type that erleak did not measure with its share and reason:
+
+| Reason | Cells |
+|---|---|
+| a storage cell | flip-flops and latches, whose kit Liberty holds a storage group |
+| a refused cell | cells that the catalogue refuses for another reason (isolation cells, level shifters, probes) |
+| no device | cells whose netlist subcircuit holds no device (taps, fill) |
+| left out by the run | a cell that the run left out, with its message (hd decap_8 reads below abstol at tt_025C_1v80) |
+| no Liberty group | a measured cell whose group the Liberty writer cannot write |
+
+A final netlist often lacks the physical cells of the placed block. `--def FILE` reads the placed design's COMPONENTS, and every component that is not an instance of the netlist is added to the counts. Where the kit's Liberty holds its cell, it is also placed beside the netlist's top in a wrapper module (`build/block/<top>/physical.v`), which OpenSTA reads. A component statement that cannot be read, a count that differs from the section's, a DESIGN other than the top, a component that gives a netlist instance another cell and a cell that the kit does not have are errors, each naming the file and, for a statement, its line. Without `--def` the report says plainly when the netlist holds no physical cell (tie, decap, tap or fill).
+
+The study library's total over the measured types is checked against a second computation that does not pass through the Liberty writer: the instance counts times the mean of each type's measured states in the results table. OpenSTA reads a cell without case analysis at the mean of its states. A cell whose every input is held by tie cells is read at the state that they select, and the second computation takes that state too, from the levels that OpenSTA reports. A cell with any free input is read at the mean, however many of its other inputs are held (sta 3.1.0). The two must agree within 1e-5 of the total (OpenSTA prints seven significant digits and the study library holds six), or the command writes the report with the disagreement and exits 1. A netlist that names an unknown cell, a top that the netlist does not hold, a corner whose kit ships no Liberty (hd and hdll at tt_125C_1v80, hdll at tt_100C_1v80) and a garbled DEF are errors before any session starts.
+
+On adder_mux mapped by Yosys onto the kit's hd Liberty at tt_025C_1v80 (8 xnor2_1, 4 maj3_1 and 1 mux4_2, proved equal to the RTL), the kit's Liberty gives the block 31.25 pW and the study library 67.39 pW (+115.6%). All three types miss the kit gate there (xnor2_1 64.6%, maj3_1 241.6%, mux4_2 84.1%), and the corner has no written library (`erleak block` on the mapped netlist, 2026-12-20, ngspice-45). The same design mapped onto the kit's SG13G2 Liberty holds 21 instances of 10 types, all within the kit gate: the study library reads 5.2% below the kit's at typ_1p20V_25C (3022 against 3187 pW) and 0.9% below at slow_1p08V_125C (`erleak block --library sg13g2_stdcell --corners typ_1p20V_25C slow_1p08V_125C`, the same day). `bench/block.py` times the command on a generated block of 500 instances of 20 hd cell types with every type cached, against a budget of 2 minutes: it took 16.3 s at tt_025C_1v80 on two cores that other work shared (`reports/benchmark.md`, "Block leakage", 2026-12-20).
+
 ## Regression
 
 The regression holds every later change of model, option or corner against committed baselines. `baselines/<library>/<cell>/<corner>.csv` holds, per state of the eight cells at every corner of the library's kit (the five sky130 corners for hd and hdll, the six SG13G2 corners for sg13g2_stdcell), p_total, p_vpwr, p_vpb, p_inputs and the total supply current, under a header line with the corner, the option string, the model and netlist digests and the ngspice version. `make baseline` writes them from the cached results. A baseline is kept at every corner because a change shows most where the states are largest: the doubled nfet under A of hdll nand3_1 moves state 011 by -7.0% (-0.86 pA) at tt_125C_1v80, under the flag floor, and by -61.7% (-11.6 pA) at ff_100C_1v95, where it is flagged (`erleak regress --libraries sky130_fd_sc_hdll --cells nand3_1` on a copy with `tests/faults/nand3_nfet_length.patch` applied, 2026-12-20, ngspice-45). In SG13G2 the same doubled length raises the state: sg13g2_nand3_1 state 011 moves +81.3% (+60.5 pA) at typ_1p20V_25C and +689% (+902 pA) at slow_1p08V_125C (`make no-change LIBRARIES=sg13g2_stdcell` on a copy with the same patch, 2026-12-20, ngspice-45), because one off sg13_lv_nmos 740 nm wide drawn at 260 nm leaks 4.7 times its current at 130 nm at typ_1p20V_25C and 8.7 times at slow_1p08V_125C (`test_a_longer_sg13_lv_nmos_leaks_more_at_both_corners_of_the_fault`). gmin 1e-9 moves no SG13G2 state by more than 0.00023 pA, so gmin, which shunts every junction of sky130's built-in BSIM4 devices, changes nothing measurable in the compiled PSP devices (in `reports/loading.md` the isolated einvn_2 reads the same at gmin 1e-12 as at 1e-18); the regression then fails on the option string of the baseline headers alone, and that fault stands in `signoff/pending`.
@@ -148,7 +168,7 @@ The committed baselines are those of the eight cells. For any other cells, such 
 
 `make reports` writes the short reports (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit, and the Liberty sample) from the cached results into `build/reports`, and `make reports REPORTS=reports` rewrites the committed ones in `reports/`. `CHANGES` limits `make regress` to some kinds of its fixed list (`none` is the run with nothing changed, which simulates nothing), and CI runs `make reports stack search regress loading REPORTS=build/reports CHANGES=none`.
 
-Every subcommand that writes a report (`report`, `stack-model`, `search`, `peer`, `loading`, `mis` and `regression-report`) writes into the `reports` folder of its `--build` folder (`build/reports` by default) unless `--folder` names another, so that a run of a few cells cannot overwrite the committed reports. With one library in `--libraries`, `report` writes the kit gate, float and capacitance reports of that library and leaves out the hd/hdll ratio, which needs both, with a line that says so.
+Every subcommand that writes a report (`report`, `stack-model`, `search`, `peer`, `loading`, `mis`, `block` and `regression-report`) writes into the `reports` folder of its `--build` folder (`build/reports` by default) unless `--folder` names another, so that a run of a few cells cannot overwrite the committed reports. With one library in `--libraries`, `report` writes the kit gate, float and capacitance reports of that library and leaves out the hd/hdll ratio, which needs both, with a line that says so.
 
 The command line is `.venv/bin/erleak` once `make` has set up the environment (`.venv/bin/erleak --help` lists its subcommands, and the help of each, such as `.venv/bin/erleak lib --help`, lists the library, cell and corner names and the defaults). Every subcommand that reads or writes results takes `--build`, which defaults to `./build` relative to the current folder. `.venv/bin/erleak --version` prints erleak's revision (`git describe --always --dirty` of the checkout, or `not a git checkout`) and the version of the ngspice that sessions load.
 
@@ -211,12 +231,12 @@ The package is split by stage, in the order a corner flows through it. The runne
 | `erleak/sim/` | netlist reader, the model bins check, deck filling, libngspice session, options, cache and the jobs' keys, the interface of a bench kind, the runner (batches and workers) |
 | `erleak/measure/` | the benches of a written library: leakage states, pin capacitance, junction floor, device sweeps, and the results tables evaluated from the cache |
 | `erleak/liberty/` | the Liberty writer and header check, the kit gate and its causes, the kit's delay tables, the committed sample |
-| `erleak/study/` | stack model, state search, loading bench, MIS delay |
+| `erleak/study/` | stack model, state search, loading bench, MIS delay, block leakage |
 | `erleak/check/` | OpenSTA check, Yosys mapping, regression, and the comparison of the written corners with the sign-off lists |
 | `erleak/peer/` | the independent peer: its own netlist reader, deck and InSpice driver; from erleak it imports only the library and corner tables, the errors and the sign-off lists |
 | `erleak/cli.py`, `erleak/report.py` | the command line and the short reports |
 | `decks/` | SPICE deck templates: leakage op, device sweep, peer transient, loading bench, MIS transient |
-| `sta/`, `yosys/` | the OpenSTA leakage check and the Yosys mapping script |
+| `sta/`, `yosys/` | the OpenSTA leakage check, the block's power report and the Yosys mapping script |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` holds decks and netlists written for the tests, `tests/faults/` the planted faults |
 | `bench/` | benchmarks, whose figures go to `reports/` |

@@ -217,3 +217,16 @@ The peer on the written library of each corner, split as `erleak peer` splits it
 Over 2734 comparisons the largest relative error is -0.0006%, sg13g2_a221oi_1 state 11001 at typ_1p20V_25C (transient); no peer process went above 469 MB.
 
 Made by `.venv/bin/python bench/whole_sg13g2.py --jobs 6` on 2026-12-20, ngspice-45.
+
+## Block leakage
+
+`bench/block.py` generates a block of 500 instances of 20 hd cell types (xnor2_1, maj3_1, mux4_2, nand3_1, nor3_2, a21oi_1, mux2i_1, einvp_1, inv_8, buf_1, nand2_1, nor2_1, inv_1, xor2_1, o21ai_1, a22oi_1, and2_1, or2_1, clkbuf_1, buf_2), every input on one of 64 primary inputs, and runs `erleak block` on it at tt_025C_1v80 with `--jobs 2` on cores 2, 3. The first run characterises the types and the specification's six cells (683 jobs) and fills the cache, and the second run finds every job cached. The budget of 2 minutes applies to the second run.
+
+| Run | Wall time | CPU time |
+|---|---:|---:|
+| first, 683 jobs simulated | 155.5 s | 195.2 s |
+| second, every type cached | 16.3 s | 16.1 s |
+
+The cached run is within the budget of 120 s. It reads the netlist with OpenSTA, evaluates the results table and the kit gate from the cache, writes the study library and runs OpenSTA with the kit's Liberty and with the study library. erleak measured 20 of the 20 types, and the command printed: `block bench_block tt_025C_1v80: kit 1414 pW, erleak 1863 pW; 20 of 20 types measured; second computation agrees`.
+
+Run on 2026-12-20 with ngspice-45, while other work ran on the machine (load average 9.2 over the first minute at the start).
