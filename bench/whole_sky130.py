@@ -82,9 +82,10 @@ def left_out(build, library, corner):
     finished = pd.read_csv(tables.result_paths(library, corner, build)[0], dtype={"state": str}, keep_default_na=False)
     reasons = {}
     for reason in tables.left_out(library, corner, build).values():
-        kind = ("outside the model's bins" if "bins" in reason else "rejected state" if "rejected" in reason or
-                "state" in reason else "netlist not converted" if "CDL" in reason or "netlist" in reason or
-                "no device" in reason else "other")
+        kind = ("outside the model's bins" if "bins" in reason else
+                "negative power below abstol" if "leakage power is negative" in reason else
+                "a state or transient rejected" if " state " in reason else
+                "netlist line not converted" if "CDL" in reason or "netlist" in reason else "other")
         reasons[kind] = reasons.get(kind, 0) + 1
     return len(set(finished.cell)), reasons
 

@@ -595,9 +595,9 @@ def block_leakage(args):
         if (corner.name, library) in failures.corners:
             raise ErleakError(f"{library} {corner.name} did not finish, so the block has no measured figures there:\n  "
                               + "\n  ".join(failures.corners[(corner.name, library)]))
+        # The results tables of the build stay those of its last make lib: the block's figures are evaluated
+        # from the cache, and a run of a few types must not replace a whole corner's table
         dropped = failures.cells.get((corner.name, library), {})
-        path, _ = tables.write_results(library, cells, corner, args.build, left_out=dropped)
-        runner.progress(f"wrote {path}")
         results.append(block.evaluate(design, corner, args.build, dropped, args.build / "block" / args.top))
 
     run = args.run or (f"erleak block {args.netlist.name} --top {args.top} --library {library} --corners "

@@ -6,6 +6,7 @@ import pytest
 
 from erleak import cli, kit
 from erleak.check import mapping
+from erleak.measure import tables
 from erleak.study import block
 from conftest import markdown_tables
 
@@ -266,10 +267,15 @@ def test_the_def_adds_only_the_cells_that_the_netlist_lacks(mapped, tmp_path):
 
 # THE REPORT
 
+def measured_table(build, cells):
+    """The results table of some cells, evaluated from the cache that the command filled."""
+    return tables.results(HD, cells, kit.corner(TT), build)
+
+
 def hand_mean(build, cell):
-    """The mean of a cell's written states, read from the results table that the command wrote."""
-    table = pd.read_csv(build / "results" / HD / f"{TT}.csv", dtype={"state": str}, keep_default_na=False)
-    return table[(table.cell == cell) & table.klass.isin(["logic", "float"])].p_total.mean()
+    """The mean of a cell's written states, from the cache that the command filled."""
+    table = measured_table(build, [cell])
+    return table[table.klass.isin(["logic", "float"])].p_total.mean()
 
 
 def shipped_leakage(cell):
@@ -286,7 +292,12 @@ def close(text, value, digits=4):
 
 @pytest.mark.slow
 def test_adder_mux_at_hd_tt_025c_1v80(mapped, build, tmp_path, capsys):
+    # The build's results table of the corner is make lib's, and a block run leaves it as it is
+    table = build / "results" / HD / f"{TT}.csv"
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text("a whole library's table\n")
     assert cli.main(block_command(mapped, "adder_mux", build, tmp_path)) == 0
+    assert table.read_text() == "a whole library's table\n"
     text = (tmp_path / "block_adder_mux.md").read_text()
     assert "The netlist holds no physical cell (no tie, decap, tap or fill), and no DEF was given" in text
     assert "make lib writes no library at this corner: the kit gate's median error 52.4% is above 50%" in text
@@ -380,7 +391,7 @@ endmodule
     rows = by_type(markdown_tables(text)[1])
 
     # By hand: inv_8 at its state 0, one maj3_1 at its state 101 and the other at the mean of its states
-    table = pd.read_csv(build / "results" / HD / f"{TT}.csv", dtype={"state": str}, keep_default_na=False)
+    table = measured_table(build, ["inv_8", "maj3_1"])
     state = {(row.cell, row.state): row.p_total for row in table[table.klass == "logic"].itertuples()}
     assert close(rows["inv_8"]["Measured total (pW)"], state[("inv_8", "0")])
     assert close(rows["maj3_1"]["Measured total (pW)"], state[("maj3_1", "101")] + hand_mean(build, "maj3_1"))

@@ -458,3 +458,13 @@ def test_each_kind_gives_jobs_only_on_its_own_benches():
     assert owners == {"hd_inv_8": ["state", "capacitance"], "hd_inv_8_cdl": ["state"],
                       **{device.uid: [device.role.rstrip("0123456789").split("_")[0]] for device in devices},
                       "hd_inv_8_ld": ["loading"]}
+
+
+def test_a_cell_without_a_floor_device_gets_no_floor(monkeypatch):
+    # conb_1 alone has no zero-area junction to measure, so its floor table is empty and no state is flagged
+    monkeypatch.setattr(tables, "floors", lambda *arguments: pd.DataFrame(
+        [], columns=["library", "model", "drawn", "values", "junction_current"]))
+    seen = []
+    monkeypatch.setattr(cache, "cached", lambda kind, *arguments: seen.append(kind) or iter(()))
+    found = tables.results(HD, ["conb_1"], kit.corner("tt_025C_1v80"), "build")
+    assert found.empty and list(found.columns) == states.COLUMNS and seen == [states.KIND]

@@ -34,7 +34,8 @@ def results(library, cells, corner, build=cache.BUILD, options=None, flag_floor=
     found = None
     if flag_floor and kit.library(library).floor:
         zero = floors(library, cells, corner, build, options)
-        zero = zero[~zero.drawn]
+        # An empty column is of object type, whose negation would drop every column
+        zero = zero[~zero.drawn.astype(bool)]
         found = floor.Floors(corner.temp, dict(zip(zero.model, zero.junction_current)))
     rows = [states.evaluate(bench, state, corner.name, stored["raw"], stored["convergence"], found, options)
             for bench, state, stored in cache.cached(states.KIND, library, cells, corner, build, options)]

@@ -96,7 +96,7 @@ On the SG13G2 twins the sweeps take single sg13_lv_nmos and sg13_lv_pmos devices
 
 ## Block leakage
 
-`.venv/bin/erleak block NETLIST --top NAME --library L --corners C...` (or `make block DESIGN=NETLIST TOP=NAME`, at tt_025C_1v80 in hd unless `LIBRARY` and `CORNERS` name others) gives the leakage of a block from its gate-level Verilog netlist. OpenSTA reads the netlist with the kit's Liberty and lists every leaf instance with its cell, and each cell type is classed from the kit's catalogue. Every combinational cell, tie and decap among them that the catalogue does not refuse is characterised at every corner asked for, from the cache where it can, together with the specification's six cells, so that the kit gate decides a corner as `make lib` does. The results tables of the build are then rewritten with these cells, as `erleak characterize` writes them. The report, `block_<top>.md`, goes to the reports folder of the build unless `--folder` names another, and it names its run (`--run`, or by default the command, the date and the ngspice version).
+`.venv/bin/erleak block NETLIST --top NAME --library L --corners C...` (or `make block DESIGN=NETLIST TOP=NAME`, at tt_025C_1v80 in hd unless `LIBRARY` and `CORNERS` name others) gives the leakage of a block from its gate-level Verilog netlist. OpenSTA reads the netlist with the kit's Liberty and lists every leaf instance with its cell, and each cell type is classed from the kit's catalogue. Every combinational cell, tie and decap among them that the catalogue does not refuse is characterised at every corner asked for, from the cache where it can, together with the specification's six cells, so that the kit gate decides a corner as `make lib` does. The block's figures are evaluated from the cache, so the results tables of the build stay those of its last `make lib`. The report, `block_<top>.md`, goes to the reports folder of the build unless `--folder` names another, and it names its run (`--run`, or by default the command, the date and the ngspice version).
 
 At each corner OpenSTA's `report_power` runs twice on the block, with every activity at zero and no case analysis, and the Leakage column is read. The first run uses the kit's Liberty. The second uses a study library, `build/block/<top>/<library>__<corner>.lib`, which is the kit's Liberty of the corner with erleak's own group (from the Liberty writer) in place of the kit's for every type that erleak measured. The study library is never a written library, and a cell that misses the kit gate says so in a comment above its group. Per measured type the report gives the count, class, shipped and measured leakage per instance and in total, the type's share of the block's shipped leakage, its kit-gate median and whether `make lib` writes it at that corner. It then gives the share of the block's shipped leakage that erleak measured, and every type that erleak did not measure with its share and reason:
 
