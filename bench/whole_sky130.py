@@ -109,8 +109,10 @@ def regression_time(build, corner="tt_025C_1v80"):
     return written, seconds, int(counted[1]), int(counted[2]), cached
 
 
-def report(logs, baselines_build):
+def report(logs, baselines_build, note=""):
     runs = [parse_log(log) for log in logs]
+    per_corner = [found["cpu"] / (len(found["corners"]) * 2) for found in runs]
+    best = min(per_corner) / 8, max(per_corner) / 8
     rows = []
     for found in runs:
         for corner in found["corners"]:
@@ -135,11 +137,11 @@ Every combinational cell, tie and decap of sky130_fd_sc_hd and sky130_fd_sc_hdll
 |---|---|---:|---:|---|
 {chr(10).join(rows)}
 
-The goal of one hd corner under {CORNER_GOAL / 60:.0f} minutes on 8 cores is judged from the CPU per library corner over 8 cores.
+Spread evenly over 8 cores, the CPU of a library corner would take {best[0] / 60:.1f} to {best[1] / 60:.1f} min, {'within' if best[1] <= CORNER_GOAL else 'over'} the goal of one hd corner under {CORNER_GOAL / 60:.0f} minutes on 8 cores; the runs themselves kept their cores busy for {min(found["cpu"] / (found["wall"] * found["jobs"]) for found in runs):.0%} to {max(found["cpu"] / (found["wall"] * found["jobs"]) for found in runs):.0%} of their wall time, because the last sessions of a run each parse the model library for a batch of a few jobs.
 
-A no-change regression of the whole hd library at tt_025C_1v80 from a folder of the user's own baselines (`erleak baseline --folder`, then `erleak regress --baselines`, every state cached in the run's build): the baselines of {baselines} cells took {written:.1f} s to write, and the regression of their {states} states took {seconds:.1f} s on one session ({'every state cached' if cached else 'some states simulated'}), against a goal of {REGRESSION_GOAL:g} s.
+A no-change regression of the whole hd library at tt_025C_1v80 from a folder of the user's own baselines (`erleak baseline --folder`, then `erleak regress --baselines`, every state cached in the run's build): the baselines of {baselines} cells took {written:.1f} s to write, and the regression of their {states} states took {seconds:.1f} s on one session ({'every state cached' if cached else 'some states simulated'}), {'within' if seconds <= REGRESSION_GOAL else 'over'} the goal of {REGRESSION_GOAL:g} s.
 
-The figures come from `.venv/bin/python bench/whole_sky130.py` on {today}: the runs' logs {', '.join(Path(log).name for log in logs)} and the regression timed then.
+The figures come from `.venv/bin/python bench/whole_sky130.py` on {today}: the runs' logs {', '.join(Path(log).name for log in logs)} and the regression timed then.{(" " + note) if note else ""}
 
 """
     write_section(ROOT / "reports" / "benchmark.md", "## Whole hd and hdll libraries", text)
@@ -158,11 +160,12 @@ def main():
     command.add_argument("--log", nargs="+", type=Path, required=True)
     command.add_argument("--baselines-build", type=Path, required=True,
                          help="a run's build holding hd at tt_025C_1v80, for the regression's time")
+    command.add_argument("--note", default="", help="a sentence on how the runs were made, added to the section")
     args = parser.parse_args()
     if args.command == "run":
         run(args.build, args.corners, args.cores, args.log)
     else:
-        report(args.log, args.baselines_build)
+        report(args.log, args.baselines_build, args.note)
 
 
 if __name__ == "__main__":

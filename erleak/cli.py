@@ -467,9 +467,12 @@ def mis_delay(args):
 
 def write_baselines(args):
     regress, = _load("check.regress")
+    skipped = []
     for path in regress.write_baselines(args.build, args.libraries, args.cells, args.corners,
-                                        args.folder or regress.BASELINES):
+                                        args.folder or regress.BASELINES, skipped):
         runner.progress(f"wrote {path}")
+    for library, cell, corner, reason in skipped:
+        runner.progress(f"no baseline of {library.cell_name(cell)} at {corner}: the run left it out ({reason})")
 
 
 def change_of(args):

@@ -103,3 +103,13 @@ def test_the_report_names_its_run_its_misses_and_the_review_s_figures(tmp_path):
     assert f"{HD} at {TT}: 2 cells miss, 1 carried by the channel and 1 by the bulk." in text
     assert "these figures are the review's; this audit did not rerun them" in text.lower()
     assert "None at any corner of this run." in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_state_at_or_below_zero_has_no_ratio(order):
+    hd = measured(HD, [("a_1", "0", 2e-12, 0.9), ("a_1", "1", -1e-17, 0.9), ("d_1", "", 3e-17, 0.9)][::order])
+    hdll = measured(HDLL, [("a_1", "0", 1e-12, 0.9), ("a_1", "1", 2e-12, 0.9), ("d_1", "", -2e-17, 0.9)][::order])
+    items = [audit.Corner(kit.library(HD), kit.corner(TT), None, hd, {}),
+             audit.Corner(kit.library(HDLL), kit.corner(TT), None, hdll, {})]
+    found = audit.cell_ratios(items)
+    assert found.to_dict("records") == [{"corner": TT, "cell": "a_1", "states": 1, "ratio": pytest.approx(2.0)}]

@@ -741,3 +741,31 @@ def test_regress_on_own_baselines_exits_0_1_and_2(own, monkeypatch, capsys):
     (own / "notes.txt").write_text("a stray file\n")
     assert cli.main(arguments) == 2
     assert "not a baseline of a library of the table" in capsys.readouterr().err
+
+
+def test_a_cell_left_out_by_the_run_gets_no_baseline_and_is_named(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tables, "results", lambda library, cells, *arguments, **keywords:
+                        pd.concat([inv_rows(cell) for cell in cells], ignore_index=True))
+    monkeypatch.setattr(regress, "ngspice_version", lambda: "ngspice-45")
+    monkeypatch.setattr(tables, "left_out", lambda library, corner, build: {"inv_4": "a stand-in's rejection"})
+    folder = tmp_path / "mine"
+    assert cli.main(["baseline", "--libraries", HD, "--cells", "inv_2", "inv_4", "--corners", HOT,
+                     "--build", str(tmp_path), "--folder", str(folder)]) == 0
+    assert [path.parent.name for path in folder.rglob("*.csv")] == ["inv_2"]
+    assert (f"no baseline of {HD}__inv_4 at {HOT}: the run left it out (a stand-in's rejection)"
+            in capsys.readouterr().err)
+
+
+def test_a_tie_has_one_baseline_row_of_no_input(tmp_path, monkeypatch):
+    rows = pd.DataFrame([{"library": HD, "cell": "conb_1", "bench": "hd_conb_1", "state": "", "when": "",
+                          "klass": "logic", "p_total": 3.2e-12, "p_vpwr": 3.2e-12, "p_vpb": 0.0, "p_inputs": 0.0}],
+                        columns=states.COLUMNS)
+    monkeypatch.setattr(tables, "results", lambda *arguments, **keywords: rows)
+    monkeypatch.setattr(regress, "ngspice_version", lambda: "ngspice-45")
+    folder = tmp_path / "mine"
+    [path] = regress.write_baselines(tmp_path, [HD], ["conb_1"], [kit.corner(HOT)], folder)
+    [found] = regress.find_baselines(folder=folder, own=True)
+    assert found.table.state.tolist() == [""] and found.table.p_total.tolist() == [3.2e-12]
+    edited(path, lambda lines: lines + [lines[2]])
+    with pytest.raises(BaselineError, match=re.escape(f"{path}, line 4, state (none): a second row of the state")):
+        regress.find_baselines(folder=folder, own=True)

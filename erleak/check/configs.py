@@ -159,6 +159,7 @@ def uncovered(library, cells, corners, root=Path(".")):
 # cell and make signoff-all runs outside CI; each includes the locked limits of its library's CI configuration
 WHOLE = {"sky130_fd_sc_hd": "signoff/erleak_hd_all.toml", "sky130_fd_sc_hdll": "signoff/erleak_hdll_all.toml"}
 BEGIN = "# GENERATED FOR {name} by {command}; rewritten by each run of it, do not edit"
+STEP_NS = 6     # ns a logic vector of the sign-off is held, its own default for a library without timing
 END = "# END OF GENERATED ROWS FOR {name}"
 
 
@@ -202,7 +203,9 @@ def whole_config(library, decisions, corners, command, root=Path(".")):
         lines.append("")
         cells += [*finished, *dropped]
     names = [found.cell_name(cell) for cell in dict.fromkeys(cells)]
-    lines += ["[library]", "cells = ["] + [f'    "{name}",' for name in names] + ["]", ""]
+    lines += [f"# The written libraries carry no delay tables, so each logic vector is held {STEP_NS:g} ns: at",
+              "# ss_n40C_1v44 the SUM of hd fa_4 had not settled after the 1.8 ns that the check took by itself",
+              "[library]", f"step_ns = {STEP_NS:g}", "cells = ["] + [f'    "{name}",' for name in names] + ["]", ""]
     return "\n".join(lines)
 
 

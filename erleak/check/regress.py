@@ -163,15 +163,20 @@ def baseline_rows(table, vdd):
     return rows[COLUMNS].reset_index(drop=True)
 
 
-def write_baselines(build, libraries, cells, corners=None, folder=BASELINES):
+def write_baselines(build, libraries, cells, corners=None, folder=BASELINES, skipped=None):
     """One file per library, cell and Corner of its kit (every one where corners is None) from the cached results;
-    the paths written."""
+    the paths written. A cell that the build's last run left out of a corner has no result there, and gets no
+    baseline: (library, cell, corner, reason) of each goes to skipped."""
     written = []
     for library in libraries:
         kept = baseline_corners(library)
         chosen = [corner for corner in corners if corner.name in kept] if corners else [kit.corner(name) for name in kept]
         for corner in chosen:
-            mine = kit.cells_of(cells, library)
+            dropped = tables.left_out(library, corner.name, build)
+            mine = [cell for cell in kit.cells_of(cells, library) if cell not in dropped]
+            if skipped is not None:
+                skipped += [(library, cell, corner.name, reason) for cell, reason in dropped.items()
+                            if cell in kit.cells_of(cells, library)]
             table = tables.results(library, mine, corner, build, flag_floor=False)
             for cell in mine:
                 path = path_of(library, cell, corner.name, folder)
@@ -213,8 +218,8 @@ def read_baseline(path):
     rows, seen = [], {}
     for number, line in enumerate(lines[2:], 3):
         values = line.split(",")
-        state = values[0] or "(none)"
-        where = f"{path}, line {number}, state {state}"
+        state = values[0]
+        where = f"{path}, line {number}, state {state or '(none)'}"
         if len(values) != len(COLUMNS):
             raise BaselineError(f"{where}: the row has {len(values)} fields, not {len(COLUMNS)}")
         if state not in expected:

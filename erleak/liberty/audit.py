@@ -113,6 +113,8 @@ def cell_ratios(audited):
         keys = ["cell", "state"]
         both = table[table.klass.isin(reference.COMPARED)].merge(hdll[hdll.klass.isin(reference.COMPARED)], on=keys,
                                                                   suffixes=("_hd", "_hdll"))
+        # A state at or below zero in either library (a decap at the floor of abstol) has no ratio
+        both = both[(both.p_total_hd > 0) & (both.p_total_hdll > 0)]
         for cell, group in both.groupby("cell", sort=False):
             records.append({"corner": corner, "cell": cell, "states": len(group),
                             "ratio": float((group.p_total_hd / group.p_total_hdll).median())})
@@ -141,7 +143,8 @@ def markdown(audited, cells, found, ratios, floors, run, plots):
              "the kit's shipped leakage_power table of the same corner. A cell's figure is its kit-gate median: the "
              "median over its compared states of |erleak - kit| / kit. A cell within "
              f"{reference.LIMIT:.0%} passes the gate; the library corner is written only where the specification's six "
-             "cells pass together (reports/kit_gate.md). The full per-cell table is kit_audit.csv.", "",
+             "cells pass together (reports/kit_gate.md). make audit writes the full per-cell table beside this report as "
+             "kit_audit.csv, and every hd/hdll ratio as kit_audit_ratio.csv; neither is committed.", "",
              "## Per-cell medians", "",
              "| Library | Corner | Cells compared | Within 50% | " + " | ".join(bin_label(index) for index in
                                                                       range(len(EDGES) + 1)) + " | Left out by the run | Gate of the six cells |",
@@ -198,8 +201,8 @@ def markdown(audited, cells, found, ratios, floors, run, plots):
         lines += ["", "None at any corner of this run."]
 
     lines += ["", "## hd over hdll", "",
-              "Per cell and corner, the median over the states that both libraries measured of erleak's hd figure over "
-              "its hdll figure (kit_audit_ratio.csv holds every cell).", "",
+              "Per cell and corner, the median over the states that both libraries measured above zero of erleak's hd "
+              "figure over its hdll figure.", "",
               "| Corner | Cells | Median | Least | Greatest |", "|---|---:|---:|---:|---:|"]
     for corner, group in ratios.groupby("corner", sort=False):
         least, most = group.loc[group.ratio.idxmin()], group.loc[group.ratio.idxmax()]

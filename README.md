@@ -54,7 +54,7 @@ Every class that a block needs is measured and written. A combinational cell has
 
 Before any session starts, every device of every cell is checked against the kit's model library: its model must be defined in the process section and its length and width (divided by `nf`) must lie in one of the model's bins. A cell that fails is left out with the model and size named. The junction-floor device of each model is 1 um wide where the model's bins hold that width, and is placed in the middle of the widest bin otherwise (0.405 um for sky130's special_nfet_01v8, whose tt bins span 0.36 to 0.42 um).
 
-The cells of each library and corner are run in batches: a session's deck holds cells in order up to a bound of transistors (`runner.DEVICE_BOUND`), and the single devices of the junction floor and the stack model's sweeps have a batch of their own. An `op` or transient in a larger deck is slower, because every cell of the deck is in the circuit matrix, and the bound was chosen from `bench/batches.py` (`reports/benchmark.md`, "Session deck size"). A batch whose deck does not load, or whose worker dies, is split and its cells run one by one, so that the cell that fails is named. A rejected state, a cell that cannot load, or a device outside its bins leaves out that cell only: the corner's results table holds the cells that finished, `<corner>.left_out.csv` names every cell left out with its reason, and the summary of `make lib` counts both. A run prints a progress line every 30 s: the jobs taken of all, the cells finished and left out, and the time left at the rate so far. On 8 cores, with the bound at 25 transistors, the whole combinational SG13G2 library at typ_1p20V_25C took 43.7 s and the whole combinational hd library at tt_025C_1v80 11 min 38 s, with 307 cells finished and the 9 cells of two outputs left out (`reports/benchmark.md`, "Whole libraries at one corner", 2026-12-20); the hd figure misses its 5-minute goal and stands in `signoff/pending`. The whole SG13G2 library at its six corners (`bench/whole_sg13g2.py`, 2026-12-20) writes 62 cells at every corner, all within the kit gate (per-cell medians up to 10%, by family in `reports/benchmark.md`, "Whole SG13G2 library"), with sg13g2_antennanp left out because its diode models are not in the sections that the sessions load; its peer takes 77 to 97 s a corner on 2 cores, no process above 469 MB, and misses nothing.
+The cells of each library and corner are run in batches: a session's deck holds cells in order up to a bound of transistors (`runner.DEVICE_BOUND`), and the single devices of the junction floor and the stack model's sweeps have a batch of their own. An `op` or transient in a larger deck is slower, because every cell of the deck is in the circuit matrix, and the bound was chosen from `bench/batches.py` (`reports/benchmark.md`, "Session deck size"). A batch whose deck does not load, or whose worker dies, is split and its cells run one by one, so that the cell that fails is named. A rejected state, a cell that cannot load, or a device outside its bins leaves out that cell only: the corner's results table holds the cells that finished, `<corner>.left_out.csv` names every cell left out with its reason, and the summary of `make lib` counts both. A run prints a progress line every 30 s: the jobs taken of all, the cells finished and left out, and the time left at the rate so far. On 8 cores, with the bound at 25 transistors, the whole combinational SG13G2 library at typ_1p20V_25C took 43.7 s and the whole combinational hd library at tt_025C_1v80 11 min 38 s, with 307 cells finished and the 9 cells of two outputs left out (`reports/benchmark.md`, "Whole libraries at one corner", 2026-12-20). With the bound at 50 and the cells of two outputs, ties and decaps added, a library corner of hd or hdll took 44 to 47 CPU-minutes in the whole-library runs (`reports/benchmark.md`, "Whole hd and hdll libraries"), 5.5 to 5.9 min on 8 cores at best, so the 5-minute goal is still missed and stands in `signoff/pending`. The whole SG13G2 library at its six corners (`bench/whole_sg13g2.py`, 2026-12-20) writes 62 cells at every corner, all within the kit gate (per-cell medians up to 10%, by family in `reports/benchmark.md`, "Whole SG13G2 library"), with sg13g2_antennanp left out because its diode models are not in the sections that the sessions load; its peer takes 77 to 97 s a corner on 2 cores, no process above 469 MB, and misses nothing.
 
 Sessions run in parallel, one ngspice process each, as many at once as `JOBS` says (`--jobs` on the command line). It defaults to the number of cores that the process may run on (`nproc`, which a CPU affinity mask such as `taskset` narrows). Only one run at a time works in a build folder: a second run on the same `--build` waits until the first ends and then takes the first run's states from the cache.
 
@@ -216,6 +216,8 @@ Ctrl-C stops every session at once and exits with status 130. A state is stored 
 The project needs the `signoff` command. Its configurations are `signoff/erleak_hd.toml`, `signoff/erleak_hdll.toml` and `signoff/erleak_sg13g2.toml`, which include the locked limits files. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the plan that is not built yet.
 
 The whole hd and hdll libraries are built outside CI: `make lib LIBRARIES="sky130_fd_sc_hd sky130_fd_sc_hdll" CELLS=all` characterises every combinational cell, tie and decap that the catalogue does not refuse at the five sky130 corners, writes each corner whose six specification cells pass the kit gate with the cells that pass on their own, and leaves the others out with their medians. Its summary says that the sign-off lists of CI were not compared, because the run asks for cells that they do not list. `make pending` then writes, from the same build's tables, the whole-library configurations `signoff/erleak_hd_all.toml` and `signoff/erleak_hdll_all.toml` (every corner of the run, with its lib where it is written, and every cell asked for; each includes its library's locked limits) and, for each, a generated block of `signoff/pending` between `# GENERATED FOR erleak_hd_all by make pending ...` and `# END OF GENERATED ROWS FOR erleak_hd_all`, with a row for every corner left out and every cell left out of a written corner, with its median or the run's reason. Each run of `make pending` rewrites its blocks in place; the hand-written rows above them and the other blocks stay. `make signoff-all` runs `make pending` and signs off both whole-library configurations, and `make audit` writes the kit audit (`reports/kit_audit.md`) from the same tables.
+
+The whole libraries were characterised in four runs of 2026-12-20 (`bench/whole_sky130.py`, `reports/benchmark.md`, "Whole hd and hdll libraries") and written by `erleak liberty` on the merged build on 2026-12-21. hd is written at ss_n40C_1v44 (223 cells, 115 left out by their own medians and diode_2 by the run) and at tt_125C_1v80, where the kit ships no Liberty (338 cells); hdll at ss_n40C_1v44 (247 cells), tt_100C_1v80 and tt_125C_1v80. The kit gate of the six cells leaves out hd at tt_025C_1v80 (52.4%), ff_100C_1v95 (92.8%) and tt_100C_1v80 (96.2%) and hdll at tt_025C_1v80 (69.4%) and ff_100C_1v95 (95.8%). The run leaves out the sky130 decaps wherever their power, below abstol, comes out negative, hdll's conb_1 and diodes, whose CDL lines the netlist converter refuses, and hd's diode_2, whose state or transient is rejected; each is listed with its reason. The kit audit counts the cells within the gate: 111 of 328 hd cells at tt_025C_1v80, 223 of 338 at ss_n40C_1v44 and 1 of 331 at ff_100C_1v95, and 56 of 257 hdll cells at tt_025C_1v80. At the one passing hd corner, ss_n40C_1v44, 2375 of the 4481 written states read the zero-area junction floor. `make signoff-all` on those libraries (`signoff run` of both whole-library configurations, 2026-12-21) ends in `SIGNOFF OPEN erleak_hd_all (not signed off): 3 passed; open: liberty; not applicable: reference, spec, rebuilt, goals, faults` and `SIGNOFF OPEN erleak_hdll_all (not signed off): 3 passed; open: liberty; not applicable: reference, spec, rebuilt, goals, faults`. Every logic vector and every arc that the sign-off simulates passes (567 and 3762 items for hd, 761 and 5062 for hdll), and what stays open is the cells and corners of the generated rows. The whole-library configurations hold each logic vector for 6 ns, because the written libraries carry no delay tables and the SUM of hd fa_4 at ss_n40C_1v44 had not settled after the 1.8 ns that the check chose by itself.
 
 ## Package versions
 

@@ -230,3 +230,34 @@ Made by `.venv/bin/python bench/whole_sg13g2.py --jobs 6` on 2026-12-20, ngspice
 The cached run is within the budget of 120 s. It reads the netlist with OpenSTA, evaluates the results table and the kit gate from the cache, writes the study library and runs OpenSTA with the kit's Liberty and with the study library. erleak measured 20 of the 20 types, and the command printed: `block bench_block tt_025C_1v80: kit 1414 pW, erleak 1863 pW; 20 of 20 types measured; second computation agrees`.
 
 Run on 2026-12-20 with ngspice-45, while other work ran on the machine (load average 9.2 over the first minute at the start).
+
+## Whole hd and hdll libraries
+
+Every combinational cell, tie and decap of sky130_fd_sc_hd and sky130_fd_sc_hdll that the catalogue does not refuse, at erleak's sky130 corners. Each row of the first table is one run of `erleak characterize --libraries sky130_fd_sc_hd sky130_fd_sc_hdll --cells all --corners ...` into an empty build folder of its own, under `/usr/bin/time -v`, with one session per core on the cores named; runs that shared the machine ran on separate cores. CPU per library corner is the run's CPU time over its library corners. Peak memory is the largest peak of any session of the run.
+
+| Corners | Cores | Wall time | CPU time | CPU per library corner | Largest session peak |
+|---|---|---:|---:|---:|---:|
+| tt_025C_1v80, ss_n40C_1v44 | 4-7 | 62.6 min | 3.13 h | 47.0 min | 230 MB |
+| ff_100C_1v95 | 2-3 | 48.2 min | 1.48 h | 44.3 min | 229 MB |
+| tt_100C_1v80 | 4-7 | 23.6 min | 1.52 h | 45.7 min | 229 MB |
+| tt_125C_1v80 | 2-3 | 47.7 min | 1.57 h | 47.0 min | 229 MB |
+
+| Library | Corner | Cells finished | Left out | Left out by reason |
+|---|---|---:|---:|---|
+| hd | tt_025C_1v80 | 328 | 11 | 1 a state or transient rejected, 10 negative power below abstol |
+| hdll | tt_025C_1v80 | 257 | 10 | 5 negative power below abstol, 5 netlist line not converted |
+| hd | ss_n40C_1v44 | 338 | 1 | 1 a state or transient rejected |
+| hdll | ss_n40C_1v44 | 262 | 5 | 5 netlist line not converted |
+| hd | ff_100C_1v95 | 331 | 8 | 1 a state or transient rejected, 7 negative power below abstol |
+| hdll | ff_100C_1v95 | 262 | 5 | 5 netlist line not converted |
+| hd | tt_100C_1v80 | 329 | 10 | 1 a state or transient rejected, 9 negative power below abstol |
+| hdll | tt_100C_1v80 | 261 | 6 | 1 negative power below abstol, 5 netlist line not converted |
+| hd | tt_125C_1v80 | 338 | 1 | 1 a state or transient rejected |
+| hdll | tt_125C_1v80 | 262 | 5 | 5 netlist line not converted |
+
+Spread evenly over 8 cores, the CPU of a library corner would take 5.5 to 5.9 min, over the goal of one hd corner under 5 minutes on 8 cores; the runs themselves kept their cores busy for 75% to 99% of their wall time, because the last sessions of a run each parse the model library for a batch of a few jobs.
+
+A no-change regression of the whole hd library at tt_025C_1v80 from a folder of the user's own baselines (`erleak baseline --folder`, then `erleak regress --baselines`, every state cached in the run's build): the baselines of 328 cells took 26.7 s to write, and the regression of their 4471 states took 25.9 s on one session (every state cached), over the goal of 5 s.
+
+The figures come from `.venv/bin/python bench/whole_sky130.py` on 2026-12-21: the runs' logs a.out, ff.log, t100.log, t125.log and the regression timed then. The run of a.out was started by hand with the command in its first line, before the script's run mode existed, and that line was added to its log afterwards. Every run shared the machine with CI runs and tests on the other cores.
+
