@@ -54,7 +54,7 @@ def test_a_cell_s_carrier_is_that_of_most_of_its_states(order):
     found = audit.cell_rows([corner_of(table, KIT)]).set_index("cell")
     assert found.loc["a_1", "carrier"] == "channel" and found.loc["b_1", "carrier"] == "bulk"
     assert (found.loc["a_1", "channel_states"], found.loc["a_1", "bulk_states"]) == (2, 1)
-    # By hand: a_1 reads 1, 2 and 3 pW against 1 pW each, so its errors are 0, 1 and 2 and its median is 1 (100%);
+    # Hand calculation: a_1 reads 1, 2 and 3 pW against 1 pW each, so its errors are 0, 1 and 2 and its median is 1 (100%);
     # b_1 reads 1, 4 and 2 against 2, 1 and 1: errors 0.5, 3 and 1, ratios 0.5, 4 and 2
     assert found.loc["a_1", "median"] == pytest.approx(1.0) and found.loc["a_1", "ratio"] == pytest.approx(2.0)
     assert found.loc["b_1", "median"] == pytest.approx(1.0) and found.loc["b_1", "ratio"] == pytest.approx(2.0)
@@ -88,7 +88,7 @@ def test_hd_over_hdll_is_the_median_over_the_states_both_measured():
     items = [audit.Corner(kit.library(HD), kit.corner(TT), None, hd, {}),
              audit.Corner(kit.library(HDLL), kit.corner(TT), None, hdll, {})]
     found = audit.cell_ratios(items)
-    # By hand: states 0 and 1 only, ratios 2 and 3, median 2.5
+    # Hand calculation: states 0 and 1 only, ratios 2 and 3, median 2.5
     assert found.to_dict("records") == [{"corner": TT, "cell": "a_1", "states": 2, "ratio": pytest.approx(2.5)}]
     # hdll alone has no ratio
     assert audit.cell_ratios(items[1:]).empty

@@ -315,7 +315,7 @@ def test_adder_mux_at_hd_tt_025c_1v80(mapped, build, tmp_path, capsys):
         comment = re.search(rf'/\* ([^*]*) \*/\s*cell \("{HD.cell_name(cell)}"\)', study)
         assert comment and f"misses the kit gate at {TT}" in comment[1]
 
-    # By hand: xnor2_1's measured and shipped leakage times its count, and the block's shipped total
+    # Hand calculation: xnor2_1's measured and shipped leakage times its count, and the block's shipped total
     assert close(rows["xnor2_1"]["Measured total (pW)"], 8 * hand_mean(build, "xnor2_1"))
     assert close(rows["xnor2_1"]["Shipped total (pW)"], 8 * shipped_leakage("xnor2_1"))
     block_shipped = sum(count * shipped_leakage(cell) for cell, count in MAPPED_TYPES.items())
@@ -339,7 +339,7 @@ def test_a_storage_a_refused_and_a_tap_type_keep_the_kits_figures(mapped, build,
     assert close(rows["dfxtp_1"]["Shipped total (pW)"], shipped_leakage("dfxtp_1"))
     assert rows["tapvpwrvgnd_1"]["Shipped total (pW)"] == "0"
 
-    # The measured share by hand, from the kit's figures of every type
+    # The measured share, a hand calculation from the kit's figures of every type
     shipped = {cell: count * shipped_leakage(cell) for cell, count in MAPPED_TYPES.items()}
     others = shipped_leakage("dfxtp_1") + shipped_leakage("lpflow_inputiso0p_1")
     whole = sum(shipped.values()) + others
@@ -390,7 +390,7 @@ endmodule
     assert "2 instances have every input held by tie cells" in text
     rows = by_type(markdown_tables(text)[1])
 
-    # By hand: inv_8 at its state 0, one maj3_1 at its state 101 and the other at the mean of its states
+    # Hand calculation: inv_8 at its state 0, one maj3_1 at its state 101 and the other at the mean of its states
     table = measured_table(build, ["inv_8", "maj3_1"])
     state = {(row.cell, row.state): row.p_total for row in table[table.klass == "logic"].itertuples()}
     assert close(rows["inv_8"]["Measured total (pW)"], state[("inv_8", "0")])

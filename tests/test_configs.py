@@ -235,9 +235,9 @@ def test_the_generated_block_is_appended_then_replaced_in_place():
     once = configs.replace_block(HAND, "erleak_hd_all", rows, "make pending")
     assert once.startswith(HAND) and "# GENERATED FOR erleak_hd_all by make pending;" in once
     other = configs.replace_block(once, "erleak_hdll_all", [("erleak_hdll_all:liberty:x/present", "y")], "make pending")
-    again = configs.replace_block(other + "erleak:part:two   added by hand below\n", "erleak_hd_all", [], "make pending")
+    again = configs.replace_block(other + "erleak:part:two   written below the block\n", "erleak_hd_all", [], "make pending")
     assert configs.pending_rows_text(again) == {"erleak:part:one": "not built", "erleak_hdll_all:liberty:x/present": "y",
-                                                "erleak:part:two": "added by hand below"}
+                                                "erleak:part:two": "written below the block"}
     assert again.index("GENERATED FOR erleak_hd_all") < again.index("GENERATED FOR erleak_hdll_all")
 
 
@@ -255,3 +255,10 @@ def test_pending_refuses_a_library_without_a_whole_configuration(capsys):
     assert cli.main(["pending", "--libraries", "sg13g2_stdcell", "--cells", "inv_8", "--corners", "typ_1p20V_25C",
                      "--run", "a test"]) == 1
     assert "sg13g2_stdcell has no whole-library configuration" in capsys.readouterr().err
+
+
+def test_a_reason_names_the_kit_by_pdk_root_and_no_machine_path():
+    reason = f"{kit.pdk_root()}/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl, line 3927: a CDL resistor line"
+    decisions = [(HD, SS, True, CellGate(0.44, "within", {}), {"conb_1": reason}, ["conb_1"])]
+    [(_, found)] = configs.whole_rows("erleak_hd_all", decisions)
+    assert found == "left out by the run: $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl, line 3927: a CDL resistor line"

@@ -175,7 +175,7 @@ def whole_rows(name, decisions):
         for cell, median in gate.left_out.items():
             rows.append((f"{name}:liberty:{found.cell_name(cell)}/{corner}/present", f"kit gate missed: median {median:.1%}"))
         for cell, reason in dropped.items():
-            first = " ".join(str(reason).split())
+            first = " ".join(str(reason).split()).replace(str(kit.pdk_root()), "$PDK_ROOT")
             rows.append((f"{name}:liberty:{found.cell_name(cell)}/{corner}/present",
                          f"left out by the run: {first[:300]}" + ("..." if len(first) > 300 else "")))
     return rows
