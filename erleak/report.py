@@ -13,8 +13,9 @@ HD, HDLL = kit.library("sky130_fd_sc_hd"), kit.library("sky130_fd_sc_hdll")
 EXTREMES = 3                # largest and smallest ratios in the note
 
 
-def ratios(tables):
-    """hd/hdll ratio of every written state: tables is {(library, corner): results table}."""
+def ratios(tables, vdd):
+    """hd/hdll ratio of every written state: tables is {(library, corner): results table}, vdd {corner: VDD}. off
+    names the network that the hd state's output leaves off."""
     rows = []
     for corner in dict.fromkeys(corner for _, corner in tables):
         hd, hdll = (tables[(library, corner)] for library in (HD, HDLL))
@@ -26,7 +27,8 @@ def ratios(tables):
             carrier = max(differences, key=lambda part: abs(differences[part]))
             rows.append({"corner": corner, "cell": row.cell, "state": row.state, "when": row.when_hd,
                          "p_hd": row.p_total_hd, "p_hdll": row.p_total_hdll, "ratio": row.p_total_hd / row.p_total_hdll,
-                         "carrier": carrier, **{f"{part}_hd": getattr(row, f"{part}_hd") for part in PARTS},
+                         "carrier": carrier, "off": causes.off_network(row.v_out_hd, vdd[corner]),
+                         **{f"{part}_hd": getattr(row, f"{part}_hd") for part in PARTS},
                          **{f"{part}_hdll": getattr(row, f"{part}_hdll") for part in PARTS}})
     return pd.DataFrame(rows)
 
@@ -53,10 +55,28 @@ def ratio_note(table, run):
     lines += ["", f"{order} The largest, {largest.cell} {largest.when} at {largest.corner}, is carried by "
               f"{largest.carrier}; the smallest, {smallest.cell} {smallest.when} at {smallest.corner}, by "
               f"{smallest.carrier}. "
-              "Every hdll pfet of these cells is drawn at l = 0.18 um against 0.15 um in hd, so a state whose "
-              "leakage is one off pull-up without a series stack leaks more in hd. Where the smallest ratio lies "
-              "below 1 in a series pfet stack, this note does not separate its cause further."]
+              "The twins come from two netlist views: hd from the kit's SPICE netlist, which has no sa, sb and sd, "
+              "and hdll from the kit's CDL, which keeps them, so each ratio holds that difference of view as well as "
+              "the cells' own. The nfets of the specification's eight cells are drawn alike in both netlists (the "
+              "same count, w and l), so in a state whose output is high, where the nfet network that drives it is "
+              "off, the ratio is set by the views rather than by the cells" + _medians(table, "nfet network off")
+              + ". In some of those states of mux2i_1, einvp_1 and buf_1 an inner stage holds its pfet network off, "
+              "and the ratio lies away from that median. The kit gate report, \"Netlist view\", gives the factor of "
+              "the view alone: the same hd cells run from the kit's CDL over its SPICE netlist, per corner and off "
+              "network. Every hdll pfet of these cells is drawn at l = 0.18 um against 0.15 um in hd, a second cause "
+              "beside the view where the output is low and the pfet network that drives it is off"
+              + _medians(table, "pfet network off") + ". Where the smallest ratio lies below 1 in a series pfet "
+              "stack, this note does not separate its cause further."]
     return "\n".join(lines) + "\n"
+
+
+def _medians(table, off):
+    """' (median over those states: x at corner, ...)' of the states whose output leaves off that network, or ''."""
+    states = table[table.off == off]
+    if not len(states):
+        return ""
+    return " (median over those states: " + ", ".join(
+        f"{group.ratio.median():.3g} at {corner}" for corner, group in states.groupby("corner", sort=False)) + ")"
 
 
 def _share(first, second):
@@ -158,7 +178,8 @@ def write(build, libraries, cells, corners, run, folder):
 
     # HD AGAINST HDLL
     if {HD, HDLL} <= set(libraries):
-        ratio = ratios({key: table for key, table in tables.items() if key[0] in (HD, HDLL)})
+        ratio = ratios({key: table for key, table in tables.items() if key[0] in (HD, HDLL)},
+                       {corner.name: corner.vdd for _, corner in pairs})
         ratio.to_csv(folder / "hd_hdll_ratio.csv", index=False, float_format="%.6g")
         (folder / "hd_hdll_ratio.md").write_text(ratio_note(ratio, run))
         written += [folder / "hd_hdll_ratio.csv", folder / "hd_hdll_ratio.md"]

@@ -5,22 +5,23 @@ from conftest import markdown_tables
 from erleak import report
 
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+VDD = {"tt": 1.8}
 
 
 def table(library, rows):
     return pd.DataFrame([{"library": library, "cell": "inv_8", "klass": "logic", "p_output": 0.0, **row} for row in rows])
 
 
-def row(state, vpwr, vpb, inputs=0.0):
+def row(state, vpwr, vpb, inputs=0.0, v_out=1.8):
     return {"state": state, "when": "A" if state == "1" else "!A", "p_vpwr": vpwr, "p_vpb": vpb, "p_inputs": inputs,
-            "p_total": vpwr + vpb + inputs}
+            "p_total": vpwr + vpb + inputs, "v_out": v_out}
 
 
 def test_ratio_and_carrier_in_both_orders():
     hd = [row("0", 4e-12, 1e-12), row("1", 1e-12, 6e-12)]
     hdll = [row("0", 1e-12, 1e-12), row("1", 1e-12, 2e-12)]
     for order in (slice(None), slice(None, None, -1)):
-        found = report.ratios({(HD, "tt"): table(HD, hd[order]), (HDLL, "tt"): table(HDLL, hdll[order])})
+        found = report.ratios({(HD, "tt"): table(HD, hd[order]), (HDLL, "tt"): table(HDLL, hdll[order])}, VDD)
         found = found.set_index("state")
         assert found.loc["0", "ratio"] == pytest.approx(5e-12 / 2e-12)
         assert found.loc["0", "carrier"] == "p_vpwr"
@@ -50,7 +51,7 @@ def test_shipped_pin_capacitance_in_farads():
 
 def test_ratio_note_of_one_state():
     found = report.ratios({(HD, "tt"): table(HD, [row("0", 4e-12, 1e-12)]),
-                           (HDLL, "tt"): table(HDLL, [row("0", 1e-12, 1e-12)])})
+                           (HDLL, "tt"): table(HDLL, [row("0", 1e-12, 1e-12)])}, VDD)
     text = report.ratio_note(found, "a test")
     assert text.startswith("# hd/hdll leakage ratio\n") and "from run a test" in text
     (header, _, *rows), = markdown_tables(text)
@@ -65,10 +66,39 @@ def test_ratio_note_lists_the_three_largest_and_the_three_smallest(order):
     states = [str(index) for index in range(7)][::order]
     hd = [row(state, (int(state) + 1) * 1e-12, 0.0) for state in states]
     hdll = [row(state, 1e-12, 0.0) for state in states]
-    text = report.ratio_note(report.ratios({(HD, "tt"): table(HD, hd), (HDLL, "tt"): table(HDLL, hdll)}), "a test")
+    text = report.ratio_note(report.ratios({(HD, "tt"): table(HD, hd), (HDLL, "tt"): table(HDLL, hdll)}, VDD), "a test")
     (_, _, *rows), = markdown_tables(text)
     assert [line[5] for line in rows] == ["7", "6", "5", "1", "2", "3"]
     assert "The first 3 rows are the largest ratios, the last 3 the smallest." in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_note_gives_the_median_of_each_off_network_per_corner(order):
+    # Output high leaves the nfet network off, output low the pfet network, and a float output both
+    hd = [row("0", 2.06e-12, 0.0), row("1", 2.02e-12, 0.0), row("10", 6e-12, 0.0, v_out=0.0),
+          row("11", 9e-12, 0.0, v_out=0.9), row("100", 1.36e-12, 0.0)][::order]
+    hdll = [row(state, 1e-12, 0.0, v_out=0.0) for state in ("0", "1", "10", "11", "100")][::order]
+    found = report.ratios({(HD, "tt"): table(HD, hd), (HDLL, "tt"): table(HDLL, hdll)}, VDD)
+    assert dict(zip(found.state, found.off)) == {"0": "nfet network off", "1": "nfet network off",
+                                                "10": "pfet network off", "11": "both networks off",
+                                                "100": "nfet network off"}
+    text = report.ratio_note(found, "a test")
+    assert "rather than by the cells (median over those states: 2.02 at tt)." in text
+    assert "the pfet network that drives it is off (median over those states: 6 at tt)." in text
+    assert "sa, sb and sd" in text and "\"Netlist view\"" in text
+
+
+def test_ratio_note_without_a_state_of_a_network():
+    found = report.ratios({(HD, "tt"): table(HD, [row("0", 4e-12, 0.0)]),
+                           (HDLL, "tt"): table(HDLL, [row("0", 1e-12, 0.0)])}, VDD)
+    text = report.ratio_note(found, "a test")
+    assert "by the cells (median over those states: 4 at tt)." in text and "that drives it is off. Where" in text
+
+
+def test_ratio_of_a_corner_without_its_vdd_fails():
+    with pytest.raises(KeyError):
+        report.ratios({(HD, "tt"): table(HD, [row("0", 4e-12, 0.0)]),
+                       (HDLL, "tt"): table(HDLL, [row("0", 1e-12, 0.0)])}, {})
 
 
 def test_float_note_of_one_state():

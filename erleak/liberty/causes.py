@@ -20,6 +20,11 @@ def _level(voltage, vdd):
     return LEVELS[liberty.logic_level(voltage, vdd)]
 
 
+def off_network(voltage, vdd):
+    """The network that an output at voltage leaves off: pfet, nfet or both (float)."""
+    return OFF_NETWORK[_level(voltage, vdd)]
+
+
 def carriers(table, vdd):
     """channel or bulk for each row: the channel current of the off network is the smaller rail current,
     because junction and GIDL current enter or leave by VPB and VNB and bypass one rail."""

@@ -166,7 +166,7 @@ The committed baselines are those of the eight cells. For any other cells, such 
 
 `make regress` runs a fixed list of changes (every process corner, the three temperatures, each corner's VDD plus and minus 10%, gmin 1e-12, abstol 1e-12, reltol 1e-3, ngbehavior left at its default and the older model set in libs.tech/ngspice) and writes `regression.md` into the reports folder. Per change and library it gives the states compared, the flagged states, the largest move in current and the largest relative move with their states, and the header fields that differ unrequested.
 
-`make reports` writes the short reports (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit, and the Liberty sample) from the cached results into `build/reports`, and `make reports REPORTS=reports` rewrites the committed ones in `reports/`. `CHANGES` limits `make regress` to some kinds of its fixed list (`none` is the run with nothing changed, which simulates nothing), and CI runs `make reports stack search regress loading REPORTS=build/reports CHANGES=none`.
+`make reports` writes the short reports (kit gate, hd/hdll ratio, einvp_1 float states, pin capacitance against the kit, and the Liberty sample) from the cached results into `build/reports`, and `make reports REPORTS=reports` rewrites the committed ones in `reports/`. hd is characterised from the kit's SPICE netlist, which has no sa, sb and sd, and hdll from its CDL, which keeps them, so the hd/hdll ratio holds that difference of netlist view as well as the cells' own. `CHANGES` limits `make regress` to some kinds of its fixed list (`none` is the run with nothing changed, which simulates nothing), and CI runs `make reports stack search regress loading REPORTS=build/reports CHANGES=none`.
 
 Every subcommand that writes a report (`report`, `stack-model`, `search`, `peer`, `loading`, `mis`, `block` and `regression-report`) writes into the `reports` folder of its `--build` folder (`build/reports` by default) unless `--folder` names another, so that a run of a few cells cannot overwrite the committed reports. With one library in `--libraries`, `report` writes the kit gate, float and capacitance reports of that library and leaves out the hd/hdll ratio, which needs both, with a line that says so.
 
