@@ -463,6 +463,9 @@ missing, its row in ``signoff/pending`` and the test planned for it.
      - The second computation is the instance counts times the mean of each type's measured states from
        the results table. OpenSTA with no case analysis reads cell_leakage_power, which is that mean (inv_8
        driven by nand2_1 read 0.428011 nW exactly in the fourth review).
-     - Nothing yet. Block leakage is not built and stands as ``erleak:block:second_computation``. Its
-       planned test runs the project's own Yosys design at hd tt_025C_1v80 with one type that the gate
-       leaves out.
+     - ``test_adder_mux_at_hd_tt_025c_1v80`` in ``tests/test_block.py`` runs the project's adder_mux, mapped
+       by Yosys onto the kit's hd Liberty, at hd tt_025C_1v80, where no library is written and every type
+       misses the gate. It holds the second computation against the instance counts times each type's mean
+       state from the cache, a hand calculation.
+       ``test_a_second_computation_that_disagrees_fails_the_command`` fails the command where the two
+       computations differ by more than 1e-05 of the total.
